@@ -13,6 +13,17 @@ Xhold_leak hold VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.2
 * the whole core running and never on the injection itself.
 Xsense hold VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* cascode check
+* After a slow power cycle VBN_REF can keep some charge while VBPC stays near
+* VDD. The PMOS cascodes are then off and VBP floats low with no current, which
+* fools the sense. We clear the hold node while VBP is low and VBNC is not, and
+* watch VBNC because its diode always drains it.
+Xcheck_source_upper check_upper VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xcheck_source_centre check_lower VBP check_upper VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xcheck_source_lower vbnc_low VBP check_lower VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xcheck_sink vbnc_low VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xhold_clear hold vbnc_low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * injection into MN1's gate and the NMOS cascode gate
 Xinject_gate VBN_REF hold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinject_cascode VBNC hold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

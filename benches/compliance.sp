@@ -1,0 +1,38 @@
+* Rolvane output currents over the output voltage range, trimmed
+* The load pairs' common mode is swept, so each output moves as it would
+* under a real amplifier.
+
+.include harness.spice
+.include trim_search.spice
+.param vdd=1.8
+
+Vdd vdd 0 dc {vdd}
+
+.control
+op
+if -i(vsense1) < 1u
+  echo Error: the operating point is the zero-current state
+end
+
+dc vcm 0.5 1.95 0.005
+let vout1 = v(out1)
+let vout2 = v(out2)
+let vout3 = v(out3)
+let vout4 = v(out4)
+let vout5 = v(out5)
+let vout6 = v(out6)
+let vout7 = v(out7)
+let vout8 = v(out8)
+let iout1 = -i(vsense1)
+let iout2 = -i(vsense2)
+let iout3 = -i(vsense3)
+let iout4 = -i(vsense4)
+let iout5 = -i(vsense5)
+let iout6 = -i(vsense6)
+let iout7 = -i(vsense7)
+let iout8 = -i(vsense8)
+set wr_singlescale
+set wr_vecnames
+wrdata output_sweep vout1 vout2 vout3 vout4 vout5 vout6 vout7 vout8 iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8
+.endc
+.end

@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from scratch
+runs of the block on its own at the kit's corners unless a bench is named.
+
+Core cascode bias
+-----------------
+
+The first core took its NMOS cascode gate (VBNC) from a single long diode.
+At 85 C the drop across RS grows with the current while the diode's voltage
+falls, so MN2 and its cascode left saturation. Supply sensitivity of IM
+reached 2.3% at ff and 85 C and 4.7% at ss, 85 C and 1.62 V, and the small
+diode's flicker noise reached the output through MN2's low output resistance.
+The diode is now a copy of the core cascodes at their current density and
+sits on a res_high_po resistor (RB) carrying a copy of the core current, so
+the core drains follow the drop across RS. MN2's margin over its saturation
+voltage is 50 to 80 mV at every corner.
+
+Core noise
+----------
+
+With 10 uA a side, a 400 um2 PMOS mirror and an 800 um2 MN1, the reference
+alone gave 2.1 pA/rtHz at each output (4.2 pA/rtHz on the 10 uA IM), above
+its 1.5 pA share. The loop gain near 0.5 doubles the noise of the diode-side
+PMOS, which was the largest part, mostly thermal. The core now runs at
+12.5 uA a side with a 1600 um2 PMOS mirror at W/L 4 and a 1620 um2 MN1. The
+reference and IM give 1.6 pA/rtHz at each output at tt.
+
+Supply sensitivity of the reference
+-----------------------------------
+
+With L = 2 cascodes the core current still moved 0.22 to 0.36% over the
+supply range. The PMOS mirror devices sat within 30 mV of saturation and the
+cascode over MN1's diode side saw the whole supply change, which moved the
+mirror's drain voltages apart by 2 mV. Both mirrors' cascodes are now
+L = 4 and the PMOS cascode bias diode is longer, which puts the mirror drains
+0.4 V under VDD. The change is now 0.03 to 0.06% at every corner.
+
+Compliance at ff and 85 C
+-------------------------
+
+With the level device ML at a quarter of the sink's width, the sinks' drain
+sat at 0.40 V at ff and 85 C with the hot current, and the output cascode was
+in triode at 0.4 V out. ML is now 14 um wide instead of 8 um, which lowers the
+sinks' drain by about 0.1 V and keeps both the sink and its cascode saturated.
+
+Trim switch resistance
+----------------------
+
+The first switches (W = 90 um) measured 14 Ohm at ss, -20 C and 1.62 V with
+their source 0.3 V up, over 4% of an LSB. At that share the switches' change
+over the supply range moves the current by a few tenths of a percent. They
+are now W = 160 um, about 2% of an LSB.
+
+Start-up after a slow power cycle
+---------------------------------
+
+After the supply was taken slowly to 0 V and back at ss and -20 C, the first
+start-up left the core dead (38 pA at the outputs). VBN_REF kept 0.28 V of
+charge while VBPC stayed near VDD, so the PMOS cascodes were off and VBP
+floated 0.64 V under VDD with no current. The sense device took that for a
+running core and held the injection off. The same dead state held for over
+50 ms when the core was started with the hold node already high. A check
+branch now clears the hold node while VBP is low and VBNC is not: three long
+pfet_01v8_lvt in series from VBP feed a node that VBNC's own NMOS pulls low
+once the core runs. It costs 15 to 32 nA of idle current. The core now
+returns to the running state after dips to 0, 0.4 and 0.8 V of 1 us to
+100 ms and after slow power cycles, at every corner and at -20, 27 and 85 C.
+
+Trapezoidal ringing in the start-up bench
+-----------------------------------------
+
+With the trapezoidal rule the output currents rang by 4.4% once the time step
+grew after the ramp, so the 1% settling band was never met. The start-up
+bench uses Gear integration, which agrees with a 50 ns step run within 0.02%.

@@ -1,0 +1,1 @@
+"""Rolvane bias current generator, measurement helpers."""

@@ -1,0 +1,423 @@
+"""Figures from the files the Rolvane ngspice benches write."""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# readers
+
+@dataclass
+class Table:
+    path: Path
+    names: list
+    values: np.ndarray
+
+    @property
+    def scale(self):
+        return self.values[:, 0]
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _read_lines(path):
+    try:
+        return Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise MeasureError(f"cannot read {path}: {exc.strerror or exc}") from None
+
+
+def read_table(path):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    lines = [(number, line) for number, line in enumerate(_read_lines(path), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: the file is empty")
+
+    names = lines[0][1].split()
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}: the first line holds numbers, not column names (set wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names in {' '.join(names)}")
+
+    rows = []
+    for number, line in lines[1:]:
+        where = f"{path}:{number}"
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{where}: {len(fields)} fields against {len(names)} column names")
+        rows.append([_number(field, where) for field in fields])
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    return Table(path, names, np.array(rows))
+
+
+_SUMMARY_LINE = re.compile(r"\s*([^\s=]+)\s*=\s*(\S+)\s*")
+
+
+def read_summary(path):
+    """Read the `name = value` lines of an ngspice `print all` dump."""
+    values = {}
+    for number, line in enumerate(_read_lines(path), 1):
+        if not line.strip():
+            continue
+        where = f"{path}:{number}"
+        match = _SUMMARY_LINE.fullmatch(line)
+        if not match:
+            raise MeasureError(f"{where}: cannot parse {line.strip()!r}")
+        name = match[1].lower()
+        if name in values:
+            raise MeasureError(f"{where}: {name} appears twice")
+        values[name] = _number(match[2], where)
+    return values
+
+
+# sweep helpers
+
+def _ascending(scale, values, where):
+    step = np.diff(scale)
+    if np.all(step > 0):
+        return scale, values
+    if np.all(step < 0):
+        return scale[::-1], values[::-1]
+    raise MeasureError(f"{where}: the sweep is not monotonic")
+
+
+def _covered(scale, point, where, what):
+    # wrdata rounds the sweep ends, so we allow a hair of slack and clamp.
+    slack = 1e-6 * (scale[-1] - scale[0])
+    if not scale[0] - slack <= point <= scale[-1] + slack:
+        raise MeasureError(
+            f"{where}: the sweep runs from {scale[0]:g} to {scale[-1]:g} and does not reach {what} {point:g}"
+        )
+    return min(max(point, scale[0]), scale[-1])
+
+
+def _window(scale, signal, low, high):
+    inside = (scale > low) & (scale < high)
+    return np.concatenate(([np.interp(low, scale, signal)], signal[inside], [np.interp(high, scale, signal)]))
+
+
+def _spread_pct(window, reference_value, what):
+    if reference_value == 0:
+        raise MeasureError(f"{what} is zero at the reference point")
+    return (window.max() - window.min()) / abs(reference_value) * 100
+
+
+def rising_crossing(scale, signal, level):
+    reached = np.flatnonzero(signal >= level)
+    if reached.size == 0:
+        raise MeasureError(f"never reaches {level:g}")
+    first = reached[0]
+    if first == 0:
+        raise MeasureError(f"is already at {level:g} or above at the start of the sweep")
+    before = first - 1
+    fraction = (level - signal[before]) / (signal[first] - signal[before])
+    return scale[before] + fraction * (scale[first] - scale[before])
+
+
+# settling
+
+def settle_instant(time, current, band):
+    final = current[-1]
+    if final == 0:
+        raise MeasureError("ends at zero, so the band is empty")
+    deviation = current - final
+    limit = band * abs(final)
+    outside = np.flatnonzero(np.abs(deviation) > limit)
+    if outside.size == 0:
+        raise MeasureError("is inside the band from the first sample")
+
+    # The last sample is the final value, so a late edge means the run is too short.
+    last = outside[-1]
+    edge = math.copysign(limit, deviation[last])
+    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+    instant = time[last] + fraction * (time[last + 1] - time[last])
+    if instant > time[0] + 0.9 * (time[-1] - time[0]):
+        raise MeasureError(f"is still settling at {instant:g} s, in the last 10% of the run")
+    return instant
+
+
+def settle(table, start=0.0, band=0.01):
+    time = table.scale
+    if len(table.names) < 2:
+        raise MeasureError(f"{table.path}: no output columns")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{table.path}: time runs backwards")
+    if not 0 < band < 1:
+        raise MeasureError(f"band {band:g} is outside 0 to 1")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"{table.path}: --start {start:g} s is outside the run")
+
+    instants = []
+    for index, name in enumerate(table.names[1:], 1):
+        try:
+            instants.append(settle_instant(time, table.values[:, index], band))
+        except MeasureError as exc:
+            raise MeasureError(f"{table.path}: {name} {exc}") from None
+
+    latest = max(instants)
+    if latest < start:
+        raise MeasureError(f"{table.path}: every output settles before --start {start:g} s")
+    return {"settle_ms": (latest - start) * 1e3}
+
+
+# supply sweep
+
+def spread(table, low, high, reference, name):
+    where = str(table.path)
+    if not low < high:
+        raise MeasureError(f"--low {low:g} must be below --high {high:g}")
+    if len(table.names) < 2:
+        raise MeasureError(f"{where}: no output columns")
+    scale, values = _ascending(table.scale, table.values, where)
+    low = _covered(scale, low, where, "--low")
+    high = _covered(scale, high, where, "--high")
+    reference = _covered(scale, reference, where, "--reference")
+
+    spreads = []
+    for index, output in enumerate(table.names[1:], 1):
+        current = values[:, index]
+        window = _window(scale, current, low, high)
+        at_reference = np.interp(reference, scale, current)
+        spreads.append(_spread_pct(window, at_reference, f"{where}: {output}"))
+    return {name: max(spreads)}
+
+
+# output compliance
+
+_OUTPUT_COLUMN = re.compile(r"(vout|iout)(\d+)", re.IGNORECASE)
+
+
+def _output_columns(table):
+    found = {"vout": {}, "iout": {}}
+    for index, name in enumerate(table.names[1:], 1):
+        match = _OUTPUT_COLUMN.fullmatch(name)
+        if match:
+            found[match[1].lower()][int(match[2])] = index
+
+    count = max([*found["vout"], *found["iout"]], default=0)
+    if count == 0:
+        raise MeasureError(f"{table.path}: no vout or iout columns in {' '.join(table.names)}")
+    for output in range(1, count + 1):
+        for kind in ("vout", "iout"):
+            if output not in found[kind]:
+                raise MeasureError(f"{table.path}: no column {kind}{output}")
+    return [(output, found["vout"][output], found["iout"][output]) for output in range(1, count + 1)]
+
+
+def compliance(table, low=0.4, high=1.3, reference=0.85, limit=1.95):
+    where = str(table.path)
+    if not low <= reference <= high or low == high:
+        raise MeasureError(f"need --low < --high with --reference between them, got {low:g}, {high:g}, {reference:g}")
+    columns = _output_columns(table)
+    scale, values = _ascending(table.scale, table.values, where)
+
+    spreads, vcm_lows, vcm_highs = [], [], []
+    for output, vout_index, iout_index in columns:
+        vout = values[:, vout_index]
+        iout = values[:, iout_index]
+        try:
+            vcm_low = rising_crossing(scale, vout, low)
+            vcm_high = rising_crossing(scale, vout, high)
+            vcm_reference = rising_crossing(scale, vout, reference)
+        except MeasureError as exc:
+            raise MeasureError(f"{where}: vout{output} {exc}") from None
+        if vcm_high > limit:
+            raise MeasureError(
+                f"{where}: vout{output} needs VCM = {vcm_high:.4g} V to reach {high:g} V, above the {limit:g} V limit"
+            )
+
+        window = _window(scale, iout, vcm_low, vcm_high)
+        at_reference = np.interp(vcm_reference, scale, iout)
+        spreads.append(_spread_pct(window, at_reference, f"{where}: iout{output}"))
+        vcm_lows.append(vcm_low)
+        vcm_highs.append(vcm_high)
+
+    worst = int(np.argmax(spreads))
+    return {
+        "dev_pct": spreads[worst],
+        "vcm_low_v": max(vcm_lows),
+        "vcm_high_v": max(vcm_highs),
+        "worst_output": columns[worst][0],
+    }
+
+
+# noise
+
+# Device totals only; lines with a part suffix are already inside the totals.
+_MOS = re.compile(r"onoise\.m\.(?P<path>.+)\.msky130_fd_pr__[a-z0-9_]+(?P<part>\.[a-z0-9_]+)?")
+_KIT_RESISTOR = re.compile(r"onoise_r\.(?P<path>.+)\.(?:rbody|rhead)(?P<part>_1overf|_thermal)?")
+_PLAIN_RESISTOR = re.compile(r"onoise_(?:r\.)?(?P<path>[^.].*?)(?P<part>_1overf|_thermal)?")
+_NOT_DEVICES = {"frequency", "inoise_spectrum", "onoise_spectrum"}
+
+
+def device_noise(summary, where="summary"):
+    """Noise of each device instance in A/rtHz, its pieces added in power."""
+    powers = {}
+    for name, value in summary.items():
+        if name in _NOT_DEVICES:
+            continue
+        for pattern in (_MOS, _KIT_RESISTOR, _PLAIN_RESISTOR):
+            match = pattern.fullmatch(name)
+            if match:
+                break
+        else:
+            raise MeasureError(f"{where}: unknown noise source {name}")
+        if match["part"] is None:
+            powers[match["path"]] = powers.get(match["path"], 0.0) + value * value
+    return {path: math.sqrt(power) for path, power in powers.items()}
+
+
+def spot_noise(path):
+    summary = read_summary(path)
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in summary:
+            raise MeasureError(f"{path}: no {name} line")
+    if not math.isclose(summary["frequency"], 1e3, rel_tol=1e-6):
+        raise MeasureError(f"{path}: taken at {summary['frequency']:g} Hz, not 1 kHz")
+
+    # A device sum that misses the total means a source was lost or counted twice.
+    total = summary["onoise_spectrum"]
+    devices = device_noise(summary, path)
+    combined = math.sqrt(sum(amplitude * amplitude for amplitude in devices.values()))
+    if not math.isclose(combined, total, rel_tol=0.01):
+        raise MeasureError(f"{path}: the devices add up to {combined:.4g} A/rtHz against onoise_spectrum {total:.4g}")
+    return total, devices
+
+
+def band_noise(path):
+    summary = read_summary(path)
+    if "onoise_total" not in summary:
+        raise MeasureError(f"{path}: no onoise_total line")
+    return summary["onoise_total"]
+
+
+def share_name(path):
+    if path.startswith("xdut."):
+        path = path[len("xdut."):]
+    return "share_" + path.replace(".", "_") + "_pa"
+
+
+def noise(directory, outputs=8, shares=5):
+    if outputs < 1:
+        raise MeasureError("--outputs must be at least 1")
+    directory = Path(directory)
+    spots = [spot_noise(directory / f"noise_1k_{output}") for output in range(1, outputs + 1)]
+    bands = [band_noise(directory / f"noise_band_{output}") for output in range(1, outputs + 1)]
+
+    worst = max(range(outputs), key=lambda index: spots[index][0])
+    ranked = sorted(spots[worst][1].items(), key=lambda item: (-item[1], item[0]))
+    if len(ranked) < shares:
+        raise MeasureError(f"{directory}: output {worst + 1} has only {len(ranked)} noise sources")
+
+    figures = {
+        "out_1k_pa": spots[worst][0] * 1e12,
+        "int_na": max(bands) * 1e9,
+        "worst_output": worst + 1,
+    }
+    for path, amplitude in ranked[:shares]:
+        figures[share_name(path)] = amplitude * 1e12
+    return figures
+
+
+# command line
+
+def _finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
+    return value
+
+
+def _figure_name(text):
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a figure name")
+    return text
+
+
+def _format(value):
+    if isinstance(value, (int, np.integer)):
+        return str(value)
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rolvane.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("settle", help="settling time after power-up")
+    command.add_argument("file")
+    command.add_argument("--start", type=_finite, default=0.0)
+    command.add_argument("--band", type=_finite, default=0.01)
+    command.set_defaults(run=lambda args: settle(read_table(args.file), args.start, args.band))
+
+    command = commands.add_parser("spread", help="largest current spread over a sweep")
+    command.add_argument("file")
+    command.add_argument("--low", type=_finite, required=True)
+    command.add_argument("--high", type=_finite, required=True)
+    command.add_argument("--reference", type=_finite, required=True)
+    command.add_argument("--name", type=_figure_name, required=True)
+    command.set_defaults(
+        run=lambda args: spread(read_table(args.file), args.low, args.high, args.reference, args.name)
+    )
+
+    command = commands.add_parser("compliance", help="current change over the output voltage range")
+    command.add_argument("file")
+    command.add_argument("--low", type=_finite, default=0.4)
+    command.add_argument("--high", type=_finite, default=1.3)
+    command.add_argument("--reference", type=_finite, default=0.85)
+    command.add_argument("--limit", type=_finite, default=1.95)
+    command.set_defaults(
+        run=lambda args: compliance(read_table(args.file), args.low, args.high, args.reference, args.limit)
+    )
+
+    command = commands.add_parser("noise", help="output noise and its largest sources")
+    command.add_argument("directory")
+    command.add_argument("--outputs", type=int, default=8)
+    command.set_defaults(run=lambda args: noise(args.directory, args.outputs))
+
+    args = parser.parse_args(argv)
+    try:
+        figures = args.run(args)
+    except MeasureError as exc:
+        print(f"measure {args.command}: {exc}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure {args.command}: {name} came out as {value}", file=sys.stderr)
+            return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {_format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

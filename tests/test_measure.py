@@ -1,0 +1,415 @@
+"""Tests for rolvane.measure."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rolvane.measure import (
+    MeasureError,
+    compliance,
+    device_noise,
+    noise,
+    read_summary,
+    read_table,
+    settle,
+    spread,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" " + " ".join(names)]
+    lines += [" " + " ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_cli(*args):
+    return subprocess.run(
+        [sys.executable, "-m", "rolvane.measure", *map(str, args)],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+    )
+
+
+def parse_figures(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+# table reader
+
+def test_table_reads_names_and_points(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(
+        " time iout1 iout2\n"
+        " 0.000000e+00 0.000000e+00 0.000000e+00\n"
+        " 1.000000e-05 4.900000e-06 4.800000e-06\n"
+        " 2.000000e-05 5.000000e-06 5.000000e-06\n"
+    )
+    table = read_table(path)
+    assert table.names == ["time", "iout1", "iout2"]
+    assert table.values.shape == (3, 3)
+    assert table.values[1, 2] == pytest.approx(4.8e-6)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        " 0.0 1.0\n 1.0 2.0\n",
+        " time iout1\n 0.0 1.0\n 1.0 abc\n",
+        " time iout1\n 0.0 1.0\n 1.0\n",
+        " time iout1\n 0.0 1.0\n 1.0 nan\n",
+        " time iout1\n 0.0 1.0\n",
+        " time iout1 iout1\n 0.0 1.0 1.0\n 1.0 2.0 2.0\n",
+    ],
+    ids=["empty", "no header", "garbled", "short line", "nan", "one point", "repeated name"],
+)
+def test_table_rejects_bad_input(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_table(path)
+
+
+def test_table_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_table(tmp_path / "absent.txt")
+
+
+# settling
+
+TAU = 0.2e-3
+DELAY = 0.5e-3
+
+
+def rising(time, tau, delay=DELAY, level=5e-6):
+    return np.where(time < delay, 0.0, level * (1 - np.exp(-(time - delay) / tau)))
+
+
+def settle_table(tmp_path, currents, end=DELAY + 20 * TAU, points=4001):
+    time = np.linspace(0, end, points)
+    names = ["time"] + [f"iout{index}" for index in range(1, len(currents) + 1)]
+    return read_table(write_table(tmp_path / "settle.txt", names, [time] + [current(time) for current in currents]))
+
+
+def test_settle_single_exponential_from_start(tmp_path):
+    table = settle_table(tmp_path, [lambda time: rising(time, TAU)])
+    assert settle(table, start=DELAY)["settle_ms"] == pytest.approx(TAU * math.log(100) * 1e3, rel=1e-4)
+
+
+def test_settle_counts_from_zero_without_start(tmp_path):
+    table = settle_table(tmp_path, [lambda time: rising(time, TAU)])
+    expected = (DELAY + TAU * math.log(100)) * 1e3
+    assert settle(table)["settle_ms"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_settle_band_is_used(tmp_path):
+    table = settle_table(tmp_path, [lambda time: rising(time, TAU)])
+    result = settle(table, start=DELAY, band=0.02)["settle_ms"]
+    assert result == pytest.approx(TAU * math.log(50) * 1e3, rel=1e-4)
+
+
+def test_settle_negative_current_falling_from_above(tmp_path):
+    table = settle_table(tmp_path, [lambda time: -5e-6 * (1 + np.exp(-time / TAU))])
+    assert settle(table)["settle_ms"] == pytest.approx(TAU * math.log(100) * 1e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [(1, 3), (3, 1)])
+def test_settle_takes_slowest_output(tmp_path, order):
+    currents = [lambda time, scale=scale: rising(time, scale * 0.1e-3) for scale in order]
+    table = settle_table(tmp_path, currents)
+    result = settle(table, start=DELAY)["settle_ms"]
+    assert result == pytest.approx(0.3e-3 * math.log(100) * 1e3, rel=1e-4)
+
+
+def test_settle_fails_on_short_run(tmp_path):
+    table = settle_table(tmp_path, [lambda time: rising(time, TAU)], end=DELAY + 3 * TAU)
+    with pytest.raises(MeasureError, match="last 10%"):
+        settle(table, start=DELAY)
+
+
+def test_settle_fails_when_output_ends_at_zero(tmp_path):
+    table = settle_table(tmp_path, [lambda time: rising(time, TAU), lambda time: 0 * time])
+    with pytest.raises(MeasureError, match="iout2"):
+        settle(table)
+
+
+def test_settle_fails_when_start_outside_run(tmp_path):
+    table = settle_table(tmp_path, [lambda time: rising(time, TAU)])
+    with pytest.raises(MeasureError, match="--start"):
+        settle(table, start=1.0)
+
+
+# supply sweep
+
+SUPPLY = np.linspace(1.5, 2.1, 25)
+
+
+def supply_table(tmp_path, currents, supply=SUPPLY):
+    names = ["v-sweep"] + [f"iout{index}" for index in range(1, len(currents) + 1)]
+    return read_table(write_table(tmp_path / "supply.txt", names, [supply] + currents))
+
+
+def test_spread_linear_current(tmp_path):
+    table = supply_table(tmp_path, [5e-6 * (1 + 0.01 * (SUPPLY - 1.8))])
+    result = spread(table, 1.62, 1.98, 1.8, "dev_pct")
+    assert result == {"dev_pct": pytest.approx(0.36, rel=1e-6)}
+
+
+def test_spread_uses_extremes_inside_window(tmp_path):
+    # A V shape with its vertex at 1.7 V, so the end values alone would be wrong.
+    current = -5e-6 * (1 + 0.05 * np.abs(SUPPLY - 1.7))
+    table = supply_table(tmp_path, [current])
+    expected = 0.05 * 0.28 / (1 + 0.05 * 0.1) * 100
+    assert spread(table, 1.62, 1.98, 1.8, "dev_pct")["dev_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("slopes", [(0.01, 0.02), (0.02, 0.01)])
+def test_spread_takes_largest_output(tmp_path, slopes):
+    currents = [5e-6 * (1 + slope * (SUPPLY - 1.8)) for slope in slopes]
+    table = supply_table(tmp_path, currents)
+    assert spread(table, 1.62, 1.98, 1.8, "dev_pct")["dev_pct"] == pytest.approx(0.72, rel=1e-6)
+
+
+def test_spread_accepts_falling_sweep(tmp_path):
+    supply = SUPPLY[::-1]
+    table = supply_table(tmp_path, [5e-6 * (1 + 0.01 * (supply - 1.8))], supply=supply)
+    assert spread(table, 1.62, 1.98, 1.8, "dev_pct")["dev_pct"] == pytest.approx(0.36, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "low, high, reference",
+    [(1.62, 2.2, 1.8), (1.4, 1.98, 1.8), (1.62, 1.98, 2.15)],
+    ids=["short high", "short low", "reference outside"],
+)
+def test_spread_fails_when_sweep_falls_short(tmp_path, low, high, reference):
+    table = supply_table(tmp_path, [5e-6 * (1 + 0.01 * (SUPPLY - 1.8))])
+    with pytest.raises(MeasureError, match="does not reach"):
+        spread(table, low, high, reference, "dev_pct")
+
+
+def test_spread_fails_on_non_monotonic_sweep(tmp_path):
+    supply = SUPPLY.copy()
+    supply[[3, 4]] = supply[[4, 3]]
+    table = supply_table(tmp_path, [5e-6 + 0 * supply], supply=supply)
+    with pytest.raises(MeasureError, match="monotonic"):
+        spread(table, 1.62, 1.98, 1.8, "dev_pct")
+
+
+# output compliance
+
+VCM = np.linspace(0, 1.95, 196)
+
+
+def output_current(vout, slope):
+    # Linear in vout, collapsing below 0.3 V so that the window edges matter.
+    return 5e-6 * (1 + slope * (vout - 0.85)) - 5e-6 * np.maximum(0.3 - vout, 0)
+
+
+def compliance_table(tmp_path, outputs, vcm=VCM):
+    """outputs: one (gain, offset, slope) per output, vout = gain * (VCM - offset)."""
+    names, columns = ["v-sweep"], [vcm]
+    for index, (gain, offset, slope) in reversed(list(enumerate(outputs, 1))):
+        vout = gain * (vcm - offset)
+        names += [f"iout{index}", f"vout{index}"]
+        columns += [output_current(vout, slope), vout]
+    return read_table(write_table(tmp_path / "compliance.txt", names, columns))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_compliance_known_outputs(tmp_path, order):
+    outputs = [(0.9, 0.45, 0.005), (1.0, 0.5, 0.01)]
+    if order:
+        outputs.reverse()
+    result = compliance(compliance_table(tmp_path, outputs))
+    assert result["dev_pct"] == pytest.approx(0.9, rel=1e-6)
+    assert result["worst_output"] == (1 if order else 2)
+    assert result["vcm_low_v"] == pytest.approx(0.9, rel=1e-6)
+    assert result["vcm_high_v"] == pytest.approx(0.45 + 1.3 / 0.9, rel=1e-6)
+
+
+def test_compliance_reference_taken_at_vout(tmp_path):
+    result = compliance(compliance_table(tmp_path, [(1.0, 0.5, 0.01)]), reference=1.05)
+    assert result["dev_pct"] == pytest.approx(0.01 * 0.9 / (1 + 0.01 * 0.2) * 100, rel=1e-6)
+
+
+def test_compliance_fails_when_high_not_reached(tmp_path):
+    table = compliance_table(tmp_path, [(1.0, 0.5, 0.01), (1.0, 0.7, 0.01)])
+    with pytest.raises(MeasureError, match="vout2 never reaches 1.3"):
+        compliance(table)
+
+
+def test_compliance_fails_above_limit(tmp_path):
+    vcm = np.linspace(0, 2.2, 221)
+    table = compliance_table(tmp_path, [(1.0, 0.7, 0.01)], vcm=vcm)
+    with pytest.raises(MeasureError, match="limit"):
+        compliance(table)
+    assert compliance(table, limit=2.1)["vcm_high_v"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_compliance_fails_when_low_passed_at_start(tmp_path):
+    table = compliance_table(tmp_path, [(1.0, -0.5, 0.01)])
+    with pytest.raises(MeasureError, match="already"):
+        compliance(table)
+
+
+def test_compliance_fails_on_missing_column(tmp_path):
+    path = tmp_path / "partial.txt"
+    vout = VCM - 0.5
+    write_table(path, ["v-sweep", "vout1", "iout1", "vout2"], [VCM, vout, output_current(vout, 0.01), vout])
+    with pytest.raises(MeasureError, match="no column iout2"):
+        compliance(read_table(path))
+
+
+# noise
+
+def write_spot(path, amplitudes):
+    lines = ["frequency = 1.000000e+03", "inoise_spectrum = 1.000000e-04"]
+    lines += [f"onoise.m.xdut.{name}.msky130_fd_pr__nfet_01v8 = {value:.6e}" for name, value in amplitudes.items()]
+    total = math.sqrt(sum(value * value for value in amplitudes.values()))
+    lines.append(f"onoise_spectrum = {total:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_dir(tmp_path, case_output, bands):
+    """The hand-written case goes to case_output, a quieter output to the other."""
+    for output in (1, 2):
+        if output == case_output:
+            shutil.copy(CASES / "noise_small_1k.txt", tmp_path / f"noise_1k_{output}")
+        else:
+            quiet = {f"xarray.xquiet{index}": 0.5e-12 for index in range(5)}
+            write_spot(tmp_path / f"noise_1k_{output}", quiet)
+        (tmp_path / f"noise_band_{output}").write_text(f"onoise_total = {bands[output - 1]:.6e}\n")
+    return tmp_path
+
+
+EXPECTED_SHARES = [
+    ("share_xfilter_xresistor_pa", 1.0),
+    ("share_xreference_xmirror2_pa", 0.9),
+    ("share_xarray_xsink1a_lower_pa", 0.7),
+    ("share_rload_pa", 0.5),
+    ("share_xl1_xinput_a_pa", 0.3),
+]
+
+
+def test_device_noise_grouping():
+    devices = device_noise(read_summary(CASES / "noise_small_1k.txt"))
+    expected = {
+        "xdut.xfilter.xresistor": 1.0e-12,
+        "xdut.xreference.xmirror2": 0.9e-12,
+        "xdut.xarray.xsink1a_lower": 0.7e-12,
+        "rload": 0.5e-12,
+        "xl1.xinput_a": 0.3e-12,
+        "xdut.xarray.xsink1b_lower": 0.2e-12,
+    }
+    assert devices == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("case_output, bands", [(1, (0.08e-9, 0.12e-9)), (2, (0.12e-9, 0.08e-9))])
+def test_noise_worst_output_and_shares(tmp_path, case_output, bands):
+    result = noise(noise_dir(tmp_path, case_output, bands), outputs=2)
+    assert result["out_1k_pa"] == pytest.approx(math.sqrt(2.68), rel=1e-6)
+    assert result["int_na"] == pytest.approx(0.12, rel=1e-9)
+    assert result["worst_output"] == case_output
+    shares = [(name, value) for name, value in result.items() if name.startswith("share_")]
+    assert [name for name, _ in shares] == [name for name, _ in EXPECTED_SHARES]
+    assert [value for _, value in shares] == pytest.approx([value for _, value in EXPECTED_SHARES], rel=1e-9)
+
+
+def test_noise_sample_devices_add_up():
+    summary = read_summary(CASES / "sample_noise_1k.txt")
+    devices = device_noise(summary)
+    combined = math.sqrt(sum(value * value for value in devices.values()))
+    assert combined == pytest.approx(summary["onoise_spectrum"], rel=0.01)
+    assert len(devices) == 177
+    top = max(devices, key=devices.get)
+    assert top == "xdut.xreference.xmirror2"
+    assert devices[top] == pytest.approx(0.9156e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("missing", ["noise_1k_2", "noise_band_2"])
+def test_noise_fails_on_missing_file(tmp_path, missing):
+    directory = noise_dir(tmp_path, 1, (0.1e-9, 0.1e-9))
+    (directory / missing).unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        noise(directory, outputs=2)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda text: text + "onoise.m.xdut.xbroken\n", "cannot parse"),
+        (lambda text: text + "onoise.q.xdut.xbipolar = 1.0e-13\n", "unknown noise source"),
+        (lambda text: text.replace("onoise_spectrum = 1.637071e-12", "onoise_spectrum = 3.0e-12"), "add up"),
+        (lambda text: text.replace("onoise_spectrum = 1.637071e-12\n", ""), "no onoise_spectrum"),
+        (lambda text: text.replace("frequency = 1.000000e+03", "frequency = 1.000000e+04"), "not 1 kHz"),
+        (lambda text: text.replace("onoise_rload = 5.000000e-13", "onoise_rload = inf"), "finite"),
+    ],
+    ids=["garbled", "unknown source", "sum mismatch", "no total", "wrong frequency", "infinite"],
+)
+def test_noise_fails_on_bad_summary(tmp_path, change, message):
+    directory = noise_dir(tmp_path, 1, (0.1e-9, 0.1e-9))
+    path = directory / "noise_1k_1"
+    path.write_text(change(path.read_text()))
+    with pytest.raises(MeasureError, match=message):
+        noise(directory, outputs=2)
+
+
+def test_noise_fails_without_band_total(tmp_path):
+    directory = noise_dir(tmp_path, 1, (0.1e-9, 0.1e-9))
+    (directory / "noise_band_2").write_text("inoise_total = 1.0e-06\n")
+    with pytest.raises(MeasureError, match="onoise_total"):
+        noise(directory, outputs=2)
+
+
+# command line
+
+def test_cli_settle(tmp_path):
+    time = np.linspace(0, DELAY + 20 * TAU, 4001)
+    path = write_table(tmp_path / "settle.txt", ["time", "iout1"], [time, rising(time, TAU)])
+    result = run_cli("settle", path, "--start", DELAY)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures == {"settle_ms": pytest.approx(TAU * math.log(100) * 1e3, rel=1e-4)}
+
+
+def test_cli_spread_names_figure(tmp_path):
+    path = write_table(tmp_path / "supply.txt", ["v-sweep", "iout1"], [SUPPLY, 5e-6 * (1 + 0.01 * (SUPPLY - 1.8))])
+    result = run_cli("spread", path, "--low", 1.62, "--high", 1.98, "--reference", 1.8, "--name", "dev_pct")
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout) == {"dev_pct": pytest.approx(0.36, rel=1e-5)}
+
+
+def test_cli_compliance_and_noise(tmp_path):
+    table = compliance_table(tmp_path, [(1.0, 0.5, 0.01)])
+    result = run_cli("compliance", table.path)
+    assert result.returncode == 0, result.stderr
+    assert list(parse_figures(result.stdout)) == ["dev_pct", "vcm_low_v", "vcm_high_v", "worst_output"]
+
+    directory = noise_dir(tmp_path, 2, (0.1e-9, 0.1e-9))
+    result = run_cli("noise", directory, "--outputs", 2)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["worst_output"] == 2
+    assert len(figures) == 8
+
+
+def test_cli_failure_is_quiet_on_stdout(tmp_path):
+    result = run_cli("noise", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "noise_1k_1" in result.stderr

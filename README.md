@@ -1,0 +1,87 @@
+# Rolvane
+
+Rolvane is a low-noise, constant-gm bias current generator on SKY130 for the
+ECG and EEG amplifiers of a wearable patch. It sinks 5 uA into each of eight
+cascoded outputs, and each output feeds the tail of an amplifier input pair.
+A beta-multiplier reference sets the current through a trimmed res_high_po
+resistor, a PMOS mirror copies it into a master branch, and the master's gate
+voltage reaches the eight sinks through an RC filter. A wide-swing cascode
+bias keeps every sink at the same drain voltage with 2VON of headroom. The
+generator runs from 1.62 to 1.98 V between -20 and 85 C on 1.8 V devices,
+res_high_po and cap_mim_m3_1, and has no logic: five static trim pins drive
+the switches of the reference resistor directly.
+
+```
+ VDD ──┬─────────────────────────────────────────────────────────────┐
+       │ rolvane_ref                                                  │
+       │  PMOS low-voltage cascode mirror (pfet_01v8_lvt) ◄── rolvane_startup
+       │  cascoded nfet_01v8_lvt pair, MN1 and MN2 = 20 x MN1   (injects into VBN_REF
+       │  RS ──► rolvane_trim ◄── T0..T4                         and VBNC, lets go on VBP)
+       └───┬───────────────────────┬───────────────────────────────────┘
+           │ IM = 10 uA            │ IB = 5 uA
+           ▼                       ▼
+     rolvane_array            rolvane_casbias
+      master, 2 units          level-matching diode over a
+      VBN_MASTER ──► rolvane_filter ──► VBN      widened level device ──► VCASC
+      8 x (sink at VBN, cascode at VCASC) ──► OUT1 .. OUT8
+```
+
+## Results
+
+The figures below come from `signoff run signoff/rolvane.toml` on commit
+RUN_COMMIT (signoff 1.6c). Every figure is from the schematic netlists with
+estimated wire loads. No block is drawn yet, so nothing is extracted. Rows
+marked trimmed use the code that the bench's own search finds at 27 C and
+1.8 V (16 at tt, 23 at ss_cold and 6 at ff_hot).
+
+RESULTS_TABLE
+
+The verdict of that run is SIGNOFF OPEN. The open items, with their reasons,
+are in [signoff/pending](signoff/pending).
+
+## Ports
+
+| port | kind | function |
+|---|---|---|
+| OUT1 to OUT8 | analog sink | 5 uA each, compliance 0.4 to 1.3 V |
+| T0 to T4 | static input | trim code, T4 is the MSB; a high pin is tied to VDD; code 16 is the design centre |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | substrate tie |
+
+A higher code shorts more of the reference resistor and gives more current.
+One LSB is 1.55% of the nominal resistor, about 2.8% of the current.
+
+## Using it
+
+The circuit is hand-written SPICE in `spice/`, one subcircuit a file, with
+`spice/rolvane.spice` holding the top level and the estimated wire loads. The
+benches are plain ngspice decks in `benches/`, each loading every output with
+the amplifier input pair of `benches/amp_pair.spice`. The measurement code
+that reads the files the benches write is the Python package `rolvane/`.
+
+Run the generator at typical and print its eight currents, supply current
+and noise:
+
+    make typical
+
+Run the tests:
+
+    make test
+
+The whole sign-off, as CI runs it, is `make signoff`.
+
+## Tools
+
+The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3 with
+numpy, scipy and pytest, and `signoff`, the sign-off command of this
+workplace. `signoff run` simulates every bench at the corners of
+`signoff/rolvane.limits.toml` and holds each figure to its row. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`.
+
+## Documents
+
+- [doc/design_review.rst](doc/design_review.rst): the faults found in the plan
+  and the test or run that covers each.
+- [doc/failures.rst](doc/failures.rst): the design failures met so far, with
+  their causes and fixes.
