@@ -47,9 +47,9 @@ locked limits it includes.
      - Trim at the crossings: with R^-1.65 the codes reach only +37% and
        -29%, leaving up to 8.4% after trim.
      - high
-     - R from 0.77 to 1.25 R_nom in 1.55% steps. A .dc sweep of RS on the
-       transistor reference gave I as R^-1.78, so the codes reach +59% and
-       -33%.
+     - R from 0.77 to 1.25 R_nom in 1.55% steps. A scratch sweep of RS on
+       the transistor reference alone at tt gave I as R^-1.78, so the codes
+       reach +59% and -33%.
      - Row trim_mean at every corner. The crossings (ss with res low, ff with
        res high) are not run yet and stand in signoff/pending.
    * - 5

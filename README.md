@@ -28,13 +28,28 @@ the switches of the reference resistor directly.
 
 ## Results
 
-The figures below come from `signoff run signoff/rolvane.toml` on commit
-RUN_COMMIT (signoff 1.6c). Every figure is from the schematic netlists with
-estimated wire loads. No block is drawn yet, so nothing is extracted. Rows
-marked trimmed use the code that the bench's own search finds at 27 C and
-1.8 V (16 at tt, 23 at ss_cold and 6 at ff_hot).
+The figures below come from `signoff run signoff/rolvane.toml` (signoff
+1.6c) as `.ci/run` ran it on a fresh clone of commit affde42. Every figure is
+from the schematic netlists with estimated wire loads. No block is drawn yet,
+so nothing is extracted. Rows marked trimmed use the code that the bench's own
+search finds at 27 C and 1.8 V (16 at tt, 23 at ss_cold and 6 at ff_hot).
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|
+| 1. noise_1k, output current noise at 1 kHz, worst output (trimmed) | at most 3.0 | 2.19 | 1.92 | 2.51 | pA/rtHz |
+| 2. compliance, current change for 0.4 to 1.3 V out at 1.62 V (trimmed) | at most 1.0 | 0.095 | 0.129 | 0.092 | % |
+| 3. supply, current change for 1.62 to 1.98 V (trimmed) | at most 0.5 | 0.044 | 0.066 | 0.088 | % |
+| 4. trim_mean, mean error after trim at 27 C | at most 3.0 | 0.10 | 1.14 | 0.34 | % |
+| 5. match_1 to match_8, deviation from the mean, sigma of 50 samples | at most 0.5 | 0.106 to 0.185 | | | % |
+| 6. settle, 10 us ramp, worst of -20, 27 and 85 C (trimmed) | at most 5 | 0.022 | 0.025 | 0.022 | ms |
+| 7. idd, supply current less the outputs | at most 50 | 43.6 | | | uA |
+| function_tt_low and function_tt_high, outputs at code 16 | 4.75 to 5.25 | 4.995 | | | uA |
+| function_low and function_high, outputs at code 16 | 2.5 to 10 | 4.995 | 3.416 | 7.846 | uA |
+| startup_slow, least output 5 ms after a 10 ms ramp, worst of three temperatures | at least 2.5 | 4.16 | 4.11 | 4.17 | uA |
+| startup_idle, start-up supply current once running | at most 100 | 22.0 | 15.2 | 32.0 | nA |
+| supply_ss_hot, row 3 at ss and 85 C (own row) | at most 0.5 | | 0.083 | | % |
+| model_agreement | at most 1.0 | not built | | | % |
+| noise_integrated, 0.5 to 500 Hz, worst output (stretch) | at most 0.15 | 0.164 | 0.137 | 0.194 | nA rms |
 
 The verdict of that run is SIGNOFF OPEN. The open items, with their reasons,
 are in [signoff/pending](signoff/pending).
