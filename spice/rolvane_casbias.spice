@@ -9,10 +9,11 @@ Xmatch_a IB VCASC level VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 p
 Xmatch_b IB VCASC level VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * level device
-* One sink string at W = 14 instead of 8 (a quarter unit). The wider device
-* lowers the sinks' drain by about 0.1 V, which the cascode needs at 0.4 V
-* output in ff at 85 C.
-Xlevel_upper level VCASC level_middle VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=16 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xlevel_lower level_middle VCASC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=16 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* One sink string at W = 20 instead of 11.25 (a quarter unit). The wider
+* device lowers the sinks' drain by about 0.1 V, which the cascode needs at
+* 0.4 V output in ff at 85 C.
+Xlevel_upper level VCASC level_upper VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xlevel_centre level_upper VCASC level_lower VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xlevel_lower level_lower VCASC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends rolvane_casbias

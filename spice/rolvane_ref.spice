@@ -11,11 +11,15 @@ Xmirror2 mirror2_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2
 Xmirror2_cascode VBP VBPC mirror2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * MN1, one unit, diode through its cascode
-* W/L 0.8 from three 36/15 in series, 1620 um2 for 1/f noise
+* W/L 0.8 from five 60/15 in series. Its 4500 um2 keeps MN1's flicker noise,
+* which reaches the outputs doubled, under the sinks' own in the 0.5 to 500 Hz
+* band.
 Xcascode1 VBN_REF VBNC core1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
-Xcore1_upper core1_drain VBN_REF core1_middle VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=15 ad=10.44 as=10.44 pd=72.58 ps=72.58
-Xcore1_centre core1_middle VBN_REF core1_lower VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=15 ad=10.44 as=10.44 pd=72.58 ps=72.58
-Xcore1_bottom core1_lower VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+Xcore1_a core1_drain VBN_REF core1_ab VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xcore1_b core1_ab VBN_REF core1_bc VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xcore1_c core1_bc VBN_REF core1_cd VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xcore1_d core1_cd VBN_REF core1_de VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xcore1_e core1_de VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * MN2, K = 20 times the W/L of MN1, source to RS
 * About 0.25 V across RS at 12.5 uA with MN2 in weak inversion
