@@ -74,3 +74,17 @@ Trapezoidal ringing in the start-up bench
 With the trapezoidal rule the output currents rang by 4.4% once the time step
 grew after the ramp, so the 1% settling band was never met. The start-up
 bench uses Gear integration, which agrees with a 50 ns step run within 0.02%.
+
+Flicker noise in the 0.5 to 500 Hz band
+---------------------------------------
+
+With 1024 um2 sink units (two strings of two 16/16) and a 1620 um2 MN1, the
+noise integrated from 0.5 to 500 Hz was 0.164 nA rms at tt and 0.194 nA rms
+at ff_hot against the stretch row's 0.15 (CI run of affde42). The band is
+flicker noise, so it goes with the inverse of the gate area of the sinks, the
+master and MN1. Each sink string is now three 22.5/15 devices, so a unit of
+two strings is 45/45 (2025 um2), MN1 is five 60/15 in series (4500 um2), and
+the casbias level device is one string of three 20/15. The noise bench gives
+0.118 nA rms at tt, 0.100 at ss_cold and 0.138 at ff_hot, and 1.95 to
+2.23 pA/rtHz at 1 kHz (signoff sim of the noise bench at each corner, commit
+00f4201).
