@@ -2,8 +2,9 @@
 
 CONFIG := signoff/rolvane.toml
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: typical test signoff clean
+.PHONY: typical test layout signoff clean
 
 # the generator at tt: eight currents, supply current and noise
 typical:
@@ -11,6 +12,10 @@ typical:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# drawn cells, from the Python that has the klayout module
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds
 
 signoff:
 	signoff run $(CONFIG)

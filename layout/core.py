@@ -1,0 +1,356 @@
+"""Draws rolvane_array and rolvane_casbias from the kit's layers into one GDS file each."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from placement import CASCODE_SLOTS, COLUMNS, OUTPUTS, PLACEMENT, ROWS  # noqa: E402
+
+GRID = 0.005
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "label": (68, 5),
+}
+
+# device strips
+END = 0.36
+MIDDLE = 0.42
+BAR = (0.3, 1.1)
+SINK = (22.5, 15.0)
+CASCODE = (20.0, 4.0)
+LEVEL = (20.0, 15.0)
+
+# field and channels
+GAP = 6.2
+SLOT = 1.0
+TRACK = 1.2
+RAIL = (-1.7, -0.5)
+ROW_PITCH = 26.0
+CASCODE_PITCH = 13.3
+RING = 1.0
+TAP_BELOW = (-1.3, -0.5)
+TAP_ABOVE = (1.6, 2.4)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*number) for key, number in LAYERS.items()}
+        self.met2 = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.index["label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, pitch):
+        """Centres a grid of square cuts in the box; returns the cut centres."""
+        def axis(low, high):
+            count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
+            start = snap(low + (high - low - (count - 1) * pitch - size) / 2)
+            return [start + k * pitch + size / 2 for k in range(count)]
+        centres = [(x, y) for x in axis(x1, x2) for y in axis(y1, y2)]
+        for x, y in centres:
+            self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        return centres
+
+    def strip(self, x, y, width, length, gates):
+        """Diffusion under series gates, every diffusion contacted to li; returns
+        the contact columns' centres, the gate spans and the right edge."""
+        columns, spans, cursor = [], [], x
+        for k in range(gates):
+            region = END if k == 0 else MIDDLE
+            columns.append(cursor + region / 2)
+            spans.append((cursor + region, cursor + region + length))
+            cursor += region + length
+        columns.append(cursor + END / 2)
+        right = cursor + END
+        self.box("diff", x, y, right, y + width)
+        for x1, x2 in spans:
+            self.box("poly", x1, y - 0.3, x2, y + width + BAR[0])
+        for centre in columns:
+            cuts = self.cuts("licon", centre - 0.085, y + 0.06, centre + 0.085, y + width - 0.06, 0.17, 0.34)
+            self.box("li", centre - 0.085, cuts[0][1] - 0.165, centre + 0.085, cuts[-1][1] + 0.165)
+        return columns, spans, right
+
+    def column(self, centre, y1, y2, low=None, high=None):
+        """mcons along a contact column and its metal1 strip, stretched to low and high."""
+        self.cuts("mcon", centre - 0.085, y1 + 0.2, centre + 0.085, y2 - 0.2, 0.17, 0.36)
+        self.box("met1", centre - 0.2, y1 + 0.1 if low is None else low, centre + 0.2, y2 - 0.1 if high is None else high)
+
+    def gate_bar(self, x1, x2, y, spans, bus=True):
+        """Poly bar joining gate fingers at height y, contacted up to metal1 over every finger."""
+        self.box("poly", x1, y + BAR[0], x2, y + BAR[1])
+        centre = y + (BAR[0] + BAR[1]) / 2
+        for start, stop in spans:
+            self.cuts("licon", start + 0.2, centre - 0.085, stop - 0.2, centre + 0.085, 0.17, 1.0)
+            self.cuts("mcon", start + 0.7, centre - 0.085, stop - 0.7, centre + 0.085, 0.17, 1.0)
+        self.box("npc", x1, centre - 0.3, x2, centre + 0.3)
+        self.box("li", x1, centre - 0.25, x2, centre + 0.25)
+        if bus:
+            self.box("met1", x1, y + BAR[0], x2, y + BAR[1])
+
+    def via(self, x, y):
+        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def wire2(self, net, x, y1, y2):
+        """Vertical metal2 from via to via, kept for the spacing check."""
+        y1, y2 = sorted((y1, y2))
+        self.box("met2", x - 0.2, y1 - 0.2, x + 0.2, y2 + 0.2)
+        self.met2.append((net, x - 0.2, y1 - 0.2, x + 0.2, y2 + 0.2))
+
+    def check_met2(self):
+        for k, (net, *first) in enumerate(self.met2):
+            for other, *second in self.met2[k + 1:]:
+                apart = max(second[0] - first[2], first[0] - second[2], second[1] - first[3], first[1] - second[3])
+                assert net == other or apart >= 0.3, f"metal2 of {net} and {other} too close at x = {first[0]}"
+
+    def ring(self, x1, y1, x2, y2):
+        """p+ tap ring inside the box, tied up to metal1."""
+        sides = [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2), (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)]
+        for k, (left, bottom, right, top) in enumerate(sides):
+            self.box("tap", left, bottom, right, top)
+            self.box("li", left, bottom, right, top)
+            self.box("met1", left, bottom, right, top)
+            # the sides share their corners, so only the bottom and top sides get cuts there
+            low, high = (bottom, top) if k < 2 else (bottom + RING, top - RING)
+            self.cuts("licon", left + 0.2, low + 0.2, right - 0.2, high - 0.2, 0.17, 0.5)
+            self.cuts("mcon", left + 0.2, low + 0.2, right - 0.2, high - 0.2, 0.17, 0.5)
+        self.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y1 + RING + 0.125)
+        self.box("psdm", x1 - 0.125, y2 - RING - 0.125, x2 + 0.125, y2 + 0.125)
+        self.box("psdm", x1 - 0.125, y1 - 0.125, x1 + RING + 0.125, y2 + 0.125)
+        self.box("psdm", x2 - RING - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+
+    def tap_strip(self, x1, y1, x2, y2):
+        """p+ tap under a metal1 strip of the same size, for the latch-up distance to every n-diffusion."""
+        self.box("tap", x1, y1, x2, y2)
+        self.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        self.box("li", x1, y1, x2, y2)
+        self.box("met1", x1, y1, x2, y2)
+        self.cuts("licon", x1 + 0.2, y1 + 0.1, x2 - 0.2, y2 - 0.1, 0.17, 0.5)
+        self.cuts("mcon", x1 + 0.2, y1 + 0.1, x2 - 0.2, y2 - 0.1, 0.17, 0.5)
+
+    def implants(self, x1, y1, x2, y2):
+        self.box("nsdm", x1 - 0.25, y1 - 0.25, x2 + 0.25, y2 + 0.25)
+        self.box("lvtn", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+
+
+def string_length(length, gates):
+    return 2 * END + (gates - 1) * MIDDLE + gates * length
+
+
+def draw_array(layout):
+    drawing = Drawing(layout, "rolvane_array")
+    width, length = SINK
+    span = string_length(length, 3)
+    pitch = span + GAP
+
+    def column_x(column):
+        return (column + 1) * pitch
+
+    def slot_x(column, slot):
+        return column_x(column) + span + SLOT * (slot + 1)
+
+    def row_y(row):
+        return row * ROW_PITCH
+
+    owner_of = {place: owner for owner, unit in PLACEMENT.items() for place in unit["strings"]}
+    half_of = {slot: owner for owner, unit in PLACEMENT.items() for slot in unit["cascodes"]}
+    left, right = -RING - 1.5, column_x(COLUMNS) + span + RING + 1.5
+
+    # drain net of every string
+    drain_net = {place: owner for place, owner in owner_of.items() if owner != "dummy"}
+
+    # drain channel and output channel
+    nets = ["master"] + OUTPUTS
+    channel = row_y(ROWS - 1) + width + TAP_ABOVE[1] + 1.2
+    drain_track = {net: channel + TRACK * k for k, net in enumerate(nets)}
+    cascode_y = channel + TRACK * len(nets) + 1.0
+    output_channel = cascode_y + CASCODE[0] + TAP_ABOVE[1] + 0.9
+    output_track = {net: output_channel + TRACK * k for k, net in enumerate(["IM"] + OUTPUTS)}
+    top = output_channel + TRACK * len(nets) + 0.5
+    bottom_line = row_y(0) + RAIL[0] - 1.2
+    bottom = bottom_line - 1.8
+    drain_vias = {net: [] for net in nets}
+    output_vias = {net: [] for net in output_track}
+
+    # sink field
+    for (row, column), owner in sorted(owner_of.items()):
+        x, y = column_x(column), row_y(row)
+        columns, spans, edge = drawing.strip(x, y, width, length, 3)
+        drawing.implants(x, y, edge, y + width)
+        if owner == "dummy":
+            for centre in columns:
+                drawing.column(centre, y, y + width)
+            drawing.gate_bar(spans[0][0], spans[-1][1], y + width, spans, bus=False)
+            drawing.box("met1", x - 0.3, y + RAIL[0], edge + 0.3, y + width + BAR[1])
+            continue
+        drawing.column(columns[0], y, y + width, low=y + RAIL[0])
+        drawing.column(columns[-1], y, y + width)
+        riser = slot_x(column, row)
+        middle = y + width / 2
+        drawing.box("met1", columns[-1], middle - 0.2, riser, middle + 0.2)
+        drawing.via(riser, middle)
+        net = drain_net[(row, column)]
+        drawing.wire2(net, riser, middle, drain_track[net])
+        drain_vias[net].append(riser)
+
+    # source rails over their taps
+    for row in range(ROWS):
+        drawing.box("met1", left, row_y(row) + RAIL[0], right, row_y(row) + RAIL[1])
+        drawing.tap_strip(left + RING, row_y(row) + RAIL[0] + 0.15, right - RING, row_y(row) + RAIL[1] - 0.15)
+    above = row_y(ROWS - 1) + width
+    drawing.tap_strip(left + RING, above + TAP_ABOVE[0], right - RING, above + TAP_ABOVE[1])
+
+    # gate poly and buses; the master's column is cut from its neighbours
+    spine = {"VBN": [slot_x(-1, 4), slot_x(COLUMNS - 1, 4)], "VBN_MASTER": [slot_x(2, 4)]}
+    segments = [((0, 1), "VBN", slot_x(-1, 4) - 0.2), ((2, 2), "VBN_MASTER", slot_x(2, 4) + 0.2),
+                ((3, 4), "VBN", slot_x(COLUMNS - 1, 4) + 0.2)]
+    for row in range(ROWS):
+        y = row_y(row) + width
+        for (first, last), net, reach in segments:
+            start = column_x(first) + END
+            stop = column_x(last) + span - END
+            spans = []
+            for column in range(first, last + 1):
+                offset = column_x(column) + END
+                spans += [(offset + k * (length + MIDDLE), offset + k * (length + MIDDLE) + length) for k in range(3)]
+            drawing.gate_bar(start, stop, y, spans)
+            drawing.box("met1", min(column_x(first) - 0.2, reach), y + BAR[0], max(stop, reach), y + BAR[1])
+            for x in spine[net]:
+                if min(start, reach) - 0.3 <= x <= max(stop, reach) + 0.3:
+                    drawing.via(x, y + 0.7)
+    centre_bar = (BAR[0] + BAR[1]) / 2
+    for x in spine["VBN"]:
+        drawing.via(x, bottom_line)
+        drawing.wire2("VBN", x, bottom_line, row_y(ROWS - 1) + width + centre_bar)
+    drawing.box("met1", spine["VBN"][0] - 0.3, bottom_line - 0.3, spine["VBN"][1] + 0.3, bottom_line + 0.3)
+    drawing.wire2("VBN_MASTER", spine["VBN_MASTER"][0], row_y(0) + width + centre_bar, row_y(ROWS - 1) + width + centre_bar)
+
+    # cascode row, centred on the field
+    cascode_width, cascode_length = CASCODE
+    device = string_length(cascode_length, 1)
+    field_centre = column_x(2) + span / 2
+    first_x = field_centre - (CASCODE_SLOTS / 2 + 0.5) * CASCODE_PITCH - device / 2
+
+    def cascode_x(slot):
+        return first_x + (slot + 1) * CASCODE_PITCH
+
+    active_spans = []
+    for slot in range(-1, CASCODE_SLOTS + 1):
+        owner = half_of[slot]
+        x, y = cascode_x(slot), cascode_y
+        columns, spans, edge = drawing.strip(x, y, cascode_width, cascode_length, 1)
+        drawing.implants(x, y, edge, y + cascode_width)
+        if owner == "dummy":
+            for centre in columns:
+                drawing.column(centre, y, y + cascode_width)
+            drawing.gate_bar(spans[0][0], spans[0][1], y + cascode_width, spans, bus=False)
+            drawing.box("met1", x - 0.3, y + TAP_BELOW[0], edge + 0.3, y + cascode_width + BAR[1])
+            continue
+        active_spans += spans
+        drawing.column(columns[0], y, y + cascode_width)
+        drawing.column(columns[1], y, y + cascode_width)
+        drawing.via(columns[0], y + 0.5)
+        drawing.wire2(owner, columns[0], y + 0.5, drain_track[owner])
+        drain_vias[owner].append(columns[0])
+        output = "IM" if owner == "master" else owner
+        drawing.via(columns[1], y + cascode_width - 0.5)
+        drawing.wire2(output, columns[1], y + cascode_width - 0.5, output_track[output])
+        output_vias[output].append(columns[1])
+    start, stop = active_spans[0][0], active_spans[-1][1]
+    drawing.gate_bar(start, stop, cascode_y + cascode_width, active_spans)
+    drawing.tap_strip(left + RING, cascode_y + TAP_BELOW[0], right - RING, cascode_y + TAP_BELOW[1])
+    drawing.tap_strip(left + RING, cascode_y + cascode_width + TAP_ABOVE[0], right - RING, cascode_y + cascode_width + TAP_ABOVE[1])
+
+    # tracks
+    for tracks, vias in ((drain_track, drain_vias), (output_track, output_vias)):
+        for net, y in tracks.items():
+            for x in vias[net]:
+                drawing.via(x, y)
+            drawing.box("met1", min(vias[net]) - 0.3, y - 0.3, max(vias[net]) + 0.3, y + 0.3)
+    drawing.check_met2()
+
+    drawing.ring(left, bottom, right, top)
+
+    # ports
+    for net in OUTPUTS + ["IM"]:
+        drawing.label(net, min(output_vias[net]), output_track[net])
+    drawing.label("VBN", spine["VBN"][0], bottom_line)
+    drawing.label("VBN_MASTER", column_x(2) + span / 2, row_y(0) + width + centre_bar)
+    drawing.label("VCASC", (start + stop) / 2, cascode_y + cascode_width + centre_bar)
+    drawing.label("VSS", (left + right) / 2, bottom + RING / 2)
+    return drawing.cell
+
+
+def draw_casbias(layout):
+    drawing = Drawing(layout, "rolvane_casbias")
+    width, length = LEVEL
+    columns, spans, edge = drawing.strip(0, 0, width, length, 3)
+    matches = [edge + GAP, edge + GAP + CASCODE_PITCH]
+    level_line = RAIL[0] + 0.3
+    ib_line = width + BAR[1] + 1.5
+    spans = list(spans)
+
+    # level string: source to the ring, drain down to the level line
+    left, right = -RING - 1.5, matches[-1] + string_length(CASCODE[1], 1) + RING + 1.5
+    bottom, top = level_line - 1.8, ib_line + 1.5
+    drawing.column(columns[0], 0, width, low=bottom + RING / 2)
+    drawing.column(columns[-1], 0, width, low=level_line - 0.3)
+    drawing.implants(0, 0, edge, width)
+
+    # level-matching diode, drawn as the output cascodes are
+    vias = []
+    for x in matches:
+        device, gate, stop = drawing.strip(x, 0, CASCODE[0], CASCODE[1], 1)
+        drawing.implants(x, 0, stop, CASCODE[0])
+        spans += gate
+        drawing.column(device[0], 0, CASCODE[0])
+        drawing.column(device[1], 0, CASCODE[0])
+        drawing.via(device[0], 0.5)
+        drawing.wire2("level", device[0], 0.5, level_line)
+        drawing.via(device[0], level_line)
+        drawing.via(device[1], CASCODE[0] - 0.5)
+        drawing.wire2("IB", device[1], CASCODE[0] - 0.5, ib_line)
+        drawing.via(device[1], ib_line)
+        vias.append(device[1])
+    drawing.box("met1", columns[-1] - 0.2, level_line - 0.3, matches[-1] + 0.5, level_line + 0.3)
+    drawing.box("met1", vias[0] - 0.3, ib_line - 0.3, vias[-1] + 0.3, ib_line + 0.3)
+    drawing.gate_bar(spans[0][0], spans[-1][1], width, spans)
+    drawing.check_met2()
+
+    drawing.ring(left, bottom, right, top)
+
+    # ports
+    drawing.label("IB", vias[0], ib_line)
+    drawing.label("VCASC", edge / 2, width + (BAR[0] + BAR[1]) / 2)
+    drawing.label("VSS", (left + right) / 2, bottom + RING / 2)
+    return drawing.cell
+
+
+def main(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for draw in (draw_array, draw_casbias):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        layout.write(str(folder / f"{cell.name}.gds"))
+        print(f"{cell.name}: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
