@@ -152,6 +152,11 @@ def string_length(length, gates):
     return 2 * END + (gates - 1) * MIDDLE + gates * length
 
 
+def cascode_row_y():
+    channel = (ROWS - 1) * ROW_PITCH + SINK[0] + TAP_ABOVE[1] + 1.2
+    return channel + TRACK * (len(OUTPUTS) + 1) + 1.0
+
+
 def draw_array(layout):
     drawing = Drawing(layout, "rolvane_array")
     width, length = SINK
@@ -178,7 +183,7 @@ def draw_array(layout):
     nets = ["master"] + OUTPUTS
     channel = row_y(ROWS - 1) + width + TAP_ABOVE[1] + 1.2
     drain_track = {net: channel + TRACK * k for k, net in enumerate(nets)}
-    cascode_y = channel + TRACK * len(nets) + 1.0
+    cascode_y = cascode_row_y()
     output_channel = cascode_y + CASCODE[0] + TAP_ABOVE[1] + 0.9
     output_track = {net: output_channel + TRACK * k for k, net in enumerate(["IM"] + OUTPUTS)}
     top = output_channel + TRACK * len(nets) + 0.5

@@ -17,13 +17,14 @@ Xfilter VBN_MASTER VBN VSS rolvane_filter
 Xarray VBN_MASTER VBN_MASTER VBN VCASC OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VSS rolvane_array
 
 * estimated wire loads
-* IM and VBN_MASTER, and IB and VCASC, are each one net joined here.
+* IM and VBN_MASTER, and IB and VCASC, are each one net joined here. Only
+* nets between undrawn blocks keep an estimate. VBN and VCASC run inside the
+* drawn array and cascode bias, whose extracted netlists carry them, and
+* VBN_MASTER keeps only its route from the reference to the filter.
 Cwire_rs RS VSS 30f
 Cwire_vbn_ref VBN_REF VSS 20f
 Cwire_vbnc VBNC VSS 20f
 Cwire_vbp VBP VSS 20f
-Cwire_vbn_master VBN_MASTER VSS 60f
-Cwire_vbn VBN VSS 120f
-Cwire_vcasc VCASC VSS 120f
+Cwire_vbn_master VBN_MASTER VSS 30f
 
 .ends rolvane
