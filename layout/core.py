@@ -29,6 +29,8 @@ SLOT = 1.0
 TRACK = 1.2
 RAIL = (-1.7, -0.5)
 ROW_PITCH = 26.0
+# The cascode pitch keeps every cascode's metal2 drop clear of the field's
+# risers, which check_met2 asserts; 12.65 to 13.9 um works.
 CASCODE_PITCH = 13.3
 RING = 1.0
 TAP_BELOW = (-1.3, -0.5)
