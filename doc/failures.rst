@@ -88,3 +88,36 @@ the casbias level device is one string of three 20/15. The noise bench gives
 0.118 nA rms at tt, 0.100 at ss_cold and 0.138 at ff_hot, and 1.95 to
 2.23 pA/rtHz at 1 kHz (signoff sim of the noise bench at each corner, commit
 00f4201).
+
+Substrate taps in the drawn array
+---------------------------------
+
+With the p+ guard ring as the array's only substrate tie, Magic's full rules
+flagged LU.2, because n-diffusion in the middle of the field was more than
+15 um from a p-tap. A p+ tap strip now runs under the VSS rail of every sink
+row, with one more above the field and one on each side of the cascode row.
+They and the ring are one VSS net, so there is still one substrate node.
+
+Metal2 drops at the cascode row
+-------------------------------
+
+At a 17 um cascode pitch the metal2 drops from the cascode halves to the
+drain tracks shorted onto the field's risers. The pitch is 13.3 um (12.65
+to 13.9 um works), and layout/core.py stops the build when two metal2 wires
+of different nets come closer than 0.3 um.
+
+Ring corners
+------------
+
+Where two sides of the guard ring met, both placed cuts in the corner, and
+the overlapping cuts broke licon.1 and ct.1. Only the bottom and top sides
+put cuts in the corners now. The dummy metal plates first ran across the
+ring and made it large metal (met1.3a). They now stop at the devices.
+
+Cascode bias row with a floor only
+----------------------------------
+
+The first sink_margin row of the cascode bias had only a lower limit. A cell
+with its level string open raised VCASC, gave 410 to 475 mV of margin and
+passed. The row now holds the margin between 20 and 100 mV, and a level
+string cut to two devices gives -7 to -17 mV and fails.
