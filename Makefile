@@ -7,7 +7,9 @@ PYTHON ?= python3
 
 # the generator at tt: eight currents, supply current and noise
 typical:
-	signoff sim $(CONFIG) dc noise --corner tt
+	@mkdir -p build
+	signoff sim $(CONFIG) dc noise --corner tt --out build/typical > build/typical.log || { cat build/typical.log; exit 1; }
+	@$(PYTHON) -m rolvane.typical build/typical.log
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -27,6 +27,14 @@ let idd_ua = (-supply - 8 * mean(iout)) * 1e6
 let iout_min_ua = vecmin(iout) * 1e6
 let iout_max_ua = vecmax(iout) * 1e6
 print idd_ua iout_min_ua iout_max_ua
-print iout
+let iout1_ua = iout[0] * 1e6
+let iout2_ua = iout[1] * 1e6
+let iout3_ua = iout[2] * 1e6
+let iout4_ua = iout[3] * 1e6
+let iout5_ua = iout[4] * 1e6
+let iout6_ua = iout[5] * 1e6
+let iout7_ua = iout[6] * 1e6
+let iout8_ua = iout[7] * 1e6
+print iout1_ua iout2_ua iout3_ua iout4_ua iout5_ua iout6_ua iout7_ua iout8_ua
 .endc
 .end

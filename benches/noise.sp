@@ -21,15 +21,15 @@ if -i(vsense1) < 1u
   echo Error: the operating point is the zero-current state
 end
 
-* per-device densities at 1 kHz, then the 0.5 to 500 Hz band
+* per-device densities at 1 kHz, then per-device totals over 0.5 to 500 Hz
 * A noise run leaves its integrated plot current, so the densities are one
-* plot back.
+* plot back. The band run needs pts_per_summary for its per-device totals.
 foreach k 1 2 3 4 5 6 7 8
   noise v(noise$k) vdd dec 1 1k 2k 1
   setplot previous
   print all > noise_1k_$k
-  noise v(noise$k) vdd dec 10 0.5 500
-  print onoise_total > noise_band_$k
+  noise v(noise$k) vdd dec 10 0.5 500 1
+  print all > noise_band_$k
 end
 .endc
 .end

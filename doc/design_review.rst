@@ -25,7 +25,8 @@ locked limits it includes.
        of 1600 um2 and MN1 of 1620 um2.
      - Row noise_1k at every corner. The noise bench prints the five largest
        device shares (``share_*_pa``) of the worst output at each corner,
-       ff_hot included.
+       ff_hot included, and each block's share at 1 kHz and over the 0.5 to
+       500 Hz band (``share_BLOCK_1k_pa``, ``share_BLOCK_band_na``).
    * - 2
      - Supply swept 1.62 to 1.98 V: MN2's drain follows VDD and passes 1 to
        2.4% into every output against 0.5%.

@@ -1,6 +1,7 @@
 """Figures from the files the Rolvane ngspice benches write."""
 
 import argparse
+import functools
 import math
 import re
 import sys
@@ -270,20 +271,31 @@ def compliance(table, low=0.4, high=1.3, reference=0.85, limit=1.95):
 
 # noise
 
-# Device totals only; lines with a part suffix are already inside the totals.
-_MOS = re.compile(r"onoise\.m\.(?P<path>.+)\.msky130_fd_pr__[a-z0-9_]+(?P<part>\.[a-z0-9_]+)?")
-_KIT_RESISTOR = re.compile(r"onoise_r\.(?P<path>.+)\.(?:rbody|rhead)(?P<part>_1overf|_thermal)?")
-_PLAIN_RESISTOR = re.compile(r"onoise_(?:r\.)?(?P<path>[^.].*?)(?P<part>_1overf|_thermal)?")
-_NOT_DEVICES = {"frequency", "inoise_spectrum", "onoise_spectrum"}
+def _sources(prefix):
+    # Device totals only; lines with a part suffix are already inside the totals.
+    return (
+        re.compile(prefix + r"\.m\.(?P<path>.+)\.msky130_fd_pr__[a-z0-9_]+(?P<part>\.[a-z0-9_]+)?"),
+        re.compile(prefix + r"_r\.(?P<path>.+)\.(?:rbody|rhead)(?P<part>_1overf|_thermal)?"),
+        re.compile(prefix + r"_(?:r\.)?(?P<path>[^.].*?)(?P<part>_1overf|_thermal)?"),
+    )
 
 
-def device_noise(summary, where="summary"):
-    """Noise of each device instance in A/rtHz, its pieces added in power."""
+_SPOT_SOURCES = _sources("onoise")
+_BAND_SOURCES = _sources("onoise_total")
+
+
+def device_noise(summary, where="summary", band=False):
+    """Noise of each device instance, its pieces added in power.
+
+    A spot summary gives A/rtHz, a band summary A rms. Input-referred lines
+    (inoise...) are copies of the output ones and are skipped.
+    """
+    patterns, total = (_BAND_SOURCES, "onoise_total") if band else (_SPOT_SOURCES, "onoise_spectrum")
     powers = {}
     for name, value in summary.items():
-        if name in _NOT_DEVICES:
+        if name in ("frequency", total) or name.startswith("inoise"):
             continue
-        for pattern in (_MOS, _KIT_RESISTOR, _PLAIN_RESISTOR):
+        for pattern in patterns:
             match = pattern.fullmatch(name)
             if match:
                 break
@@ -294,28 +306,216 @@ def device_noise(summary, where="summary"):
     return {path: math.sqrt(power) for path, power in powers.items()}
 
 
-def spot_noise(path):
+def _devices_with_total(path, band):
     summary = read_summary(path)
-    for name in ("frequency", "onoise_spectrum"):
-        if name not in summary:
-            raise MeasureError(f"{path}: no {name} line")
-    if not math.isclose(summary["frequency"], 1e3, rel_tol=1e-6):
-        raise MeasureError(f"{path}: taken at {summary['frequency']:g} Hz, not 1 kHz")
+    total_name = "onoise_total" if band else "onoise_spectrum"
+    if total_name not in summary:
+        raise MeasureError(f"{path}: no {total_name} line")
 
     # A device sum that misses the total means a source was lost or counted twice.
-    total = summary["onoise_spectrum"]
-    devices = device_noise(summary, path)
+    total = summary[total_name]
+    devices = device_noise(summary, path, band)
     combined = math.sqrt(sum(amplitude * amplitude for amplitude in devices.values()))
     if not math.isclose(combined, total, rel_tol=0.01):
-        raise MeasureError(f"{path}: the devices add up to {combined:.4g} A/rtHz against onoise_spectrum {total:.4g}")
+        raise MeasureError(f"{path}: the devices add up to {combined:.4g} against {total_name} {total:.4g}")
+    return summary, total, devices
+
+
+def spot_noise(path):
+    summary, total, devices = _devices_with_total(path, band=False)
+    if "frequency" not in summary:
+        raise MeasureError(f"{path}: no frequency line")
+    if not math.isclose(summary["frequency"], 1e3, rel_tol=1e-6):
+        raise MeasureError(f"{path}: taken at {summary['frequency']:g} Hz, not 1 kHz")
     return total, devices
 
 
 def band_noise(path):
-    summary = read_summary(path)
-    if "onoise_total" not in summary:
-        raise MeasureError(f"{path}: no onoise_total line")
-    return summary["onoise_total"]
+    _, total, devices = _devices_with_total(path, band=True)
+    return total, devices
+
+
+# noise blocks
+
+BLOCKS = ("reference", "mirror", "master", "output", "filter", "cascode_bias", "startup", "rest")
+
+# The trim resistor is RS, so it counts with the reference core. IB's PMOS
+# pair feeds only the cascode bias and counts there.
+_WHOLE_BLOCKS = {"xtrim": "reference", "xfilter": "filter", "xcascode_bias": "cascode_bias", "xstartup": "startup"}
+_REFERENCE_DEVICES = (
+    (re.compile(r"xim_(?:source|cascode)"), "mirror"),
+    (re.compile(r"xib_(?:source|cascode)"), "cascode_bias"),
+    (re.compile(r"x(?:mirror[12](?:_cascode)?|cascode[12]|core[12]_[a-z]|pbias_[a-z]+|nbias_[a-z]+)"), "reference"),
+)
+_ARRAY_DEVICE = re.compile(
+    r"x(?:(?P<master>master_(?:sink|cascode)_[a-z0-9_]+)|sink(?P<sink>\d+)[a-z]_[a-z]+"
+    r"|cascode(?P<cascode>\d+)[a-z]|(?P<dummy>dummy_[a-z0-9_]+))"
+)
+
+
+def _logical_lines(path):
+    lines = []
+    for line in _read_lines(path):
+        text = line.strip().lower()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    return lines
+
+
+class ArrayNetlist:
+    """Places the array's devices by what they connect to.
+
+    An extracted array comes back flat with renumbered devices, so names say
+    nothing. Each output's devices are joined by their inner nets and reach
+    exactly one of OUT1 to OUT8, the master's reach IM, and dummies see only
+    VSS.
+    """
+
+    def __init__(self, path, cell="rolvane_array"):
+        self.path = path
+        body = self._body(path, cell)
+        ports, elements = body[0].split()[2:], body[1:]
+
+        joined = {}
+
+        def net(name):
+            while joined.get(name, name) != name:
+                name = joined[name]
+            return name
+
+        devices = {}
+        for line in elements:
+            if line.startswith("."):
+                continue
+            tokens = [token for token in line.split() if "=" not in token]
+            kind = tokens[0][0]
+            if kind in "xm" and len(tokens) >= 3:
+                devices[tokens[0]] = tokens[1:-1]
+            elif kind == "r" and len(tokens) >= 3:
+                # Extracted wire resistance splits a net into pieces, which we rejoin.
+                first, second = net(tokens[1]), net(tokens[2])
+                if first != second:
+                    joined[second] = first
+            elif kind != "c":
+                raise MeasureError(f"{path}: cannot place the element {line!r} of {cell}")
+
+        ports = {net(port) for port in ports}
+        self.vss = net("vss")
+        identities = {net("im"): "master"}
+        identities.update({net(f"out{output}"): output for output in range(1, 9)})
+
+        # devices joined through nets that are not ports
+        group = {name: name for name in devices}
+
+        def root(name):
+            while group[name] != name:
+                name = group[name]
+            return name
+
+        owner = {}
+        for name, nodes in devices.items():
+            for node in map(net, nodes):
+                if node in ports:
+                    continue
+                if node in owner:
+                    group[root(name)] = root(owner[node])
+                else:
+                    owner[node] = name
+
+        reached = {}
+        for name, nodes in devices.items():
+            reached.setdefault(root(name), set()).update(map(net, nodes))
+        self.places = {}
+        for name in devices:
+            nodes = reached[root(name)]
+            found = {identities[node] for node in nodes if node in identities}
+            if len(found) == 1:
+                self.places[name] = found.pop()
+            elif not found and nodes == {self.vss}:
+                self.places[name] = "dummy"
+            else:
+                self.places[name] = None
+
+    @staticmethod
+    def _body(path, cell):
+        lines = _logical_lines(path)
+        for start, line in enumerate(lines):
+            fields = line.split()
+            if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == cell:
+                for end in range(start + 1, len(lines)):
+                    if lines[end].split()[0] == ".ends":
+                        return lines[start:end]
+                raise MeasureError(f"{path}: {cell} has no .ends")
+        raise MeasureError(f"{path}: no subcircuit {cell}")
+
+    def place(self, name):
+        if name not in self.places:
+            raise MeasureError(f"{self.path}: the array has no device {name}")
+        place = self.places[name]
+        if place is None:
+            raise MeasureError(f"{self.path}: cannot place the array's device {name} on the master, an output or a dummy")
+        return place
+
+
+def _array_place(device, netlist):
+    """'master', 'dummy' or the output number of one of the array's devices."""
+    match = _ARRAY_DEVICE.fullmatch(device)
+    if match:
+        if match["master"]:
+            return "master"
+        if match["dummy"]:
+            return "dummy"
+        return int(match["sink"] or match["cascode"])
+    if netlist is None:
+        raise MeasureError(f"cannot place the array's device {device}: its name is not the schematic's and no netlist was given")
+    return netlist().place(device)
+
+
+def block_of(path, output, netlist=None):
+    """The block whose noise a device is, seen from output `output`.
+
+    netlist is a callable that returns an ArrayNetlist, used only for array
+    devices whose names are not the schematic's.
+    """
+    parts = path.split(".")
+    if parts[0] != "xdut":
+        return "rest"
+    if len(parts) < 3:
+        raise MeasureError(f"cannot place {path}: it is not inside a block")
+    instance, device = parts[1], ".".join(parts[2:])
+
+    if instance in _WHOLE_BLOCKS:
+        return _WHOLE_BLOCKS[instance]
+    if instance == "xreference":
+        for pattern, block in _REFERENCE_DEVICES:
+            if pattern.fullmatch(device):
+                return block
+        raise MeasureError(f"cannot place {path}: not a device of the reference's schematic")
+    if instance == "xarray":
+        place = _array_place(device, netlist)
+        if place == "master":
+            return "master"
+        if place == "dummy":
+            return "rest"
+        if not 1 <= place <= 8:
+            raise MeasureError(f"cannot place {path}: there is no output {place}")
+        return "output" if place == output else "rest"
+    raise MeasureError(f"cannot place {path}: {instance} is not a block of rolvane")
+
+
+def block_noise(devices, total, output, where, netlist=None):
+    """Each block's noise, in the unit of `devices`, checked against the total."""
+    powers = dict.fromkeys(BLOCKS, 0.0)
+    for path, amplitude in devices.items():
+        powers[block_of(path, output, netlist)] += amplitude * amplitude
+    combined = math.sqrt(sum(powers.values()))
+    if not math.isclose(combined, total, rel_tol=1e-3):
+        raise MeasureError(f"{where}: the blocks add up to {combined:.6g} against the total {total:.6g}")
+    return {block: math.sqrt(power) for block, power in powers.items()}
 
 
 def share_name(path):
@@ -332,17 +532,31 @@ def noise(directory, outputs=8, shares=5):
     bands = [band_noise(directory / f"noise_band_{output}") for output in range(1, outputs + 1)]
 
     worst = max(range(outputs), key=lambda index: spots[index][0])
+    worst_band = max(range(outputs), key=lambda index: bands[index][0])
     ranked = sorted(spots[worst][1].items(), key=lambda item: (-item[1], item[0]))
     if len(ranked) < shares:
         raise MeasureError(f"{directory}: output {worst + 1} has only {len(ranked)} noise sources")
 
+    # The netlist is read only when an array device has a flat name.
+    netlist = functools.cache(lambda: ArrayNetlist(directory / "cells.spice"))
+
+    spot_blocks = block_noise(spots[worst][1], spots[worst][0], worst + 1, directory / f"noise_1k_{worst + 1}", netlist)
+    band_blocks = block_noise(
+        bands[worst_band][1], bands[worst_band][0], worst_band + 1, directory / f"noise_band_{worst_band + 1}", netlist
+    )
+
     figures = {
         "out_1k_pa": spots[worst][0] * 1e12,
-        "int_na": max(bands) * 1e9,
+        "int_na": bands[worst_band][0] * 1e9,
         "worst_output": worst + 1,
+        "worst_band_output": worst_band + 1,
     }
     for path, amplitude in ranked[:shares]:
         figures[share_name(path)] = amplitude * 1e12
+    for block in BLOCKS:
+        figures[f"share_{block}_1k_pa"] = spot_blocks[block] * 1e12
+    for block in BLOCKS:
+        figures[f"share_{block}_band_na"] = band_blocks[block] * 1e9
     return figures
 
 

@@ -10,7 +10,10 @@ import numpy as np
 import pytest
 
 from rolvane.measure import (
+    BLOCKS,
+    ArrayNetlist,
     MeasureError,
+    block_of,
     compliance,
     device_noise,
     noise,
@@ -285,16 +288,25 @@ def write_spot(path, amplitudes):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_band(path, output, total):
+    device = f"onoise_total.m.xdut.xarray.xsink{output}a_lower.msky130_fd_pr__nfet_01v8_lvt"
+    path.write_text(f"inoise_total = 1.0e-03\n{device} = {total:.6e}\nonoise_total = {total:.6e}\n")
+
+
 def noise_dir(tmp_path, case_output, bands):
-    """The hand-written case goes to case_output, a quieter output to the other."""
+    """The small case goes to case_output, a quieter output to the other."""
     for output in (1, 2):
         if output == case_output:
             shutil.copy(CASES / "noise_small_1k.txt", tmp_path / f"noise_1k_{output}")
         else:
-            quiet = {f"xarray.xquiet{index}": 0.5e-12 for index in range(5)}
+            parts = ("a_upper", "a_centre", "a_lower", "b_upper", "b_centre")
+            quiet = {f"xarray.xsink{output}{part}": 0.5e-12 for part in parts}
             write_spot(tmp_path / f"noise_1k_{output}", quiet)
-        (tmp_path / f"noise_band_{output}").write_text(f"onoise_total = {bands[output - 1]:.6e}\n")
+        write_band(tmp_path / f"noise_band_{output}", output, bands[output - 1])
     return tmp_path
+
+
+BLOCK_FIGURES = {f"share_{block}_{span}" for block in BLOCKS for span in ("1k_pa", "band_na")}
 
 
 EXPECTED_SHARES = [
@@ -325,7 +337,8 @@ def test_noise_worst_output_and_shares(tmp_path, case_output, bands):
     assert result["out_1k_pa"] == pytest.approx(math.sqrt(2.68), rel=1e-6)
     assert result["int_na"] == pytest.approx(0.12, rel=1e-9)
     assert result["worst_output"] == case_output
-    shares = [(name, value) for name, value in result.items() if name.startswith("share_")]
+    assert result["worst_band_output"] == bands.index(max(bands)) + 1
+    shares = [(name, value) for name, value in result.items() if name.startswith("share_") and name not in BLOCK_FIGURES]
     assert [name for name, _ in shares] == [name for name, _ in EXPECTED_SHARES]
     assert [value for _, value in shares] == pytest.approx([value for _, value in EXPECTED_SHARES], rel=1e-9)
 
@@ -376,6 +389,162 @@ def test_noise_fails_without_band_total(tmp_path):
         noise(directory, outputs=2)
 
 
+# noise blocks
+
+# Figures of the tt run that the two cases were trimmed from, output 1
+TT_SPOT_PA = {
+    "reference": 1.36822, "mirror": 0.491584, "master": 0.723847, "output": 1.02392,
+    "filter": 0.365186, "cascode_bias": 0.00172303, "startup": 0.000160262, "rest": 0.00133294,
+}
+TT_BAND_NA = {
+    "reference": 0.0679368, "mirror": 0.0176562, "master": 0.0542066, "output": 0.076674,
+    "filter": 0.00816214, "cascode_bias": 2.0173e-05, "startup": 3.00074e-06, "rest": 1.50747e-05,
+}
+
+
+def tt_dir(tmp_path, band="noise_tt_band.txt"):
+    shutil.copy(CASES / "noise_tt_1k.txt", tmp_path / "noise_1k_1")
+    shutil.copy(CASES / band, tmp_path / "noise_band_1")
+    return tmp_path
+
+
+def test_noise_blocks_of_tt_run(tmp_path):
+    result = noise(tt_dir(tmp_path), outputs=1)
+    assert result["out_1k_pa"] == pytest.approx(1.95433, rel=1e-5)
+    assert result["int_na"] == pytest.approx(0.11752, rel=1e-5)
+    for block in BLOCKS:
+        assert result[f"share_{block}_1k_pa"] == pytest.approx(TT_SPOT_PA[block], rel=1e-5)
+        assert result[f"share_{block}_band_na"] == pytest.approx(TT_BAND_NA[block], rel=1e-5)
+    spot_power = sum(result[f"share_{block}_1k_pa"] ** 2 for block in BLOCKS)
+    assert math.sqrt(spot_power) == pytest.approx(result["out_1k_pa"], rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "path, output, block",
+    [
+        ("xdut.xreference.xcore1_c", 1, "reference"),
+        ("xdut.xreference.xnbias_rd", 1, "reference"),
+        ("xdut.xtrim.xswitch4", 1, "reference"),
+        ("xdut.xreference.xim_cascode", 1, "mirror"),
+        ("xdut.xreference.xib_source", 1, "cascode_bias"),
+        ("xdut.xcascode_bias.xlevel_upper", 1, "cascode_bias"),
+        ("xdut.xarray.xmaster_cascode_d", 3, "master"),
+        ("xdut.xarray.xsink3b_centre", 3, "output"),
+        ("xdut.xarray.xcascode3a", 3, "output"),
+        ("xdut.xarray.xsink3b_centre", 4, "rest"),
+        ("xdut.xarray.xdummy_cascode_left", 3, "rest"),
+        ("xdut.xfilter.xresistor", 1, "filter"),
+        ("xdut.xstartup.xsense", 1, "startup"),
+        ("xload5.xgate_a", 5, "rest"),
+        ("rtie4", 1, "rest"),
+    ],
+)
+def test_block_of_schematic_names(path, output, block):
+    assert block_of(path, output) == block
+
+
+@pytest.mark.parametrize(
+    "path",
+    ["xdut.xspare.xsense", "xdut.xreference.xmystery", "xdut.xarray.xsink9a_lower", "xdut.xarray.x12", "xdut.rstray"],
+)
+def test_block_of_refuses_unknown_devices(path):
+    with pytest.raises(MeasureError, match="cannot place"):
+        block_of(path, 1)
+
+
+def test_noise_fails_on_garbled_band_case(tmp_path):
+    with pytest.raises(MeasureError, match="xarr is not a block"):
+        noise(tt_dir(tmp_path, "noise_garbled_band.txt"), outputs=1)
+
+
+# An extracted array comes back flat, with renumbered devices and inner nets.
+def flat_array(path):
+    """Rename the schematic array's devices and inner nets; return the new names in order."""
+    ports = set()
+    nets, names, lines = {}, [], []
+    for line in (ROOT / "spice" / "rolvane_array.spice").read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == ".subckt":
+            ports = set(fields[2:])
+            lines.append(line)
+        elif fields[0].lower().startswith("x"):
+            name = f"X{len(names)}"
+            names.append(fields[0].lower())
+            nodes = [node if node in ports else nets.setdefault(node, f"a_{len(nets)}#") for node in fields[1:5]]
+            lines.append(" ".join([name, *nodes, *fields[5:]]))
+        else:
+            lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return {old: f"x{index}" for index, old in enumerate(names)}
+
+
+def test_array_netlist_places_flat_devices_as_the_schematic(tmp_path):
+    renamed = flat_array(tmp_path / "cells.spice")
+    netlist = ArrayNetlist(tmp_path / "cells.spice")
+    for old, new in renamed.items():
+        for output in (1, 8):
+            assert block_of(f"xdut.xarray.{new}", output, lambda: netlist) == block_of(f"xdut.xarray.{old}", output)
+
+
+def test_noise_blocks_with_flat_array(tmp_path):
+    (tmp_path / "named").mkdir()
+    named = noise(tt_dir(tmp_path / "named"), outputs=1)
+    flat = tmp_path / "flat"
+    flat.mkdir()
+    renamed = flat_array(flat / "cells.spice")
+    for case, target in (("noise_tt_1k.txt", "noise_1k_1"), ("noise_tt_band.txt", "noise_band_1")):
+        text = (CASES / case).read_text()
+        for old, new in renamed.items():
+            text = text.replace(f".xdut.xarray.{old}.", f".xdut.xarray.{new}.")
+        (flat / target).write_text(text)
+    result = noise(flat, outputs=1)
+    assert {name: result[name] for name in BLOCK_FIGURES} == pytest.approx({name: named[name] for name in BLOCK_FIGURES})
+
+
+def test_noise_flat_array_needs_netlist(tmp_path):
+    renamed = flat_array(tmp_path / "flat.spice")
+    shutil.copy(CASES / "noise_tt_1k.txt", tmp_path / "noise_1k_1")
+    text = (CASES / "noise_tt_band.txt").read_text()
+    (tmp_path / "noise_band_1").write_text(text.replace(".xarray.xcascode1a.", f".xarray.{renamed['xcascode1a']}."))
+    with pytest.raises(MeasureError, match="cells.spice"):
+        noise(tmp_path, outputs=1)
+
+
+def body_on_out2(text):
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields[0] == "X3":
+            fields[4] = "OUT2"
+            lines[index] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (body_on_out2, "cannot place the array's device x3"),
+        (lambda text: text.replace("X3 ", "D3 ", 1), "cannot place the element"),
+        (lambda text: text.replace(".ends", "* .ends"), "no .ends"),
+    ],
+    ids=["master joined to an output", "unknown element", "no ends"],
+)
+def test_array_netlist_refuses_garbled_netlist(tmp_path, change, message):
+    flat_array(tmp_path / "cells.spice")
+    path = tmp_path / "cells.spice"
+    path.write_text(change(path.read_text()))
+    with pytest.raises(MeasureError, match=message):
+        ArrayNetlist(path).place("x3")
+
+
+def test_array_netlist_refuses_absent_device(tmp_path):
+    flat_array(tmp_path / "cells.spice")
+    with pytest.raises(MeasureError, match="no device x999"):
+        ArrayNetlist(tmp_path / "cells.spice").place("x999")
+
+
 # command line
 
 def test_cli_settle(tmp_path):
@@ -405,7 +574,7 @@ def test_cli_compliance_and_noise(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert figures["worst_output"] == 2
-    assert len(figures) == 8
+    assert len(figures) == 4 + 5 + 2 * len(BLOCKS)
 
 
 def test_cli_failure_is_quiet_on_stdout(tmp_path):
