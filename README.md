@@ -54,6 +54,35 @@ search finds at 27 C and 1.8 V (16 at tt, 23 at ss_cold and 6 at ff_hot).
 The verdict of that run is SIGNOFF OPEN. The open items, with their reasons,
 are in [signoff/pending](signoff/pending).
 
+### Noise by block
+
+The noise bench also prints each block's share of the worst output, at 1 kHz
+(`share_BLOCK_1k_pa`) and over 0.5 to 500 Hz (`share_BLOCK_band_na`). The
+blocks add up in power to the output's total. The trim resistor is RS, so it
+counts with the reference core, and the PMOS pair that feeds IB counts with
+the cascode bias. The master holds its four sink strings and four cascodes,
+and the output holds the worst output's own two strings and two cascode
+halves. The figures below come from `signoff sim signoff/rolvane.toml noise
+--corner CORNER -j 1` at commit fd4379b, on the schematic netlists. The eight
+outputs agree to ten digits there, so which one counts as the worst (output 6
+at ss_cold at 1 kHz, output 1 otherwise) is a matter of rounding.
+
+| block | 1 kHz, tt | ss_cold | ff_hot | band, tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| reference core and trim resistor | 1.368 | 1.197 | 1.604 | 0.0679 | 0.0567 | 0.0827 |
+| PMOS mirror output to IM | 0.492 | 0.455 | 0.534 | 0.0177 | 0.0167 | 0.0187 |
+| master | 0.724 | 0.641 | 0.813 | 0.0542 | 0.0461 | 0.0627 |
+| output sink and cascode | 1.024 | 0.906 | 1.150 | 0.0767 | 0.0652 | 0.0886 |
+| filter | 0.365 | 0.355 | 0.370 | 0.0082 | 0.0079 | 0.0083 |
+| cascode bias | 0.002 | 0.002 | 0.002 | below 0.0001 | below 0.0001 | below 0.0001 |
+| start-up | below 0.001 | below 0.001 | 0.007 | below 0.0001 | below 0.0001 | 0.0002 |
+| rest (other outputs, dummies, load pairs) | 0.001 | 0.001 | 0.001 | below 0.0001 | below 0.0001 | below 0.0001 |
+| total | 1.954 | 1.731 | 2.231 | 0.1175 | 0.0997 | 0.1380 |
+
+The 1 kHz columns are in pA/rtHz and the band columns in nA rms. The
+reference core leads at 1 kHz, and over the band the output's own sinks lead
+just ahead of the reference core.
+
 ## Ports
 
 | port | kind | function |
