@@ -14,7 +14,15 @@ CROSSING_CORNERS := ss_hot ff_hot_low_supply ss_cold_res_low ff_hot_res_high
 CROSSING_BENCHES := compliance startup noise supply match dc trim
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(corner)-$(bench)))
 
-.PHONY: typical test signoff crossings clean $(CROSSING_RUNS)
+# mismatch at tt, fixed seed
+SEED := 1
+SAMPLES := 200
+# Every compliance sample sweeps 291 operating points, each through gmin
+# stepping, at about 3 minutes a sample, so 50 samples take an hour on 3 cores.
+COMPLIANCE_SAMPLES := 50
+MISMATCH_RUNS := mismatch-trim mismatch-supply mismatch-startup mismatch-compliance
+
+.PHONY: typical test signoff crossings mismatch clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
 
 # the generator at tt: eight currents, supply current and noise
 typical:
@@ -33,6 +41,22 @@ $(CROSSING_RUNS): crossing-%:
 	mkdir -p $(OUT)/crossings
 	signoff sim $(CROSSINGS) $(lastword $(subst -, ,$*)) --corner $(patsubst %-$(lastword $(subst -, ,$*)),%,$*) \
 		-j $(JOBS) --out $(OUT)/crossings/$* | tee $(OUT)/crossings/$*.log
+
+mismatch: $(MISMATCH_RUNS)
+
+mismatch-trim mismatch-supply mismatch-startup: mismatch-%:
+	mkdir -p $(OUT)/mismatch
+	signoff sim $(CONFIG) $* --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) \
+		--out $(OUT)/mismatch/$* | tee $(OUT)/mismatch/$*.log
+	$(PYTHON) -m rolvane.mismatch $(OUT)/mismatch/$* $* --samples $(SAMPLES) | tee $(OUT)/mismatch/$*.rst
+
+# The compliance row is judged at 1.62 V, so its samples are too.
+mismatch-compliance:
+	mkdir -p $(OUT)/mismatch
+	signoff sim $(CONFIG) compliance --corner tt --at vdd=1.62 --samples $(COMPLIANCE_SAMPLES) --seed $(SEED) \
+		-j $(JOBS) --out $(OUT)/mismatch/compliance | tee $(OUT)/mismatch/compliance.log
+	$(PYTHON) -m rolvane.mismatch $(OUT)/mismatch/compliance compliance --samples $(COMPLIANCE_SAMPLES) \
+		| tee $(OUT)/mismatch/compliance.rst
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+cd /work && python3 -m rolvane.measure compliance output_sweep
