@@ -18,9 +18,6 @@ CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING
 # mismatch at tt, fixed seed
 SEED := 1
 SAMPLES := 200
-# Every compliance sample sweeps 291 operating points, each through gmin
-# stepping, at about 3 minutes a sample, so 50 samples take an hour on 3 cores.
-COMPLIANCE_SAMPLES := 50
 MISMATCH_RUNS := mismatch-trim mismatch-supply mismatch-startup mismatch-compliance
 
 .PHONY: typical test layout signoff crossings mismatch clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
@@ -57,18 +54,26 @@ $(CROSSING_RUNS): crossing-%: $(GDS)
 
 mismatch: $(MISMATCH_RUNS)
 
-mismatch-trim mismatch-supply mismatch-startup: mismatch-%: $(GDS)
+mismatch-trim mismatch-supply: mismatch-%: $(GDS)
 	mkdir -p $(OUT)/mismatch
 	signoff sim $(CONFIG) $* --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) \
 		--out $(OUT)/mismatch/$* | tee $(OUT)/mismatch/$*.log
 	$(PYTHON) -m rolvane.mismatch $(OUT)/mismatch/$* $* --samples $(SAMPLES) | tee $(OUT)/mismatch/$*.rst
 
+# The start-up must land in the running state in every sample at both ends of
+# the temperature range too.
+mismatch-startup: $(GDS)
+	mkdir -p $(OUT)/mismatch
+	signoff sim $(CONFIG) startup --corner tt --at temp=-20,27,85 --samples $(SAMPLES) --seed $(SEED) \
+		-j $(JOBS) --out $(OUT)/mismatch/startup | tee $(OUT)/mismatch/startup.log
+	$(PYTHON) -m rolvane.mismatch $(OUT)/mismatch/startup startup --samples $(SAMPLES) | tee $(OUT)/mismatch/startup.rst
+
 # The compliance row is judged at 1.62 V, so its samples are too.
 mismatch-compliance: $(GDS)
 	mkdir -p $(OUT)/mismatch
-	signoff sim $(CONFIG) compliance --corner tt --at vdd=1.62 --samples $(COMPLIANCE_SAMPLES) --seed $(SEED) \
+	signoff sim $(CONFIG) compliance --corner tt --at vdd=1.62 --samples $(SAMPLES) --seed $(SEED) \
 		-j $(JOBS) --out $(OUT)/mismatch/compliance | tee $(OUT)/mismatch/compliance.log
-	$(PYTHON) -m rolvane.mismatch $(OUT)/mismatch/compliance compliance --samples $(COMPLIANCE_SAMPLES) \
+	$(PYTHON) -m rolvane.mismatch $(OUT)/mismatch/compliance compliance --samples $(SAMPLES) \
 		| tee $(OUT)/mismatch/compliance.rst
 
 clean:

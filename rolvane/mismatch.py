@@ -76,6 +76,11 @@ def read_sample(folder):
     return figures
 
 
+def point_of(label):
+    """The operating point a sample folder belongs to: its name before `_sample_`."""
+    return label.rsplit("_sample_", 1)[0]
+
+
 def sample_folders(run, bench):
     bench_folder = Path(run) / "spec" / bench
     if not bench_folder.is_dir():
@@ -87,9 +92,17 @@ def sample_folders(run, bench):
 
 
 def collect(run, bench, samples=None):
+    """Every sample's figures, keyed by folder name; `samples` is the count at each point."""
     folders = sample_folders(run, bench)
-    if samples is not None and len(folders) != samples:
-        raise MeasureError(f"{Path(run) / 'spec' / bench}: {len(folders)} sample runs, expected {samples}")
+    if samples is not None:
+        counts = {}
+        for folder in folders:
+            counts[point_of(folder.name)] = counts.get(point_of(folder.name), 0) + 1
+        for point, count in counts.items():
+            if count != samples:
+                raise MeasureError(
+                    f"{Path(run) / 'spec' / bench}: {count} sample runs at {point}, expected {samples}"
+                )
 
     # Read every sample before giving up, so that all void samples are named.
     figures, voids = {}, []
@@ -107,6 +120,14 @@ def collect(run, bench, samples=None):
         if missing:
             raise MeasureError(f"{folder}: no {', '.join(missing)}")
     return figures, names
+
+
+def by_point(figures):
+    """The samples split by operating point, in the order the folders sort."""
+    points = {}
+    for label, sample in figures.items():
+        points.setdefault(point_of(label), {})[label] = sample
+    return points
 
 
 def spreads(figures, names):
@@ -167,7 +188,12 @@ def main(argv=None):
         print(f"mismatch {args.bench}: {exc}", file=sys.stderr)
         return 1
 
-    print(table(args.bench, spreads(figures, names)))
+    # Samples at different points (temperatures, supplies) are never pooled.
+    tables = [
+        f"{point}\n\n{table(args.bench, spreads(samples, names))}"
+        for point, samples in by_point(figures).items()
+    ]
+    print("\n\n".join(tables))
     return 0
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from rolvane.measure import MeasureError
-from rolvane.mismatch import collect, spreads
+from rolvane.mismatch import by_point, collect, spreads
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).resolve().parent / "cases" / "mismatch_run"
@@ -106,7 +106,7 @@ def test_missing_figure_fails(run):
 
 
 def test_wrong_sample_count_fails():
-    with pytest.raises(MeasureError, match="3 sample runs, expected 200"):
+    with pytest.raises(MeasureError, match="3 sample runs at tt_vdd_1.62, expected 200"):
         collect(CASE, "compliance", samples=200)
 
 
@@ -120,3 +120,41 @@ def test_run_without_samples_fails(run):
         shutil.rmtree(sample(run, seed))
     with pytest.raises(MeasureError, match="no sample runs"):
         collect(run, "compliance")
+
+
+# samples at two operating points
+
+def second_point(run):
+    """The three samples again, as if run at 1.98 V, with every mean 1 uA higher."""
+    for seed in (10001, 10002, 10003):
+        copy = run / "spec" / "compliance" / f"tt_vdd_1.98_sample_{seed}"
+        shutil.copytree(sample(run, seed), copy)
+        log = copy / "run.log"
+        text = log.read_text()
+        for old, new in (("mean_ua = 5.0", "mean_ua = 6.0"), ("mean_ua = 5.1", "mean_ua = 6.1"),
+                         ("mean_ua = 4.9", "mean_ua = 5.9")):
+            text = text.replace(old, new)
+        log.write_text(text)
+
+
+def test_points_are_counted_and_kept_apart(run):
+    second_point(run)
+    figures, names = collect(run, "compliance", samples=3)
+    points = by_point(figures)
+    assert list(points) == ["tt_vdd_1.62", "tt_vdd_1.98"]
+    means = {point: {row.name: row for row in spreads(samples, names)}["mean_ua"] for point, samples in points.items()}
+    assert means["tt_vdd_1.62"].mean == pytest.approx(5.0)
+    assert means["tt_vdd_1.98"].mean == pytest.approx(6.0)
+    assert means["tt_vdd_1.98"].sigma == pytest.approx(0.1)
+
+    result = run_cli(run, "compliance", "--samples", 3)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "tt_vdd_1.62"
+    assert "tt_vdd_1.98" in result.stdout.splitlines()
+
+
+def test_short_point_fails_and_is_named(run):
+    second_point(run)
+    shutil.rmtree(run / "spec" / "compliance" / "tt_vdd_1.98_sample_10002")
+    with pytest.raises(MeasureError, match="2 sample runs at tt_vdd_1.98, expected 3"):
+        collect(run, "compliance", samples=3)
