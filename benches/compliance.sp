@@ -14,7 +14,11 @@ if -i(vsense1) < 1u
   echo Error: the operating point is the zero-current state
 end
 
-dc vcm 0.5 1.95 0.005
+* 20 mV steps. Under the HSPICE compatibility mode that signoff sets, every
+* sweep point of this circuit falls back to gmin stepping, about a second a
+* point. The script interpolates linearly between points: at tt the 20 mV
+* steps moved dev_pct by 3e-5 of a percentage point against 5 mV steps.
+dc vcm 0.5 1.96 0.02
 let vout1 = v(out1)
 let vout2 = v(out2)
 let vout3 = v(out3)
