@@ -28,31 +28,49 @@ the switches of the reference resistor directly.
 
 ## Results
 
-The figures below come from `signoff run signoff/rolvane.toml` (signoff
-1.6c) as `.ci/run` ran it on a fresh clone of commit affde42. Every figure is
-from the schematic netlists with estimated wire loads. No block is drawn yet,
-so nothing is extracted. Rows marked trimmed use the code that the bench's own
+The figures below come from `.ci/run` on a fresh clone of commit 0c16087
+(signoff 1.6c, ngspice 45), which ran `signoff run` on every configuration
+in `signoff/`. Every bench of `signoff/rolvane.toml` simulates the output
+array and the cascode bias from their extracted netlists (Magic, capacitance
+only) and the reference, start-up, trim and filter from their schematics,
+with estimated loads on the wires between those four. Because four blocks
+have no layout, signoff marks each of these rows "met on the schematic".
+Rows 1, 2 and 5 are set by the drawn array and cascode bias, whose extracted
+netlists they simulate. Rows marked trimmed use the code that the bench's own
 search finds at 27 C and 1.8 V (16 at tt, 23 at ss_cold and 6 at ff_hot).
 
 | row | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|
-| 1. noise_1k, output current noise at 1 kHz, worst output (trimmed) | at most 3.0 | 2.19 | 1.92 | 2.51 | pA/rtHz |
-| 2. compliance, current change for 0.4 to 1.3 V out at 1.62 V (trimmed) | at most 1.0 | 0.095 | 0.129 | 0.092 | % |
-| 3. supply, current change for 1.62 to 1.98 V (trimmed) | at most 0.5 | 0.044 | 0.066 | 0.088 | % |
-| 4. trim_mean, mean error after trim at 27 C | at most 3.0 | 0.10 | 1.14 | 0.34 | % |
-| 5. match_1 to match_8, deviation from the mean, sigma of 50 samples | at most 0.5 | 0.106 to 0.185 | | | % |
-| 6. settle, 10 us ramp, worst of -20, 27 and 85 C (trimmed) | at most 5 | 0.022 | 0.025 | 0.022 | ms |
-| 7. idd, supply current less the outputs | at most 50 | 43.6 | | | uA |
-| function_tt_low and function_tt_high, outputs at code 16 | 4.75 to 5.25 | 4.995 | | | uA |
-| function_low and function_high, outputs at code 16 | 2.5 to 10 | 4.995 | 3.416 | 7.846 | uA |
-| startup_slow, least output 5 ms after a 10 ms ramp, worst of three temperatures | at least 2.5 | 4.16 | 4.11 | 4.17 | uA |
-| startup_idle, start-up supply current once running | at most 100 | 22.0 | 15.2 | 32.0 | nA |
-| supply_ss_hot, row 3 at ss and 85 C (own row) | at most 0.5 | | 0.083 | | % |
+| 1. noise_1k, output current noise at 1 kHz, worst output (trimmed) | at most 3.0 | 1.954 | 1.731 | 2.231 | pA/rtHz |
+| 2. compliance, current change for 0.4 to 1.3 V out at 1.62 V (trimmed) | at most 1.0 | 0.087 | 0.121 | 0.084 | % |
+| 3. supply, current change for 1.62 to 1.98 V (trimmed) | at most 0.5 | 0.043 | 0.066 | 0.089 | % |
+| 4. trim_mean, mean error after trim at 27 C | at most 3.0 | 0.54 | 0.55 | 0.99 | % |
+| 5. match_1 to match_8, deviation from the mean, sigma of 50 samples | at most 0.5 | 0.088 to 0.132 | | | % |
+| 6. settle, 10 us ramp, worst of -20, 27 and 85 C (trimmed) | at most 5 | 0.028 | 0.030 | 0.028 | ms |
+| 7. idd, supply current less the outputs | at most 50 | 43.9 | | | uA |
+| function_tt_low and function_tt_high, outputs at code 16 | 4.75 to 5.25 | 5.027 | | | uA |
+| function_low and function_high, outputs at code 16 | 2.5 to 10 | 5.027 | 3.428 | 7.918 | uA |
+| startup_slow, least output 5 ms after a 10 ms ramp, worst of three temperatures | at least 2.5 | 4.17 | 4.13 | 4.19 | uA |
+| startup_idle, start-up supply current once running | at most 100 | 22.1 | 15.3 | 32.2 | nA |
+| supply_ss_hot, row 3 at ss and 85 C (own row) | at most 0.5 | | 0.087 | | % |
+| trim_mean_samples, row 4 in each of 30 mismatch samples (own row) | at most 3.0 | 1.42 | | | % |
+| startup_slow_samples, startup_slow at -20 C in each of 30 mismatch samples (own row) | at least 2.5 | 4.08 | | | uA |
 | model_agreement | at most 1.0 | not built | | | % |
-| noise_integrated, 0.5 to 500 Hz, worst output (stretch) | at most 0.15 | 0.164 | 0.137 | 0.194 | nA rms |
+| noise_integrated, 0.5 to 500 Hz, worst output (stretch) | at most 0.15 | 0.118 | 0.100 | 0.138 | nA rms |
 
-The verdict of that run is SIGNOFF OPEN. The open items, with their reasons,
-are in [signoff/pending](signoff/pending).
+The verdict of that run for `signoff/rolvane.toml` is SIGNOFF OPEN, and the
+open items, with their reasons, are in [signoff/pending](signoff/pending).
+The same run signed off each drawn cell alone from its extracted netlist,
+with SIGNOFF PASS for both:
+
+| configuration | row | limit | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| signoff/rolvane_array.toml | array_ratio, each output against half the master's current, 0.4 to 1.3 V out | at most 1.0 | 0.055 | 0.077 | 0.041 | % |
+| signoff/rolvane_casbias.toml | sink_margin, sink drain voltage over its saturation voltage | 20 to 100 | 37.5 | 35.0 | 39.2 | mV |
+
+The rows and their reasons at the corner crossings are in
+[doc/crossings.rst](doc/crossings.rst), and the trimmed figures over 200
+mismatch samples in [doc/mismatch.rst](doc/mismatch.rst).
 
 ### Noise by block
 
@@ -158,8 +176,10 @@ at once.
 ## Tools
 
 The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3 with
-numpy, scipy and pytest, and `signoff`, the sign-off command of this
-workplace. `signoff run` simulates every bench at the corners of
+numpy, scipy and pytest, the klayout Python module (`make layout` runs
+`$PYTHON_EXE`, or `python3` where none is named), and `signoff`, the sign-off
+command of this workplace, which runs Magic, netgen and KLayout for the drawn
+cells. `signoff run` simulates every bench at the corners of
 `signoff/rolvane.limits.toml` and holds each figure to its row. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
