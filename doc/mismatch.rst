@@ -52,8 +52,9 @@ trim code                                        15.95   0.22    15, 16
 The search lands on code 16 in 190 samples and on code 15 in the other 10.
 The worst sample's mean error, 1.67%, is above half an LSB (about 1.4% at
 tt), because the step between codes 15 and 16 is the trim resistor's major
-carry. There the four units of bit 4 take over from the seven and a half of
-bits 0 to 3, and their mismatch adds up. In the worst sample the mean is
+carry. There the four series units of bit 4 take over from bits 0 to 3,
+nine units that add up to 3.75 in series and parallel, and the mismatch of
+all thirteen adds up in one step. In the worst sample the mean is
 4.907 uA at code 15 and 5.083 uA at code 16, a step of 3.6% against 2.8%
 without mismatch, so neither code comes closer than 1.67%. This is within a
 factor of two of the limit, so the own row trim_mean_samples of
