@@ -20,7 +20,7 @@ SEED := 1
 SAMPLES := 200
 MISMATCH_RUNS := mismatch-trim mismatch-supply mismatch-startup mismatch-compliance
 
-.PHONY: typical test layout signoff crossings mismatch clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
+.PHONY: typical test layout signoff crossings mismatch datasheet clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
 
 # the generator at tt: eight currents, supply current and noise
 typical: $(GDS)
@@ -75,6 +75,20 @@ mismatch-compliance: $(GDS)
 		-j $(JOBS) --out $(OUT)/mismatch/compliance | tee $(OUT)/mismatch/compliance.log
 	$(PYTHON) -m rolvane.mismatch $(OUT)/mismatch/compliance compliance --samples $(SAMPLES) \
 		| tee $(OUT)/mismatch/compliance.rst
+
+# datasheet curves, outside CI
+CURVES := doc/plots/curves.toml
+SHEET := $(OUT)/datasheet
+CORNERS := tt,ss_cold,ff_hot
+
+datasheet: $(GDS)
+	mkdir -p $(SHEET)
+	signoff sim $(CURVES) curve_output curve_noise curve_trim --corner $(CORNERS) -j $(JOBS) \
+		--out $(SHEET)/corners | tee $(SHEET)/corners.log
+	signoff sim $(CURVES) curve_codes curve_gm --corner tt -j $(JOBS) --out $(SHEET)/typical | tee $(SHEET)/typical.log
+	signoff sim $(CURVES) curve_startup --corner ss_cold -j $(JOBS) --out $(SHEET)/startup | tee $(SHEET)/startup.log
+	signoff sim $(CURVES) match --corner tt --samples 50 -j $(JOBS) --out $(SHEET)/match | tee $(SHEET)/match.log
+	$(PYTHON) doc/plots/plot.py $(SHEET) doc/plots
 
 clean:
 	rm -rf build
