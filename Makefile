@@ -83,8 +83,10 @@ CORNERS := tt,ss_cold,ff_hot
 
 datasheet: $(GDS)
 	mkdir -p $(SHEET)
-	signoff sim $(CURVES) curve_output curve_noise curve_trim --corner $(CORNERS) -j $(JOBS) \
+	signoff sim $(CURVES) curve_output curve_noise --corner $(CORNERS) -j $(JOBS) \
 		--out $(SHEET)/corners | tee $(SHEET)/corners.log
+	signoff sim $(CURVES) curve_trim --corner $(CORNERS) --at temp=27 --at vdd=1.8 -j $(JOBS) \
+		--out $(SHEET)/trim | tee $(SHEET)/trim.log
 	signoff sim $(CURVES) curve_codes curve_gm --corner tt -j $(JOBS) --out $(SHEET)/typical | tee $(SHEET)/typical.log
 	signoff sim $(CURVES) curve_startup --corner ss_cold -j $(JOBS) --out $(SHEET)/startup | tee $(SHEET)/startup.log
 	signoff sim $(CURVES) match --corner tt --samples 50 -j $(JOBS) --out $(SHEET)/match | tee $(SHEET)/match.log

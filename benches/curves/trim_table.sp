@@ -1,4 +1,4 @@
-* Rolvane eight-output mean at every trim code, 27 C and 1.8 V at the corner's process
+* Rolvane eight-output mean at every trim code
 
 .include ../harness.spice
 .param vdd=1.8
@@ -10,8 +10,6 @@ let mean_iout = vector(32) * 0
 foreach trim_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $trim_code
   reset
-  option temp=27
-  alter vdd dc = 1.8
   op
   let mean_iout[$trim_code] = -(i(vsense1)+i(vsense2)+i(vsense3)+i(vsense4)+i(vsense5)+i(vsense6)+i(vsense7)+i(vsense8))/8
   if mean_iout[$trim_code] < 1u
