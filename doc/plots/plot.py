@@ -73,19 +73,23 @@ def plot_output(run, folder):
 # supply and temperature at three codes
 
 def plot_codes(run, folder):
-    figure, (supply, temperature) = plt.subplots(1, 2, figsize=(8.0, 3.8), sharey=True)
+    figure, (supply, temperature) = plt.subplots(1, 2, figsize=(8.0, 3.8))
     for code, colour in CODE_COLOURS.items():
         data = curve(run, "curve_codes", "tt", f"supply_code{code}", ["v-sweep", "mean_iout"])
-        supply.plot(data["v-sweep"], data["mean_iout"] * 1e6, marker=".", color=colour, label=f"code {code}")
+        nominal = value_at(data["v-sweep"], data["mean_iout"], 1.8)
+        change = 100 * (data["mean_iout"] / nominal - 1)
+        supply.plot(data["v-sweep"], change, marker=".", color=colour, label=f"code {code}")
         data = curve(run, "curve_codes", "tt", f"temperature_code{code}", ["temp-sweep", "mean_iout"])
         temperature.plot(data["temp-sweep"], data["mean_iout"] * 1e6, marker=".", color=colour, label=f"code {code}")
     supply.set_xlabel("supply (V)")
-    supply.set_ylabel("eight-output mean (uA)")
+    supply.set_ylabel("eight-output mean, change from 1.8 V (%)")
     supply.set_title("Against supply, 27 C")
     temperature.set_xlabel("temperature (C)")
+    temperature.set_ylabel("eight-output mean (uA)")
     temperature.set_title("Against temperature, 1.8 V")
     for axes in (supply, temperature):
         axes.grid(True, linewidth=0.3)
+    supply.legend(loc="lower right")
     temperature.legend(loc="upper left")
     save(figure, folder, "supply_temperature.png", "extracted array and cascode bias, tt")
 
