@@ -20,7 +20,7 @@ SEED := 1
 SAMPLES := 200
 MISMATCH_RUNS := mismatch-trim mismatch-supply mismatch-startup mismatch-compliance
 
-.PHONY: typical test layout signoff crossings mismatch clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
+.PHONY: typical test layout model signoff crossings mismatch clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
 
 # the generator at tt: eight currents, supply current and noise
 typical: $(GDS)
@@ -40,6 +40,13 @@ layout:
 # the benches simulate the extracted cells, so the runs below need the GDS
 $(GDS) &: layout/core.py layout/placement.py
 	$(PYTHON_EXE) layout/core.py build/gds
+
+# Verilog-A model, compiled by OpenVAF
+model: build/rolvane.osdi
+
+build/rolvane.osdi: model/rolvane.va
+	@mkdir -p build
+	openvaf model/rolvane.va -o build/rolvane.osdi
 
 signoff:
 	signoff run $(CONFIG)

@@ -86,8 +86,10 @@ this project that covers it. Rows named here are rows of
      - high
      - ln I quadratic in ln R, R(code) with each closed switch's
        on-resistance, and a code-dependent temperature coefficient.
-     - Row model_agreement. The model and its bench are not built yet, and
-       the row stands in signoff/pending.
+     - Row model_agreement at tt over the 32 codes. The model bench prints
+       the worst code's error (``err_pct``) and the code where it occurs
+       (``err_code``), 0.51% at code 6 at tt. The planted slip of one unit
+       in trim segment bit3 must fail the row.
    * - 9
      - LVS of rolvane_array: a dummy string with a floating middle diffusion
        merges its gates into one extra device.

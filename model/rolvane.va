@@ -1,0 +1,136 @@
+// Rolvane current model: eight 5 uA sinks set by a five-bit trim code
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T4, VDD, VSS);
+    inout OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8;
+    input T0, T1, T2, T3, T4;
+    inout VDD, VSS;
+    electrical OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8;
+    electrical T0, T1, T2, T3, T4, VDD, VSS;
+    electrical shared;
+
+    // Defaults were written by python3 -m rolvane.model defaults from the
+    // fit of the model bench at tt (signoff sim signoff/rolvane.toml model
+    // --corner tt, see the model document for the commit).
+
+    // trim resistor units
+    parameter real r_unit = 1249.79 from (0:inf);
+    parameter real r_fixed = 3939.77 from (0:inf);
+    parameter real r_on = 5.43964 from (0:inf);
+
+    // current against trim, temperature and supply
+    parameter real i16 = 5.02818e-06 from (0:inf);
+    parameter real alpha = 1.78989;
+    parameter real beta = 0.0139372;
+    parameter real a1 = 0.00362571;
+    parameter real g = -0.00121594;
+    parameter real a2 = -7.87242e-06;
+    parameter real s = 0.00118445;
+
+    // output voltage
+    parameter real lambda = 0.000789989;
+    parameter real v_knee = 0.109398 from (0:inf);
+    parameter real knee_order = 1.0958 from [1:inf);
+
+    // supply current of the internal branches
+    parameter real idd = 4.39145e-05 from [0:inf);
+
+    // noise at each output
+    parameter real shared_white = 1.74919e-24 from [0:inf);
+    parameter real shared_flicker = 1.02181e-21 from [0:inf);
+    parameter real own_white = 2.12737e-25 from [0:inf);
+    parameter real own_flicker = 8.35675e-22 from [0:inf);
+
+    // The pins are read with a 20 mV wide tanh, steep enough for a static
+    // pin and smooth for the solver.
+    localparam real v_pin = 0.02;
+
+    real vdd_half, b0, b1, b2, b3, b4;
+    real seg4, seg3, seg2, seg1, seg0, r_code, r_16, x, dt, i_core;
+
+    analog function real closed;
+        input segment, switch, bit;
+        real segment, switch, bit;
+        closed = segment * (1 - bit) + bit * segment * switch / (segment + switch);
+    endfunction
+
+    // The curved form has an infinite slope in the solver's derivative at
+    // 0 V, so the first millivolts use its tangent, which it meets to 1e-6.
+    analog function real knee;
+        input v, v_knee, order;
+        real v, v_knee, order, u;
+        begin
+            u = v / v_knee;
+            if (u < 1e-3)
+                knee = u;
+            else
+                knee = pow(tanh(pow(u, order)), 1 / order);
+        end
+    endfunction
+
+    analog begin
+        // trim code from the pins
+        vdd_half = 0.5 * V(VDD, VSS);
+        b0 = 0.5 * (1 + tanh((V(T0, VSS) - vdd_half) / v_pin));
+        b1 = 0.5 * (1 + tanh((V(T1, VSS) - vdd_half) / v_pin));
+        b2 = 0.5 * (1 + tanh((V(T2, VSS) - vdd_half) / v_pin));
+        b3 = 0.5 * (1 + tanh((V(T3, VSS) - vdd_half) / v_pin));
+        b4 = 0.5 * (1 + tanh((V(T4, VSS) - vdd_half) / v_pin));
+
+        // segment table as designed
+        seg4 = 4 * r_unit;
+        seg3 = 2 * r_unit;
+        seg2 = r_unit;
+        seg1 = r_unit / 2;
+        seg0 = r_unit / 4;
+        r_code = 4 * r_fixed + closed(seg4, r_on, b4) + closed(seg3, r_on, b3) + closed(seg2, r_on, b2)
+                 + closed(seg1, r_on, b1) + closed(seg0, r_on, b0);
+        r_16 = 4 * r_fixed + closed(seg4, r_on, 1) + seg3 + seg2 + seg1 + seg0;
+        x = ln(r_code / r_16);
+
+        // core current
+        dt = $temperature - `P_CELSIUS0 - 27;
+        i_core = i16 * exp(-alpha * x - beta * x * x + (a1 + g * x) * dt + a2 * dt * dt)
+                 * (1 + s * (V(VDD, VSS) - 1.8));
+
+        // outputs
+        I(OUT1, VSS) <+ i_core * (1 + lambda * (V(OUT1, VSS) - 0.6)) * knee(V(OUT1, VSS), v_knee, knee_order);
+        I(OUT2, VSS) <+ i_core * (1 + lambda * (V(OUT2, VSS) - 0.6)) * knee(V(OUT2, VSS), v_knee, knee_order);
+        I(OUT3, VSS) <+ i_core * (1 + lambda * (V(OUT3, VSS) - 0.6)) * knee(V(OUT3, VSS), v_knee, knee_order);
+        I(OUT4, VSS) <+ i_core * (1 + lambda * (V(OUT4, VSS) - 0.6)) * knee(V(OUT4, VSS), v_knee, knee_order);
+        I(OUT5, VSS) <+ i_core * (1 + lambda * (V(OUT5, VSS) - 0.6)) * knee(V(OUT5, VSS), v_knee, knee_order);
+        I(OUT6, VSS) <+ i_core * (1 + lambda * (V(OUT6, VSS) - 0.6)) * knee(V(OUT6, VSS), v_knee, knee_order);
+        I(OUT7, VSS) <+ i_core * (1 + lambda * (V(OUT7, VSS) - 0.6)) * knee(V(OUT7, VSS), v_knee, knee_order);
+        I(OUT8, VSS) <+ i_core * (1 + lambda * (V(OUT8, VSS) - 0.6)) * knee(V(OUT8, VSS), v_knee, knee_order);
+
+        // internal branches
+        I(VDD, VSS) <+ idd * i_core / i16;
+
+        // shared noise
+        // A noise current into 1 Ohm gives a voltage that every output adds
+        // to its current at 1 A/V, so the eight outputs are fully correlated.
+        I(shared, VSS) <+ V(shared, VSS);
+        I(shared, VSS) <+ white_noise(shared_white, "shared");
+        I(shared, VSS) <+ flicker_noise(shared_flicker, 1, "shared");
+        I(OUT1, VSS) <+ V(shared, VSS);
+        I(OUT2, VSS) <+ V(shared, VSS);
+        I(OUT3, VSS) <+ V(shared, VSS);
+        I(OUT4, VSS) <+ V(shared, VSS);
+        I(OUT5, VSS) <+ V(shared, VSS);
+        I(OUT6, VSS) <+ V(shared, VSS);
+        I(OUT7, VSS) <+ V(shared, VSS);
+        I(OUT8, VSS) <+ V(shared, VSS);
+
+        // own noise of each output
+        I(OUT1, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
+        I(OUT2, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
+        I(OUT3, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
+        I(OUT4, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
+        I(OUT5, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
+        I(OUT6, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
+        I(OUT7, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
+        I(OUT8, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
+    end
+endmodule

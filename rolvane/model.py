@@ -1,0 +1,635 @@
+"""Fit of the Rolvane Verilog-A model to the transistors, and their agreement over the trim codes."""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from rolvane.measure import MeasureError, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CODES = tuple(range(32))
+FIT_CODES = (0, 10, 21, 31)
+TEMPERATURE_CODES = (0, 16, 31)
+TEMPERATURES = (-20.0, 85.0)
+SUPPLIES = (1.62, 1.98)
+OUTPUTS = 8
+
+# Steps of 25 mV in the load pairs' common mode below 1 V put about ten points
+# on the knee, and the coarse steps above it are only for lambda.
+SWEEP = ((0.3, 1.0, 0.025), (1.1, 1.9, 0.1))
+FLAT = 0.4
+KNEE_LINEAR = 1e-3
+
+# The units deck drives each resistor unit and the switch with RS's own
+# current, half of the core's 25 uA.
+RS_CURRENT = 12.5e-6
+
+ZERO_STATE = 1e-6
+
+NOISE_LOW = 0.5
+NOISE_HIGH = 500.0
+NOISE_SPOT = 1000.0
+
+
+class ModelError(Exception):
+    pass
+
+
+# segment table of rolvane_trim
+
+UNITS = {4: 4.0, 3: 2.0, 2: 1.0, 1: 0.5, 0: 0.25}
+FIXED_UNITS = 4
+
+
+def resistance(code, r_unit, r_fixed, r_on):
+    total = FIXED_UNITS * r_fixed
+    for bit, units in UNITS.items():
+        segment = units * r_unit
+        if (code >> bit) & 1:
+            segment = segment * r_on / (segment + r_on)
+        total += segment
+    return total
+
+
+def log_ratio(code, resistors):
+    return math.log(resistance(code, **resistors) / resistance(16, **resistors))
+
+
+# the model's equations
+
+def knee(voltage, v_knee, knee_order):
+    ratio = np.asarray(voltage, dtype=float) / v_knee
+    curved = np.tanh(np.abs(ratio) ** knee_order) ** (1 / knee_order)
+    return np.where(ratio < KNEE_LINEAR, ratio, curved)
+
+
+def core_current(params, x, temperature, supply):
+    delta = np.asarray(temperature, dtype=float) - 27
+    exponent = (
+        -params["alpha"] * x
+        - params["beta"] * x * x
+        + (params["a1"] + params["g"] * x) * delta
+        + params["a2"] * delta * delta
+    )
+    return params["i16"] * np.exp(exponent) * (1 + params["s"] * (np.asarray(supply, dtype=float) - 1.8))
+
+
+def output_factor(params, voltage):
+    voltage = np.asarray(voltage, dtype=float)
+    return (1 + params["lambda"] * (voltage - 0.6)) * knee(voltage, params["v_knee"], params["knee_order"])
+
+
+# operating points printed by the decks
+
+@dataclass
+class Point:
+    group: str
+    code: int
+    temperature: float
+    supply: float
+    plot: str
+    values: dict = field(default_factory=dict)
+
+    def key(self):
+        return (self.code, round(self.temperature, 6), round(self.supply, 6))
+
+    def voltages(self):
+        return np.array([self.values[f"v(out{k})"] for k in range(1, OUTPUTS + 1)])
+
+    def currents(self):
+        return np.array([-self.values[f"i(vsense{k})"] for k in range(1, OUTPUTS + 1)])
+
+    def supply_current(self):
+        return -self.values["i(vdd)"]
+
+
+PRINTED = [f"v(out{k})" for k in range(1, OUTPUTS + 1)] + [f"i(vsense{k})" for k in range(1, OUTPUTS + 1)] + ["i(vdd)"]
+POINT_LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+VALUE_LINE = re.compile(r"^(\S+) = (\S+)\s*$")
+FAILURE = re.compile(r"\berror\b|aborted|fatal|no such vector|not found|cannot", re.IGNORECASE)
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ModelError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def check_log(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise ModelError(f"cannot read {path}: {exc.strerror or exc}") from None
+    for number, line in enumerate(lines, 1):
+        if FAILURE.search(line) and not line.startswith("Warning: redefinition of .subckt"):
+            raise ModelError(f"{path}:{number}: {line.strip()}")
+    return lines
+
+
+def read_points(path):
+    lines = check_log(path)
+    points = []
+    current = None
+    for number, line in enumerate(lines, 1):
+        where = f"{path}:{number}"
+        match = POINT_LINE.match(line)
+        if match:
+            group, code, temperature, supply, plot = match.groups()
+            current = Point(
+                group,
+                int(_number(code, where)),
+                _number(temperature, where),
+                _number(supply, where),
+                plot,
+            )
+            points.append(current)
+            continue
+        match = VALUE_LINE.match(line)
+        if match and current is not None and match.group(1) in PRINTED:
+            if match.group(1) in current.values:
+                raise ModelError(f"{where}: {match.group(1)} printed twice for one point")
+            current.values[match.group(1)] = _number(match.group(2), where)
+
+    if not points:
+        raise ModelError(f"{path}: no operating points")
+    plots = [point.plot for point in points]
+    if len(set(plots)) != len(plots):
+        raise ModelError(f"{path}: an operating point failed and left an earlier plot current")
+    for point in points:
+        missing = [name for name in PRINTED if name not in point.values]
+        if missing:
+            raise ModelError(f"{path}: point {point.group} {point.code} lacks {' '.join(missing)}")
+        if point.currents().min() < ZERO_STATE:
+            raise ModelError(f"{path}: point {point.group} {point.code} is the zero-current state")
+    return points
+
+
+def read_resistors(path):
+    lines = check_log(path)
+    values = {}
+    for line in lines:
+        match = VALUE_LINE.match(line)
+        if match and match.group(1) in ("v(unit)", "v(fixed)", "v(switch)"):
+            values[match.group(1)] = _number(match.group(2), path)
+    missing = {"v(unit)", "v(fixed)", "v(switch)"} - values.keys()
+    if missing:
+        raise ModelError(f"{path}: lacks {' '.join(sorted(missing))}")
+    resistors = {
+        "r_unit": values["v(unit)"] / RS_CURRENT,
+        "r_fixed": values["v(fixed)"] / RS_CURRENT,
+        "r_on": values["v(switch)"] / RS_CURRENT,
+    }
+    for name, value in resistors.items():
+        if value <= 0:
+            raise ModelError(f"{path}: {name} of {value} Ohm")
+    return resistors
+
+
+def read_sweep(path):
+    try:
+        table = read_table(path)
+    except MeasureError as exc:
+        raise ModelError(str(exc)) from None
+    if "vout1" not in table.names or "iout1" not in table.names:
+        raise ModelError(f"{path}: lacks vout1 or iout1")
+    voltage = table.values[:, table.names.index("vout1")]
+    current = table.values[:, table.names.index("iout1")]
+    return voltage, current
+
+
+# fitting
+
+def fit_output(voltage, current):
+    """lambda from the flat part of one output's sweep, and the knee under it."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    flat = voltage >= FLAT
+    knee_points = (voltage > 0.01) & ~flat
+    if flat.sum() < 3 or knee_points.sum() < 4 or voltage.max() < 1.0 or voltage[knee_points].min() > 0.1:
+        raise ModelError("the output sweep does not span the knee and the flat part")
+
+    # lambda and the knee in turn, so the knee's shape never bends lambda
+    # Absolute residuals make the knee follow the current where it is large
+    # rather than chase the first millivolts.
+    params = {"lambda": 0.0, "v_knee": 0.1, "knee_order": 1.0}
+    for _ in range(20):
+        bend = knee(voltage[flat], params["v_knee"], params["knee_order"])
+        slope, level = np.polyfit(voltage[flat] - 0.6, current[flat] / bend, 1)
+        if level <= 0:
+            raise ModelError("the output sweep's current is not positive")
+        previous = params["lambda"]
+        params["lambda"] = float(slope / level)
+
+        def residual(values):
+            trial = {"lambda": params["lambda"], "v_knee": values[0], "knee_order": values[1]}
+            return output_factor(trial, voltage) - current / level
+
+        result = least_squares(
+            residual, [params["v_knee"], params["knee_order"]], bounds=([0.005, 1.0], [1.0, 20.0])
+        )
+        if not result.success:
+            raise ModelError(f"the knee fit did not converge: {result.message}")
+        params["v_knee"], params["knee_order"] = (float(value) for value in result.x)
+        if abs(params["lambda"] - previous) < 1e-9:
+            return params
+    raise ModelError("lambda and the knee did not settle")
+
+
+def fit_core(points, resistors, output):
+    """i16, alpha, beta, the temperature terms and s from the fit points."""
+    rows = []
+    for point in points:
+        x = log_ratio(point.code, resistors)
+        factor = output_factor(output, point.voltages())
+        for current, scale in zip(point.currents(), factor):
+            rows.append((x, point.temperature, point.supply, current / scale))
+    x, temperature, supply, current = (np.array(column) for column in zip(*rows))
+    if len(set(np.round(x, 9))) < 3:
+        raise ModelError("the fit needs at least three codes")
+    if len(set(np.round(temperature, 6))) < 3:
+        raise ModelError("the fit needs at least three temperatures")
+    if len(set(np.round(supply, 6))) < 2:
+        raise ModelError("the fit needs at least two supplies")
+    names = ("i16", "alpha", "beta", "a1", "g", "a2", "s")
+
+    def residual(values):
+        params = dict(zip(names, values))
+        params["i16"] = math.exp(values[0])
+        return np.log(core_current(params, x, temperature, supply) / current)
+
+    start = [math.log(np.median(current)), 1.7, 0.0, 0.0, 0.0, 0.0, 0.0]
+    result = least_squares(residual, start, x_scale=[1, 1, 1, 1e-3, 1e-3, 1e-5, 1e-3], xtol=1e-14, ftol=1e-14)
+    if not result.success:
+        raise ModelError(f"the core fit did not converge: {result.message}")
+    params = dict(zip(names, result.x))
+    params["i16"] = math.exp(result.x[0])
+    return params
+
+
+def fit_supply_current(points, resistors, params):
+    shares = []
+    for point in points:
+        x = log_ratio(point.code, resistors)
+        internal = point.supply_current() - point.currents().sum()
+        shares.append(internal * params["i16"] / core_current(params, x, point.temperature, point.supply))
+    return float(np.mean(shares))
+
+
+def select(points, plan_keys):
+    chosen = {point.key(): point for point in points}
+    missing = [key for key in plan_keys if key not in chosen]
+    if missing:
+        raise ModelError(f"no transistor point at code, temperature, supply {missing[0]}")
+    return [chosen[key] for key in plan_keys]
+
+
+def fit(points, resistors, sweep):
+    output = fit_output(*sweep)
+    fit_points = select(points, fit_keys())
+    params = dict(resistors)
+    params.update(output)
+    params.update(fit_core(fit_points, resistors, output))
+    params["idd"] = fit_supply_current(fit_points, resistors, params)
+    return params
+
+
+# noise parameters
+
+def noise_parameters(spot_psd, band_power, low=NOISE_LOW, high=NOISE_HIGH, spot=NOISE_SPOT):
+    """White level W and flicker F of W + F/f from a spot PSD and a band's power."""
+    matrix = np.array([[1.0, 1.0 / spot], [high - low, math.log(high / low)]])
+    white, flicker = np.linalg.solve(matrix, [spot_psd, band_power])
+    if white < 0 or flicker < 0:
+        raise ModelError("the spot PSD and the band power give a negative white or flicker level")
+    return white, flicker
+
+
+SHARED_BLOCKS = ("reference", "mirror", "master", "filter", "cascode_bias")
+OWN_BLOCKS = ("output",)
+SHARE_LINE = re.compile(r"^share_(\w+)_(1k_pa|band_na) = (\S+)\s*$")
+
+
+def noise_shares(path):
+    """Shared and own (spot PSD, band power) from the noise bench's block shares."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise ModelError(f"cannot read {path}: {exc.strerror or exc}") from None
+    shares = {}
+    for number, line in enumerate(lines, 1):
+        match = SHARE_LINE.match(line)
+        if match:
+            block, kind, value = match.groups()
+            shares[(block, kind)] = _number(value, f"{path}:{number}")
+    sums = {}
+    for name, blocks in (("shared", SHARED_BLOCKS), ("own", OWN_BLOCKS)):
+        missing = [f"share_{block}_{kind}" for block in blocks for kind in ("1k_pa", "band_na") if (block, kind) not in shares]
+        if missing:
+            raise ModelError(f"{path}: lacks {' '.join(missing)}")
+        spot = sum((shares[(block, "1k_pa")] * 1e-12) ** 2 for block in blocks)
+        band = sum((shares[(block, "band_na")] * 1e-9) ** 2 for block in blocks)
+        sums[name] = (spot, band)
+    return sums
+
+
+# agreement
+
+def agreement(transistor, model):
+    """Worst difference in percent over the codes, and the code where it occurs."""
+    transistor = {point.code: point for point in transistor}
+    model = {point.code: point for point in model}
+    if set(transistor) != set(model):
+        raise ModelError("the transistor and model runs hold different codes")
+    errors = {}
+    for code in sorted(transistor):
+        reference = transistor[code].currents()
+        errors[code] = float(np.max(np.abs(model[code].currents() / reference - 1)) * 100)
+    worst = max(errors, key=errors.get)
+    return errors[worst], worst, errors
+
+
+# decks
+
+def fit_keys():
+    keys = [(code, 27.0, 1.8) for code in FIT_CODES]
+    keys += [(code, temperature, 1.8) for code in TEMPERATURE_CODES for temperature in TEMPERATURES]
+    keys += [(16, 27.0, supply) for supply in SUPPLIES]
+    unique = []
+    for key in keys:
+        if key not in unique:
+            unique.append(key)
+    return unique
+
+
+def plan(corner_temperature, corner_supply):
+    """Every operating point: all codes at the corner, then the other fit points."""
+    points = [("codes", code, corner_temperature, corner_supply) for code in CODES]
+    seen = {(code, round(corner_temperature, 6), round(corner_supply, 6)) for code in CODES}
+    for code, temperature, supply in fit_keys():
+        if (code, temperature, supply) not in seen:
+            points.append(("fit", code, temperature, supply))
+            seen.add((code, temperature, supply))
+    return points
+
+
+def _operating_points(points):
+    lines = []
+    for group, code, temperature, supply in points:
+        lines += [
+            f"alterparam code = {code}",
+            "reset",
+            f"option temp = {temperature:g}",
+            f"alter vdd dc = {supply:g}",
+            "op",
+            f"echo point {group} {code} {temperature:g} {supply:g} $curplot",
+            "print " + " ".join(PRINTED),
+        ]
+    return lines
+
+
+def transistor_deck(header, netlist, points, corner_temperature, corner_supply):
+    sweeps = " ".join(f"{start:g} {stop:g} {step:g}" for start, stop, step in SWEEP)
+    lines = [
+        "* Rolvane model bench, transistors",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'benches' / 'harness.spice'}",
+        f".param vdd={corner_supply:g}",
+        "Vdd vdd 0 dc {vdd}",
+        ".control",
+        *_operating_points(points),
+        "",
+        "alterparam code = 16",
+        "reset",
+        f"option temp = {corner_temperature:g}",
+        f"alter vdd dc = {corner_supply:g}",
+    ]
+    names = []
+    for number, (start, stop, step) in enumerate(SWEEP):
+        lines += [
+            f"dc vcm {start:g} {stop:g} {step:g}",
+            f"let vout1 = v(out1)",
+            f"let iout1 = -i(vsense1)",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata output_sweep_{number} vout1 iout1",
+        ]
+        names.append(f"output_sweep_{number}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def units_deck(header, corner_supply):
+    return "\n".join(
+        [
+            "* Rolvane model bench, trim resistor units and switch",
+            f".include {header}",
+            f"Iunit 0 unit {RS_CURRENT:g}",
+            "Xunit unit 0 0 sky130_fd_pr__res_high_po w=1.41 l=4.22",
+            f"Ifixed 0 fixed {RS_CURRENT:g}",
+            "Xfixed fixed 0 0 sky130_fd_pr__res_high_po w=1.41 l=15.9",
+            f"Iswitch 0 switch {RS_CURRENT:g}",
+            f"Vgate gate 0 {corner_supply:g}",
+            "Xswitch switch gate 0 0 sky130_fd_pr__nfet_01v8 w=160 l=0.18 ad=46.4 as=46.4 pd=320.58 ps=320.58",
+            ".control",
+            "op",
+            "print v(unit) v(fixed) v(switch)",
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+
+
+MODEL_PARAMETERS = (
+    "r_unit", "r_fixed", "r_on", "i16", "alpha", "beta", "a1", "g", "a2", "s",
+    "lambda", "v_knee", "knee_order", "idd",
+)
+
+
+def model_card(params):
+    return ".model rolvane_model rolvane " + " ".join(f"{name}={params[name]:.10g}" for name in MODEL_PARAMETERS)
+
+
+def model_deck(header, params, points, corner_supply):
+    # The model's subcircuit comes before the harness, which brings the
+    # transistor top level again, and ngspice keeps the first definition.
+    ports = "OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 T0 T1 T2 T3 T4 VDD VSS"
+    lines = [
+        "* Rolvane model bench, Verilog-A model",
+        f".include {header}",
+        model_card(params),
+        f".subckt rolvane {ports}",
+        f"Nmodel {ports} rolvane_model",
+        ".ends rolvane",
+        f".include {ROOT / 'benches' / 'harness.spice'}",
+        f".param vdd={corner_supply:g}",
+        "Vdd vdd 0 dc {vdd}",
+        ".control",
+        *_operating_points(points),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# bench
+
+def _run(deck_path, log_path):
+    # Notes go to stderr unbuffered, so they get their own file to keep the
+    # printed values whole, and both files are searched for failures.
+    messages = log_path.with_suffix(".err")
+    with open(log_path, "w") as log, open(messages, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log, stderr=errors)
+    if result.returncode != 0:
+        raise ModelError(f"ngspice exited with {result.returncode} on {deck_path}, see {log_path}")
+    check_log(messages)
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set")
+    return value
+
+
+def spiceinit(osdi):
+    return "\n".join(
+        [
+            "set num_threads=1",
+            "set ng_nomodcheck",
+            "set norefvalue",
+            "set numdgt=10",
+            "set ngbehavior=hsa",
+            f"osdi {osdi}",
+            "",
+        ]
+    )
+
+
+def bench(osdi):
+    folder = Path(_environment("SIGNOFF_DIR"))
+    header = _environment("SIGNOFF_HEADER")
+    netlist = _environment("SIGNOFF_NETLIST")
+    temperature = _number(_environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+    supply = _number(_environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    osdi = Path(osdi).resolve()
+    if not osdi.is_file():
+        raise ModelError(f"{osdi} is missing (make model)")
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    points = plan(temperature, supply)
+
+    # transistors
+    (folder / "units.sp").write_text(units_deck(header, supply))
+    _run(folder / "units.sp", folder / "units.log")
+    resistors = read_resistors(folder / "units.log")
+
+    deck, sweeps = transistor_deck(header, netlist, points, temperature, supply)
+    (folder / "transistors.sp").write_text(deck)
+    _run(folder / "transistors.sp", folder / "transistors.log")
+    transistor = read_points(folder / "transistors.log")
+    if len(transistor) != len(points):
+        raise ModelError(f"transistors.log holds {len(transistor)} points against {len(points)} planned")
+    voltage, current = zip(*(read_sweep(folder / name) for name in sweeps))
+    sweep = (np.concatenate(voltage), np.concatenate(current))
+
+    # fit
+    params = fit(transistor, resistors, sweep)
+    (folder / "fit.json").write_text(json.dumps(params, indent=2) + "\n")
+
+    # model
+    (folder / "model.sp").write_text(model_deck(header, params, points, supply))
+    _run(folder / "model.sp", folder / "model.log")
+    model = read_points(folder / "model.log")
+    if len(model) != len(points):
+        raise ModelError(f"model.log holds {len(model)} points against {len(points)} planned")
+
+    # agreement
+    codes = [point for point in transistor if point.group == "codes"]
+    err_pct, err_code, errors = agreement(codes, [point for point in model if point.group == "codes"])
+    fit_pct, _ = agreement_at(transistor, model, fit_keys())
+    with open(folder / "agreement.txt", "w") as table:
+        table.write("code transistor_ua model_ua err_pct\n")
+        by_code = {point.code: point for point in model if point.group == "codes"}
+        for point in codes:
+            table.write(
+                f"{point.code} {point.currents().mean() * 1e6:.6f} "
+                f"{by_code[point.code].currents().mean() * 1e6:.6f} {errors[point.code]:.4f}\n"
+            )
+    print(f"err_pct = {err_pct:.4f}")
+    print(f"err_code = {err_code}")
+    print(f"fit_err_pct = {fit_pct:.4f}")
+
+
+def agreement_at(transistor, model, keys):
+    """Worst difference in percent at the given points, and where it occurs."""
+    errors = {}
+    for reference, candidate in zip(select(transistor, keys), select(model, keys)):
+        errors[reference.key()] = float(np.max(np.abs(candidate.currents() / reference.currents() - 1)) * 100)
+    worst = max(errors, key=errors.get)
+    return errors[worst], worst
+
+
+# defaults in the Verilog-A source
+
+def write_defaults(params, source):
+    text = Path(source).read_text()
+    for name, value in params.items():
+        pattern = re.compile(rf"(parameter real {re.escape(name)} = )([^ ;]+)")
+        text, count = pattern.subn(lambda match: f"{match.group(1)}{value:.6g}", text)
+        if count != 1:
+            raise ModelError(f"{source}: {count} parameter lines for {name}")
+    Path(source).write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rolvane.model", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("bench", help="fit at the corner in the SIGNOFF_ environment and compare")
+    run.add_argument("--osdi", default=str(ROOT / "build" / "rolvane.osdi"))
+    defaults = commands.add_parser("defaults", help="write a fit's parameters as the model's defaults")
+    defaults.add_argument("fit")
+    defaults.add_argument("source")
+    defaults.add_argument("--noise", help="post.log of the noise bench, with its block shares")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "bench":
+            bench(arguments.osdi)
+        else:
+            try:
+                params = json.loads(Path(arguments.fit).read_text())
+            except (OSError, ValueError) as exc:
+                raise ModelError(f"cannot read {arguments.fit}: {exc}") from None
+            missing = [name for name in MODEL_PARAMETERS if name not in params]
+            if missing:
+                raise ModelError(f"{arguments.fit} lacks {' '.join(missing)}")
+            chosen = {name: float(params[name]) for name in MODEL_PARAMETERS}
+            if arguments.noise:
+                sums = noise_shares(arguments.noise)
+                chosen["shared_white"], chosen["shared_flicker"] = noise_parameters(*sums["shared"])
+                chosen["own_white"], chosen["own_flicker"] = noise_parameters(*sums["own"])
+            write_defaults(chosen, arguments.source)
+    except ModelError as exc:
+        print(f"Error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
