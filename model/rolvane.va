@@ -12,8 +12,9 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     electrical shared;
 
     // Defaults were written by python3 -m rolvane.model defaults from the
-    // fit of the model bench at tt (signoff sim signoff/rolvane.toml model
-    // --corner tt, see the model document for the commit).
+    // model bench's fit and the noise bench's block shares at tt (signoff sim
+    // signoff/rolvane.toml model noise --corner tt) on the circuit of commit
+    // 2ffae0a.
 
     // trim resistor units
     parameter real r_unit = 1249.79 from (0:inf);

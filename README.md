@@ -160,6 +160,10 @@ built, never committed):
 
     make layout
 
+Compile the Verilog-A model into `build/rolvane.osdi` with OpenVAF:
+
+    make model
+
 Run the tests:
 
     make test
@@ -175,8 +179,8 @@ at once.
 
 ## Tools
 
-The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3 with
-numpy, scipy and pytest, the klayout Python module (`make layout` runs
+The project needs ngspice 45, OpenVAF for the Verilog-A model, the SKY130 PDK
+under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, the klayout Python module (`make layout` runs
 `$PYTHON_EXE`, or `python3` where none is named), and `signoff`, the sign-off
 command of this workplace, which runs Magic, netgen and KLayout for the drawn
 cells. `signoff run` simulates every bench at the corners of
@@ -194,3 +198,6 @@ means that everything that failed is listed in `signoff/pending`.
   samples at tt.
 - [doc/failures.rst](doc/failures.rst): the design failures met so far, with
   their causes and fixes.
+- [doc/model.rst](doc/model.rst): the Verilog-A model, how it is fitted,
+  its agreement with the transistors and how to place it in a top-level
+  simulation.
