@@ -269,8 +269,10 @@ the range rather than tuned to it.
 
 The planted fault ``tests/faults/trim_segment_slip.patch`` leaves one of
 the two units of segment bit 3 out of the circuit, which the model's table
-still holds. With the model fitted at the same codes, the bench printed
-``err_pct`` 10.15 at code 13 at tt, so the row fails.
+still holds. Fitted at the same codes, the model then misses by 10.15% at tt
+(``signoff run signoff/rolvane.toml --only faults`` at commit 92eed67), so
+the row fails. The bench run by hand on a patched copy put the worst at code
+13.
 
 Using the model
 ---------------

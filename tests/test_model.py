@@ -1,6 +1,7 @@
 """Tests for rolvane.model."""
 
 import math
+import re
 import os
 import shutil
 import subprocess
@@ -26,6 +27,8 @@ from rolvane.model import (
     read_points,
     read_resistors,
     resistance,
+    FIXED_UNITS,
+    UNITS,
     write_defaults,
 )
 
@@ -292,3 +295,63 @@ def test_bench_outside_signoff_fails(tmp_path):
     assert result.returncode == 1
     assert "SIGNOFF_DIR is not set" in result.stderr
     assert "err_pct" not in result.stdout
+
+
+# the Verilog-A source against the fitting code
+
+def source_defaults():
+    text = (ROOT / "model" / "rolvane.va").read_text()
+    return {name: float(value) for name, value in re.findall(r"parameter real (\w+) = ([^ ;]+)", text)}
+
+
+def test_source_holds_the_designed_segment_table():
+    text = (ROOT / "model" / "rolvane.va").read_text()
+    segments = dict(re.findall(r"seg(\d) = ([^;]+);", text))
+    r_unit = 1.0
+    assert {int(bit): eval(expression, {"__builtins__": {}, "r_unit": r_unit}) for bit, expression in segments.items()} == UNITS
+    assert re.search(rf"r_code = {FIXED_UNITS} \* r_fixed", text)
+
+
+def test_compiled_model_follows_the_equations(tmp_path):
+    osdi = tmp_path / "rolvane.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "rolvane.va"), "-o", str(osdi)], check=True, capture_output=True)
+    params = source_defaults()
+    resistors = {name: params[name] for name in ("r_unit", "r_fixed", "r_on")}
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    outputs = "\n".join(f"V{k} o{k} 0 {0.6 if k < 8 else 0.2}" for k in range(2, 9))
+    deck = f"""* model check
+.model rolvane_model rolvane
+Nmodel o1 o2 o3 o4 o5 o6 o7 o8 t0 t1 t2 t3 t4 vdd 0 rolvane_model
+Vdd vdd 0 dc 1.7 ac 1
+Vt0 t0 0 1.7
+Vt1 t1 0 0
+Vt2 t2 0 1.7
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vsense o1 fixed 0
+V1 fixed 0 0.6
+Hsense sense 0 Vsense 1
+{outputs}
+.temp 60
+.control
+pre_osdi {osdi}
+op
+print i(vsense) i(v8) i(vdd)
+noise v(sense) vdd dec 1 1k 2k 1
+setplot previous
+print onoise_spectrum
+.endc
+.end
+"""
+    (tmp_path / "check.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+    x = log_ratio(5, resistors)
+    core = core_current(params, x, 60.0, 1.7)
+    assert -printed["i(vsense)"] == pytest.approx(core * output_factor(params, 0.6), rel=1e-6)
+    assert -printed["i(v8)"] == pytest.approx(core * output_factor(params, 0.2), rel=1e-6)
+    assert -printed["i(vdd)"] == pytest.approx(params["idd"] * core / params["i16"], rel=1e-6)
+    psd = params["shared_white"] + params["own_white"] + (params["shared_flicker"] + params["own_flicker"]) / 1000
+    assert printed["onoise_spectrum"] == pytest.approx(math.sqrt(psd), rel=1e-4)
