@@ -7,6 +7,11 @@ PYTHON_EXE ?= $(PYTHON)
 JOBS ?= 3
 OUT ?= build
 
+# Every bench simulates the drawn cells, and every deck of the configuration
+# loads the compiled model, so the runs need both.
+GDS := build/gds/rolvane_array.gds build/gds/rolvane_casbias.gds
+OSDI := build/rolvane.osdi
+
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
@@ -23,7 +28,7 @@ MISMATCH_RUNS := mismatch-trim mismatch-supply mismatch-startup mismatch-complia
 .PHONY: typical test layout model signoff crossings mismatch clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
 
 # the generator at tt: eight currents, supply current and noise
-typical: $(GDS)
+typical: $(GDS) $(OSDI)
 	@mkdir -p build
 	signoff sim $(CONFIG) dc noise --corner tt --out build/typical > build/typical.log || { cat build/typical.log; exit 1; }
 	@$(PYTHON) -m rolvane.typical build/typical.log
@@ -32,8 +37,6 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # drawn cells, from the Python that has the klayout module
-GDS := build/gds/rolvane_array.gds build/gds/rolvane_casbias.gds
-
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
 
@@ -42,26 +45,26 @@ $(GDS) &: layout/core.py layout/placement.py
 	$(PYTHON_EXE) layout/core.py build/gds
 
 # Verilog-A model, compiled by OpenVAF
-model: build/rolvane.osdi
+model: $(OSDI)
 
-build/rolvane.osdi: model/rolvane.va
+$(OSDI): model/rolvane.va
 	@mkdir -p build
-	openvaf model/rolvane.va -o build/rolvane.osdi
+	openvaf model/rolvane.va -o $(OSDI)
 
-signoff:
+signoff: $(GDS) $(OSDI)
 	signoff run $(CONFIG)
 
 crossings: $(CROSSING_RUNS)
 
 # The corner names hold underscores only, so the last dash parts corner from bench.
-$(CROSSING_RUNS): crossing-%: $(GDS)
+$(CROSSING_RUNS): crossing-%: $(GDS) $(OSDI)
 	mkdir -p $(OUT)/crossings
 	signoff sim $(CROSSINGS) $(lastword $(subst -, ,$*)) --corner $(patsubst %-$(lastword $(subst -, ,$*)),%,$*) \
 		-j $(JOBS) --out $(OUT)/crossings/$* | tee $(OUT)/crossings/$*.log
 
 mismatch: $(MISMATCH_RUNS)
 
-mismatch-trim mismatch-supply: mismatch-%: $(GDS)
+mismatch-trim mismatch-supply: mismatch-%: $(GDS) $(OSDI)
 	mkdir -p $(OUT)/mismatch
 	signoff sim $(CONFIG) $* --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) \
 		--out $(OUT)/mismatch/$* | tee $(OUT)/mismatch/$*.log
@@ -69,14 +72,14 @@ mismatch-trim mismatch-supply: mismatch-%: $(GDS)
 
 # The start-up must land in the running state in every sample at both ends of
 # the temperature range too.
-mismatch-startup: $(GDS)
+mismatch-startup: $(GDS) $(OSDI)
 	mkdir -p $(OUT)/mismatch
 	signoff sim $(CONFIG) startup --corner tt --at temp=-20,27,85 --samples $(SAMPLES) --seed $(SEED) \
 		-j $(JOBS) --out $(OUT)/mismatch/startup | tee $(OUT)/mismatch/startup.log
 	$(PYTHON) -m rolvane.mismatch $(OUT)/mismatch/startup startup --samples $(SAMPLES) | tee $(OUT)/mismatch/startup.rst
 
 # The compliance row is judged at 1.62 V, so its samples are too.
-mismatch-compliance: $(GDS)
+mismatch-compliance: $(GDS) $(OSDI)
 	mkdir -p $(OUT)/mismatch
 	signoff sim $(CONFIG) compliance --corner tt --at vdd=1.62 --samples $(SAMPLES) --seed $(SEED) \
 		-j $(JOBS) --out $(OUT)/mismatch/compliance | tee $(OUT)/mismatch/compliance.log
