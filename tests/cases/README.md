@@ -9,7 +9,6 @@
 | noise_tt_band.txt | `noise_band_1` of the same run, the per-device totals over 0.5 to 500 Hz, trimmed in the same way and also without the input-referred device lines (`inoise_total.*`) |
 | noise_garbled_band.txt | noise_tt_band.txt with the instance path of one device cut from `xdut.xarray` to `xdut.xarr`, which the block grouping must refuse |
 | mismatch_run/ | a small run folder in the layout that `signoff sim --samples` leaves: a nominal run and three samples of the compliance bench at tt and 1.62 V, each with a deck log and a script log. It was written for the tests, not simulated: the log lines keep the form that ngspice and the compliance script print, and the figures are round numbers chosen so that the mean, sigma and worst sample are known (mean_ua 5.0, 5.1 and 4.9; dev_pct 0.1, 0.3 and 0.2), with a nominal mean_ua of 9.9 that must not be counted as a sample. tests/test_mismatch.py copies it to add a second point at 1.98 V |
-| noise_shares_tt.log | the noise bench's script log at tt from `.ci/run` on a fresh clone of commit c3549b2 (`build/signoff/rolvane/spec/noise/tt/post.log`), copied unchanged: the worst output's noise and each block's share at 1 kHz and over 0.5 to 500 Hz |
 | trim_table.txt | a trim table written for the tests in the form that ngspice's `print mean_iout > trim_table` gives (benches/curves/trim_table.sp), with round means of 3.0 uA at code 0 rising by 0.1 uA a code, so every code's value is known |
 | model_points.log | three operating points in the form that the model bench's decks print (a `point` line, then `print` of the eight output voltages, the eight sense currents and the supply current), written for the tests with round currents (3.5, 5.0 and 6.0 uA), so the values read back are known |
 | model_points_garbled.log | model_points.log with one sense current of the second point made unreadable (`5.00000x0000e-06`), which the reader must refuse |
