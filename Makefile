@@ -25,7 +25,7 @@ SEED := 1
 SAMPLES := 200
 MISMATCH_RUNS := mismatch-trim mismatch-supply mismatch-startup mismatch-compliance
 
-.PHONY: typical test layout model signoff crossings mismatch datasheet clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
+.PHONY: typical test layout model signoff crossings mismatch datasheet trim-temperature clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
 
 # the generator at tt: eight currents, supply current and noise
 typical: $(GDS) $(OSDI)
@@ -101,6 +101,16 @@ datasheet: $(GDS) $(OSDI)
 	signoff sim $(CURVES) curve_startup --corner ss_cold -j $(JOBS) --out $(SHEET)/startup | tee $(SHEET)/startup.log
 	signoff sim $(CURVES) match --corner tt --samples 50 -j $(JOBS) --out $(SHEET)/match | tee $(SHEET)/match.log
 	$(PYTHON) doc/plots/plot.py $(SHEET) doc/plots
+
+# trim codes against temperature on the model, fitted at each corner's process
+trim-temperature: $(GDS) $(OSDI)
+	mkdir -p $(OUT)/trim_temperature
+	signoff sim $(CURVES) trim_temperature --corner $(CORNERS) --at temp=27 --at vdd=1.8 -j $(JOBS) \
+		--out $(OUT)/trim_temperature | tee $(OUT)/trim_temperature.log
+	for corner in tt ss_cold ff_hot; do \
+		echo "$$corner"; \
+		$(PYTHON) -m rolvane.trim_temperature table $(OUT)/trim_temperature/spec/trim_temperature/$${corner}_temp_27.0_vdd_1.8/trim_temperature.txt; \
+	done | tee $(OUT)/trim_temperature.rst
 
 clean:
 	rm -rf build

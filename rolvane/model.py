@@ -522,7 +522,13 @@ def spiceinit(osdi):
     )
 
 
-def bench(osdi):
+def characterise(osdi, extra=()):
+    """Run the transistors at the corner of the SIGNOFF_ environment and fit the model.
+
+    Returns the run folder, the corner's supply, the transistor points and
+    the fitted parameters. Extra points (group, code, temperature, supply)
+    are run on the transistors too, and never fitted.
+    """
     folder = Path(_environment("SIGNOFF_DIR"))
     header = _environment("SIGNOFF_HEADER")
     netlist = _environment("SIGNOFF_NETLIST")
@@ -532,7 +538,7 @@ def bench(osdi):
     if not osdi.is_file():
         raise ModelError(f"{osdi} is missing (make model)")
     (folder / ".spiceinit").write_text(spiceinit(osdi))
-    points = plan(temperature, supply)
+    points = plan(temperature, supply) + list(extra)
 
     # transistors
     (folder / "units.sp").write_text(units_deck(header, supply))
@@ -551,13 +557,22 @@ def bench(osdi):
     # fit
     params = fit(transistor, resistors, sweep)
     (folder / "fit.json").write_text(json.dumps(params, indent=2) + "\n")
+    return folder, header, supply, points, transistor, params
 
-    # model
-    (folder / "model.sp").write_text(model_deck(header, params, points, supply))
-    _run(folder / "model.sp", folder / "model.log")
-    model = read_points(folder / "model.log")
+
+def run_model(folder, header, params, points, supply, name="model"):
+    """The model at the given points, in the same harness as the transistors."""
+    (folder / f"{name}.sp").write_text(model_deck(header, params, points, supply))
+    _run(folder / f"{name}.sp", folder / f"{name}.log")
+    model = read_points(folder / f"{name}.log")
     if len(model) != len(points):
-        raise ModelError(f"model.log holds {len(model)} points against {len(points)} planned")
+        raise ModelError(f"{name}.log holds {len(model)} points against {len(points)} planned")
+    return model
+
+
+def bench(osdi):
+    folder, header, supply, points, transistor, params = characterise(osdi)
+    model = run_model(folder, header, params, points, supply)
 
     # agreement
     codes = [point for point in transistor if point.group == "codes"]
