@@ -14,4 +14,4 @@
 | model_points_garbled.log | model_points.log with one sense current of the second point made unreadable (`5.00000x0000e-06`), which the reader must refuse |
 | model_units.log | the three printed voltages of the model bench's units deck, written for the tests so that the unit, the fixed segment and the switch read back as 1250, 4000 and 5 Ohm |
 | model_noise_shares.log | block shares in the form that the noise bench's script prints (`share_BLOCK_1k_pa`, `share_BLOCK_band_na`), written for the tests with round figures so the shared and own sums are known, and with one device line that the grouping must skip |
-| trim_temperature_tt.txt | the model's table of every trim code against temperature at tt, from `make trim-temperature` (`spec/trim_temperature/tt_temp_27.0_vdd_1.8/trim_temperature.txt` of its run folder) on the tree that followed commit 9ad1c34, copied unchanged |
+| trim_temperature_tt.txt | the model's table of every trim code against temperature at tt, from `make trim-temperature` (`spec/trim_temperature/tt_temp_27.0_vdd_1.8/trim_temperature.txt` of its run folder) on commit 9c8845b, copied unchanged |
