@@ -97,7 +97,8 @@ datasheet: $(GDS) $(OSDI)
 		--out $(SHEET)/corners | tee $(SHEET)/corners.log
 	signoff sim $(CURVES) curve_trim --corner $(CORNERS) --at temp=27 --at vdd=1.8 -j $(JOBS) \
 		--out $(SHEET)/trim | tee $(SHEET)/trim.log
-	signoff sim $(CURVES) curve_codes curve_gm --corner tt -j $(JOBS) --out $(SHEET)/typical | tee $(SHEET)/typical.log
+	signoff sim $(CURVES) curve_codes curve_gm curve_model_noise --corner tt -j $(JOBS) --out $(SHEET)/typical \
+		| tee $(SHEET)/typical.log
 	signoff sim $(CURVES) curve_startup --corner ss_cold -j $(JOBS) --out $(SHEET)/startup | tee $(SHEET)/startup.log
 	signoff sim $(CURVES) match --corner tt --samples 50 -j $(JOBS) --out $(SHEET)/match | tee $(SHEET)/match.log
 	$(PYTHON) doc/plots/plot.py $(SHEET) doc/plots

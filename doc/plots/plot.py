@@ -103,6 +103,11 @@ def plot_noise(run, folder):
         if np.any(data["onoise_spectrum"] <= 0):
             raise MeasureError(f"{run}: a noise density at {corner} is not positive")
         axes.loglog(data["frequency"], data["onoise_spectrum"] * 1e12, color=COLOURS[corner], label=corner)
+    model = curve(Path(run).parent / "typical", "curve_model_noise", "tt", "noise_spectrum", ["frequency", "onoise_spectrum"])
+    if np.any(model["onoise_spectrum"] <= 0):
+        raise MeasureError(f"{run}: a noise density of the model is not positive")
+    axes.loglog(model["frequency"], model["onoise_spectrum"] * 1e12, color=COLOURS["tt"], linestyle="--",
+                label="tt, Verilog-A model")
     axes.axvspan(0.5, 500, color="0.92", zorder=0)
     axes.text(0.6, 2.0, "0.5 to 500 Hz band", fontsize=8)
     axes.plot([1e3], [3.0], marker="v", color="black", linestyle="none", label="3 pA/rtHz at 1 kHz")
@@ -112,7 +117,7 @@ def plot_noise(run, folder):
     axes.set_title("Output current noise, trimmed")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="upper right")
-    save(figure, folder, "noise.png", "extracted array and cascode bias")
+    save(figure, folder, "noise.png", "extracted array and cascode bias, and the Verilog-A model at tt")
 
 
 # start-up
