@@ -87,8 +87,151 @@ ff_hot   ff       1.98 V  85 C   low
 Results
 -------
 
-The table of every row at tt, ss_cold and ff_hot comes from the CI run and is
-added here from that run.
+The figures below come from ``.ci/run`` on a fresh clone of commit 1345e88
+(signoff 1.6c, ngspice 45), whose ``signoff run`` gave SIGNOFF PASS for the
+generator and for both drawn cells. Every bench simulates the output array
+and the cascode bias from their extracted netlists (Magic, capacitance only)
+and the reference, start-up, trim and filter from their schematics. We mark
+such a figure "extracted core". Signoff itself calls these rows "met on the
+schematic", because four blocks have no layout. Rows marked trimmed use the
+code that the bench's own search finds at 27 C and 1.8 V (16 at tt, 23 at
+ss_cold and 6 at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - unit
+     - source
+   * - output current noise at 1 kHz, worst output, trimmed (noise_1k)
+     - at most 3.0
+     - 1.954
+     - 1.731
+     - 2.231
+     - pA/rtHz
+     - extracted core
+   * - current change for 0.4 to 1.3 V out at 1.62 V, trimmed (compliance)
+     - at most 1.0
+     - 0.087
+     - 0.121
+     - 0.084
+     - %
+     - extracted core
+   * - current change for 1.62 to 1.98 V, trimmed (supply)
+     - at most 0.5
+     - 0.043
+     - 0.066
+     - 0.089
+     - %
+     - extracted core
+   * - mean error after trim at 27 C (trim_mean)
+     - at most 3.0
+     - 0.54
+     - 0.55
+     - 0.99
+     - %
+     - extracted core
+   * - each output against the eight-output mean, sigma of 50 samples
+       (match_1 to match_8)
+     - at most 0.5
+     - 0.088 to 0.132
+     -
+     -
+     - %
+     - extracted core
+   * - settling after a 10 us ramp, worst of -20, 27 and 85 C, trimmed
+       (settle)
+     - at most 5
+     - 0.028
+     - 0.030
+     - 0.028
+     - ms
+     - extracted core
+   * - supply current less the outputs (idd)
+     - at most 50
+     - 43.9
+     -
+     -
+     - uA
+     - extracted core
+   * - outputs at code 16 (function_tt_low, function_tt_high)
+     - 4.75 to 5.25
+     - 5.027
+     -
+     -
+     - uA
+     - extracted core
+   * - outputs at code 16, untrimmed (function_low, function_high)
+     - 2.5 to 10
+     - 5.027
+     - 3.428
+     - 7.918
+     - uA
+     - extracted core
+   * - least output 5 ms after a 10 ms ramp, worst of three temperatures
+       (startup_slow)
+     - at least 2.5
+     - 4.17
+     - 4.13
+     - 4.19
+     - uA
+     - extracted core
+   * - start-up supply current once running (startup_idle)
+     - at most 100
+     - 22.1
+     - 15.3
+     - 32.2
+     - nA
+     - extracted core
+   * - supply change at ss and 85 C (supply_ss_hot, own row)
+     - at most 0.5
+     -
+     - 0.087
+     -
+     - %
+     - extracted core
+   * - mean error after trim in each of 30 mismatch samples
+       (trim_mean_samples, own row)
+     - at most 3.0
+     - 1.42
+     -
+     -
+     - %
+     - extracted core
+   * - startup_slow at -20 C in each of 30 mismatch samples
+       (startup_slow_samples, own row)
+     - at least 2.5
+     - 4.08
+     -
+     -
+     - uA
+     - extracted core
+   * - model against transistors over all 32 codes, 27 C and 1.8 V
+       (model_agreement, worst at code 6)
+     - at most 1.0
+     - 0.51
+     -
+     -
+     - %
+     - model against extracted core
+   * - noise over 0.5 to 500 Hz, worst output (noise_integrated, stretch)
+     - at most 0.15
+     - 0.118
+     - 0.100
+     - 0.138
+     - nA rms
+     - extracted core
+
+Each drawn cell is also signed off alone from its extracted netlist, with
+its own row. Each output's current stays within 0.055% (tt), 0.077%
+(ss_cold) and 0.041% (ff_hot) of half the master's over 0.4 to 1.3 V out,
+against a 1% limit of the project's own. The cascode bias holds the sink's
+drain 37.5, 35.0 and 39.2 mV above its saturation voltage, against a window
+of 20 to 100 mV.
 
 Curves
 ------
@@ -243,19 +386,105 @@ so the core's full area is not known yet.
 Model
 -----
 
-The Verilog-A model's curves and the table of trim against temperature come
-with the model and are added here from its runs.
+The Verilog-A model (``model/rolvane.va``, compiled by ``make model``) stands
+in for the generator in a top-level simulation. Its equations, parameters
+and use are described in the model document. The model bench of the
+sign-off fits the model to the transistors at the corner and compares the
+two at all 32 codes at 27 C and 1.8 V. The row model_agreement holds that
+comparison at tt, and the Results table above gives its figure.
+
+Trim against temperature
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make trim-temperature`` (on commit 9c8845b) runs the model bench's fit at
+27 C and 1.8 V with each corner's process and resistor corner, then sweeps
+the fitted model over all 32 codes at six temperatures. It also runs codes 0,
+16 and 31 at -20, 27, 45 and 85 C on the transistors, twelve points at each
+corner. The fit uses eight of them (codes 0 and 31 at 27 C, and all three
+codes at -20 and 85 C), and the other four (code 16 at 27 C and the three
+at 45 C) are out of sample. The
+tables below give the model's eight-output mean in uA at every fourth code.
+
+tt:
+
+====  =====  =====  =====  =====  =====  =====
+code  -20 C  0 C    27 C   45 C   65 C   85 C
+====  =====  =====  =====  =====  =====  =====
+0     2.852  3.086  3.399  3.601  3.818  4.022
+4     3.112  3.371  3.719  3.945  4.187  4.416
+8     3.412  3.701  4.090  4.343  4.616  4.875
+12    3.758  4.082  4.519  4.806  5.114  5.409
+16    4.167  4.533  5.028  5.354  5.706  6.043
+20    4.646  5.061  5.626  5.998  6.402  6.791
+24    5.219  5.696  6.345  6.775  7.243  7.695
+28    5.909  6.459  7.212  7.713  8.261  8.792
+31    6.520  7.138  7.985  8.550  9.170  9.773
+====  =====  =====  =====  =====  =====  =====
+
+ss_cold process, high resistors:
+
+====  =====  =====  =====  =====  =====  =====
+code  -20 C  0 C    27 C   45 C   65 C   85 C
+====  =====  =====  =====  =====  =====  =====
+0     2.346  2.531  2.778  2.938  3.107  3.265
+4     2.560  2.766  3.040  3.218  3.407  3.585
+8     2.806  3.036  3.342  3.541  3.754  3.955
+12    3.089  3.346  3.691  3.915  4.155  4.383
+16    3.422  3.711  4.101  4.355  4.629  4.889
+20    3.809  4.137  4.580  4.870  5.183  5.483
+24    4.269  4.644  5.152  5.486  5.848  6.195
+28    4.819  5.250  5.837  6.225  6.646  7.052
+31    5.302  5.785  6.442  6.878  7.353  7.812
+====  =====  =====  =====  =====  =====  =====
+
+ff_hot process, low resistors:
+
+====  =====  =====  ======  ======  ======  ======
+code  -20 C  0 C    27 C    45 C    65 C    85 C
+====  =====  =====  ======  ======  ======  ======
+0     3.642  3.956  4.379   4.656   4.954   5.237
+4     3.978  4.326  4.797   5.106   5.439   5.757
+8     4.368  4.757  5.283   5.630   6.005   6.364
+12    4.820  5.256  5.849   6.240   6.665   7.073
+16    5.356  5.849  6.522   6.967   7.452   7.920
+20    5.986  6.548  7.316   7.826   8.384   8.924
+24    6.747  7.392  8.277   8.867   9.515   10.145
+28    7.667  8.414  9.444   10.134  10.893  11.635
+31    8.488  9.328  10.490  11.270  12.131  12.975
+====  =====  =====  ======  ======  ======  ======
+
+The largest difference of any output's current between model and
+transistors at the twelve checked points is 0.18% at tt (code 16, -20 C),
+0.22% at the ss_cold process (code 16, 85 C) and 0.15% at the ff_hot process
+(code 0, 45 C). At the four points the fit never saw it is 0.16%, 0.17% and
+0.15%. A part trimmed at 27 C keeps its code, so its current follows one row
+of a table, from 4.17 uA at -20 C to 6.04 uA at 85 C at code 16 and tt.
+
+Noise
+~~~~~
+
+The dashed curve of the noise plot is the model at tt. Its noise parameters
+are solved from the noise bench's 1 kHz and band figures, so it meets the
+transistors there. At the points compared in the model document it is
+within 16% from 10 Hz to 100 kHz and 34% low at 0.1 Hz, because the transistors' flicker noise
+falls faster than 1/f. The model document gives the comparison point by
+point.
 
 What was run
 ------------
 
 Every curve above was run once, at the corners named in its section, by
-``make datasheet``. The following were not run:
+``make datasheet``, and the trim tables by ``make trim-temperature``. The
+results table is the CI run's. The corner crossings and the 200-sample
+mismatch run at tt are recorded in their own documents and are not repeated
+here. The following were not run for this datasheet:
 
-- the corner crossings and mismatch, except the match histogram at tt;
 - supply, temperature and constant gm at ss_cold and ff_hot;
-- the 10 ms supply ramp, and the start-up at tt and ff_hot;
-- the noise of outputs 2 to 8;
+- the 10 ms supply ramp, and the start-up curve at tt and ff_hot;
+- the noise spectrum of outputs 2 to 8, and the model's spectrum at ss_cold
+  and ff_hot;
 - the output sweep through the load pairs' common mode at 1.62 V, which is
   how the compliance row is judged. The curve here holds output 1 with a
-  source at each corner's own supply.
+  source at each corner's own supply;
+- the model against the transistors at codes other than 0, 16 and 31 away
+  from 27 C.

@@ -88,8 +88,11 @@ this project that covers it. Rows named here are rows of
        on-resistance, and a code-dependent temperature coefficient.
      - Row model_agreement at tt over the 32 codes. The model bench prints
        the worst code's error (``err_pct``) and the code where it occurs
-       (``err_code``), 0.51% at code 6 at tt. The planted slip of one unit
-       in trim segment bit3 must fail the row.
+       (``err_code``), 0.51% at code 6 at tt in the CI run of 1345e88. The
+       planted slip of one unit in trim segment bit3 must fail the row.
+       ``make trim-temperature`` checks the code-dependent temperature
+       coefficient on the transistors at codes 0, 16 and 31 from -20 to
+       85 C, recorded in the datasheet.
    * - 9
      - LVS of rolvane_array: a dummy string with a floating middle diffusion
        merges its gates into one extra device.

@@ -274,6 +274,40 @@ still holds. Fitted at the same codes, the model then misses by 10.15% at tt
 the row fails. The bench run by hand on a patched copy put the worst at code
 13.
 
+Noise against the transistors
+-----------------------------
+
+The noise defaults are solved from the tt noise bench's 1 kHz and band
+figures, so the model gives 1.954 pA/rtHz at 1 kHz and 0.1175 nA rms over 0.5
+to 500 Hz at tt by construction. The spectrum between and beyond those two
+figures is a real comparison. The datasheet's noise curve runs output 1 of
+the transistors and of the model through the same testbench at tt
+(``curve_noise`` and ``curve_model_noise`` of ``make datasheet`` on commit
+c741ae8, ten points a decade from 0.1 Hz to 100 kHz):
+
+==========  ============  ===========  ================
+frequency   transistors   model        model against
+            (pA/rtHz)     (pA/rtHz)    transistors
+==========  ============  ===========  ================
+0.1 Hz      205.5         136.3        -34%
+0.5 Hz      78.7          60.9         -23%
+10 Hz       13.52         13.70        +1%
+100 Hz      3.910         4.532        +16%
+1 kHz       1.954         1.954        0
+10 kHz      1.717         1.465        -15%
+100 kHz     1.268         1.407        +11%
+==========  ============  ===========  ================
+
+Integrated over 0.5 to 500 Hz on the same ten points a decade, the model
+gives 0.1153 nA rms against the transistors' 0.1158 nA rms. The transistors'
+flicker noise falls faster than 1/f, about as f^-1.2 from 0.1 to 10 Hz, so a
+model with a 1/f source is low at the bottom of the band and high near its
+top, and the two errors cancel in the band's total. Above 1 kHz the
+transistors' spectrum holds near 1.7 pA/rtHz up to about 10 kHz and then
+falls to 1.27 pA/rtHz at 100 kHz, which a single white level does not follow.
+The cause of that shelf was not traced. A system simulation that needs the
+spectrum within 10% below 1 Hz should not rely on the model there.
+
 Using the model
 ---------------
 

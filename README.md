@@ -28,7 +28,7 @@ the switches of the reference resistor directly.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 0c16087
+The figures below come from `.ci/run` on a fresh clone of commit 1345e88
 (signoff 1.6c, ngspice 45), which ran `signoff run` on every configuration
 in `signoff/`. Every bench of `signoff/rolvane.toml` simulates the output
 array and the cascode bias from their extracted netlists (Magic, capacitance
@@ -55,13 +55,12 @@ search finds at 27 C and 1.8 V (16 at tt, 23 at ss_cold and 6 at ff_hot).
 | supply_ss_hot, row 3 at ss and 85 C (own row) | at most 0.5 | | 0.087 | | % |
 | trim_mean_samples, row 4 in each of 30 mismatch samples (own row) | at most 3.0 | 1.42 | | | % |
 | startup_slow_samples, startup_slow at -20 C in each of 30 mismatch samples (own row) | at least 2.5 | 4.08 | | | uA |
-| model_agreement | at most 1.0 | not built | | | % |
+| model_agreement, Verilog-A model against the transistors over all 32 codes at 27 C and 1.8 V (worst at code 6) | at most 1.0 | 0.51 | | | % |
 | noise_integrated, 0.5 to 500 Hz, worst output (stretch) | at most 0.15 | 0.118 | 0.100 | 0.138 | nA rms |
 
-The verdict of that run for `signoff/rolvane.toml` is SIGNOFF OPEN, and the
-open items, with their reasons, are in [signoff/pending](signoff/pending).
-The same run signed off each drawn cell alone from its extracted netlist,
-with SIGNOFF PASS for both:
+The verdict of that run for `signoff/rolvane.toml` is SIGNOFF PASS, with its
+three planted faults caught. The same run signed off each drawn cell alone
+from its extracted netlist, with SIGNOFF PASS for both:
 
 | configuration | row | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
@@ -170,12 +169,33 @@ Run the tests:
 
 The whole sign-off, as CI runs it, is `make signoff`.
 
-Two runs stay outside CI. `make crossings` runs every bench that judges a row
-once at each corner crossing of `crossings/rolvane_crossings.toml`, and `make
-mismatch` runs the trimmed benches over 200 mismatch samples at tt with seed
-1, then prints each figure's mean, sigma and worst sample. Both write under
-`build/` unless `OUT` is given, and `JOBS` sets the simulations each bench runs
-at once.
+Four runs stay outside CI. `make crossings` runs every bench that judges a
+row once at each corner crossing of `crossings/rolvane_crossings.toml`, and
+`make mismatch` runs the trimmed benches over 200 mismatch samples at tt with
+seed 1, then prints each figure's mean, sigma and worst sample. `make
+datasheet` runs the datasheet's curves and redraws its plots in `doc/plots/`
+(it needs matplotlib), and `make trim-temperature` sweeps every trim code
+over temperature on the model fitted at each corner. All write under `build/`
+unless `OUT` is given, and `JOBS` sets the simulations each bench runs at
+once.
+
+## The model in a top-level simulation
+
+`model/rolvane.va` is a Verilog-A model of the whole generator for system
+simulations: eight sinks set by the trim pins, the temperature, the supply
+and each output's voltage, with the generator's noise (one source shared by
+the eight outputs and one of each output's own). Build it with `make model`,
+load `build/rolvane.osdi` in ngspice 45 and place it with the top level's
+port order:
+
+    * in .spiceinit: osdi build/rolvane.osdi
+    .model rolvane_model rolvane
+    Nbias out1 out2 out3 out4 out5 out6 out7 out8 t0 t1 t2 t3 t4 vdd vss rolvane_model
+
+Tie a high trim pin to VDD and a low one to VSS. The defaults are the fit at
+tt. [doc/model.rst](doc/model.rst) gives the equations, every parameter, how
+to fit another corner and what the model leaves out (start-up, capacitance
+and mismatch).
 
 ## Tools
 
@@ -190,6 +210,8 @@ means that everything that failed is listed in `signoff/pending`.
 
 ## Documents
 
+- [doc/datasheet.rst](doc/datasheet.rst): the datasheet, with the results
+  table, the main curves and the trim against temperature.
 - [doc/design_review.rst](doc/design_review.rst): the faults found in the plan
   and the test or run that covers each.
 - [doc/crossings.rst](doc/crossings.rst): every row at the corner crossings
