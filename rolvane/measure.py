@@ -53,6 +53,15 @@ def _read_lines(path):
         raise MeasureError(f"cannot read {path}: {exc.strerror or exc}") from None
 
 
+def simple_table(header, body):
+    """An RST simple table of text cells, each column as wide as its widest cell."""
+    widths = [max(len(row[column]) for row in [header, *body]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in body]
+    return "\n".join([*lines, rule])
+
+
 def read_table(path):
     """Read a wrdata table written with wr_singlescale and wr_vecnames."""
     path = Path(path)

@@ -1,7 +1,6 @@
 """Worst sample and sigma of each figure of a `signoff sim --samples` run."""
 
 import argparse
-import math
 import re
 import sys
 from dataclasses import dataclass
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rolvane.measure import MeasureError, _read_lines
+from rolvane.measure import MeasureError, _number, _read_lines, simple_table
 
 _FIGURE_LINE = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*")
 _ERROR_LINE = re.compile(r"\s*error\b", re.IGNORECASE)
@@ -27,16 +26,6 @@ class Spread:
     greatest_sample: str
 
 
-def _value(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: {text!r} is not a finite number")
-    return value
-
-
 def read_log(path, strict):
     """Figures printed as `name = value`, and the lines that void the run."""
     figures, errors = {}, []
@@ -49,7 +38,7 @@ def read_log(path, strict):
         if match:
             if match[1] in figures:
                 raise MeasureError(f"{where}: {match[1]} is printed twice")
-            figures[match[1]] = _value(match[2], where)
+            figures[match[1]] = _number(match[2], where)
         elif strict and line.strip():
             errors.append(f"{where}: {line.strip()}")
     return figures, errors
@@ -167,12 +156,7 @@ def table(bench, rows):
         ]
         for row in rows
     ]
-    widths = [max(len(line[column]) for line in [header, *body]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in body]
-    lines.append(rule)
-    return "\n".join(lines)
+    return simple_table(header, body)
 
 
 def main(argv=None):

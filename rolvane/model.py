@@ -354,12 +354,14 @@ def agreement(transistor, model):
     model = {point.code: point for point in model}
     if set(transistor) != set(model):
         raise ModelError("the transistor and model runs hold different codes")
-    errors = {}
-    for code in sorted(transistor):
-        reference = transistor[code].currents()
-        errors[code] = float(np.max(np.abs(model[code].currents() / reference - 1)) * 100)
+    errors = {code: error_pct(transistor[code], model[code]) for code in sorted(transistor)}
     worst = max(errors, key=errors.get)
     return errors[worst], worst, errors
+
+
+def error_pct(reference, candidate):
+    """Largest difference of any output's current between two runs of one point, in percent."""
+    return float(np.max(np.abs(candidate.currents() / reference.currents() - 1)) * 100)
 
 
 # decks
@@ -595,7 +597,7 @@ def agreement_at(transistor, model, keys):
     """Worst difference in percent at the given points, and where it occurs."""
     errors = {}
     for reference, candidate in zip(select(transistor, keys), select(model, keys)):
-        errors[reference.key()] = float(np.max(np.abs(candidate.currents() / reference.currents() - 1)) * 100)
+        errors[reference.key()] = error_pct(reference, candidate)
     worst = max(errors, key=errors.get)
     return errors[worst], worst
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from rolvane.measure import simple_table
 from rolvane.model import CODES, ModelError, agreement_at, characterise, fit_keys, run_model
 
 TEMPERATURES = (-20.0, 0.0, 27.0, 45.0, 65.0, 85.0)
@@ -74,11 +75,7 @@ def read_table(path):
 def rst_table(temperatures, values, codes=(0, 4, 8, 12, 16, 20, 24, 28, 31)):
     header = ["code", *[f"{temperature:g} C" for temperature in temperatures]]
     body = [[str(code), *[f"{value:.3f}" for value in values[code]]] for code in codes]
-    widths = [max(len(row[column]) for row in [header, *body]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in body]
-    return "\n".join([*lines, rule])
+    return simple_table(header, body)
 
 
 def main(argv=None):
