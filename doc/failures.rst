@@ -121,3 +121,25 @@ The first sink_margin row of the cascode bias had only a lower limit. A cell
 with its level string open raised VCASC, gave 410 to 475 mV of margin and
 passed. The row now holds the margin between 20 and 100 mV, and a level
 string cut to two devices gives -7 to -17 mV and fails.
+
+Compliance sweep time under mismatch
+------------------------------------
+
+The first mismatch run of the compliance bench took about five minutes a
+sample, too long for 200 samples. Under the HSPICE compatibility mode that
+signoff sets, every point of the common-mode sweep fails plain Newton steps
+from the previous point and falls back to gmin stepping, about a second a
+point, where the same deck without that mode runs the whole sweep in 4 s.
+Which device or option causes it was not found (the loads, the start-up, the
+trim and the array are each ruled out). The sweep now takes 20 mV steps
+instead of 5 mV, and the script's linear interpolation moves dev_pct at tt by
+3e-5 of a percentage point.
+
+Model noise below 1 Hz
+----------------------
+
+The model's two noise sources are white plus 1/f, solved from the noise
+bench's 1 kHz and band figures. The transistors' flicker noise falls about
+as f^-1.2, so the model reads 34% low at 0.1 Hz and 16% high at 100 Hz while
+it meets both figures it was solved from. This is not fixed yet. A flicker
+exponent fitted from the spectrum would close most of it.

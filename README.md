@@ -58,9 +58,10 @@ search finds at 27 C and 1.8 V (16 at tt, 23 at ss_cold and 6 at ff_hot).
 | model_agreement, Verilog-A model against the transistors over all 32 codes at 27 C and 1.8 V (worst at code 6) | at most 1.0 | 0.51 | | | % |
 | noise_integrated, 0.5 to 500 Hz, worst output (stretch) | at most 0.15 | 0.118 | 0.100 | 0.138 | nA rms |
 
-The verdict of that run for `signoff/rolvane.toml` is SIGNOFF PASS, with its
-three planted faults caught. The same run signed off each drawn cell alone
-from its extracted netlist, with SIGNOFF PASS for both:
+The verdict of that run for `signoff/rolvane.toml` is SIGNOFF PASS, with both
+of its planted faults caught. The same run signed off each drawn cell alone
+from its extracted netlist, with SIGNOFF PASS for both, and LVS caught the
+array's planted layout fault:
 
 | configuration | row | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
