@@ -1,0 +1,323 @@
+"""Saturation margin of every device of Rolvane that must stay saturated."""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from rolvane.measure import ArrayNetlist, MeasureError, _logical_lines, _number
+from rolvane.model import ModelError, _environment, _run, check_log
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "spice" / "rolvane.spice"
+
+ZERO_STATE = 1e-6
+OUTPUT = 1
+
+# The reference's devices by family. The trim switches, the start-up and the
+# level device of the cascode bias run in triode or off by design, and the
+# level-matching diode is saturated by construction, so none of them is held.
+GROUPS = (
+    (re.compile(r"x(?:core|cascode)[12]\w*"), "core"),
+    (re.compile(r"x(?:mirror[12]|im_|ib_)\w*"), "mirror"),
+    (re.compile(r"xpbias\w*"), "pbias"),
+    (re.compile(r"xnbias\w*"), "nbias"),
+)
+ARRAY_ROLES = {"vbn": "sink", "vbn_master": "sink", "vcasc": "cascode"}
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+VALUE_LINE = re.compile(r"^(@m\.\S+\[(vds|vdsat)\]) = (\S+)\s*$")
+SENSE_LINE = re.compile(r"^i\(vsense(\d)\) = (\S+)\s*$")
+
+
+class HeadroomError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    model: str
+
+    def probe(self, instance, quantity):
+        return f"@m.xdut.{instance}.{self.name}.m{self.model}[{quantity}]"
+
+
+@dataclass
+class Item:
+    """A device, or a series string of devices under one gate, with the name its margin is printed under."""
+
+    label: str
+    group: str
+    instance: str
+    devices: list
+
+
+# netlist
+
+def subcircuits(path):
+    """Ports and element lines of every subcircuit in a SPICE file, by lower-case name."""
+    try:
+        lines = _logical_lines(path)
+    except MeasureError as exc:
+        raise HeadroomError(str(exc)) from None
+    cells, name = {}, None
+    for line in lines:
+        fields = line.split()
+        if fields[0] == ".subckt":
+            name = fields[1]
+            cells[name] = ([port for port in fields[2:] if "=" not in port], [])
+        elif fields[0] == ".ends":
+            name = None
+        elif name is not None and not line.startswith("."):
+            cells[name][1].append(fields)
+    return cells
+
+
+def instances(path, top="rolvane"):
+    """Instance name of each cell in the top level, such as xreference for rolvane_ref."""
+    cells = subcircuits(path)
+    if top not in cells:
+        raise HeadroomError(f"{path}: no subcircuit {top}")
+    found = {}
+    for fields in cells[top][1]:
+        if fields[0].startswith("x"):
+            positional = [field for field in fields if "=" not in field]
+            found[positional[-1]] = fields[0]
+    return found
+
+
+def mos_devices(cells, cell, where):
+    """The cell's MOS devices, and every net that another element reaches.
+
+    Capacitors pass no current, so the extraction's wiring capacitance blocks
+    no string.
+    """
+    if cell not in cells:
+        raise HeadroomError(f"{where}: no subcircuit {cell}")
+    devices, others = [], set()
+    for fields in cells[cell][1]:
+        positional = [field for field in fields if "=" not in field]
+        if fields[0].startswith("x") and len(positional) == 6 and MOS_MODEL.fullmatch(positional[5]):
+            devices.append(Device(positional[0], *positional[1:4], positional[5]))
+        elif not fields[0].startswith("c"):
+            others.update(positional[1:-1])
+    if not devices:
+        raise HeadroomError(f"{where}: {cell} has no MOS devices")
+    return devices, others
+
+
+def strings(devices, blocked):
+    """Devices joined in series under one gate, each group in netlist order.
+
+    Two devices are in series when they share a net that only their channels
+    reach, so ports and nets that another element reaches are blocked. Only the top device of such a string can be saturated, so
+    a string's margin is its best device's, and whichever way round the
+    extraction wrote a device's drain and source does not matter.
+    """
+    reach = {}
+    for index, device in enumerate(devices):
+        for node in (device.drain, device.source):
+            reach.setdefault(node, []).append(index)
+    gates = {device.gate for device in devices}
+
+    parent = list(range(len(devices)))
+
+    def root(index):
+        while parent[index] != index:
+            index = parent[index]
+        return index
+
+    for node, members in reach.items():
+        if node in blocked or node in gates or len(members) != 2:
+            continue
+        first, second = (devices[index] for index in members)
+        if first.gate == second.gate and first.model == second.model:
+            parent[root(members[1])] = root(members[0])
+
+    groups = {}
+    for index in range(len(devices)):
+        groups.setdefault(root(index), []).append(devices[index])
+    return list(groups.values())
+
+
+def reference_items(cells, instance, where):
+    devices, others = mos_devices(cells, "rolvane_ref", where)
+    items = []
+    for string in strings(devices, set(cells["rolvane_ref"][0]) | others):
+        name = string[0].name
+        for pattern, group in GROUPS:
+            if pattern.fullmatch(name):
+                break
+        else:
+            raise HeadroomError(f"{where}: the reference's device {name} belongs to no group")
+        label = f"{instance}.{name}" if len(string) == 1 else f"{instance}.{name} string"
+        items.append(Item(label, group, instance, string))
+    return items
+
+
+def array_items(path, cells, instance, where):
+    """The master's and one output's strings and cascodes, placed by connectivity."""
+    places = ArrayNetlist(path)
+    devices, others = mos_devices(cells, "rolvane_array", where)
+    items = []
+    for string in strings(devices, set(cells["rolvane_array"][0]) | others):
+        owners = {places.place(device.name) for device in string}
+        if len(owners) != 1:
+            raise HeadroomError(f"{where}: a string of the array joins {sorted(map(str, owners))}")
+        owner = owners.pop()
+        if owner not in ("master", OUTPUT):
+            continue
+        role = ARRAY_ROLES.get(string[0].gate)
+        if role is None:
+            raise HeadroomError(f"{where}: the array's device {string[0].name} has its gate on {string[0].gate}")
+        group = "master" if owner == "master" else "output"
+        name = "master" if owner == "master" else f"OUT{OUTPUT}"
+        items.append(Item(f"{instance}.{string[0].name} ({name} {role})", group, instance, string))
+    if not {item.group for item in items} >= {"master", "output"}:
+        raise HeadroomError(f"{where}: found no master or output {OUTPUT} in the array")
+    return items
+
+
+def select(netlist, top=TOP):
+    cells = subcircuits(netlist)
+    placed = instances(top)
+    for cell in ("rolvane_ref", "rolvane_array"):
+        if cell not in placed:
+            raise HeadroomError(f"{top}: the top level has no instance of {cell}")
+    try:
+        return reference_items(cells, placed["rolvane_ref"], netlist) + array_items(
+            netlist, cells, placed["rolvane_array"], netlist
+        )
+    except MeasureError as exc:
+        raise HeadroomError(str(exc)) from None
+
+
+# margins
+
+def read_values(path, items):
+    try:
+        lines = check_log(path)
+    except ModelError as exc:
+        raise HeadroomError(str(exc)) from None
+    values, currents = {}, {}
+    for number, line in enumerate(lines, 1):
+        where = f"{path}:{number}"
+        match = VALUE_LINE.match(line)
+        if match:
+            values[match[1].lower()] = _measured(match[3], where)
+            continue
+        match = SENSE_LINE.match(line.lower())
+        if match:
+            currents[int(match[1])] = -_measured(match[2], where)
+    if sorted(currents) != list(range(1, 9)):
+        raise HeadroomError(f"{path}: the output currents were not all printed")
+    if min(currents.values()) < ZERO_STATE:
+        raise HeadroomError(f"{path}: the operating point is the zero-current state")
+    missing = [
+        device.probe(item.instance, quantity)
+        for item in items for device in item.devices for quantity in ("vds", "vdsat")
+        if device.probe(item.instance, quantity) not in values
+    ]
+    if missing:
+        raise HeadroomError(f"{path}: no value for {missing[0]}")
+    return values
+
+
+def _measured(text, where):
+    try:
+        return _number(text, where)
+    except MeasureError as exc:
+        raise HeadroomError(str(exc)) from None
+
+
+def margins(items, values):
+    """Each item's margin in volts: VDS - VDSAT of its best device."""
+    return {
+        item.label: max(
+            values[device.probe(item.instance, "vds")] - values[device.probe(item.instance, "vdsat")]
+            for device in item.devices
+        )
+        for item in items
+    }
+
+
+def figures(items, margin):
+    least = min(margin, key=margin.get)
+    result = {"margin_mv": margin[least] * 1e3}
+    for group in ("core", "mirror", "pbias", "nbias", "master", "output"):
+        members = [margin[item.label] for item in items if item.group == group]
+        if not members:
+            raise HeadroomError(f"no device of group {group} was held")
+        result[f"margin_{group}_mv"] = min(members) * 1e3
+    return least, result
+
+
+# bench
+
+def deck(header, netlist, items, supply):
+    probes = [device.probe(item.instance, quantity) for item in items for device in item.devices for quantity in ("vds", "vdsat")]
+    lines = [
+        "* Rolvane saturation margins at the production trim code",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'benches' / 'harness.spice'}",
+        f".param vdd={supply:g}",
+        "Vdd vdd 0 dc {vdd}",
+        f".include {ROOT / 'benches' / 'trim_search.spice'}",
+        ".control",
+        "op",
+        "print " + " ".join(f"i(vsense{output})" for output in range(1, 9)),
+        *(f"print {probe}" for probe in probes),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def bench():
+    try:
+        folder = Path(_environment("SIGNOFF_DIR"))
+        header = _environment("SIGNOFF_HEADER")
+        netlist = _environment("SIGNOFF_NETLIST")
+        supply = _number(_environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    except (ModelError, MeasureError) as exc:
+        raise HeadroomError(str(exc)) from None
+    items = select(netlist)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
+    (folder / "headroom.sp").write_text(deck(header, netlist, items, supply))
+    try:
+        _run(folder / "headroom.sp", folder / "headroom.log")
+    except ModelError as exc:
+        raise HeadroomError(str(exc)) from None
+    margin = margins(items, read_values(folder / "headroom.log", items))
+
+    with open(folder / "margins.txt", "w") as table:
+        table.write("group device margin_mv\n")
+        for item in sorted(items, key=lambda item: margin[item.label]):
+            table.write(f"{item.group} {item.label.replace(' ', '_')} {margin[item.label] * 1e3:.2f}\n")
+    least, result = figures(items, margin)
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    print(f"least margin at {least}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rolvane.headroom", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("bench", help="margins at the corner in the SIGNOFF_ environment")
+    parser.parse_args(argv)
+    try:
+        bench()
+    except HeadroomError as exc:
+        print(f"Error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,29 @@
+* Small reference and array for the headroom tests, in the form of the
+* benches' cell netlists: a reference with a series string and a resistor
+* between two devices, and an extracted-style array with renumbered devices
+* and wiring capacitance
+
+.subckt rolvane_ref VDD VSS RS VBN_REF VBNC VBP IM IB
+Xmirror1 mirror1_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20
+Xmirror1_cascode VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4
+Xcore1_a core1_drain VBN_REF core1_ab VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15
+Xcore1_b core1_ab VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15
+Xcore2 VBP VBN_REF RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15
+Xnbias_upper VBNC VBNC nbias_middle VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4
+Xnbias_lower nbias_middle VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4
+Rnbias nbias_middle VSS 1k
+.ends rolvane_ref
+
+.subckt rolvane_array IM VBN_MASTER VBN VCASC OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VSS
+X0 master_drain VBN_MASTER net_1 VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15
+X1 VSS VBN_MASTER net_1 VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15
+X2 IM VCASC master_drain VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4
+X3 net_2 VBN drain1 VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15
+X4 net_2 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15
+X5 OUT1 VCASC drain1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4
+X6 OUT2 VCASC drain2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4
+X7 drain2 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15
+X8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15
+C0 net_2 VSS 1f
+C1 net_1 VSS 1f
+.ends rolvane_array

@@ -1,0 +1,162 @@
+"""Tests for rolvane.headroom."""
+
+from pathlib import Path
+
+import pytest
+
+from rolvane.headroom import (
+    Device,
+    HeadroomError,
+    Item,
+    figures,
+    margins,
+    read_values,
+    select,
+    strings,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+CELLS = CASES / "headroom_cells.spice"
+
+
+def labels(items):
+    return sorted(item.label for item in items)
+
+
+def test_select_groups_strings_and_keeps_master_and_output_1():
+    items = select(CELLS)
+    assert labels(items) == [
+        "xarray.x0 (master sink)",
+        "xarray.x2 (master cascode)",
+        "xarray.x3 (OUT1 sink)",
+        "xarray.x5 (OUT1 cascode)",
+        "xreference.xcore1_a string",
+        "xreference.xcore2",
+        "xreference.xmirror1",
+        "xreference.xmirror1_cascode",
+        "xreference.xnbias_lower",
+        "xreference.xnbias_upper",
+    ]
+    by_label = {item.label: item for item in items}
+    assert [device.name for device in by_label["xarray.x0 (master sink)"].devices] == ["x0", "x1"]
+    assert [device.name for device in by_label["xarray.x3 (OUT1 sink)"].devices] == ["x3", "x4"]
+    assert by_label["xreference.xcore1_a string"].group == "core"
+    assert by_label["xreference.xmirror1_cascode"].group == "mirror"
+    assert by_label["xarray.x5 (OUT1 cascode)"].group == "output"
+
+
+def test_strings_need_one_gate_and_a_free_net():
+    devices = [
+        Device("xa", "top", "g", "middle", "sky130_fd_pr__nfet_01v8_lvt"),
+        Device("xb", "middle", "g", "vss", "sky130_fd_pr__nfet_01v8_lvt"),
+        Device("xc", "top", "h", "inner", "sky130_fd_pr__nfet_01v8_lvt"),
+        Device("xd", "inner", "g", "vss", "sky130_fd_pr__nfet_01v8_lvt"),
+    ]
+    grouped = [[device.name for device in string] for string in strings(devices, {"vss", "top"})]
+    assert grouped == [["xa", "xb"], ["xc"], ["xd"]]
+    grouped = [[device.name for device in string] for string in strings(devices, {"vss", "top", "middle"})]
+    assert grouped == [["xa"], ["xb"], ["xc"], ["xd"]]
+
+
+def test_unknown_reference_device_fails(tmp_path):
+    text = CELLS.read_text().replace("Xcore2 ", "Xspare ")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(HeadroomError, match="xspare belongs to no group"):
+        select(netlist)
+
+
+def test_missing_array_fails(tmp_path):
+    text = CELLS.read_text().split(".subckt rolvane_array")[0]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(HeadroomError, match="no subcircuit rolvane_array"):
+        select(netlist)
+
+
+def item(label, group, *pairs):
+    devices = [Device(f"x{label}{index}", "d", "g", "s", "sky130_fd_pr__nfet_01v8_lvt") for index in range(len(pairs))]
+    values = {}
+    for device, (vds, vdsat) in zip(devices, pairs):
+        values[device.probe("xreference", "vds")] = vds
+        values[device.probe("xreference", "vdsat")] = vdsat
+    return Item(label, group, "xreference", devices), values
+
+
+def test_margin_is_the_best_device_of_a_string():
+    string, values = item("a", "core", (0.02, 0.10), (0.30, 0.18))
+    assert margins([string], values) == {"a": pytest.approx(0.12)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_take_the_least_in_either_order(order):
+    groups = ("core", "mirror", "pbias", "nbias", "master", "output")
+    made = [item(group, group, (0.3 + 0.1 * index, 0.2)) for index, group in enumerate(groups)]
+    made[3] = item("nbias", "nbias", (0.25, 0.2))
+    made = made[::order]
+    items = [entry[0] for entry in made]
+    values = {key: value for entry in made for key, value in entry[1].items()}
+    least, result = figures(items, margins(items, values))
+    assert least == "nbias"
+    assert result["margin_mv"] == pytest.approx(50.0)
+    assert result["margin_nbias_mv"] == pytest.approx(50.0)
+    assert result["margin_output_mv"] == pytest.approx(600.0)
+
+
+def test_figures_need_every_group():
+    string, values = item("a", "core", (0.3, 0.2))
+    with pytest.raises(HeadroomError, match="group mirror"):
+        figures([string], margins([string], values))
+
+
+def log_lines(items, currents=(5e-6,) * 8, skip=None, garble=None):
+    lines = [f"i(vsense{index}) = {-current:.6e}" for index, current in enumerate(currents, 1)]
+    for entry in items:
+        for device in entry.devices:
+            for quantity, value in (("vds", 0.4), ("vdsat", 0.1)):
+                probe = device.probe(entry.instance, quantity)
+                if probe == skip:
+                    continue
+                text = "0.4x" if probe == garble else f"{value:.6e}"
+                lines.append(f"{probe} = {text}")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_values_reads_every_probe(tmp_path):
+    items = select(CELLS)
+    log = tmp_path / "headroom.log"
+    log.write_text(log_lines(items))
+    values = read_values(log, items)
+    assert min(margins(items, values).values()) == pytest.approx(0.3)
+
+
+def test_read_values_fails_on_a_missing_probe(tmp_path):
+    items = select(CELLS)
+    log = tmp_path / "headroom.log"
+    log.write_text(log_lines(items, skip=items[0].devices[0].probe(items[0].instance, "vdsat")))
+    with pytest.raises(HeadroomError, match="no value for"):
+        read_values(log, items)
+
+
+def test_read_values_fails_on_a_garbled_number(tmp_path):
+    items = select(CELLS)
+    log = tmp_path / "headroom.log"
+    log.write_text(log_lines(items, garble=items[0].devices[0].probe(items[0].instance, "vds")))
+    with pytest.raises(HeadroomError, match="not a number"):
+        read_values(log, items)
+
+
+def test_read_values_fails_in_the_zero_state(tmp_path):
+    items = select(CELLS)
+    log = tmp_path / "headroom.log"
+    log.write_text(log_lines(items, currents=(5e-6,) * 7 + (1e-9,)))
+    with pytest.raises(HeadroomError, match="zero-current state"):
+        read_values(log, items)
+
+
+def test_read_values_fails_on_a_simulator_error(tmp_path):
+    items = select(CELLS)
+    log = tmp_path / "headroom.log"
+    log.write_text(log_lines(items) + "Error: no such vector @m.xdut.xreference.xgone\n")
+    with pytest.raises(HeadroomError, match="no such vector"):
+        read_values(log, items)

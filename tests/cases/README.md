@@ -15,3 +15,4 @@
 | model_units.log | the three printed voltages of the model bench's units deck, written for the tests so that the unit, the fixed segment and the switch read back as 1250, 4000 and 5 Ohm |
 | model_noise_shares.log | block shares in the form that the noise bench's script prints (`share_BLOCK_1k_pa`, `share_BLOCK_band_na`), written for the tests with round figures so the shared and own sums are known, and with one device line that the grouping must skip |
 | trim_temperature_tt.txt | the model's table of every trim code against temperature at tt, from `make trim-temperature` (`spec/trim_temperature/tt_temp_27.0_vdd_1.8/trim_temperature.txt` of its run folder) on commit 9c8845b, copied unchanged |
+| headroom_cells.spice | a small reference and output array written for the headroom tests: a reference with a series string and a resistor on the middle net of two devices, and an array in the extraction's form (renumbered devices, one device written drain for source, wiring capacitors on inner nets) with the master, output 1, part of output 2 and a dummy, so the strings and places the headroom bench picks are known |
