@@ -348,6 +348,11 @@ def band_noise(path):
 
 BLOCKS = ("reference", "mirror", "master", "output", "filter", "cascode_bias", "startup", "rest")
 
+# Every output sees the shared blocks' noise fully correlated, and only its
+# own sink strings and cascode halves alone.
+SHARED_BLOCKS = ("reference", "mirror", "master", "filter", "cascode_bias", "startup")
+OWN_BLOCKS = ("output",)
+
 # The trim resistor is RS, so it counts with the reference core. IB's PMOS
 # pair feeds only the cascode bias and counts there.
 _WHOLE_BLOCKS = {"xtrim": "reference", "xfilter": "filter", "xcascode_bias": "cascode_bias", "xstartup": "startup"}
@@ -566,6 +571,9 @@ def noise(directory, outputs=8, shares=5):
         figures[f"share_{block}_1k_pa"] = spot_blocks[block] * 1e12
     for block in BLOCKS:
         figures[f"share_{block}_band_na"] = band_blocks[block] * 1e9
+    for part, blocks in (("shared", SHARED_BLOCKS), ("own", OWN_BLOCKS)):
+        figures[f"{part}_1k_pa"] = math.hypot(*(spot_blocks[block] for block in blocks)) * 1e12
+        figures[f"{part}_band_na"] = math.hypot(*(band_blocks[block] for block in blocks)) * 1e9
     return figures
 
 

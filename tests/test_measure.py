@@ -419,6 +419,17 @@ def test_noise_blocks_of_tt_run(tmp_path):
     assert math.sqrt(spot_power) == pytest.approx(result["out_1k_pa"], rel=1e-6)
 
 
+def test_noise_shared_and_own_parts_of_tt_run(tmp_path):
+    result = noise(tt_dir(tmp_path), outputs=1)
+    shared = ("reference", "mirror", "master", "filter", "cascode_bias", "startup")
+    assert result["shared_1k_pa"] == pytest.approx(math.sqrt(sum(TT_SPOT_PA[block] ** 2 for block in shared)), rel=1e-5)
+    assert result["shared_1k_pa"] == pytest.approx(1.6646, rel=1e-4)
+    assert result["own_1k_pa"] == pytest.approx(TT_SPOT_PA["output"], rel=1e-5)
+    assert result["own_band_na"] == pytest.approx(TT_BAND_NA["output"], rel=1e-5)
+    whole = math.hypot(result["shared_1k_pa"], result["own_1k_pa"], TT_SPOT_PA["rest"])
+    assert whole == pytest.approx(result["out_1k_pa"], rel=1e-6)
+
+
 @pytest.mark.parametrize(
     "path, output, block",
     [
@@ -574,7 +585,7 @@ def test_cli_compliance_and_noise(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert figures["worst_output"] == 2
-    assert len(figures) == 4 + 5 + 2 * len(BLOCKS)
+    assert len(figures) == 4 + 5 + 2 * len(BLOCKS) + 4
 
 
 def test_cli_failure_is_quiet_on_stdout(tmp_path):
