@@ -91,9 +91,11 @@ CURVES := doc/plots/curves.toml
 SHEET := $(OUT)/datasheet
 CORNERS := tt,ss_cold,ff_hot
 
+# The plots are stamped with the commit that the runs were made on.
 datasheet: $(GDS) $(OSDI)
 	mkdir -p $(SHEET)
-	signoff sim $(CURVES) curve_output curve_noise --corner $(CORNERS) -j $(JOBS) \
+	git describe --always --dirty --abbrev=7 > $(SHEET)/commit
+	signoff sim $(CURVES) curve_output curve_noise curve_supply_current --corner $(CORNERS) -j $(JOBS) \
 		--out $(SHEET)/corners | tee $(SHEET)/corners.log
 	signoff sim $(CURVES) curve_trim --corner $(CORNERS) --at temp=27 --at vdd=1.8 -j $(JOBS) \
 		--out $(SHEET)/trim | tee $(SHEET)/trim.log

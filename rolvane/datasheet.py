@@ -12,8 +12,17 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 TRIM_CODES = 32
 MATCH_SAMPLES = 50
 
+_COMMIT = re.compile(r"[0-9a-f]{7,40}(-dirty)?")
 _PRINT_HEADER = re.compile(r"Index\s+(\S+)\s*")
 _PRINT_ROW = re.compile(r"(\d+)\s+(\S+)\s*")
+
+
+def run_commit(data):
+    """The commit that make datasheet ran on, as it wrote it beside the run folders."""
+    lines = [line.strip() for line in _read_lines(Path(data) / "commit") if line.strip()]
+    if len(lines) != 1 or not _COMMIT.fullmatch(lines[0]):
+        raise MeasureError(f"{Path(data) / 'commit'}: {' '.join(lines)!r} is not one commit")
+    return lines[0]
 
 
 def run_folder(run, bench, corner):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rolvane.datasheet import curve, match_deviations, read_print_vector, run_folder, trim_table
+from rolvane.datasheet import curve, match_deviations, read_print_vector, run_commit, run_folder, trim_table
 from rolvane.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -118,3 +118,24 @@ def test_match_needs_its_samples(tmp_path):
     with pytest.raises(MeasureError, match="lack dev1_pct"):
         match_deviations(run, samples=3)
     assert run_folder(run, "match", "tt_vdd_1.62").name == "tt_vdd_1.62"
+
+
+# commit stamp
+
+@pytest.mark.parametrize("text", ["1345e88\n", "1345e88-dirty\n", "c741ae8f0a9b2c3d4e5f60718293a4b5c6d7e8f9\n"])
+def test_run_commit_reads_the_stamp(tmp_path, text):
+    (tmp_path / "commit").write_text(text)
+    assert run_commit(tmp_path) == text.strip()
+
+
+@pytest.mark.parametrize("text", ["", "not a commit\n", "1345e88\nc741ae8\n", "1345E88\n"])
+def test_run_commit_refuses_a_garbled_stamp(tmp_path, text):
+    (tmp_path / "commit").write_text(text)
+    with pytest.raises(MeasureError, match="is not one commit"):
+        run_commit(tmp_path)
+
+
+def test_run_commit_refuses_a_missing_stamp(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        run_commit(tmp_path)
+
