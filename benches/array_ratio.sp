@@ -15,11 +15,11 @@ Xdut im im im vcasc out1 out2 out3 out4 out5 out6 out7 out8 0 rolvane_array
 * is rebuilt here from kit devices: two 20/4 in a diode over three 20/15
 * whose gates are at VCASC, fed about 5 uA through a resistor from VDD.
 Rbias vdd vcasc 208k
-Xmatch_a vcasc vcasc level 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xmatch_b vcasc vcasc level 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xlevel_upper level vcasc level_upper 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xlevel_centre level_upper vcasc level_lower 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xlevel_lower level_lower vcasc 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmatch_a vcasc vcasc level 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xmatch_b vcasc vcasc level 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xlevel_upper level vcasc level_upper 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=4.2 pd=40.72 ps=20.42
+Xlevel_centre level_upper vcasc level_lower 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=4.2 pd=20.42 ps=20.42
+Xlevel_lower level_lower vcasc 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=7.2 pd=20.42 ps=40.72
 
 * outputs on one swept source, each through its own sense source
 Vout out 0 0.85
