@@ -36,7 +36,7 @@ def main(path):
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(path), 1600, 560)
+    view.save_image(str(path), 1600, 720)
     mark_generated(Path(path))
 
 

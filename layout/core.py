@@ -155,7 +155,7 @@ def string_length(length, gates):
 
 
 def cascode_row_y():
-    channel = (ROWS - 1) * ROW_PITCH + SINK[0] + TAP_ABOVE[1] + 1.2
+    channel = ROWS * ROW_PITCH + SINK[0] + TAP_ABOVE[1] + 1.2
     return channel + TRACK * (len(OUTPUTS) + 1) + 1.0
 
 
@@ -181,15 +181,15 @@ def draw_array(layout):
     # drain net of every string
     drain_net = {place: owner for place, owner in owner_of.items() if owner != "dummy"}
 
-    # drain channel and output channel
+    # drain channel over the upper dummy strip, output channel over the cascodes
     nets = ["master"] + OUTPUTS
-    channel = row_y(ROWS - 1) + width + TAP_ABOVE[1] + 1.2
+    channel = row_y(ROWS) + width + TAP_ABOVE[1] + 1.2
     drain_track = {net: channel + TRACK * k for k, net in enumerate(nets)}
     cascode_y = cascode_row_y()
     output_channel = cascode_y + CASCODE[0] + TAP_ABOVE[1] + 0.9
     output_track = {net: output_channel + TRACK * k for k, net in enumerate(["IM"] + OUTPUTS)}
     top = output_channel + TRACK * len(nets) + 0.5
-    bottom_line = row_y(0) + RAIL[0] - 1.2
+    bottom_line = row_y(-1) + RAIL[0] - 1.2
     bottom = bottom_line - 1.8
     drain_vias = {net: [] for net in nets}
     output_vias = {net: [] for net in output_track}
@@ -215,11 +215,11 @@ def draw_array(layout):
         drawing.wire2(net, riser, middle, drain_track[net])
         drain_vias[net].append(riser)
 
-    # source rails over their taps
-    for row in range(ROWS):
+    # source rails over their taps, dummy strips included
+    for row in range(-1, ROWS + 1):
         drawing.box("met1", left, row_y(row) + RAIL[0], right, row_y(row) + RAIL[1])
         drawing.tap_strip(left + RING, row_y(row) + RAIL[0] + 0.15, right - RING, row_y(row) + RAIL[1] - 0.15)
-    above = row_y(ROWS - 1) + width
+    above = row_y(ROWS) + width
     drawing.tap_strip(left + RING, above + TAP_ABOVE[0], right - RING, above + TAP_ABOVE[1])
 
     # gate poly and buses; the master's column is cut from its neighbours

@@ -5,7 +5,8 @@ COLUMNS = 5
 CASCODE_SLOTS = 20
 
 # strings at (row, column), row 0 at the bottom; cascode halves by slot, left to right
-# Columns -1 and COLUMNS and slots -1 and CASCODE_SLOTS are the row ends.
+# Columns -1 and COLUMNS and slots -1 and CASCODE_SLOTS are the row ends, and
+# rows -1 and ROWS are dummy strips under and over the field.
 PLACEMENT = {
     "master": {"strings": [(0, 2), (1, 2), (2, 2), (3, 2)], "cascodes": [8, 9, 10, 11]},
     "OUT1": {"strings": [(3, 0), (0, 4)], "cascodes": [0, 19]},
@@ -17,7 +18,8 @@ PLACEMENT = {
     "OUT7": {"strings": [(2, 3), (1, 1)], "cascodes": [6, 13]},
     "OUT8": {"strings": [(2, 4), (1, 0)], "cascodes": [7, 12]},
     "dummy": {
-        "strings": [(row, end) for row in range(ROWS) for end in (-1, COLUMNS)],
+        "strings": [(row, end) for row in range(ROWS) for end in (-1, COLUMNS)]
+        + [(strip, column) for strip in (-1, ROWS) for column in range(-1, COLUMNS + 1)],
         "cascodes": [-1, CASCODE_SLOTS],
     },
 }

@@ -134,6 +134,50 @@ Xdummy_sink_row4_left_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l
 Xdummy_sink_row4_right_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
 Xdummy_sink_row4_right_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
 Xdummy_sink_row4_right_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+* dummy strips under and over the field
+* Seven whole strings in each strip, left to right, the corners included.
+Xdummy_sink_below1_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_below1_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_below1_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_below2_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_below2_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_below2_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_below3_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_below3_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_below3_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_below4_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_below4_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_below4_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_below5_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_below5_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_below5_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_below6_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_below6_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_below6_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_below7_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_below7_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_below7_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_above1_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_above1_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_above1_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_above2_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_above2_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_above2_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_above3_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_above3_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_above3_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_above4_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_above4_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_above4_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_above5_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_above5_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_above5_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_above6_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_above6_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_above6_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
+Xdummy_sink_above7_upper VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=8.1 as=4.725 pd=45.72 ps=22.92
+Xdummy_sink_above7_centre VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=4.725 pd=22.92 ps=22.92
+Xdummy_sink_above7_lower VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=15 ad=4.725 as=8.1 pd=22.92 ps=45.72
 Xdummy_cascode_left VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=7.2 as=7.2 pd=40.72 ps=40.72
 Xdummy_cascode_right VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=7.2 as=7.2 pd=40.72 ps=40.72
 

@@ -51,17 +51,19 @@ def placement_errors(table):
         if centroid([(slot,) for slot in halves]) != centroid([(slot,) for slot in master["cascodes"]]):
             errors.append(f"{output}'s cascode halves do not share the master's centroid")
 
-    # every place taken once, dummies at the row ends
+    # every place taken once, dummies at the row ends and in the strips under and over the field
     field = [place for unit in table.values() for place in unit["strings"]]
-    expected = [(row, column) for row in range(ROWS) for column in range(-1, COLUMNS + 1)]
+    expected = [(row, column) for row in range(-1, ROWS + 1) for column in range(-1, COLUMNS + 1)]
     if sorted(field) != sorted(expected):
         errors.append("the field's places are not each taken exactly once")
     slots = [slot for unit in table.values() for slot in unit["cascodes"]]
     if sorted(slots) != list(range(-1, CASCODE_SLOTS + 1)):
         errors.append("the cascode row's slots are not each taken exactly once")
-    ends = sorted((row, end) for row in range(ROWS) for end in (-1, COLUMNS))
-    if sorted(table["dummy"]["strings"]) != ends or sorted(table["dummy"]["cascodes"]) != [-1, CASCODE_SLOTS]:
-        errors.append("the dummies are not at the row ends")
+    edges = sorted(place for place in expected if place[0] in (-1, ROWS) or place[1] in (-1, COLUMNS))
+    if sorted(table["dummy"]["strings"]) != edges:
+        errors.append("the dummy strings do not ring the field")
+    if sorted(table["dummy"]["cascodes"]) != [-1, CASCODE_SLOTS]:
+        errors.append("the cascode dummies are not at the row ends")
     return errors
 
 
@@ -73,4 +75,9 @@ def test_garbled_placement_is_rejected():
     errors = placement_errors(load_case("placement_garbled").GARBLED)
     assert "OUT3's strings are not point-symmetric about the centre" in errors
     assert "OUT4's strings are not point-symmetric about the centre" in errors
+
+
+def test_short_dummy_strip_is_rejected():
+    errors = placement_errors(load_case("placement_garbled").SHORT_STRIP)
+    assert errors == ["the field's places are not each taken exactly once", "the dummy strings do not ring the field"]
 
