@@ -1,0 +1,300 @@
+"""The drawn output array read back from its GDS: owners, centroids and dummies."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+OUTPUTS = [f"OUT{k}" for k in range(1, 9)]
+PORTS = OUTPUTS + ["IM", "VBN", "VBN_MASTER", "VCASC", "VSS"]
+
+# sky130 layers by GDS number, labels on metal1
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+}
+LABEL = (68, 5)
+CONTACTS = [
+    ("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
+    ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
+]
+
+# Positions are compared in um, and the script snaps to 5 nm.
+TOLERANCE = 0.001
+
+
+class DrawingError(Exception):
+    """The drawing cannot be read far enough to be judged."""
+
+
+def build(folder, layout=ROOT / "layout"):
+    run = subprocess.run([sys.executable, str(layout / "core.py"), str(folder)], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise DrawingError(f"layout/core.py failed:\n{run.stdout}{run.stderr}")
+    return Path(folder) / "rolvane_array.gds"
+
+
+def extract(path):
+    """Every MOS of the drawing with its diffusion strip, gate centre and terminal nets, ports by name."""
+    if not Path(path).is_file():
+        raise DrawingError(f"no GDS at {path}")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("rolvane_array")
+    if cell is None:
+        raise DrawingError(f"{path} has no cell rolvane_array")
+
+    # devices and nets
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(layout.layer(*number), name) for name, number in LAYERS.items()}
+    labels = l2n.make_text_layer(layout.layer(*LABEL), "label")
+    bulk = l2n.make_layer("bulk")
+    layers["sd"] = layers["diff"] - layers["poly"]
+    l2n.register(layers["sd"], "sd")
+    gate = layers["diff"] & layers["poly"]
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("nfet"),
+                        {"SD": layers["sd"], "G": gate, "P": layers["poly"], "W": bulk})
+    for name in ("sd", "poly", "tap", "li", "met1", "met2"):
+        l2n.connect(layers[name])
+    for lower, upper in CONTACTS:
+        l2n.connect(layers[lower], layers[upper])
+    l2n.connect(layers["met1"], labels)
+    l2n.connect_global(bulk, "substrate")
+    l2n.connect_global(layers["tap"], "substrate")
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name("rolvane_array")
+
+    # ports by label
+    ports = {}
+    for name in PORTS:
+        net = circuit.net_by_name(name)
+        if net is None:
+            raise DrawingError(f"no net is labelled {name}")
+        ports[net.cluster_id] = name
+    if len(ports) != len(PORTS):
+        raise DrawingError("two labels name one net")
+
+    def net_of(device, terminal):
+        net = device.net_for_terminal(terminal)
+        if net is None:
+            return "floating"
+        return ports.get(net.cluster_id, f"net{net.cluster_id}")
+
+    # diffusion strips
+    strips = [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["diff"]))).merged().each()]
+    devices = []
+    dbu = layout.dbu
+    for device in circuit.each_device():
+        centre = device.trans.disp
+        point = db.Point(round(centre.x / dbu), round(centre.y / dbu))
+        homes = [strip for strip in strips if strip.contains(point)]
+        if len(homes) != 1:
+            raise DrawingError(f"the device at ({centre.x:.3f}, {centre.y:.3f}) lies on no single diffusion strip")
+        devices.append({
+            "strip": homes[0].to_dtype(dbu), "x": centre.x, "y": centre.y,
+            "gate": net_of(device, "G"), "bulk": net_of(device, "B"),
+            "ends": {net_of(device, "S"), net_of(device, "D")},
+        })
+    return devices
+
+
+def strings_of(devices):
+    """Devices grouped by diffusion strip, each strip with its outer ends, gate and bulk nets."""
+    by_strip = {}
+    for device in devices:
+        strip = device["strip"]
+        by_strip.setdefault((strip.left, strip.bottom, strip.right, strip.top), []).append(device)
+    strings = []
+    for (left, bottom, right, top), members in by_strip.items():
+        members.sort(key=lambda device: device["x"])
+        nets = {net for device in members for net in device["ends"] | {device["gate"], device["bulk"]}}
+        string = {"x": (left + right) / 2, "y": (bottom + top) / 2, "gates": len(members), "dummy": nets == {"VSS"}}
+        if not string["dummy"]:
+            # series devices share one net with the next, so the outer ends are what is left over
+            if len(members) == 1:
+                first, last = sorted(members[0]["ends"])[:1], sorted(members[0]["ends"])[1:]
+            elif all(members[k]["ends"] & members[k + 1]["ends"] for k in range(len(members) - 1)):
+                first = members[0]["ends"] - members[1]["ends"]
+                last = members[-1]["ends"] - members[-2]["ends"]
+            else:
+                first, last = [], []
+            gates = {device["gate"] for device in members}
+            string["gate"] = gates.pop() if len(gates) == 1 else None
+            string["ends"] = set(first) | set(last) if len(first) == 1 and len(last) == 1 else None
+            string["bulk"] = {device["bulk"] for device in members}
+        strings.append(string)
+    return strings
+
+
+def close(first, second):
+    return all(abs(a - b) <= TOLERANCE for a, b in zip(first, second))
+
+
+def centroid(strings):
+    return (sum(string["x"] for string in strings) / len(strings), sum(string["y"] for string in strings) / len(strings))
+
+
+def drawing_errors(devices):
+    errors = []
+    strings = strings_of(devices)
+    sinks = [string for string in strings if string["gates"] == 3]
+    halves = [string for string in strings if string["gates"] == 1]
+    for string in strings:
+        if string["gates"] not in (1, 3):
+            errors.append(f"a strip at ({string['x']:.3f}, {string['y']:.3f}) holds {string['gates']} gates")
+
+    # cascode halves: drain on a port, source on a sink drain net
+    owner_of_net = {}
+    for half in halves:
+        if half["dummy"]:
+            continue
+        outputs = (half["ends"] or set()) & set(OUTPUTS + ["IM"])
+        inner = (half["ends"] or set()) - set(PORTS)
+        if half["gate"] != "VCASC" or half["bulk"] != {"VSS"} or len(outputs) != 1 or len(inner) != 1:
+            errors.append(f"the cascode half at ({half['x']:.3f}, {half['y']:.3f}) is wired to {sorted(half['ends'] or [])}")
+            continue
+        owner = "master" if outputs == {"IM"} else outputs.pop()
+        half["owner"] = owner
+        net = inner.pop()
+        if owner_of_net.setdefault(net, owner) != owner:
+            errors.append(f"one drain net feeds the cascodes of {owner_of_net[net]} and {owner}")
+
+    # sink strings: gate on VBN or VBN_MASTER, source on VSS, drain on an owner's cascodes
+    for sink in sinks:
+        if sink["dummy"]:
+            continue
+        ends = sink["ends"] or set()
+        drains = ends - {"VSS"}
+        owner = owner_of_net.get(next(iter(drains)), None) if "VSS" in ends and len(drains) == 1 else None
+        gate = "VBN_MASTER" if owner == "master" else "VBN"
+        if owner is None or sink["gate"] != gate or sink["bulk"] != {"VSS"}:
+            errors.append(f"the sink string at ({sink['x']:.3f}, {sink['y']:.3f}) has gate {sink['gate']} and ends {sorted(ends)}")
+            continue
+        sink["owner"] = owner
+
+    # sink field on one full grid, ringed by dummies
+    xs = sorted({round(sink["x"], 3) for sink in sinks})
+    ys = sorted({round(sink["y"], 3) for sink in sinks})
+    place = {}
+    for sink in sinks:
+        key = (ys.index(round(sink["y"], 3)) - 1, xs.index(round(sink["x"], 3)) - 1)
+        place[key] = sink
+    if len(place) != len(sinks) or len(sinks) != len(xs) * len(ys):
+        errors.append(f"the {len(sinks)} sink strings do not fill one grid of {len(ys)} rows and {len(xs)} columns")
+        return errors
+    rows, columns = len(ys) - 2, len(xs) - 2
+    for (row, column), sink in sorted(place.items()):
+        edge = row in (-1, rows) or column in (-1, columns)
+        if edge and not sink["dummy"]:
+            errors.append(f"the string at row {row}, column {column} is not a dummy on VSS")
+        if not edge and sink["dummy"]:
+            errors.append(f"a dummy sits inside the field at row {row}, column {column}")
+
+    # master in the centre column, every output on its centroid
+    owned = {}
+    for sink in sinks:
+        if "owner" in sink:
+            owned.setdefault(sink["owner"], []).append(sink)
+    centre_column = [place[(row, columns // 2)] for row in range(rows)] if columns % 2 else []
+    if not centre_column or sorted(map(id, owned.get("master", []))) != sorted(map(id, centre_column)):
+        errors.append("the master does not take the whole centre column")
+    field = [place[(row, column)] for row in range(rows) for column in range(columns)]
+    if not owned.get("master") or not close(centroid(owned["master"]), centroid(field)):
+        errors.append("the master's strings are off the field's centre")
+        return errors
+    for output in OUTPUTS:
+        mine = owned.get(output, [])
+        if len(mine) != 2:
+            errors.append(f"the number of {output}'s sink strings is {len(mine)}, not 2")
+        elif not close(centroid(mine), centroid(owned["master"])):
+            errors.append(f"{output}'s strings do not share the master's centroid")
+
+    # cascode row: one row, dummies at the ends, every output on the master's centroid
+    halves.sort(key=lambda half: half["x"])
+    if len({round(half["y"], 3) for half in halves}) != 1:
+        errors.append("the cascode halves are not in one row")
+        return errors
+    if len(halves) < 2 or not (halves[0]["dummy"] and halves[-1]["dummy"]) or any(half["dummy"] for half in halves[1:-1]):
+        errors.append("the cascode row's dummies are not at its ends")
+    by_owner = {}
+    for half in halves:
+        if "owner" in half:
+            by_owner.setdefault(half["owner"], []).append(half)
+    middle = centroid(halves[1:-1]) if len(halves) > 2 else None
+    master = by_owner.get("master", [])
+    if len(master) != 4 or not close(centroid(master), middle):
+        errors.append("the master's cascode halves are off the row's centre")
+        return errors
+    for output in OUTPUTS:
+        mine = by_owner.get(output, [])
+        if len(mine) != 2 or not close(centroid(mine), centroid(master)):
+            errors.append(f"{output}'s cascode halves do not share the master's centroid")
+    return errors
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("gds"))
+
+
+def test_drawn_array_keeps_its_placement(drawn):
+    devices = extract(drawn)
+    errors = drawing_errors(devices)
+    assert not errors, "\n".join(errors)
+
+
+def test_every_dummy_is_drawn(drawn):
+    strings = strings_of(extract(drawn))
+    sinks = [string for string in strings if string["gates"] == 3]
+    halves = [string for string in strings if string["gates"] == 1]
+    assert (len(sinks), sum(string["dummy"] for string in sinks)) == (42, 22)
+    assert (len(halves), sum(string["dummy"] for string in halves)) == (22, 2)
+
+
+def test_missing_gds_is_refused(tmp_path):
+    with pytest.raises(DrawingError, match="no GDS"):
+        extract(tmp_path / "rolvane_array.gds")
+
+
+def test_missing_label_is_refused(drawn, tmp_path):
+    layout = db.Layout()
+    layout.read(str(drawn))
+    shapes = layout.cell("rolvane_array").shapes(layout.layer(*LABEL))
+    for shape in list(shapes.each()):
+        if shape.is_text() and shape.text_string == "OUT3":
+            shapes.erase(shape)
+    path = tmp_path / "rolvane_array.gds"
+    layout.write(str(path))
+    with pytest.raises(DrawingError, match="no net is labelled OUT3"):
+        extract(path)
+
+
+def test_swapped_rows_are_refused(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "layout", copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "layout_rows_swapped.patch"
+    run = subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(copy), "-i", str(patch)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    errors = drawing_errors(extract(build(tmp_path, copy / "layout")))
+    assert errors == [f"{output}'s strings do not share the master's centroid" for output in OUTPUTS]
+
+
+def test_string_off_the_grid_is_refused(drawn, tmp_path):
+    layout = db.Layout()
+    layout.read(str(drawn))
+    cell = layout.cell("rolvane_array")
+
+    # a bare string beside the field, tied to nothing
+    right = cell.dbbox().right
+    cell.shapes(layout.layer(*LAYERS["diff"])).insert(db.DBox(right + 10, 0, right + 57, 22.5))
+    for start in (right + 10.36, right + 25.78, right + 41.2):
+        cell.shapes(layout.layer(*LAYERS["poly"])).insert(db.DBox(start, -0.3, start + 15, 22.8))
+    path = tmp_path / "rolvane_array.gds"
+    layout.write(str(path))
+    errors = drawing_errors(extract(path))
+    assert any("do not fill one grid" in error for error in errors)
