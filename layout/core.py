@@ -21,7 +21,7 @@ MIDDLE = 0.42
 BAR = (0.3, 1.1)
 SINK = (22.5, 15.0)
 CASCODE = (20.0, 4.0)
-LEVEL = (20.0, 15.0)
+LEVEL = (15.0, 15.0)
 
 # field and channels
 GAP = 6.2
@@ -306,18 +306,23 @@ def draw_array(layout):
 def draw_casbias(layout):
     drawing = Drawing(layout, "rolvane_casbias")
     width, length = LEVEL
-    columns, spans, edge = drawing.strip(0, 0, width, length, 3)
+    height = CASCODE[0]
+
+    # The level strip is narrower than the diode's, so it sits with its top
+    # edge level with theirs, under the one gate bar.
+    base = height - width
+    columns, spans, edge = drawing.strip(0, base, width, length, 3)
     matches = [edge + GAP, edge + GAP + CASCODE_PITCH]
     level_line = RAIL[0] + 0.3
-    ib_line = width + BAR[1] + 1.5
+    ib_line = height + BAR[1] + 1.5
     spans = list(spans)
 
     # level string: source to the ring, drain down to the level line
     left, right = -RING - 1.5, matches[-1] + string_length(CASCODE[1], 1) + RING + 1.5
     bottom, top = level_line - 1.8, ib_line + 1.5
-    drawing.column(columns[0], 0, width, low=bottom + RING / 2)
-    drawing.column(columns[-1], 0, width, low=level_line - 0.3)
-    drawing.implants(0, 0, edge, width)
+    drawing.column(columns[0], base, height, low=bottom + RING / 2)
+    drawing.column(columns[-1], base, height, low=level_line - 0.3)
+    drawing.implants(0, base, edge, height)
 
     # level-matching diode, drawn as the output cascodes are
     vias = []
@@ -336,14 +341,14 @@ def draw_casbias(layout):
         vias.append(device[1])
     drawing.box("met1", columns[-1] - 0.2, level_line - 0.3, matches[-1] + 0.5, level_line + 0.3)
     drawing.box("met1", vias[0] - 0.3, ib_line - 0.3, vias[-1] + 0.3, ib_line + 0.3)
-    drawing.gate_bar(spans[0][0], spans[-1][1], width, spans)
+    drawing.gate_bar(spans[0][0], spans[-1][1], height, spans)
     drawing.check_met2()
 
     drawing.ring(left, bottom, right, top)
 
     # ports
     drawing.label("IB", vias[0], ib_line)
-    drawing.label("VCASC", edge / 2, width + (BAR[0] + BAR[1]) / 2)
+    drawing.label("VCASC", edge / 2, height + (BAR[0] + BAR[1]) / 2)
     drawing.label("VSS", (left + right) / 2, bottom + RING / 2)
     return drawing.cell
 
