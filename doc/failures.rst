@@ -119,8 +119,35 @@ Cascode bias row with a floor only
 
 The first sink_margin row of the cascode bias had only a lower limit. A cell
 with its level string open raised VCASC, gave 410 to 475 mV of margin and
-passed. The row now holds the margin between 20 and 100 mV, and a level
-string cut to two devices gives -7 to -17 mV and fails.
+passed. The row got an upper limit of 100 mV, and a level string cut to two
+devices gave -7 to -17 mV and failed (both at 5 uA with the output held at
+0.85 V, the bench of that time).
+
+Ideal feed in the cascode bias bench
+------------------------------------
+
+Once the cascode bias bench swept 4 to 6.5 uA with the amplifier pair on the
+output copy, its feeds were ideal current sources. With the level string
+open, the feed drove VCASC to about 1e7 V, the sink margin read 78 to 118 mV
+and the broken cell passed at tt and ss_cold. Both feeds now stop at VDD, as
+the reference's PMOS outputs do. An open level string then gives 342 to
+397 mV and fails at every corner.
+
+Sink margin under 50 mV
+-----------------------
+
+The headroom bench found the sink strings of the master and every output
+only 31 to 42 mV over their saturation edge in the whole generator (31 mV at
+ss_cold), although every saturated device must keep 50 mV. The level device
+of the cascode bias was 20 um wide, widened from the quarter unit (11.25 um)
+for the output cascode's room at 0.4 V when hot, and that had taken the
+sinks' drain too low. It is now 15 um wide. The cascode bias bench gives
+62.9, 69.6 and 76.1 mV at ss_cold, tt and ff_hot over 4 to 6.5 uA, and the
+compliance row at ff_hot moved from 0.084 to 0.070%, because at 0.4 V out the
+cascode now leaves saturation first while the sinks stay saturated. With the
+narrower device, a level string cut to two devices gives 18.6 to 19.8 mV, so
+the row's floor was raised from 20 to the 50 mV that every saturated device
+keeps.
 
 Compliance sweep time under mismatch
 ------------------------------------
@@ -143,3 +170,20 @@ bench's 1 kHz and band figures. The transistors' flicker noise falls about
 as f^-1.2, so the model reads 34% low at 0.1 Hz and 16% high at 100 Hz while
 it meets both figures it was solved from. This is not fixed yet. A flicker
 exponent fitted from the spectrum would close most of it.
+
+Reverse output current at power-up
+----------------------------------
+
+At ss_cold, about 8 us after the 10 us supply ramp and just before the sinks
+conduct, every output sources current for about 0.1 us (0.18 uA at most in
+the datasheet's start-up curve). The drains of the sink strings (drain1 to
+drain8, and the master's) sit between sinks that are still off and cascodes
+whose gate VCASC is rising, so nothing but junction and wiring capacitance
+holds them. In a scratch run of the start-up curve's deck at ss_cold with
+those nodes saved, they rose together to about 1.6 V, above the outputs, and
+as the sinks turned on the cascodes briefly conducted from drain to output
+(0.17 uA at most in that run). What first lifts the master's
+drain was not traced, and the swing may be partly numerical. The charge is
+about 20 fC an output, and every output is within 1% of its final value by
+27 us.
+
