@@ -25,7 +25,7 @@ SEED := 1
 SAMPLES := 200
 MISMATCH_RUNS := mismatch-trim mismatch-supply mismatch-startup mismatch-compliance
 
-.PHONY: typical test layout model signoff crossings mismatch datasheet trim-temperature clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
+.PHONY: typical test layout model model-defaults model-noise signoff crossings mismatch datasheet trim-temperature clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
 
 # the generator at tt: eight currents, supply current and noise
 typical: $(GDS) $(OSDI)
@@ -112,6 +112,31 @@ trim-temperature: $(GDS) $(OSDI)
 		echo "$$corner"; \
 		$(PYTHON) -m rolvane.trim_temperature table $(OUT)/trim_temperature/spec/trim_temperature/$${corner}_temp_27.0_vdd_1.8/trim_temperature.txt; \
 	done | tee $(OUT)/trim_temperature.rst
+
+# Verilog-A defaults from one tt run of the model and noise benches, then the
+# model bench once more on the defaults just written
+# The commit is taken before the run, because writing the defaults leaves the
+# tree dirty.
+MODEL_DEFAULTS := $(OUT)/model_defaults
+
+model-defaults: $(GDS) $(OSDI)
+	rm -rf $(MODEL_DEFAULTS)
+	mkdir -p $(MODEL_DEFAULTS)
+	git describe --always --dirty --abbrev=7 > $(MODEL_DEFAULTS)/commit
+	signoff sim $(CONFIG) model noise --corner tt -j $(JOBS) --out $(MODEL_DEFAULTS)/run | tee $(MODEL_DEFAULTS)/run.log
+	$(PYTHON) -m rolvane.model defaults $(MODEL_DEFAULTS)/run/spec/model/tt_temp_27/fit.json model/rolvane.va \
+		--noise $(MODEL_DEFAULTS)/run/spec/noise/tt \
+		--run "make model-defaults (signoff sim $(CONFIG) model noise --corner tt) on commit $$(cat $(MODEL_DEFAULTS)/commit)"
+	$(MAKE) model
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_DEFAULTS)/check | tee $(MODEL_DEFAULTS)/check.log
+
+# model noise against the noise bench at each corner, the model fitted there
+# and its noise parameters from tt
+model-noise: $(GDS) $(OSDI)
+	mkdir -p $(OUT)
+	signoff sim $(CURVES) noise model_noise --corner $(CORNERS) -j $(JOBS) --out $(OUT)/model_noise \
+		| tee $(OUT)/model_noise.log
+	$(PYTHON) -m rolvane.model noise-table $(OUT)/model_noise | tee $(OUT)/model_noise.rst
 
 clean:
 	rm -rf build

@@ -38,18 +38,21 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     // supply current of the internal branches
     parameter real idd = 4.39145e-05 from [0:inf);
 
-    // noise at each output
+    // noise at each output, at a core current of i_noise
+    // Every density scales with (i_core / i_noise)^2, so the relative noise
+    // holds over code, temperature, supply and a refitted corner.
     parameter real shared_white = 1.74919e-24 from [0:inf);
     parameter real shared_flicker = 1.02181e-21 from [0:inf);
     parameter real own_white = 2.12737e-25 from [0:inf);
     parameter real own_flicker = 8.35675e-22 from [0:inf);
+    parameter real i_noise = 5.02818e-06 from (0:inf);
 
     // The pins are read with a 20 mV wide tanh, steep enough for a static
     // pin and smooth for the solver.
     localparam real v_pin = 0.02;
 
     real vdd_half, b0, b1, b2, b3, b4;
-    real seg4, seg3, seg2, seg1, seg0, r_code, r_16, x, dt, i_core;
+    real seg4, seg3, seg2, seg1, seg0, r_code, r_16, x, dt, i_core, noise_scale;
 
     analog function real closed;
         input segment, switch, bit;
@@ -109,12 +112,15 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
         // internal branches
         I(VDD, VSS) <+ idd * i_core / i16;
 
+        // noise power against the densities' own current
+        noise_scale = (i_core / i_noise) * (i_core / i_noise);
+
         // shared noise
         // A noise current into 1 Ohm gives a voltage that every output adds
         // to its current at 1 A/V, so the eight outputs are fully correlated.
         I(shared, VSS) <+ V(shared, VSS);
-        I(shared, VSS) <+ white_noise(shared_white, "shared");
-        I(shared, VSS) <+ flicker_noise(shared_flicker, 1, "shared");
+        I(shared, VSS) <+ white_noise(noise_scale * shared_white, "shared");
+        I(shared, VSS) <+ flicker_noise(noise_scale * shared_flicker, 1, "shared");
         I(OUT1, VSS) <+ V(shared, VSS);
         I(OUT2, VSS) <+ V(shared, VSS);
         I(OUT3, VSS) <+ V(shared, VSS);
@@ -125,13 +131,13 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
         I(OUT8, VSS) <+ V(shared, VSS);
 
         // own noise of each output
-        I(OUT1, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
-        I(OUT2, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
-        I(OUT3, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
-        I(OUT4, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
-        I(OUT5, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
-        I(OUT6, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
-        I(OUT7, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
-        I(OUT8, VSS) <+ white_noise(own_white, "own") + flicker_noise(own_flicker, 1, "own");
+        I(OUT1, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
+        I(OUT2, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
+        I(OUT3, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
+        I(OUT4, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
+        I(OUT5, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
+        I(OUT6, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
+        I(OUT7, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
+        I(OUT8, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
     end
 endmodule

@@ -7,13 +7,15 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from rolvane.measure import MeasureError, read_table
+from rolvane.measure import MeasureError, read_table, simple_table
+from rolvane.mismatch import read_log, read_sample
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -63,6 +65,80 @@ def resistance(code, r_unit, r_fixed, r_on):
 
 def log_ratio(code, resistors):
     return math.log(resistance(code, **resistors) / resistance(16, **resistors))
+
+
+# device sizes of rolvane_trim
+
+TRIM_NETLIST = ROOT / "spice" / "rolvane_trim.spice"
+TRIM_DEVICES = {
+    "unit": ("xbit", ("w", "l")),
+    "fixed": ("xfixed", ("w", "l")),
+    "switch": ("xswitch", ("w", "l", "ad", "as", "pd", "ps")),
+}
+
+
+def _netlist_lines(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise ModelError(f"cannot read {path}: {exc.strerror or exc}") from None
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ModelError(f"{path}:{number}: a continuation line opens the file")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def trim_devices(path=TRIM_NETLIST):
+    """Model and parameters of one trim unit, one fixed segment and one switch, from the trim netlist.
+
+    Every instance of a group must have the same model and parameters, so the
+    units deck can stand one of each for all of them.
+    """
+    found = {name: [] for name in TRIM_DEVICES}
+    for number, line in _netlist_lines(path):
+        words = line.split()
+        group = next((name for name, (prefix, _) in TRIM_DEVICES.items() if words[0].lower().startswith(prefix)), None)
+        if group is None:
+            continue
+        where = f"{path}:{number}"
+        first = next((index for index, word in enumerate(words) if "=" in word), None)
+        if first is None or first < 3:
+            raise ModelError(f"{where}: cannot read the model and parameters of {words[0]}")
+        params = {}
+        for word in words[first:]:
+            name, _, value = word.partition("=")
+            if not name or not value:
+                raise ModelError(f"{where}: cannot read {word!r} of {words[0]}")
+            try:
+                number_value = float(value)
+            except ValueError:
+                raise ModelError(f"{where}: {words[0]} has {name}={value}, not a plain number") from None
+            if not math.isfinite(number_value) or number_value <= 0:
+                raise ModelError(f"{where}: {words[0]} has {name}={value}")
+            params[name.lower()] = value
+        found[group].append((where, words[first - 1], params))
+
+    devices = {}
+    for group, (prefix, required) in TRIM_DEVICES.items():
+        if not found[group]:
+            raise ModelError(f"{path}: no {prefix.upper()}* instance for the trim {group}")
+        where, model, params = found[group][0]
+        missing = [name for name in required if name not in params]
+        if missing:
+            raise ModelError(f"{where}: the trim {group} lacks {' '.join(missing)}")
+        for other, other_model, other_params in found[group][1:]:
+            if (other_model, other_params) != (model, params):
+                raise ModelError(f"{other}: the trim {group} differs from {where}")
+        devices[group] = (model, params)
+    return devices
 
 
 # the model's equations
@@ -346,6 +422,53 @@ def noise_shares(path):
     return sums
 
 
+_TEMP_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.IGNORECASE)
+_SUPPLY_LINE = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def noise_operating_point(folder):
+    """Trim code, temperature and supply of one run of the noise bench."""
+    folder = Path(folder)
+    try:
+        figures = read_sample(folder)
+    except MeasureError as exc:
+        raise ModelError(str(exc)) from None
+    if "trim_code" not in figures:
+        raise ModelError(f"{folder}: the noise run printed no trim_code")
+    code = figures["trim_code"]
+    if code != int(code) or not 0 <= code < len(CODES):
+        raise ModelError(f"{folder}: trim_code {code:g} is no trim code")
+
+    deck = folder / "run.sp"
+    try:
+        lines = deck.read_text().splitlines()
+    except OSError as exc:
+        raise ModelError(f"cannot read {deck}: {exc.strerror or exc}") from None
+    temperatures = {_number(match[1], deck) for match in map(_TEMP_LINE.match, lines) if match}
+    supplies = {_number(match[1], deck) for match in map(_SUPPLY_LINE.match, lines) if match}
+    if len(temperatures) != 1 or len(supplies) != 1:
+        raise ModelError(f"{deck}: needs one .temp and one value of .param vdd")
+    return int(code), temperatures.pop(), supplies.pop()
+
+
+def noise_defaults(noise, params):
+    """Noise parameters from a noise bench run (its folder or its post.log), for the fit in params.
+
+    i_noise is the model's core current at the run's trim code, temperature
+    and supply, so the densities hold at the current they were taken at.
+    """
+    noise = Path(noise)
+    folder, post = (noise, noise / "post.log") if noise.is_dir() else (noise.parent, noise)
+    sums = noise_shares(post)
+    chosen = {}
+    chosen["shared_white"], chosen["shared_flicker"] = noise_parameters(*sums["shared"])
+    chosen["own_white"], chosen["own_flicker"] = noise_parameters(*sums["own"])
+    code, temperature, supply = noise_operating_point(folder)
+    resistors = {name: params[name] for name in ("r_unit", "r_fixed", "r_on")}
+    chosen["i_noise"] = float(core_current(params, log_ratio(code, resistors), temperature, supply))
+    return chosen
+
+
 # agreement
 
 def agreement(transistor, model):
@@ -435,18 +558,22 @@ def transistor_deck(header, netlist, points, corner_temperature, corner_supply):
     return "\n".join(lines), names
 
 
-def units_deck(header, corner_supply):
+def units_deck(header, corner_supply, devices):
+    def instance(name, nodes, group):
+        model, params = devices[group]
+        return f"{name} {nodes} {model} " + " ".join(f"{key}={value}" for key, value in params.items())
+
     return "\n".join(
         [
             "* Rolvane model bench, trim resistor units and switch",
             f".include {header}",
             f"Iunit 0 unit {RS_CURRENT:g}",
-            "Xunit unit 0 0 sky130_fd_pr__res_high_po w=1.41 l=4.22",
+            instance("Xunit", "unit 0 0", "unit"),
             f"Ifixed 0 fixed {RS_CURRENT:g}",
-            "Xfixed fixed 0 0 sky130_fd_pr__res_high_po w=1.41 l=15.9",
+            instance("Xfixed", "fixed 0 0", "fixed"),
             f"Iswitch 0 switch {RS_CURRENT:g}",
             f"Vgate gate 0 {corner_supply:g}",
-            "Xswitch switch gate 0 0 sky130_fd_pr__nfet_01v8 w=160 l=0.18 ad=46.4 as=46.4 pd=320.58 ps=320.58",
+            instance("Xswitch", "switch gate 0 0", "switch"),
             ".control",
             "op",
             "print v(unit) v(fixed) v(switch)",
@@ -463,22 +590,34 @@ MODEL_PARAMETERS = (
 )
 
 
+NOISE_PARAMETERS = ("shared_white", "shared_flicker", "own_white", "own_flicker", "i_noise")
+
+
 def model_card(params):
+    """The model line, with the fitted parameters, or with none for the defaults in the source."""
+    if params is None:
+        return ".model rolvane_model rolvane"
     return ".model rolvane_model rolvane " + " ".join(f"{name}={params[name]:.10g}" for name in MODEL_PARAMETERS)
 
 
-def model_deck(header, params, points, corner_supply):
+def _model_lines(header, params):
     # The model's subcircuit comes before the harness, which brings the
     # transistor top level again, and ngspice keeps the first definition.
     ports = "OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 T0 T1 T2 T3 T4 VDD VSS"
-    lines = [
-        "* Rolvane model bench, Verilog-A model",
+    return [
         f".include {header}",
         model_card(params),
         f".subckt rolvane {ports}",
         f"Nmodel {ports} rolvane_model",
         ".ends rolvane",
         f".include {ROOT / 'benches' / 'harness.spice'}",
+    ]
+
+
+def model_deck(header, params, points, corner_supply):
+    lines = [
+        "* Rolvane model bench, Verilog-A model",
+        *_model_lines(header, params),
         f".param vdd={corner_supply:g}",
         "Vdd vdd 0 dc {vdd}",
         ".control",
@@ -488,6 +627,61 @@ def model_deck(header, params, points, corner_supply):
         "",
     ]
     return "\n".join(lines)
+
+
+NOISE_FIGURES = ("trim_code", "iout_ua", "noise_frequency", "model_1k_pa", "model_band_na")
+
+
+def noise_deck(header, params, corner_supply):
+    """Output 1's noise on the model, trimmed, as the noise bench takes it on the transistors."""
+    lines = [
+        "* Rolvane model bench, output noise of the Verilog-A model",
+        *_model_lines(header, params),
+        f".include {ROOT / 'benches' / 'trim_search.spice'}",
+        f".param vdd={corner_supply:g}",
+        "Vdd vdd 0 dc {vdd} ac 1",
+        "Hnoise1 noise1 0 vsense1 1",
+        ".control",
+        "op",
+        "if -i(vsense1) < 1u",
+        "  echo Error: the operating point is the zero-current state",
+        "end",
+        "let iout_ua = -i(vsense1) * 1e6",
+        "print iout_ua",
+        "",
+        "* density at 1 kHz one plot back, then the band's total",
+        "noise v(noise1) vdd dec 1 1k 2k 1",
+        "setplot previous",
+        "let noise_frequency = frequency[0]",
+        "let model_1k_pa = onoise_spectrum[0] * 1e12",
+        "print noise_frequency model_1k_pa",
+        f"noise v(noise1) vdd dec 10 {NOISE_LOW:g} {NOISE_HIGH:g} 1",
+        "let model_band_na = onoise_total * 1e9",
+        "print model_band_na",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_noise_log(path):
+    """The figures of the model's noise deck, refused if one is missing or taken off 1 kHz."""
+    figures = {}
+    for number, line in enumerate(check_log(path), 1):
+        match = VALUE_LINE.match(line)
+        if match and match.group(1) in NOISE_FIGURES:
+            if match.group(1) in figures:
+                raise ModelError(f"{path}:{number}: {match.group(1)} printed twice")
+            figures[match.group(1)] = _number(match.group(2), f"{path}:{number}")
+    missing = [name for name in NOISE_FIGURES if name not in figures]
+    if missing:
+        raise ModelError(f"{path}: lacks {' '.join(missing)}")
+    if not math.isclose(figures["noise_frequency"], NOISE_SPOT, rel_tol=1e-6):
+        raise ModelError(f"{path}: the spot density is taken at {figures['noise_frequency']:g} Hz")
+    if figures["model_1k_pa"] <= 0 or figures["model_band_na"] <= 0:
+        raise ModelError(f"{path}: the model gives no noise")
+    return figures
 
 
 # bench
@@ -543,7 +737,7 @@ def characterise(osdi, extra=()):
     points = plan(temperature, supply) + list(extra)
 
     # transistors
-    (folder / "units.sp").write_text(units_deck(header, supply))
+    (folder / "units.sp").write_text(units_deck(header, supply, trim_devices()))
     _run(folder / "units.sp", folder / "units.log")
     resistors = read_resistors(folder / "units.log")
 
@@ -572,25 +766,69 @@ def run_model(folder, header, params, points, supply, name="model"):
     return model
 
 
-def bench(osdi):
+def compile_model(source, folder):
+    """The Verilog-A source compiled into the run folder, so the run simulates exactly that source."""
+    osdi = Path(folder) / "rolvane.osdi"
+    try:
+        result = subprocess.run(["openvaf", str(source), "-o", str(osdi)], capture_output=True, text=True)
+    except OSError as exc:
+        raise ModelError(f"openvaf did not start: {exc.strerror or exc}") from None
+    if result.returncode != 0 or not osdi.is_file():
+        raise ModelError(f"openvaf failed on {source}:\n{result.stdout}{result.stderr}")
+    return osdi
+
+
+def code_agreement(transistor, model):
+    """Worst error over the 32-code group of two runs, its code, and every code's error."""
+    return agreement(
+        [point for point in transistor if point.group == "codes"],
+        [point for point in model if point.group == "codes"],
+    )
+
+
+def bench(source):
+    osdi = compile_model(source, _environment("SIGNOFF_DIR"))
     folder, header, supply, points, transistor, params = characterise(osdi)
     model = run_model(folder, header, params, points, supply)
 
+    # The source's own defaults, with nothing on the model card, at the same codes.
+    codes = [point for point in points if point[0] == "codes"]
+    shipped = run_model(folder, header, None, codes, supply, name="defaults")
+
     # agreement
-    codes = [point for point in transistor if point.group == "codes"]
-    err_pct, err_code, errors = agreement(codes, [point for point in model if point.group == "codes"])
+    err_pct, err_code, errors = code_agreement(transistor, model)
+    defaults_pct, defaults_code, defaults_errors = code_agreement(transistor, shipped)
     fit_pct, _ = agreement_at(transistor, model, fit_keys())
+    fitted = {point.code: point for point in model if point.group == "codes"}
+    defaults = {point.code: point for point in shipped}
     with open(folder / "agreement.txt", "w") as table:
-        table.write("code transistor_ua model_ua err_pct\n")
-        by_code = {point.code: point for point in model if point.group == "codes"}
-        for point in codes:
+        table.write("code transistor_ua model_ua err_pct defaults_ua defaults_err_pct\n")
+        for point in transistor:
+            if point.group != "codes":
+                continue
             table.write(
                 f"{point.code} {point.currents().mean() * 1e6:.6f} "
-                f"{by_code[point.code].currents().mean() * 1e6:.6f} {errors[point.code]:.4f}\n"
+                f"{fitted[point.code].currents().mean() * 1e6:.6f} {errors[point.code]:.4f} "
+                f"{defaults[point.code].currents().mean() * 1e6:.6f} {defaults_errors[point.code]:.4f}\n"
             )
     print(f"err_pct = {err_pct:.4f}")
     print(f"err_code = {err_code}")
     print(f"fit_err_pct = {fit_pct:.4f}")
+    print(f"defaults_err_pct = {defaults_pct:.4f}")
+    print(f"defaults_err_code = {defaults_code}")
+
+
+def noise_bench(source):
+    """The model fitted at the corner, with the source's noise defaults, through the noise bench's method."""
+    osdi = compile_model(source, _environment("SIGNOFF_DIR"))
+    folder, header, supply, _, _, params = characterise(osdi)
+    (folder / "noise.sp").write_text(noise_deck(header, params, supply))
+    _run(folder / "noise.sp", folder / "noise.log")
+    figures = read_noise_log(folder / "noise.log")
+    print(f"trim_code = {int(figures['trim_code'])}")
+    print(f"iout_ua = {figures['iout_ua']:.5f}")
+    print(f"model_1k_pa = {figures['model_1k_pa']:.5f}")
+    print(f"model_band_na = {figures['model_band_na']:.6f}")
 
 
 def agreement_at(transistor, model, keys):
@@ -600,6 +838,81 @@ def agreement_at(transistor, model, keys):
         errors[reference.key()] = error_pct(reference, candidate)
     worst = max(errors, key=errors.get)
     return errors[worst], worst
+
+
+# model noise against the noise bench
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+@dataclass
+class NoiseRow:
+    corner: str
+    transistor_code: int
+    model_code: int
+    transistor_1k: float
+    model_1k: float
+    transistor_band: float
+    model_band: float
+
+    def spot_pct(self):
+        return (self.model_1k / self.transistor_1k - 1) * 100
+
+    def band_pct(self):
+        return (self.model_band / self.transistor_band - 1) * 100
+
+
+def _figures(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError(f"{where}: lacks {' '.join(missing)}")
+    if any(figures[name] <= 0 for name in names if name != "trim_code"):
+        raise ModelError(f"{where}: a noise figure is not positive")
+    return [figures[name] for name in names]
+
+
+def noise_comparison(run, corners=CORNERS):
+    """The noise bench (transistors) and the model_noise bench (model) of one run folder, corner by corner."""
+    rows = []
+    for corner in corners:
+        folder = Path(run) / "spec" / "noise" / corner
+        if not folder.is_dir():
+            raise ModelError(f"{folder}: no such run folder")
+        try:
+            transistor = read_sample(folder)
+            model, errors = read_log(Path(run) / "spec" / "model_noise" / corner / "command.log", strict=False)
+        except MeasureError as exc:
+            raise ModelError(str(exc)) from None
+        if errors:
+            raise ModelError("the model's noise run is void:\n  " + "\n  ".join(errors))
+        code, spot, band = _figures(transistor, ("trim_code", "out_1k_pa", "int_na"), folder)
+        model_code, model_spot, model_band = _figures(
+            model, ("trim_code", "model_1k_pa", "model_band_na"), f"model_noise at {corner}"
+        )
+        rows.append(NoiseRow(corner, int(code), int(model_code), spot, model_spot, band, model_band))
+    return rows
+
+
+def noise_table(rows):
+    header = ["corner", "code", "1 kHz, transistors", "model", "difference", "band, transistors", "model", "difference"]
+    body = []
+    for row in rows:
+        code = str(row.transistor_code)
+        if row.model_code != row.transistor_code:
+            code += f" (model {row.model_code})"
+        body.append(
+            [
+                row.corner,
+                code,
+                f"{row.transistor_1k:.3f}",
+                f"{row.model_1k:.3f}",
+                f"{row.spot_pct():+.1f}%",
+                f"{row.transistor_band:.4f}",
+                f"{row.model_band:.4f}",
+                f"{row.band_pct():+.1f}%",
+            ]
+        )
+    return simple_table(header, body)
 
 
 # defaults in the Verilog-A source
@@ -614,34 +927,69 @@ def write_defaults(params, source):
     Path(source).write_text(text)
 
 
+RUN_COMMENT = re.compile(r"^    // Defaults .*\n(?:    //.*\n)*", re.MULTILINE)
+
+
+def write_run_comment(source, run, noise):
+    """Name the run that wrote the defaults in the comment above the parameters."""
+    if noise:
+        sentence = f"Defaults written by python3 -m rolvane.model defaults from the fit and the noise bench of {run}."
+    else:
+        sentence = (
+            f"Defaults written by python3 -m rolvane.model defaults from the fit of {run}, "
+            "with the noise defaults left as they were."
+        )
+    comment = "".join(f"    // {line}\n" for line in textwrap.wrap(sentence, 71))
+    text = Path(source).read_text()
+    text, count = RUN_COMMENT.subn(lambda _: comment, text)
+    if count != 1:
+        raise ModelError(f"{source}: {count} comments beginning '// Defaults'")
+    Path(source).write_text(text)
+
+
+def defaults(fit_path, source, run, noise=None):
+    try:
+        params = json.loads(Path(fit_path).read_text())
+    except (OSError, ValueError) as exc:
+        raise ModelError(f"cannot read {fit_path}: {exc}") from None
+    missing = [name for name in MODEL_PARAMETERS if name not in params]
+    if missing:
+        raise ModelError(f"{fit_path} lacks {' '.join(missing)}")
+    chosen = {name: float(params[name]) for name in MODEL_PARAMETERS}
+    if noise:
+        chosen.update(noise_defaults(noise, chosen))
+
+    # Every input is read before the source is touched.
+    write_defaults(chosen, source)
+    write_run_comment(source, run, noise)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rolvane.model", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("bench", help="fit at the corner in the SIGNOFF_ environment and compare")
-    run.add_argument("--osdi", default=str(ROOT / "build" / "rolvane.osdi"))
-    defaults = commands.add_parser("defaults", help="write a fit's parameters as the model's defaults")
-    defaults.add_argument("fit")
-    defaults.add_argument("source")
-    defaults.add_argument("--noise", help="post.log of the noise bench, with its block shares")
+    run.add_argument("--source", default=str(ROOT / "model" / "rolvane.va"))
+    noise = commands.add_parser("noise-bench", help="fit at the corner, then the model's output noise")
+    noise.add_argument("--source", default=str(ROOT / "model" / "rolvane.va"))
+    table = commands.add_parser("noise-table", help="model noise against the noise bench, from one run folder")
+    table.add_argument("run")
+    table.add_argument("--corners", default=",".join(CORNERS))
+    write = commands.add_parser("defaults", help="write a fit's parameters as the model's defaults")
+    write.add_argument("fit")
+    write.add_argument("source")
+    write.add_argument("--noise", help="the noise bench's run folder, or its post.log")
+    write.add_argument("--run", required=True, help="the run that made the fit, named in the source's comment")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "bench":
-            bench(arguments.osdi)
+            bench(arguments.source)
+        elif arguments.command == "noise-bench":
+            noise_bench(arguments.source)
+        elif arguments.command == "noise-table":
+            print(noise_table(noise_comparison(arguments.run, arguments.corners.split(","))))
         else:
-            try:
-                params = json.loads(Path(arguments.fit).read_text())
-            except (OSError, ValueError) as exc:
-                raise ModelError(f"cannot read {arguments.fit}: {exc}") from None
-            missing = [name for name in MODEL_PARAMETERS if name not in params]
-            if missing:
-                raise ModelError(f"{arguments.fit} lacks {' '.join(missing)}")
-            chosen = {name: float(params[name]) for name in MODEL_PARAMETERS}
-            if arguments.noise:
-                sums = noise_shares(arguments.noise)
-                chosen["shared_white"], chosen["shared_flicker"] = noise_parameters(*sums["shared"])
-                chosen["own_white"], chosen["own_flicker"] = noise_parameters(*sums["own"])
-            write_defaults(chosen, arguments.source)
+            defaults(arguments.fit, arguments.source, arguments.run, arguments.noise)
     except ModelError as exc:
         print(f"Error: {exc}", file=sys.stderr)
         return 1

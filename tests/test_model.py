@@ -1,5 +1,6 @@
 """Tests for rolvane.model."""
 
+import json
 import math
 import re
 import os
@@ -15,21 +16,34 @@ from rolvane.model import (
     ModelError,
     Point,
     agreement,
+    code_agreement,
     core_current,
     fit,
     fit_keys,
     fit_output,
     log_ratio,
+    main,
+    model_card,
+    model_deck,
+    noise_comparison,
+    noise_defaults,
+    noise_operating_point,
     noise_parameters,
     noise_shares,
+    noise_table,
     output_factor,
     plan,
+    read_noise_log,
     read_points,
     read_resistors,
     resistance,
+    trim_devices,
+    units_deck,
     FIXED_UNITS,
+    MODEL_PARAMETERS,
     UNITS,
     write_defaults,
+    write_run_comment,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -242,7 +256,7 @@ def test_noise_parameters_known_answer():
     white, flicker = 2e-24, 1e-21
     spot = white + flicker / 1000
     band = white * (500 - 0.5) + flicker * math.log(1000)
-    assert noise_parameters(spot, band) == pytest.approx((white, flicker))
+    assert noise_parameters(spot, band) == pytest.approx((white, flicker), rel=1e-9, abs=0)
 
 
 def test_noise_parameters_refuse_a_band_below_its_white_floor():
@@ -252,9 +266,9 @@ def test_noise_parameters_refuse_a_band_below_its_white_floor():
 
 def test_noise_shares_group_the_blocks():
     sums = noise_shares(CASES / "model_noise_shares.log")
-    assert sums["shared"][0] == pytest.approx((1.44 + 0.25 + 0.49 + 0.16 + 4e-6) * 1e-24)
-    assert sums["shared"][1] == pytest.approx((36 + 4 + 25 + 1 + 4e-4) * 1e-22)
-    assert sums["own"] == pytest.approx((1e-24, 6.4e-21))
+    assert sums["shared"][0] == pytest.approx((1.44 + 0.25 + 0.49 + 0.16 + 4e-6) * 1e-24, rel=1e-9, abs=0)
+    assert sums["shared"][1] == pytest.approx((36 + 4 + 25 + 1 + 4e-6) * 1e-22, rel=1e-9, abs=0)
+    assert sums["own"] == pytest.approx((1e-24, 6.4e-21), rel=1e-9, abs=0)
 
 
 def test_noise_shares_missing_a_block_fail(tmp_path):
@@ -353,5 +367,293 @@ print onoise_spectrum
     assert -printed["i(vsense)"] == pytest.approx(core * output_factor(params, 0.6), rel=1e-6)
     assert -printed["i(v8)"] == pytest.approx(core * output_factor(params, 0.2), rel=1e-6)
     assert -printed["i(vdd)"] == pytest.approx(params["idd"] * core / params["i16"], rel=1e-6)
+    # Every density follows the core current squared, against its value at i_noise.
     psd = params["shared_white"] + params["own_white"] + (params["shared_flicker"] + params["own_flicker"]) / 1000
-    assert printed["onoise_spectrum"] == pytest.approx(math.sqrt(psd), rel=1e-4)
+    psd *= (core / params["i_noise"]) ** 2
+    assert core / params["i_noise"] < 0.9
+    assert printed["onoise_spectrum"] * 1e12 == pytest.approx(math.sqrt(psd) * 1e12, rel=1e-4)
+
+
+# shipped defaults against the transistors
+
+def test_defaults_run_carries_no_parameter():
+    assert model_card(None) == ".model rolvane_model rolvane"
+    deck = model_deck("header.spice", None, [("codes", 3, 27.0, 1.8)], 1.8)
+    assert not any(f" {name}=" in deck for name in MODEL_PARAMETERS)
+    fitted = model_card({name: 1.0 for name in MODEL_PARAMETERS})
+    assert all(f" {name}=1 " in fitted + " " for name in MODEL_PARAMETERS)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 1.5), (1.5, 0.4)])
+def test_code_agreement_picks_the_worst_code_in_either_order(first, second):
+    transistor = code_points([5e-6] * 32) + code_points([5e-6] * 2, group="fit")
+    shipped = code_points([5e-6] * 32)
+    shipped[4].values["i(vsense2)"] *= 1 + first / 100
+    shipped[27].values["i(vsense8)"] *= 1 - second / 100
+    err_pct, err_code, errors = code_agreement(transistor, shipped)
+    assert err_pct == pytest.approx(max(first, second))
+    assert err_code == (4 if first > second else 27)
+    assert errors[27] == pytest.approx(second)
+
+
+def test_code_agreement_ignores_the_fit_points():
+    transistor = code_points([5e-6] * 32) + code_points([2.5e-6], group="fit")
+    model = code_points([5e-6] * 32) + code_points([5e-6], group="fit")
+    assert code_agreement(transistor, model)[0] == 0
+
+
+def test_code_agreement_catches_a_stale_default():
+    currents = [3e-6 + 0.15e-6 * code for code in range(32)]
+    stale = [current * 1.02 for current in currents]
+    err_pct, _, _ = code_agreement(code_points(currents), code_points(stale))
+    assert err_pct == pytest.approx(2.0)
+
+
+def test_code_agreement_refuses_a_missing_code():
+    with pytest.raises(ModelError, match="different codes"):
+        code_agreement(code_points([5e-6] * 32), code_points([5e-6] * 32)[1:])
+
+
+# trim device sizes from the netlist
+
+def test_trim_devices_are_read_from_the_netlist():
+    devices = trim_devices(CASES / "model_trim.spice")
+    assert devices["unit"] == ("sky130_fd_pr__res_high_po", {"w": "2", "l": "5"})
+    assert devices["fixed"] == ("sky130_fd_pr__res_high_po", {"w": "2", "l": "20"})
+    model, switch = devices["switch"]
+    assert model == "sky130_fd_pr__nfet_01v8"
+    assert switch == {"w": "100", "l": "0.15", "ad": "29", "as": "29", "pd": "200.58", "ps": "200.58"}
+
+    deck = units_deck("header.spice", 1.62, devices).splitlines()
+    assert "Xunit unit 0 0 sky130_fd_pr__res_high_po w=2 l=5" in deck
+    assert "Xfixed fixed 0 0 sky130_fd_pr__res_high_po w=2 l=20" in deck
+    assert "Xswitch switch gate 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58" in deck
+    assert "Vgate gate 0 1.62" in deck
+
+
+def test_trim_devices_of_the_design_are_readable():
+    devices = trim_devices()
+    assert set(devices) == {"unit", "fixed", "switch"}
+    assert {"ad", "as", "pd", "ps"} <= set(devices["switch"][1])
+
+
+def test_trim_devices_survive_the_planted_segment_slip(tmp_path):
+    # The slip takes a unit out of the topology, never out of the sizes, so
+    # only the agreement over the codes can see it.
+    netlist = tmp_path / "spice" / "rolvane_trim.spice"
+    netlist.parent.mkdir()
+    shutil.copy(ROOT / "spice" / "rolvane_trim.spice", netlist)
+    subprocess.run(
+        ["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / "trim_segment_slip.patch")],
+        cwd=tmp_path,
+        check=True,
+    )
+    assert "Xbit3_b" not in netlist.read_text()
+    assert trim_devices(netlist) == trim_devices()
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        (" ad=29 as=29", " as=29", "lacks ad"),
+        ("Xbit0 tap0 VSS VSS sky130_fd_pr__res_high_po w=2 l=5", "Xbit0 tap0 VSS VSS sky130_fd_pr__res_high_po w=2 l=6", "differs"),
+        ("Xfixed_a RS fixed_ab VSS sky130_fd_pr__res_high_po w=2 l=20", "Xfixed_a RS fixed_ab VSS sky130_fd_pr__res_high_po w={wf} l=20", "not a plain number"),
+        ("w=100 l=0.15 ad=29 as=29\n+ pd", "w=100 l=0.15u ad=29 as=29\n+ pd", "not a plain number"),
+    ],
+)
+def test_trim_devices_refuse_a_garbled_netlist(tmp_path, old, new, message):
+    text = (CASES / "model_trim.spice").read_text()
+    assert old in text
+    path = tmp_path / "trim.spice"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ModelError, match=message):
+        trim_devices(path)
+
+
+def test_trim_devices_refuse_a_netlist_without_switches(tmp_path):
+    path = tmp_path / "trim.spice"
+    path.write_text("".join(line + "\n" for line in (CASES / "model_trim.spice").read_text().splitlines()
+                            if not line.startswith(("Xswitch", "+"))))
+    with pytest.raises(ModelError, match="no XSWITCH"):
+        trim_devices(path)
+
+
+def test_trim_devices_refuse_a_missing_netlist(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        trim_devices(tmp_path / "absent.spice")
+
+
+# noise parameters at the noise run's current
+
+NOISE_RUN = CASES / "model_noise_run"
+FIT = {**RESISTORS, **KNOWN, "idd": 44e-6}
+
+
+def test_noise_operating_point_is_read_from_the_run():
+    assert noise_operating_point(NOISE_RUN / "spec" / "noise" / "tt") == (17, 27.0, 1.8)
+    assert noise_operating_point(NOISE_RUN / "spec" / "noise" / "ff_hot") == (6, 85.0, 1.98)
+
+
+def test_noise_defaults_hold_at_the_trimmed_current():
+    chosen = noise_defaults(NOISE_RUN / "spec" / "noise" / "tt", FIT)
+    x = log_ratio(17, RESISTORS)
+    expected = KNOWN["i16"] * math.exp(-KNOWN["alpha"] * x - KNOWN["beta"] * x * x)
+    assert chosen["i_noise"] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert chosen["i_noise"] / KNOWN["i16"] == pytest.approx(1.028, abs=0.003)
+
+    sums = noise_shares(CASES / "model_noise_shares.log")
+    assert (chosen["shared_white"], chosen["shared_flicker"]) == pytest.approx(noise_parameters(*sums["shared"]), rel=1e-12, abs=0)
+    assert (chosen["own_white"], chosen["own_flicker"]) == pytest.approx(noise_parameters(*sums["own"]), rel=1e-12, abs=0)
+    assert noise_defaults(NOISE_RUN / "spec" / "noise" / "tt" / "post.log", FIT) == chosen
+
+
+def test_noise_defaults_at_a_hot_run_use_its_temperature_and_supply():
+    chosen = noise_defaults(NOISE_RUN / "spec" / "noise" / "ff_hot", FIT)
+    expected = core_current(KNOWN, log_ratio(6, RESISTORS), 85.0, 1.98)
+    assert chosen["i_noise"] == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def copy_noise_run(tmp_path, corner="tt"):
+    folder = tmp_path / corner
+    shutil.copytree(NOISE_RUN / "spec" / "noise" / corner, folder)
+    return folder
+
+
+def test_noise_run_without_a_trim_code_fails(tmp_path):
+    folder = copy_noise_run(tmp_path)
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("trim_code = 17\n", ""))
+    with pytest.raises(ModelError, match="no trim_code"):
+        noise_defaults(folder, FIT)
+
+
+def test_noise_run_with_two_temperatures_fails(tmp_path):
+    folder = copy_noise_run(tmp_path)
+    deck = folder / "run.sp"
+    deck.write_text(deck.read_text() + ".temp 85\n")
+    with pytest.raises(ModelError, match="one .temp"):
+        noise_operating_point(folder)
+
+
+def test_noise_run_with_an_error_fails(tmp_path):
+    folder = copy_noise_run(tmp_path)
+    log = folder / "run.log"
+    log.write_text(log.read_text() + "Error: the operating point is the zero-current state\n")
+    with pytest.raises(ModelError, match="void"):
+        noise_operating_point(folder)
+
+
+# writing the defaults
+
+def test_run_comment_names_the_run(tmp_path):
+    source = tmp_path / "rolvane.va"
+    shutil.copy(ROOT / "model" / "rolvane.va", source)
+    write_run_comment(source, "make model-defaults on commit 1234abc", noise=True)
+    text = source.read_text()
+    block = re.search(r"^    // Defaults .*\n(?:    //.*\n)*", text, re.MULTILINE)[0]
+    comment = " ".join(line.strip()[3:] for line in block.splitlines())
+    assert comment == (
+        "Defaults written by python3 -m rolvane.model defaults from the fit and the noise bench "
+        "of make model-defaults on commit 1234abc."
+    )
+    assert all(len(line) <= 78 for line in block.splitlines())
+    assert text.count("// Defaults") == 1
+
+
+def test_run_comment_refuses_a_source_without_one(tmp_path):
+    source = tmp_path / "rolvane.va"
+    source.write_text((ROOT / "model" / "rolvane.va").read_text().replace("// Defaults", "// Values"))
+    with pytest.raises(ModelError, match="0 comments"):
+        write_run_comment(source, "a run", noise=False)
+
+
+def test_defaults_command_writes_fit_noise_and_run(tmp_path):
+    source = tmp_path / "rolvane.va"
+    shutil.copy(ROOT / "model" / "rolvane.va", source)
+    fit_path = tmp_path / "fit.json"
+    fit_path.write_text(json.dumps(FIT))
+    assert main(["defaults", str(fit_path), str(source), "--noise", str(NOISE_RUN / "spec" / "noise" / "tt"),
+                 "--run", "a test run"]) == 0
+    written = {name: float(value) for name, value in re.findall(r"parameter real (\w+) = ([^ ;]+)", source.read_text())}
+    expected = noise_defaults(NOISE_RUN / "spec" / "noise" / "tt", FIT)
+    for name in MODEL_PARAMETERS:
+        assert written[name] == pytest.approx(FIT[name], rel=1e-5, abs=0), name
+    for name, value in expected.items():
+        assert written[name] == pytest.approx(value, rel=1e-5, abs=0), name
+    assert "the noise bench of a test run." in source.read_text()
+
+
+def test_defaults_command_leaves_the_source_on_a_bad_noise_run(tmp_path):
+    source = tmp_path / "rolvane.va"
+    shutil.copy(ROOT / "model" / "rolvane.va", source)
+    before = source.read_text()
+    fit_path = tmp_path / "fit.json"
+    fit_path.write_text(json.dumps(FIT))
+    folder = copy_noise_run(tmp_path)
+    (folder / "run.sp").unlink()
+    assert main(["defaults", str(fit_path), str(source), "--noise", str(folder), "--run", "a test run"]) == 1
+    assert source.read_text() == before
+
+
+# the model's noise deck and the comparison
+
+def test_noise_log_is_read():
+    figures = read_noise_log(CASES / "model_noise.log")
+    assert figures["trim_code"] == 16
+    assert figures["model_1k_pa"] == pytest.approx(1.95, rel=1e-9)
+    assert figures["model_band_na"] == pytest.approx(0.1175, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("noise_frequency = 1.000000000e+03", "noise_frequency = 2.000000000e+03", "2000 Hz"),
+        ("model_band_na = 1.175000000e-01\n", "", "lacks model_band_na"),
+        ("model_1k_pa = 1.950000000e+00", "model_1k_pa = 1.95000x000e+00", "not a number"),
+        ("No. of Data Rows : 1\n", "Error: the operating point is the zero-current state\n", "zero-current"),
+    ],
+)
+def test_garbled_noise_log_fails(tmp_path, old, new, message):
+    text = (CASES / "model_noise.log").read_text()
+    assert old in text
+    path = tmp_path / "noise.log"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ModelError, match=message):
+        read_noise_log(path)
+
+
+def test_noise_comparison_known_answer():
+    tt, ff_hot = noise_comparison(NOISE_RUN, ["tt", "ff_hot"])
+    assert (tt.transistor_code, tt.model_code) == (17, 17)
+    assert tt.spot_pct() == pytest.approx(10.0)
+    assert tt.band_pct() == pytest.approx(-10.0)
+    assert (ff_hot.transistor_code, ff_hot.model_code) == (6, 7)
+    assert ff_hot.spot_pct() == pytest.approx(-20.0)
+    assert ff_hot.band_pct() == pytest.approx(20.0)
+
+    lines = noise_table([tt, ff_hot]).splitlines()
+    assert lines[3].split() == ["tt", "17", "2.000", "2.200", "+10.0%", "0.1000", "0.0900", "-10.0%"]
+    assert lines[4].split() == ["ff_hot", "6", "(model", "7)", "2.500", "2.000", "-20.0%", "0.1500", "0.1800", "+20.0%"]
+
+
+def test_noise_comparison_refuses_a_missing_corner():
+    with pytest.raises(ModelError, match="no such run folder"):
+        noise_comparison(NOISE_RUN, ["tt", "ss_cold"])
+
+
+def test_noise_comparison_refuses_a_model_run_without_its_band(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(NOISE_RUN, run)
+    log = run / "spec" / "model_noise" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("model_band_na = 0.09\n", ""))
+    with pytest.raises(ModelError, match="lacks model_band_na"):
+        noise_comparison(run, ["tt"])
+
+
+def test_noise_comparison_refuses_a_failed_model_run(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(NOISE_RUN, run)
+    log = run / "spec" / "model_noise" / "ff_hot" / "command.log"
+    log.write_text("Error: ngspice exited with 1 on noise.sp, see noise.log\n")
+    with pytest.raises(ModelError, match="void"):
+        noise_comparison(run, ["ff_hot"])

@@ -15,3 +15,6 @@
 | model_units.log | the three printed voltages of the model bench's units deck, written for the tests so that the unit, the fixed segment and the switch read back as 1250, 4000 and 5 Ohm |
 | model_noise_shares.log | block shares in the form that the noise bench's script prints (`share_BLOCK_1k_pa`, `share_BLOCK_band_na`), written for the tests with round figures so the shared and own sums are known, and with one device line that the grouping must skip |
 | trim_temperature_tt.txt | the model's table of every trim code against temperature at tt, from `make trim-temperature` (`spec/trim_temperature/tt_temp_27.0_vdd_1.8/trim_temperature.txt` of its run folder) on commit 9c8845b, copied unchanged |
+| model_trim.spice | a trim resistor netlist written for the tests, with sizes unlike the design's (units w=2 l=5, fixed segments w=2 l=20, switches w=100 l=0.15 with ad, as, pd and ps) and one switch's parameters continued on a `+` line, so the sizes the model bench reads back are known |
+| model_noise.log | the figures that the model's noise deck prints (rolvane.model noise-bench), written for the tests with round values (code 16, 1.95 pA/rtHz at 1 kHz, 0.1175 nA rms over the band) |
+| model_noise_run/ | a small run folder in the layout of `signoff sim doc/plots/curves.toml noise model_noise`, written for the tests, not simulated: the noise bench's deck title lines, deck log and script log at tt (code 17, 27 C, 1.8 V) and ff_hot (code 6, 85 C, 1.98 V), with the block shares of model_noise_shares.log, and the model_noise bench's log at both corners. The figures are round so that each difference is known (tt +10% at 1 kHz and -10% over the band, ff_hot -20% and +20% with the model on code 7) |
