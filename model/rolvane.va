@@ -11,10 +11,9 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     electrical T0, T1, T2, T3, T4, VDD, VSS;
     electrical shared;
 
-    // Defaults were written by python3 -m rolvane.model defaults from the
-    // model bench's fit and the noise bench's block shares at tt (signoff sim
-    // signoff/rolvane.toml model noise --corner tt) on the circuit of commit
-    // 2ffae0a.
+    // Defaults written by python3 -m rolvane.model defaults from the fit and
+    // the noise bench of make model-defaults (signoff sim
+    // signoff/rolvane.toml model noise --corner tt) on commit 4fe1e3f.
 
     // trim resistor units
     parameter real r_unit = 1249.79 from (0:inf);
