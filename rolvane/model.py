@@ -893,6 +893,11 @@ def noise_comparison(run, corners=CORNERS):
     return rows
 
 
+def _percent(value):
+    # Adding 0.0 turns a rounded -0.0 into 0.0.
+    return f"{round(value, 1) + 0.0:+.1f}%"
+
+
 def noise_table(rows):
     header = ["corner", "code", "1 kHz, transistors", "model", "difference", "band, transistors", "model", "difference"]
     body = []
@@ -906,10 +911,10 @@ def noise_table(rows):
                 code,
                 f"{row.transistor_1k:.3f}",
                 f"{row.model_1k:.3f}",
-                f"{row.spot_pct():+.1f}%",
+                _percent(row.spot_pct()),
                 f"{row.transistor_band:.4f}",
                 f"{row.model_band:.4f}",
-                f"{row.band_pct():+.1f}%",
+                _percent(row.band_pct()),
             ]
         )
     return simple_table(header, body)

@@ -636,6 +636,12 @@ def test_noise_comparison_known_answer():
     assert lines[4].split() == ["ff_hot", "6", "(model", "7)", "2.500", "2.000", "-20.0%", "0.1500", "0.1800", "+20.0%"]
 
 
+def test_noise_table_prints_no_negative_zero():
+    rows = noise_comparison(NOISE_RUN, ["tt"])
+    rows[0].model_1k = rows[0].transistor_1k * (1 - 1e-6)
+    assert noise_table(rows).splitlines()[3].split()[4] == "+0.0%"
+
+
 def test_noise_comparison_refuses_a_missing_corner():
     with pytest.raises(ModelError, match="no such run folder"):
         noise_comparison(NOISE_RUN, ["tt", "ss_cold"])
