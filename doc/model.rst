@@ -5,28 +5,30 @@ The model stands in for the whole generator in a top-level simulation. It is
 one Verilog-A module, ``rolvane``, with the ports of the transistor top level,
 compiled by OpenVAF into an OSDI library that ngspice loads. Each output sinks
 a current set by the trim code, the temperature, the supply and its own
-voltage, and carries the generator's noise. The trim resistor's segment table
-is written into the model as designed, never read from the netlist, so a
-slip in the circuit's trim shows as disagreement between the two.
+voltage, and carries the generator's noise, which follows the current. The
+trim resistor's segment table is written into the model as designed, never
+read from the netlist, so a slip in the circuit's trim shows as disagreement
+between the two.
 
 Equations
 ---------
 
 Each output k sinks I_k from OUTk to VSS::
 
-    ln I_k = ln i16 - alpha x - beta x^2 + (a1 + g x)(T - 27) + a2 (T - 27)^2
-             + ln(1 + s (VDD - 1.8)) + ln(1 + lambda (V_k - 0.6)) + ln f(V_k)
+    I_k    = i_core (1 + lambda (V_k - 0.6)) f(V_k)
 
-    x = ln(R(code) / R(16))
-    f(V) = tanh((V / v_knee)^knee_order)^(1 / knee_order)
+    i_core = i16 exp(-alpha x - beta x^2 + (a1 + g x)(T - 27) + a2 (T - 27)^2)
+             (1 + s (VDD - 1.8))
 
-T is the simulator's temperature in C and V_k is OUTk against VSS. The
-module computes the product form of this sum, so an output at 0 V sinks
-exactly nothing. The quadratic term is there because the core moves from
-moderate towards strong inversion across the trim range, and the term g gives
-each code its own temperature coefficient. Below a thousandth of v_knee the
-knee uses its tangent, because the curved form has an infinite derivative at
-0 V.
+    x      = ln(R(code) / R(16))
+    f(V)   = tanh((V / v_knee)^knee_order)^(1 / knee_order)
+
+T is the simulator's temperature in C and V_k is OUTk against VSS. An output
+at 0 V sinks exactly nothing. The quadratic term is there because the core
+moves from moderate towards strong inversion across the trim range, and the
+term g gives each code its own temperature coefficient. Below a thousandth of
+v_knee the knee uses its tangent, because the curved form has an infinite
+derivative at 0 V.
 
 R(code) follows the segments of the trim resistor, with a closed segment in
 parallel with its switch:
@@ -66,21 +68,31 @@ the reference, mirror, master and cascode bias branches. The outputs' own
 current enters at OUTk and leaves at VSS.
 
 Noise is one shared source and an own source per output, each white plus
-flicker. The shared source is a noise current into an internal 1 Ohm node,
-and every output adds that node's voltage to its current, so the eight
-outputs see it fully correlated. It stands for the reference core with the
-trim resistor, the PMOS mirror, the master, the filter and the cascode bias.
-The own source stands for the output's sink strings and cascodes.
+flicker, and both densities scale with the square of the core current::
+
+    S_shared(f) = (shared_white + shared_flicker / f) (i_core / i_noise)^2
+    S_own(f)    = (own_white + own_flicker / f) (i_core / i_noise)^2
+
+Output k's current noise is S_shared + S_own. The shared source is a noise
+current into an internal 1 Ohm node, and every output adds that node's
+voltage to its current, so the eight outputs see it fully correlated. It
+stands for the reference core with the trim resistor, the PMOS mirror, the
+master, the filter and the cascode bias. The own source stands for the
+output's sink strings and cascodes. i_noise is the core current at which the
+densities were taken, so the noise relative to the current holds over the
+code, the temperature, the supply and a corner refitted with tt's noise
+parameters. For example, at ff_hot the model trims to code 6 and carries
+6.05 uA at 85 C, 1.20 times i_noise, so both densities rise by 1.45 in power
+and the output's noise at 1 kHz from 1.954 to 2.350 pA/rtHz.
 
 Parameters
 ----------
 
-The defaults are the fit at tt. They were written into the source by
-``python3 -m rolvane.model defaults`` from the fit of ``signoff sim
-signoff/rolvane.toml model --corner tt -j 1`` and the block shares of
-``signoff sim signoff/rolvane.toml noise --corner tt -j 1``, both on the
-circuit of commit 2ffae0a, with the array and cascode bias extracted and the
-other blocks from their schematics.
+The defaults are the fit at tt. They were written into the source by ``make
+model-defaults`` on commit 4fe1e3f, which ran ``signoff sim
+signoff/rolvane.toml model noise --corner tt`` with the array and cascode
+bias extracted and the other blocks from their schematics. The comment above
+the parameters in ``model/rolvane.va`` names that run.
 
 .. list-table::
    :header-rows: 1
@@ -92,15 +104,15 @@ other blocks from their schematics.
    * - r_unit
      - 1249.79
      - Ohm
-     - one trim unit, res_high_po w=1.41 l=4.22
+     - one trim unit (Xbit* of ``spice/rolvane_trim.spice``)
    * - r_fixed
      - 3939.77
      - Ohm
-     - one of the four fixed segments, res_high_po w=1.41 l=15.9
+     - one of the four fixed segments (Xfixed*)
    * - r_on
      - 5.440
      - Ohm
-     - one closed switch, nfet_01v8 W/L 160/0.18
+     - one closed switch (Xswitch*)
    * - i16
      - 5.0282e-6
      - A
@@ -148,35 +160,42 @@ other blocks from their schematics.
    * - shared_white
      - 1.74919e-24
      - A^2/Hz
-     - shared white noise at each output
+     - shared white noise at each output, at i_noise
    * - shared_flicker
      - 1.02181e-21
      - A^2
-     - shared flicker noise at each output, PSD times frequency
+     - shared flicker noise at each output, PSD times frequency, at i_noise
    * - own_white
      - 2.12737e-25
      - A^2/Hz
-     - own white noise of each output
+     - own white noise of each output, at i_noise
    * - own_flicker
      - 8.35675e-22
      - A^2
-     - own flicker noise of each output, PSD times frequency
+     - own flicker noise of each output, PSD times frequency, at i_noise
+   * - i_noise
+     - 5.02818e-6
+     - A
+     - core current at which the noise densities hold
 
 The noise defaults take each group's power at 1 kHz and over 0.5 to 500 Hz
 from the noise bench's block shares of the worst output, and solve W + F/f
 for both figures. The shared group adds the reference, mirror, master, filter
 and cascode bias shares in power, and the own group is the output's share.
 The start-up and the rest (other outputs, dummies, load pairs) are left out,
-at most 0.002 pA/rtHz.
+at most 0.002 pA/rtHz. i_noise is the fitted core current at the noise run's
+trimmed code (16 at tt), temperature and supply, so it equals i16 as long as
+tt trims to code 16.
 
 Fitting
 -------
 
 The model bench (``model`` in the sign-off configuration) runs at the corner
-it is given. It simulates the transistors with every output loaded by an
-amplifier input pair, as the other benches do, then fits the parameters and
-simulates the model in the same testbench. The fitting code is
-``rolvane/model.py``.
+it is given. It compiles ``model/rolvane.va`` into its run folder, so the run
+simulates exactly the source as it stands, whatever ``build/rolvane.osdi``
+holds. It simulates the transistors with every output loaded by an amplifier
+input pair, as the other benches do, then fits the parameters and simulates
+the model in the same testbench. The fitting code is ``rolvane/model.py``.
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +233,14 @@ simulates the model in the same testbench. The fitting code is
      - 1.62 and 1.98 V
      - s
 
+The units run takes the model name and every instance parameter of the unit,
+the fixed segment and the switch (w, l and, for the switch, ad, as, pd and
+ps) from ``spice/rolvane_trim.spice``, so a change of size there reaches the
+fit. It only reads sizes, never the topology, which stays the model's own
+table. The bench stops with an error when a group has no instance, when two
+instances of a group differ, when a parameter is missing or when a value is
+not a plain number.
+
 Lambda comes from a straight line through the sweep above 0.4 V, and the
 knee is then fitted under it with absolute residuals. We repeat the two until
 lambda settles, so the knee's shape never bends lambda. The trim, temperature
@@ -222,24 +249,68 @@ out, and idd is the mean of the fit points' supply current less the outputs,
 scaled to code 16. At tt the trim points are the 27 C points of the 32-code
 run, so only six temperature and two supply points are added.
 
-The bench then runs all 32 codes at the corner on the transistors and on the
-model, and prints ``err_pct``, the largest difference of any output's current
-over the codes, ``err_code``, the code where it occurs, and ``fit_err_pct``,
-the largest difference at the fit points. The run folder keeps ``fit.json``
-with the fitted parameters and ``agreement.txt`` with each code's mean
-current on both and its error. The bench exits non-zero when ngspice fails,
-an operating point is missing or lands in the zero-current state, or a
-printed value cannot be read.
+The bench then runs all 32 codes at the corner on the transistors, on the
+model with the fitted parameters, and on the model with nothing set on its
+model card, which is the defaults as shipped. It prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - err_pct
+     - largest difference of any output's current, fitted model against
+       transistors, over the 32 codes
+   * - err_code
+     - the code where err_pct occurs
+   * - fit_err_pct
+     - the same difference at the fit points
+   * - defaults_err_pct
+     - largest difference of any output's current, shipped defaults against
+       transistors, over the 32 codes
+   * - defaults_err_code
+     - the code where defaults_err_pct occurs
+
+The run folder keeps ``fit.json`` with the fitted parameters and
+``agreement.txt`` with each code's mean current on the transistors, the
+fitted model and the defaults, with both errors. The bench exits non-zero
+when OpenVAF or ngspice fails, an operating point is missing or lands in the
+zero-current state, or a printed value cannot be read.
+
+Refitting the defaults
+----------------------
+
+After a change to the circuit, the defaults are rewritten from one tt run::
+
+    make model-defaults JOBS=2
+
+The target runs ``signoff sim signoff/rolvane.toml model noise --corner tt``
+into ``build/model_defaults/run``, writes the fit and the noise parameters
+into ``model/rolvane.va`` with ``python3 -m rolvane.model defaults``
+(``--noise`` takes the noise bench's run folder and ``--run`` the words that
+the comment gives for the run, with the commit taken before the run), rebuilds
+``build/rolvane.osdi`` and runs the model bench once more, whose
+defaults_err_pct must then equal err_pct. The whole target took 1 min 43 s on
+two cores on commit 4fe1e3f. The rewritten source is then committed, and its
+comment names the commit that was simulated (with ``-dirty`` when the tree had
+uncommitted changes).
+
+To follow another corner in a system simulation, run the model bench there
+and copy its ``fit.json`` onto the ``.model`` line, leaving the noise
+parameters at their tt defaults, which then scale with that corner's current.
+This is exactly what ``make model-noise`` checks.
 
 Agreement
 ---------
 
-The row model_agreement holds the bench's ``err_pct`` to at most 1% at tt,
-27 C and 1.8 V. The figures below come from ``signoff sim
-signoff/rolvane.toml model --corner CORNER -j 1`` at commit 92eed67, with
-the array and cascode bias extracted and the other blocks from their
-schematics. The row is judged at 27 C, so the two extreme corners run with
-their own process, resistors and supply but at 27 C.
+Two rows hold the model at tt, 27 C and 1.8 V. model_agreement holds err_pct
+(the bench's own fit) to at most 1%, and model_defaults holds
+defaults_err_pct (the source as shipped) to at most 1%. The figures below come
+from ``signoff sim signoff/rolvane.toml model --corner CORNER --at temp=27``
+on commit 63b0ee5, with the array and cascode bias extracted and the other
+blocks from their schematics. The two extreme corners run with their own
+process, resistors and supply but at 27 C, where the tt defaults are not
+meant to hold.
 
 .. list-table::
    :header-rows: 1
@@ -248,18 +319,22 @@ their own process, resistors and supply but at 27 C.
      - err_pct
      - err_code
      - fit_err_pct
+     - defaults_err_pct
    * - tt, 1.8 V
      - 0.514
      - 6
      - 0.371
+     - 0.515 (code 6)
    * - ss_cold (ss, high resistors), 1.62 V
      - 0.619
      - 6
      - 0.488
+     - 23.96 (code 31)
    * - ff_hot (ff, low resistors), 1.98 V
      - 0.383
      - 5
      - 0.250
+     - 24.01 (code 31)
 
 At tt the trimmed currents run from 3.395 uA at code 0 to 7.988 uA at code
 31. The error is largest near codes 5 to 7, where the model is low by about
@@ -267,23 +342,64 @@ At tt the trimmed currents run from 3.395 uA at code 0 to 7.988 uA at code
 of ln I that is not quadratic in x, and the fit codes were spread evenly over
 the range rather than tuned to it.
 
-The planted fault ``tests/faults/trim_segment_slip.patch`` leaves one of
-the two units of segment bit 3 out of the circuit, which the model's table
-still holds. Fitted at the same codes, the model then misses by 10.15% at tt
-(``signoff run signoff/rolvane.toml --only faults`` at commit 92eed67), so
-the row fails. The bench run by hand on a patched copy put the worst at code
-13.
+Two copies of the project at commit 63b0ee5, each run with ``signoff sim
+signoff/rolvane.toml model --corner tt``, show what the rows catch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy
+     - err_pct
+     - defaults_err_pct
+     - rows that fail
+   * - i16 in ``model/rolvane.va`` raised by 2% (5.12874e-6)
+     - 0.514 (code 6)
+     - 2.309 (code 24)
+     - model_defaults
+   * - ``tests/faults/trim_segment_slip.patch`` applied
+     - 10.15 (code 13)
+     - 11.67 (code 23)
+     - model_agreement and model_defaults
+
+The planted fault leaves one of the two units of segment bit 3 out of the
+circuit, which the model's table still holds, and the sign-off configuration
+expects model_agreement to fail on it.
 
 Noise against the transistors
 -----------------------------
 
-The noise defaults are solved from the tt noise bench's 1 kHz and band
-figures, so the model gives 1.954 pA/rtHz at 1 kHz and 0.1175 nA rms over 0.5
-to 500 Hz at tt by construction. The spectrum between and beyond those two
-figures is a real comparison. The datasheet's noise curve runs output 1 of
-the transistors and of the model through the same testbench at tt
-(``curve_noise`` and ``curve_model_noise`` of ``make datasheet`` on commit
-c741ae8, ten points a decade from 0.1 Hz to 100 kHz):
+``make model-noise`` runs the noise bench and the model_noise bench of
+``doc/plots/curves.toml`` at tt, ss_cold and ff_hot, at each corner's own
+temperature and supply. model_noise fits the model at the corner by the model
+bench's fit, keeps the noise parameters of the source (tt), finds the trimmed
+code on the model with the noise bench's search, and takes output 1's noise at
+1 kHz and over 0.5 to 500 Hz as the noise bench does. The table below is its
+output on commit 63b0ee5 (``make model-noise JOBS=2``, 1 min 32 s), 1 kHz in
+pA/rtHz and the band in nA rms, with the array and cascode bias extracted.
+
+=======  ====  ==================  =====  ==========  =================  ======  ==========
+corner   code  1 kHz, transistors  model  difference  band, transistors  model   difference
+=======  ====  ==================  =====  ==========  =================  ======  ==========
+tt       16    1.954               1.954  +0.0%       0.1175             0.1175  +0.0%
+ss_cold  23    1.731               1.610  -7.0%       0.0997             0.0968  -2.9%
+ff_hot   6     2.231               2.350  +5.4%       0.1380             0.1413  +2.4%
+=======  ====  ==================  =====  ==========  =================  ======  ==========
+
+The model finds the transistors' trimmed code at every corner, and carries
+4.14 uA at ss_cold and 6.05 uA at ff_hot. With fixed densities, as before the
+scaling, the model gave the tt figures at every corner, +13% and +18% at
+ss_cold and -12% and -15% at ff_hot. Holding the relative noise now
+overshoots a little the other way. Across the three corners the transistors'
+1 kHz figure moves about as the current to the power 0.6 to 0.7 and the
+band's as its power 0.85 to 0.87, where the model takes the power 1. The tt
+figures agree by construction, since the noise defaults are solved from them.
+
+The spectrum between and beyond those two figures is a real comparison. The
+datasheet's noise curve runs output 1 of the transistors and of the model
+through the same testbench at tt (``curve_noise`` and ``curve_model_noise`` of
+``make datasheet`` on commit c741ae8, ten points a decade from 0.1 Hz to
+100 kHz). The noise parameters are unchanged since, and at tt on code 16 the
+scaling is exactly 1:
 
 ==========  ============  ===========  ================
 frequency   transistors   model        model against
@@ -305,8 +421,32 @@ model with a 1/f source is low at the bottom of the band and high near its
 top, and the two errors cancel in the band's total. Above 1 kHz the
 transistors' spectrum holds near 1.7 pA/rtHz up to about 10 kHz and then
 falls to 1.27 pA/rtHz at 100 kHz, which a single white level does not follow.
-The cause of that shelf was not traced. A system simulation that needs the
-spectrum within 10% below 1 Hz should not rely on the model there.
+The cause of that shelf was not traced.
+
+What the model leaves out
+-------------------------
+
+- Start-up. There is no zero-current state and no supply floor, so the model
+  sinks its current at any supply voltage.
+- Capacitance and dynamics. The outputs, pins and supply have no
+  capacitance, and there is no filter, no settling and no supply rejection
+  against frequency.
+- Mismatch between outputs. The eight outputs are identical apart from their
+  own voltage, and no mismatch sample moves them.
+- The noise spectrum's shape. The flicker sources are 1/f, while the
+  transistors fall about as f^-1.2 below 10 Hz, so the model is 23% low at
+  0.5 Hz and 34% low at 0.1 Hz. The shelf from 1 to 10 kHz and the fall to
+  100 kHz are not followed either.
+- Noise over the corners beyond the held relative noise, which leaves -7% at
+  ss_cold and +5.4% at ff_hot at 1 kHz.
+- Noise in the knee. The densities follow the core current, not the output's
+  own, so an output pulled below its compliance floor keeps the noise of a
+  saturated one.
+- Correlation. The shared source is fully correlated between outputs and the
+  own sources are not correlated at all.
+- The supply current of the start-up and any current into the trim pins.
+- Ranges. The supply term is fitted from 1.62 to 1.98 V and the temperature
+  terms from -20 to 85 C, and beyond those the model extrapolates.
 
 Using the model
 ---------------
@@ -329,14 +469,6 @@ and place the generator with an N instance whose ports follow the top level:
     Nbias out1 out2 out3 out4 out5 out6 out7 out8 t0 t1 t2 t3 t4 vdd vss rolvane_model
 
 Tie a high trim pin to VDD and a low one to VSS, as on the chip. Every
-parameter of the table can be set on the ``.model`` line. To follow another
-corner, run the model bench there and copy its ``fit.json`` onto the
-``.model`` line, or write it into a copy of the source with ``python3 -m
-rolvane.model defaults``. A part trimmed to a chosen current can instead keep
-the tt parameters and set ``i16``.
-
-Note that the model has no start-up and no supply floor, so it sinks its
-current at any supply voltage, and that its outputs have no capacitance. The
-supply term is fitted from 1.62 to 1.98 V and the temperature terms from -20
-to 85 C. The eight outputs are identical apart from their own voltage, so
-mismatch between outputs is not modelled.
+parameter of the table can be set on the ``.model`` line. A part trimmed to a
+chosen current can keep the tt parameters and set ``i16``, and its noise
+follows that current through i_noise.

@@ -121,7 +121,7 @@ def trim_devices(path=TRIM_NETLIST):
                 number_value = float(value)
             except ValueError:
                 raise ModelError(f"{where}: {words[0]} has {name}={value}, not a plain number") from None
-            if not math.isfinite(number_value) or number_value <= 0:
+            if not math.isfinite(number_value):
                 raise ModelError(f"{where}: {words[0]} has {name}={value}")
             params[name.lower()] = value
         found[group].append((where, words[first - 1], params))
@@ -134,6 +134,8 @@ def trim_devices(path=TRIM_NETLIST):
         missing = [name for name in required if name not in params]
         if missing:
             raise ModelError(f"{where}: the trim {group} lacks {' '.join(missing)}")
+        if any(float(params[name]) <= 0 for name in required):
+            raise ModelError(f"{where}: the trim {group} has a size that is not positive")
         for other, other_model, other_params in found[group][1:]:
             if (other_model, other_params) != (model, params):
                 raise ModelError(f"{other}: the trim {group} differs from {where}")
@@ -588,9 +590,6 @@ MODEL_PARAMETERS = (
     "r_unit", "r_fixed", "r_on", "i16", "alpha", "beta", "a1", "g", "a2", "s",
     "lambda", "v_knee", "knee_order", "idd",
 )
-
-
-NOISE_PARAMETERS = ("shared_white", "shared_flicker", "own_white", "own_flicker", "i_noise")
 
 
 def model_card(params):

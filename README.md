@@ -185,7 +185,8 @@ once.
 `model/rolvane.va` is a Verilog-A model of the whole generator for system
 simulations: eight sinks set by the trim pins, the temperature, the supply
 and each output's voltage, with the generator's noise (one source shared by
-the eight outputs and one of each output's own). Build it with `make model`,
+the eight outputs and one of each output's own, both scaled with the current
+so the relative noise holds). Build it with `make model`,
 load `build/rolvane.osdi` in ngspice 45 and place it with the top level's
 port order:
 
@@ -194,9 +195,13 @@ port order:
     Nbias out1 out2 out3 out4 out5 out6 out7 out8 t0 t1 t2 t3 t4 vdd vss rolvane_model
 
 Tie a high trim pin to VDD and a low one to VSS. The defaults are the fit at
-tt. [doc/model.rst](doc/model.rst) gives the equations, every parameter, how
-to fit another corner and what the model leaves out (start-up, capacitance
-and mismatch).
+tt, and the model bench simulates them as shipped (row model_defaults).
+After a change to the circuit, `make model-defaults` rewrites them from one
+tt run of the model and noise benches, and `make model-noise` compares the
+model's noise with the transistors' at tt, ss_cold and ff_hot.
+[doc/model.rst](doc/model.rst) gives the equations, every parameter, how to
+refit, the agreement figures and what the model leaves out (start-up,
+capacitance, mismatch and the noise spectrum below about 1 Hz).
 
 ## Tools
 
