@@ -116,14 +116,17 @@ trim-temperature: $(GDS) $(OSDI)
 # Verilog-A defaults from one tt run of the model and noise benches, then the
 # model bench once more on the defaults just written
 # The commit is taken before the run, because writing the defaults leaves the
-# tree dirty.
+# tree dirty. The first run exits non-zero whenever the old defaults miss their
+# row, which is the usual case here, so rolvane.model checks both run folders
+# itself before it writes anything.
 MODEL_DEFAULTS := $(OUT)/model_defaults
 
 model-defaults: $(GDS) $(OSDI)
 	rm -rf $(MODEL_DEFAULTS)
 	mkdir -p $(MODEL_DEFAULTS)
 	git describe --always --dirty --abbrev=7 > $(MODEL_DEFAULTS)/commit
-	signoff sim $(CONFIG) model noise --corner tt -j $(JOBS) --out $(MODEL_DEFAULTS)/run | tee $(MODEL_DEFAULTS)/run.log
+	signoff sim $(CONFIG) model noise --corner tt -j $(JOBS) --out $(MODEL_DEFAULTS)/run | tee $(MODEL_DEFAULTS)/run.log \
+		|| echo "signoff sim exited with $$?, the run folders are checked next"
 	$(PYTHON) -m rolvane.model defaults $(MODEL_DEFAULTS)/run/spec/model/tt_temp_27/fit.json model/rolvane.va \
 		--noise $(MODEL_DEFAULTS)/run/spec/noise/tt \
 		--run "make model-defaults (signoff sim $(CONFIG) model noise --corner tt) on commit $$(cat $(MODEL_DEFAULTS)/commit)"

@@ -290,8 +290,13 @@ into ``model/rolvane.va`` with ``python3 -m rolvane.model defaults``
 (``--noise`` takes the noise bench's run folder and ``--run`` the words that
 the comment gives for the run, with the commit taken before the run), rebuilds
 ``build/rolvane.osdi`` and runs the model bench once more, whose
-defaults_err_pct must then equal err_pct. The whole target took 1 min 43 s on
-two cores on commit 4fe1e3f. The rewritten source is then committed, and its
+defaults_err_pct must then equal err_pct. The first run exits non-zero
+whenever the old defaults miss model_defaults, which is the usual case after a
+change, so the target goes on and the defaults command checks the runs
+itself. It refuses a fit whose model bench log holds an error line or no
+err_pct, and a noise run that is void or lacks a block share or its trim code,
+and then leaves the source untouched. The whole target took 1 min 43 s on two
+cores on commit 4fe1e3f. The rewritten source is then committed, and its
 comment names the commit that was simulated (with ``-dirty`` when the tree had
 uncommitted changes).
 

@@ -952,6 +952,17 @@ def write_run_comment(source, run, noise):
 
 
 def defaults(fit_path, source, run, noise=None):
+    # The fit must come from a model bench run that finished, whatever rows
+    # that run missed, so its log beside fit.json is read as well.
+    log = Path(fit_path).parent / "command.log"
+    try:
+        figures, errors = read_log(log, strict=False)
+    except MeasureError as exc:
+        raise ModelError(str(exc)) from None
+    if errors:
+        raise ModelError("the model bench run is void:\n  " + "\n  ".join(errors))
+    if "err_pct" not in figures:
+        raise ModelError(f"{log}: the model bench printed no err_pct")
     try:
         params = json.loads(Path(fit_path).read_text())
     except (OSError, ValueError) as exc:

@@ -568,11 +568,17 @@ def test_run_comment_refuses_a_source_without_one(tmp_path):
         write_run_comment(source, "a run", noise=False)
 
 
+def model_run(tmp_path, log="err_pct = 0.5144\nerr_code = 6\n"):
+    fit_path = tmp_path / "fit.json"
+    fit_path.write_text(json.dumps(FIT))
+    (tmp_path / "command.log").write_text(log)
+    return fit_path
+
+
 def test_defaults_command_writes_fit_noise_and_run(tmp_path):
     source = tmp_path / "rolvane.va"
     shutil.copy(ROOT / "model" / "rolvane.va", source)
-    fit_path = tmp_path / "fit.json"
-    fit_path.write_text(json.dumps(FIT))
+    fit_path = model_run(tmp_path)
     assert main(["defaults", str(fit_path), str(source), "--noise", str(NOISE_RUN / "spec" / "noise" / "tt"),
                  "--run", "a test run"]) == 0
     written = {name: float(value) for name, value in re.findall(r"parameter real (\w+) = ([^ ;]+)", source.read_text())}
@@ -588,11 +594,30 @@ def test_defaults_command_leaves_the_source_on_a_bad_noise_run(tmp_path):
     source = tmp_path / "rolvane.va"
     shutil.copy(ROOT / "model" / "rolvane.va", source)
     before = source.read_text()
-    fit_path = tmp_path / "fit.json"
-    fit_path.write_text(json.dumps(FIT))
+    fit_path = model_run(tmp_path)
     folder = copy_noise_run(tmp_path)
     (folder / "run.sp").unlink()
     assert main(["defaults", str(fit_path), str(source), "--noise", str(folder), "--run", "a test run"]) == 1
+    assert source.read_text() == before
+
+
+@pytest.mark.parametrize(
+    "log, message",
+    [
+        (None, "cannot read"),
+        ("err_pct = 0.5144\nError: ngspice exited with 1 on model.sp, see model.log\n", "void"),
+        ("fit_err_pct = 0.3713\n", "no err_pct"),
+    ],
+)
+def test_defaults_command_refuses_a_fit_of_a_failed_run(tmp_path, log, message, capsys):
+    source = tmp_path / "rolvane.va"
+    shutil.copy(ROOT / "model" / "rolvane.va", source)
+    before = source.read_text()
+    fit_path = model_run(tmp_path, log or "")
+    if log is None:
+        (tmp_path / "command.log").unlink()
+    assert main(["defaults", str(fit_path), str(source), "--run", "a test run"]) == 1
+    assert message in capsys.readouterr().err
     assert source.read_text() == before
 
 
