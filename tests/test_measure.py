@@ -328,7 +328,7 @@ def test_device_noise_grouping():
         "xl1.xinput_a": 0.3e-12,
         "xdut.xarray.xsink1b_lower": 0.2e-12,
     }
-    assert devices == pytest.approx(expected, rel=1e-9)
+    assert devices == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("case_output, bands", [(1, (0.08e-9, 0.12e-9)), (2, (0.12e-9, 0.08e-9))])
@@ -347,11 +347,11 @@ def test_noise_sample_devices_add_up():
     summary = read_summary(CASES / "sample_noise_1k.txt")
     devices = device_noise(summary)
     combined = math.sqrt(sum(value * value for value in devices.values()))
-    assert combined == pytest.approx(summary["onoise_spectrum"], rel=0.01)
+    assert combined == pytest.approx(summary["onoise_spectrum"], rel=0.01, abs=0)
     assert len(devices) == 177
     top = max(devices, key=devices.get)
     assert top == "xdut.xreference.xmirror2"
-    assert devices[top] == pytest.approx(0.9156e-12, rel=1e-3)
+    assert devices[top] == pytest.approx(0.9156e-12, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("missing", ["noise_1k_2", "noise_band_2"])
