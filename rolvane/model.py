@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from rolvane.measure import MeasureError, read_table, simple_table
+from rolvane.measure import OWN_BLOCKS, SHARED_BLOCKS, MeasureError, read_table, simple_table
 from rolvane.mismatch import read_log, read_sample
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -396,8 +396,6 @@ def noise_parameters(spot_psd, band_power, low=NOISE_LOW, high=NOISE_HIGH, spot=
     return white, flicker
 
 
-SHARED_BLOCKS = ("reference", "mirror", "master", "filter", "cascode_bias")
-OWN_BLOCKS = ("output",)
 SHARE_LINE = re.compile(r"^share_(\w+)_(1k_pa|band_na) = (\S+)\s*$")
 
 

@@ -266,8 +266,8 @@ def test_noise_parameters_refuse_a_band_below_its_white_floor():
 
 def test_noise_shares_group_the_blocks():
     sums = noise_shares(CASES / "model_noise_shares.log")
-    assert sums["shared"][0] == pytest.approx((1.44 + 0.25 + 0.49 + 0.16 + 4e-6) * 1e-24, rel=1e-9, abs=0)
-    assert sums["shared"][1] == pytest.approx((36 + 4 + 25 + 1 + 4e-6) * 1e-22, rel=1e-9, abs=0)
+    assert sums["shared"][0] == pytest.approx((1.44 + 0.25 + 0.49 + 0.16 + 4e-6 + 1e-6) * 1e-24, rel=1e-9, abs=0)
+    assert sums["shared"][1] == pytest.approx((36 + 4 + 25 + 1 + 4e-6 + 9e-8) * 1e-22, rel=1e-9, abs=0)
     assert sums["own"] == pytest.approx((1e-24, 6.4e-21), rel=1e-9, abs=0)
 
 
