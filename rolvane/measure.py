@@ -351,10 +351,16 @@ BLOCKS = ("reference", "mirror", "master", "output", "filter", "cascode_bias", "
 # The trim resistor is RS, so it counts with the reference core. IB's PMOS
 # pair feeds only the cascode bias and counts there.
 _WHOLE_BLOCKS = {"xtrim": "reference", "xfilter": "filter", "xcascode_bias": "cascode_bias", "xstartup": "startup"}
+# Each group is built of units named by a letter (xmirror1_c, xim_source_b),
+# and MN1's strings add a place in the string (xcore1_b4). Older runs named
+# one device a group (xmirror1, xim_source) and are still placed.
 _REFERENCE_DEVICES = (
-    (re.compile(r"xim_(?:source|cascode)"), "mirror"),
-    (re.compile(r"xib_(?:source|cascode)"), "cascode_bias"),
-    (re.compile(r"x(?:mirror[12](?:_cascode)?|cascode[12]|core[12]_[a-z]|pbias_[a-z]+|nbias_[a-z]+)"), "reference"),
+    (re.compile(r"xim_(?:source|cascode)(?:_[a-z])?"), "mirror"),
+    (re.compile(r"xib_(?:source|cascode)(?:_[a-z])?"), "cascode_bias"),
+    (
+        re.compile(r"x(?:mirror[12](?:_cascode)?(?:_[a-z])?|cascode[12](?:_[a-z])?|core[12]_[a-z][1-5]?|pbias_[a-z]+|nbias_[a-z]+)"),
+        "reference",
+    ),
 )
 _ARRAY_DEVICE = re.compile(
     r"x(?:(?P<master>master_(?:sink|cascode)_[a-z0-9_]+)|sink(?P<sink>\d+)[a-z]_[a-z]+"

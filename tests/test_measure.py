@@ -427,6 +427,18 @@ def test_noise_blocks_of_tt_run(tmp_path):
         ("xdut.xtrim.xswitch4", 1, "reference"),
         ("xdut.xreference.xim_cascode", 1, "mirror"),
         ("xdut.xreference.xib_source", 1, "cascode_bias"),
+        ("xdut.xreference.xmirror1_e", 1, "reference"),
+        ("xdut.xreference.xmirror2_cascode_a", 1, "reference"),
+        ("xdut.xreference.xcore1_c5", 1, "reference"),
+        ("xdut.xreference.xcore2_l", 1, "reference"),
+        ("xdut.xreference.xcascode2_f", 1, "reference"),
+        ("xdut.xreference.xpbias_upper", 1, "reference"),
+        ("xdut.xreference.xnbias_source", 1, "reference"),
+        ("xdut.xreference.xim_source_d", 1, "mirror"),
+        ("xdut.xreference.xim_cascode_a", 1, "mirror"),
+        ("xdut.xreference.xib_source_b", 1, "cascode_bias"),
+        ("xdut.xreference.xib_cascode_a", 1, "cascode_bias"),
+        ("xdut.xstartup.xpulldown7.xunit3", 1, "startup"),
         ("xdut.xcascode_bias.xlevel_upper", 1, "cascode_bias"),
         ("xdut.xarray.xmaster_cascode_d", 3, "master"),
         ("xdut.xarray.xsink3b_centre", 3, "output"),
@@ -445,7 +457,15 @@ def test_block_of_schematic_names(path, output, block):
 
 @pytest.mark.parametrize(
     "path",
-    ["xdut.xspare.xsense", "xdut.xreference.xmystery", "xdut.xarray.xsink9a_lower", "xdut.xarray.x12", "xdut.rstray"],
+    [
+        "xdut.xspare.xsense",
+        "xdut.xreference.xmystery",
+        "xdut.xreference.xcore1_a6",
+        "xdut.xreference.xim_source_ab",
+        "xdut.xarray.xsink9a_lower",
+        "xdut.xarray.x12",
+        "xdut.rstray",
+    ],
 )
 def test_block_of_refuses_unknown_devices(path):
     with pytest.raises(MeasureError, match="cannot place"):
