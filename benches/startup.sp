@@ -12,6 +12,10 @@ Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 .option method=gear
 
 .save i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7) i(vsense8)
+
+* The start-up draws from VDD through the four devices whose source is on
+* VDD. The pull-down string's gates are on VDD too, but the kit's models
+* carry no gate current, and its current reaches VDD through the sense.
 .save @m.xdut.xstartup.xsense.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xstartup.xinject_gate.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xstartup.xinject_cascode.msky130_fd_pr__pfet_01v8_lvt[id]
