@@ -3,8 +3,8 @@
 .subckt amp_pair TAIL VCM VDD
 
 * input pair, bodies at the tail
-Xinput_a drain_a gate_a TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
-Xinput_b drain_b gate_b TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+Xinput_a drain_a gate_a TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=18 as=18 pd=100.72 ps=100.72
+Xinput_b drain_b gate_b TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=18 as=18 pd=100.72 ps=100.72
 
 * gate resistors, 10 kOhm
 * There is no ground pin, so the resistor bodies go to TAIL (gate resistors)

@@ -28,10 +28,10 @@ Xbit0_d tap0 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=4.22
 * shorting switches, a high pin shorts its segment
 * W/L 890 keeps each switch near 2% of an LSB at ss, -20 C and 1.62 V, so
 * the on-resistance moves the current by little over the supply range.
-Xswitch4 tap4 T4 tap3 VSS sky130_fd_pr__nfet_01v8 w=160 l=0.18 ad=46.4 as=46.4 pd=320.58 ps=320.58
-Xswitch3 tap3 T3 tap2 VSS sky130_fd_pr__nfet_01v8 w=160 l=0.18 ad=46.4 as=46.4 pd=320.58 ps=320.58
-Xswitch2 tap2 T2 tap1 VSS sky130_fd_pr__nfet_01v8 w=160 l=0.18 ad=46.4 as=46.4 pd=320.58 ps=320.58
-Xswitch1 tap1 T1 tap0 VSS sky130_fd_pr__nfet_01v8 w=160 l=0.18 ad=46.4 as=46.4 pd=320.58 ps=320.58
-Xswitch0 tap0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.18 ad=46.4 as=46.4 pd=320.58 ps=320.58
+Xswitch4 tap4 T4 tap3 VSS sky130_fd_pr__nfet_01v8 w=160 l=0.18 ad=57.6 as=57.6 pd=320.72 ps=320.72
+Xswitch3 tap3 T3 tap2 VSS sky130_fd_pr__nfet_01v8 w=160 l=0.18 ad=57.6 as=57.6 pd=320.72 ps=320.72
+Xswitch2 tap2 T2 tap1 VSS sky130_fd_pr__nfet_01v8 w=160 l=0.18 ad=57.6 as=57.6 pd=320.72 ps=320.72
+Xswitch1 tap1 T1 tap0 VSS sky130_fd_pr__nfet_01v8 w=160 l=0.18 ad=57.6 as=57.6 pd=320.72 ps=320.72
+Xswitch0 tap0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.18 ad=57.6 as=57.6 pd=320.72 ps=320.72
 
 .ends rolvane_trim
