@@ -45,12 +45,16 @@ Xsense hold VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1512 as=0.15
 * cascode check
 * After a slow power cycle VBN_REF can keep some charge while VBPC stays near
 * VDD. The PMOS cascodes are then off and VBP floats low with no current, which
-* fools the sense. We clear the hold node while VBP is low and VBNC is not, and
-* watch VBNC because its diode always drains it.
+* fools the sense. We clear the hold node while VBP is low and the check sinks
+* are not both on. A dead core shows either as VBNC low or as VBP near ground,
+* where nbias_source, which has no cascode, lifts VBNC to VDD. The VBP sink
+* switches at 0.36 to 0.49 V, well under VBP's lowest running level of 0.69 V
+* (ss, -20 C, 1.62 V) and well over its 0.05 V in that dead state.
 Xcheck_source_upper check_upper VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.0882 as=0.1512 pd=0.84 ps=1.56
 Xcheck_source_centre check_lower VBP check_upper VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.0882 as=0.0882 pd=0.84 ps=0.84
 Xcheck_source_lower vbnc_low VBP check_lower VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1512 as=0.0882 pd=1.56 ps=0.84
-Xcheck_sink vbnc_low VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+Xcheck_sink vbnc_low VBNC check_sink_lower VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+Xcheck_sink_vbp check_sink_lower VBP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.72 as=0.72 pd=4.72 ps=4.72
 Xhold_clear hold vbnc_low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.36 as=0.36 pd=2.72 ps=2.72
 
 * injection into MN1's gate and the NMOS cascode gate
