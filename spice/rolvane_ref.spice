@@ -2,8 +2,8 @@
 
 .subckt rolvane_ref VDD VSS RS VBN_REF VBNC VBP IM IB
 
-* Every PMOS source device is a 16/20 pfet_01v8_lvt unit and every PMOS
-* cascode a 16/4 unit, at 2.5 uA a unit, so the group can be drawn matched.
+* The PMOS devices on VBP are 16/20 pfet_01v8_lvt units and their cascodes
+* 16/4 units, at 2.5 uA a unit, so the group can be drawn matched.
 * Junctions follow the drawing: 0.36 um at a strip end, 0.42 um shared
 * between series devices on one strip.
 
@@ -82,7 +82,7 @@ Xcore2_l core2_drain VBN_REF RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2
 
 * PMOS cascode bias, 1.25 uA
 * A tenth of MN1 sinks from a long diode that puts the mirror drains about
-* 0.37 V under VDD. The diode's width splits the room at 1.62 V between the
+* 0.37 V under VDD at tt. The diode's width splits the room at 1.62 V between the
 * mirror devices and the sink's top device, whose drain is VBPC. At W = 1.5
 * both keep 60 mV over their saturation voltage at ss and 85 C and at ff
 * and 85 C.
@@ -93,11 +93,11 @@ Xpbias_bottom pbias_lower VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=15
 
 * NMOS cascode bias, 2.5 uA
 * The diode sits on RB, so the core drains follow the drop across RS from
-* corner to corner. RB does not follow the trim, so it is only 40% of what
-* the drop alone would need, and the rest of MN2's room comes from the
-* diode, which runs at 24 times the core cascodes' current density. That
-* keeps both MN2 and its cascode 70 mV over saturation from code 4 (ss,
-* -20 C, res low) to code 23 (ss, 85 C, res high).
+* corner to corner. RB does not follow the trim, so on its own it leaves
+* MN2 too little room at low codes or MN2's cascode too little at high ones.
+* RB is therefore smaller and the diode, at 24 times the core cascodes'
+* current density, adds a fixed step. Both then keep 70 mV over saturation
+* from code 4 (ss, -20 C, res low) to code 23 (ss, 85 C, res high).
 * The source device has no cascode, because at ss, 85 C and 1.62 V only
 * 0.49 V is left between VDD and VBNC.
 Xnbias_source VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72

@@ -3,7 +3,7 @@
 * hold node pull-down, ten 0.45/20 in series on one strip
 * The models stop at L = 20 um, so a long weak device is a string of short
 * ones. Ten of these strings in series carry 55 nA at ff, -20 C and 1.98 V
-* and still sink 16 times the sense device's off-leakage at 85 C.
+* and still sink at least 16 times the sense device's off-leakage at 85 C.
 * W is 0.45 because the kit's nfet_01v8 at W = 0.42 and L from 19.5 um up
 * has no operating point at ss.
 .subckt rolvane_startup_pulldown TOP BOTTOM VDD VSS
