@@ -17,8 +17,13 @@ SHELL := /bin/bash
 
 # crossings, each bench once per corner
 CROSSING_CORNERS := ss_hot ff_hot_low_supply ss_cold_res_low ff_hot_res_high
-CROSSING_BENCHES := compliance startup noise supply match dc trim
+CROSSING_BENCHES := compliance startup noise supply match dc trim headroom startup_hold
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(corner)-$(bench)))
+
+# The start-up's hold node against the sense device's leakage is worst with
+# one device type slow and the other fast.
+LEAKAGE_CORNERS := sf_hot fs_hot
+CROSSING_RUNS += $(foreach corner,$(LEAKAGE_CORNERS),crossing-$(corner)-startup crossing-$(corner)-startup_hold)
 
 # mismatch at tt, fixed seed
 SEED := 1
