@@ -5,10 +5,17 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and reported the
 faults below, each with its failing case. Cases 1 to 7 are from the first
 review and cases 8 to 12 from the second, which covered the layout, the model
-and the planted faults. Cases 13 to 16 stood in this table before the plan's
-second review and are kept. Each line names the test or run in
-this project that covers it. Rows named here are rows of
-``signoff/rolvane.toml`` or of the locked limits it includes.
+and the planted faults. Cases A to D are earlier cases of this project's own,
+kept from before the plan's second review. Cases 13 to 24 come from the review
+of the landed specification, and 27 and 28 from the review of the plan's
+repairs. Cases 25, 26 and 29 concern the sourcing outputs, which are not
+designed yet, and are listed with them in ``signoff/pending``. Each line names
+the test or run in this project that covers it. Rows named here are rows of
+``signoff/rolvane.toml`` or of the locked limits it includes, unless another
+configuration is named.
+
+First and second review
+-----------------------
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +31,8 @@ this project that covers it. Rows named here are rows of
        of core noise to every output against 3.0.
      - high
      - Core at 2 x 12.5 uA with about 0.26 V across RS, K = 20, PMOS mirror
-       of 1600 um2 and MN1 of 4500 um2 (five 60/15 in series).
+       of 1600 um2 (five 16/20 units a side) and MN1 of 4500 um2 (three
+       strings of five 20/15 units).
      - Row noise_1k at every corner. The noise bench prints the five largest
        device shares (``share_*_pa``) of the worst output at each corner,
        ff_hot included, and each block's share at 1 kHz and over the 0.5 to
@@ -125,31 +133,204 @@ this project that covers it. Rows named here are rows of
      - The [[fault]] of signoff/rolvane_array.toml, which LVS must catch,
        and tests/test_placement.py, which also holds a garbled table that
        must fail.
-   * - 13
+
+Earlier cases of this project
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
      - Start-up that lifts only VBN_REF leaves the NMOS cascodes off, and a
        start-up that lets go on VBN_REF switches itself off in a dead state.
      - high
      - Already handled by the fix of case 3.
      - As case 3.
-   * - 14
+   * - B
      - Outputs of one unit each cannot be placed in common centroid, and the
        kit's mismatch model has no gradient to show it.
      - medium
      - Each output's sink is two parallel strings and its cascode two halves,
        so the drawn array can place them point-symmetrically about its centre.
-     - The placement table of layout/core.py and tests/test_placement.py,
-       which checks the point symmetry and the shared centroid.
-   * - 15
+     - The placement table of layout/placement.py and
+       tests/test_placement.py, which checks the point symmetry and the
+       shared centroid, and tests/test_gds.py, which checks the same on the
+       drawn GDS (case 19).
+   * - C
      - Headroom at ss, 85 C and 1.62 V: the noise-sized PMOS at the hot
        current leaves MN2's cascode no room.
      - medium
      - Headroom sized at ss and 85 C: MN2 in weak inversion with VR near
        0.26 V, L = 4 cascodes of W/L 30, and the cascode bias on RB.
-     - Row supply_ss_hot (the supply bench at ss, 85 C).
-   * - 16
+     - Row supply_ss_hot (the supply bench at ss, 85 C), and rows headroom
+       and headroom_ss_hot (case 13).
+   * - D
      - Trim pins held at 1.8 V in a bench hide the switches' supply
        sensitivity that pins tied to VDD show.
      - medium
      - Every bench ties a high trim pin to VDD, and each switch is W/L 890,
        about 2% of an LSB at ss, -20 C and 1.62 V.
      - Row supply at every corner runs with the pins tied to VDD.
+
+Review of the landed specification
+----------------------------------
+
+A review of the generator as it stood when the specification was first met
+read the netlists, ran operating points at ss, 85 C and 1.62 V, drove the
+start-up with its injectors and its sense device disabled, and read the drawn
+array's extraction. Cases 27 and 28 come from the review of the repairs that
+followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - ss, 85 C, 1.62 V, trimmed code 23: nbias_cascode has 0.067 V across
+       it against a VDSAT of 0.247 V, and pbias_upper 0.226 V against
+       0.235 V, so VBNC is not cascoded at the corner of row supply_ss_hot.
+     - high
+     - nbias_cascode removed (case 28), the PMOS cascode bias diode widened
+       from 1.2 to 1.5 um, and every device meant to be saturated held at
+       50 mV over VDSAT. The sink strings, at 31 to 42 mV, needed the cascode
+       bias's level device narrowed from 20 to 15 um.
+     - The headroom bench (``python3 -m rolvane.headroom``), which prints the
+       least VDS - VDSAT of the reference's core, mirrors and cascode biases,
+       the master and output 1, naming the device. Rows headroom (every
+       corner) and headroom_ss_hot (ss, 85 C), and the headroom bench at the
+       four crossings by ``make crossings`` (doc/crossings.rst).
+   * - 14
+     - ff_hot with the sense gate tied to VDD: the hold node sits at 1.974 V
+       on every ramp, so the injection is off and the core starts only on its
+       own leakage. The hold node is set by a race of leakages.
+     - high
+     - A conducting pull-down on the hold node: a hundred nfet_01v8 0.45/20
+       in series with their gates at VDD (case 27).
+     - Rows startup_inject and startup_hold_idle of the start-up cell alone
+       (bench startup_hold, every corner at -20, 27 and 85 C), whose
+       injection case holds VBP at VDD, which turns the sense device off.
+       Row startup_idle on the whole generator. The start-up benches at sf
+       and fs, 85 C, by ``make crossings`` (doc/crossings.rst).
+   * - 15
+     - MN1 (five 60/15 in series) and MN2 (four 80/20) share no unit, so they
+       cannot be drawn matched.
+     - medium
+     - One 20/15 unit: MN1 three strings of five, MN2 twelve in parallel,
+       K = 20. One 16/20 unit for the PMOS mirror, IM, IB and the nbias
+       source, with 16/4 units for their cascodes, and 20/4 units for the
+       core cascodes.
+     - Rows trim_mean, function_low and function_high, noise_1k and headroom
+       on the new units. LVS of rolvane_ref comes with its drawing, which is
+       listed in ``signoff/pending``.
+   * - 16
+     - The drawn array extracts ad = 8.1 um2 at a string end and 4.7 um2 at
+       a shared middle against 6.5 in the schematic, so the undrawn cells'
+       junctions are about a quarter low.
+     - low
+     - Every MOS of every schematic, and of the benches' own devices, takes
+       ad, as, pd and ps from the drawing rules (0.36 um ends, 0.42 um
+       shared middles).
+     - LVS with its property check of rolvane_array and rolvane_casbias in
+       their configurations of kind analog. The undrawn cells are checked
+       the same way once drawn.
+   * - 17
+     - The RC filter's corner is near 0.67 MHz, so it does nothing at 1 kHz
+       or in the band. A 400 Hz corner that keeps the resistor under 0.4 pA
+       needs about 11 nF of MIM.
+     - low
+     - Kept for high-frequency isolation. The README and the datasheet say
+       that it does nothing for the noise rows.
+     - The noise bench's block share of the filter (``share_filter_1k_pa``)
+       at every corner.
+   * - 18
+     - casbias_margin feeds the cell from ideal 5 uA sources with an ideal
+       0.85 V output, while the trimmed current runs from 4.1 to 6.0 uA.
+     - medium
+     - The bench sweeps 4 to 6.5 uA with the amplifier pair on the output
+       copy, its feeds stopping at VDD, and prints the least sink and
+       cascode margins. The row's floor went from 20 to 50 mV.
+     - Row sink_margin of ``signoff/rolvane_casbias.toml``.
+   * - 19
+     - A patch that swaps two drawn rows of the sink field passes DRC, LVS
+       and the placement test, and OUT1 to OUT4 take only the edge rows.
+     - medium
+     - A dummy strip under and over the sink field, and a test that extracts
+       the drawn GDS and checks each output's centroid, the master's column
+       and every dummy's place and terminals.
+     - tests/test_gds.py, and the fault rows_swapped of
+       ``signoff/rolvane_array.toml``, whose patch swaps two rows and must
+       fail that test.
+   * - 20
+     - The model bench fits at the corner and compares the fit, so the
+       defaults shipped in rolvane.va are never simulated.
+     - medium
+     - The bench also compiles and runs model/rolvane.va as shipped, with
+       nothing on its model card. ``make model-defaults`` rewrites the
+       defaults from one tt run.
+     - Row model_defaults at tt over the 32 codes.
+   * - 21
+     - The model's noise parameters are fixed at tt, so at ff_hot the
+       transistors give 2.231 pA/rtHz and 0.138 nA rms against the model's
+       1.954 and 0.1175.
+     - medium
+     - The noise densities scale with the square of the core current, so
+       the relative noise holds. doc/model.rst lists what the model leaves
+       out.
+     - ``make model-noise``, the model against the noise bench at tt,
+       ss_cold and ff_hot (doc/model.rst).
+   * - 22
+     - Supply current less the outputs is 52.7 uA at tt and 85 C and total
+       draw about 101 uA, while the datasheet gives 27 C only.
+     - low
+     - Supply current less the outputs and total draw against temperature
+       at each corner in the datasheet.
+     - ``make datasheet`` (curve_supply_current).
+   * - 23
+     - The datasheet's plot stamps name the commit at plotting time, its text
+       says no curve is from the model beside a model curve, a 1% band is
+       unexplained, and the reverse output current after the 10 us ramp is
+       in no failure note.
+     - low
+     - Plots stamped with the commit that ``make datasheet`` ran on, text
+       and plots corrected, and the reverse current noted.
+     - ``make datasheet``, tests of rolvane.datasheet's stamp reader, and
+       doc/failures.rst.
+   * - 24
+     - The load pair's gm moves -6.7% to +4.5% over temperature, because the
+       core runs in moderate to strong inversion while the pair runs in weak
+       inversion.
+     - low
+     - No change. The datasheet states it with the reason.
+     - ``make datasheet`` (curve_gm).
+   * - 27
+     - A start-up pull-down of one long NMOS with its gate at VDD, a 0.42/20,
+       carries 2.9 uA at tt and holds the injection on while running, and
+       five in series still draw 0.58 to 1.03 uA.
+     - high
+     - The string of a hundred 0.45/20 carries 55 nA at ff, -20 C and
+       1.98 V, and at 85 C sinks 54 times the sense device's off-leakage at
+       ff and 16 times at fs.
+     - Rows startup_hold_idle and startup_idle, and row startup_inject with
+       the start-up benches at sf and fs, 85 C.
+   * - 28
+     - ss, 85 C, 1.62 V: VDD - VBNC is 0.482 V while nbias_source needs
+       0.349 V of VDSAT, so no width or RB drop gives nbias_cascode room.
+     - medium
+     - nbias_cascode removed. With it gone, VBP collapsing to ground after a
+       slow ramp at -20 C lifted VBNC to VDD and fooled the start-up's check
+       branch, so the check branch also clears the hold node while VBP is
+       near ground.
+     - Rows headroom_ss_hot and supply_ss_hot, and rows startup_slow and
+       startup_slow_samples at -20 C.
+

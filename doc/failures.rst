@@ -64,7 +64,8 @@ running core and held the injection off. The same dead state held for over
 50 ms when the core was started with the hold node already high. A check
 branch now clears the hold node while VBP is low and VBNC is not: three long
 pfet_01v8_lvt in series from VBP feed a node that VBNC's own NMOS pulls low
-once the core runs. It costs 15 to 32 nA of idle current. The core now
+once the core runs. It cost 15 to 32 nA of idle current before the hold
+node got its pull-down. The core now
 returns to the running state after dips to 0, 0.4 and 0.8 V of 1 us to
 100 ms and after slow power cycles, at every corner and at -20, 27 and 85 C.
 
@@ -186,4 +187,72 @@ as the sinks turned on the cascodes briefly conducted from drain to output
 drain was not traced, and the swing may be partly numerical. The charge is
 about 20 fC an output, and every output is within 1% of its final value by
 27 us.
+
+Cascode biases out of saturation at ss and 85 C
+-----------------------------------------------
+
+At ss, 85 C and 1.62 V (trimmed code 23) the PMOS cascode of the NMOS cascode
+bias, nbias_cascode, had 0.067 V across it against a VDSAT of 0.25 V, and the
+top device of the PMOS cascode bias's NMOS string, pbias_upper, 0.226 V
+against 0.235 V. VDD - VBNC is only 0.49 V there, and nbias_source alone
+needs 0.35 V whatever its width, so nbias_cascode was removed. VBPC sat
+under the string's pinch-off because only the long diode sets it, so the
+diode was widened from 1.2 to 1.5 um, which raises VBPC more hot than cold.
+pbias_upper now keeps 63 mV and the mirror devices at least 65 mV there.
+
+MN2 and its cascode across the trim range
+-----------------------------------------
+
+With nbias_cascode gone, MN2 kept only 10 to 17 mV over VDSAT at ss, -20 C
+with low resistors (code 4) and 41 to 47 mV at ff and 85 C, and MN1's top
+device 30 to 36 mV. RB does not follow the trim, so its drop varies 2:1
+across the corners against 1.5:1 for RS, and no one RB fits both ends. The
+nbias diode now runs at 24 times the core cascodes' current density (1/4 in
+place of 24/4) on an RB cut from four 0.69/90 to four 0.69/40, which moves
+VBNC less with the current. MN2 and its cascode keep at least 74 mV at every
+corner and crossing.
+
+Start-up hold node set by leakage
+---------------------------------
+
+The hold node was pulled low only by an off NMOS. At ff_hot with the sense
+device's gate tied to VDD, the hold node sat at 1.974 V on every ramp, so the
+injection was off and the core started only on its own leakage (6.07 uA at
+the outputs even with the injectors removed). Which way the node went was a
+race between the PMOS and NMOS leakages. It now has a conducting pull-down,
+a hundred nfet_01v8 0.45/20 in series with their gates at VDD, drawn as ten
+subcircuits of ten. It carries 55 nA at ff, -20 C and 1.98 V (the running
+state's worst case, against 60 nA) and at 85 C sinks 54 times the sense
+device's off-leakage at ff (36 nA against 0.67 nA) and 16 times at fs. With
+the sense gate tied to VDD the hold node is now 12 mV at ff_hot, and the
+start-up's idle current rose from 15 to 32 nA to 39 to 77 nA.
+
+A single 0.42/20 with its gate at VDD carries 2.9 uA at tt, and the kit's
+nfet_01v8 at W = 0.42 and L from 19.5 um up has no operating point at ss at
+any temperature, so the string's units are 0.45/20.
+
+Dead state after the slow ramp without nbias_cascode
+----------------------------------------------------
+
+Once nbias_cascode was removed, the start-up bench ended the 10 ms ramp in
+the zero-current state at tt and -20 C, in the nominal run and in every
+mismatch sample. VBP collapsed to ground while VBPC stayed at VDD, and
+nbias_source, with no cascode left to block it, lifted VBNC to VDD, which the
+check branch took for a running core. A 2/1 lvt device with its gate on VBP
+now sits in series with the check's VBNC device, so the hold node is cleared
+whenever VBP is under 0.36 to 0.49 V. VBP's lowest running level is 0.69 V.
+Supply dips to 0, 0.4 and 0.8 V of 1 us to 10 ms and a slow power cycle now
+return to the running current at ss -20 C, ss 85 C, tt, ff 85 C and
+ff -20 C (scratch runs); the old start-up on the new reference did not.
+
+Start-up cell bench blind to the pull-down
+------------------------------------------
+
+The first startup_hold bench held VBN_REF and VBNC at ground in its
+injection case. The check branch then cleared the hold node on its own, and
+the row passed with the pull-down cut. The bench now also runs that case
+with VBNC lifted to 0.96 V and reports the smaller injection. With the
+pull-down cut, startup_inject then fails at ff_hot and fs_hot at 85 C
+(2.4 and 4.2 nA). At tt and ss_cold the off-leakage of hold_clear still holds
+the node low, as it did in the old design.
 
