@@ -124,7 +124,7 @@ def plot_supply_current(run, folder, commit):
         internal.plot(data["temp-sweep"], data["idd_ua"], marker=".", color=COLOURS[corner], label=corner)
         total.plot(data["temp-sweep"], data["total_ua"], marker=".", color=COLOURS[corner], label=corner)
     internal.axhline(50, color="0.4", linestyle="--", linewidth=0.8)
-    internal.text(-18, 50.8, "row 7 limit at tt, 27 C", fontsize=8)
+    internal.text(-18, 50.6, "row 7 limit, at tt and 27 C only", fontsize=8)
     internal.set_ylabel("supply current less the outputs (uA)")
     internal.set_title("Internal branches")
     total.set_ylabel("total supply current (uA)")
@@ -132,7 +132,7 @@ def plot_supply_current(run, folder, commit):
     for axes in (internal, total):
         axes.set_xlabel("temperature (C)")
         axes.grid(True, linewidth=0.3)
-        axes.legend(loc="upper left")
+        axes.legend(loc="lower right")
     save(figure, folder, "supply_current.png", "extracted array and cascode bias, trimmed", commit)
 
 
