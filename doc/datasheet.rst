@@ -392,19 +392,19 @@ resistor's major carry.
 ====  ======  =======  ======
 code  tt      ss_cold  ff_hot
 ====  ======  =======  ======
-0     3.395   2.775    4.375
-4     3.736   3.058    4.814
-8     4.109   3.363    5.301
-12    4.531   3.702    5.858
-16    5.027   4.099    6.519
-20    5.613   4.566    7.303
-24    6.325   5.131    8.260
-28    7.198   5.822    9.437
-31    7.988   6.445    10.501
+0     3.461   2.853    4.428
+4     3.764   3.096    4.829
+8     4.116   3.378    5.297
+12    4.526   3.706    5.843
+16    5.016   4.096    6.498
+20    5.598   4.559    7.276
+24    6.307   5.121    8.229
+28    7.177   5.809    9.400
+31    7.963   6.431    10.461
 ====  ======  =======  ======
 
-The currents are in uA. The codes closest to 5 uA are 16 (5.027 uA) at tt,
-23 (4.975 uA) at ss_cold and 6 (5.048 uA) at ff_hot, so neither end of the
+The currents are in uA. The codes closest to 5 uA are 16 (5.016 uA) at tt,
+23 (4.965 uA) at ss_cold and 6 (5.051 uA) at ff_hot, so neither end of the
 range is needed at these corners.
 
 Drawn core
@@ -436,12 +436,14 @@ in for the generator in a top-level simulation. Its equations, parameters
 and use are described in the model document. The model bench of the
 sign-off fits the model to the transistors at the corner and compares the
 two at all 32 codes at 27 C and 1.8 V. The row model_agreement holds that
-comparison at tt, and the Results table above gives its figure.
+comparison at tt, and the row model_defaults holds the defaults shipped in
+the source, run as they stand, to the same 1%. The Results table above gives
+both figures.
 
 Trim against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make trim-temperature`` (on commit 9c8845b) runs the model bench's fit at
+``make trim-temperature`` (on commit c668f97) runs the model bench's fit at
 27 C and 1.8 V with each corner's process and resistor corner, then sweeps
 the fitted model over all 32 codes at six temperatures. It also runs codes 0,
 16 and 31 at -20, 27, 45 and 85 C on the transistors, twelve points at each
@@ -455,15 +457,15 @@ tt:
 ====  =====  =====  =====  =====  =====  =====
 code  -20 C  0 C    27 C   45 C   65 C   85 C
 ====  =====  =====  =====  =====  =====  =====
-0     2.852  3.086  3.399  3.601  3.818  4.022
-4     3.112  3.371  3.719  3.945  4.187  4.416
-8     3.412  3.701  4.090  4.343  4.616  4.875
-12    3.758  4.082  4.519  4.806  5.114  5.409
-16    4.167  4.533  5.028  5.354  5.706  6.043
-20    4.646  5.061  5.626  5.998  6.402  6.791
-24    5.219  5.696  6.345  6.775  7.243  7.695
-28    5.909  6.459  7.212  7.713  8.261  8.792
-31    6.520  7.138  7.985  8.550  9.170  9.773
+0     2.917  3.151  3.463  3.665  3.881  4.085
+4     3.160  3.419  3.765  3.990  4.231  4.459
+8     3.443  3.730  4.116  4.368  4.639  4.897
+12    3.772  4.093  4.526  4.810  5.117  5.409
+16    4.164  4.526  5.016  5.339  5.689  6.024
+20    4.627  5.039  5.598  5.967  6.370  6.757
+24    5.189  5.662  6.306  6.734  7.202  7.655
+28    5.876  6.424  7.175  7.676  8.225  8.760
+31    6.494  7.111  7.960  8.528  9.153  9.765
 ====  =====  =====  =====  =====  =====  =====
 
 ss_cold process, high resistors:
@@ -471,15 +473,15 @@ ss_cold process, high resistors:
 ====  =====  =====  =====  =====  =====  =====
 code  -20 C  0 C    27 C   45 C   65 C   85 C
 ====  =====  =====  =====  =====  =====  =====
-0     2.346  2.531  2.778  2.938  3.107  3.265
-4     2.560  2.766  3.040  3.218  3.407  3.585
-8     2.806  3.036  3.342  3.541  3.754  3.955
-12    3.089  3.346  3.691  3.915  4.155  4.383
-16    3.422  3.711  4.101  4.355  4.629  4.889
-20    3.809  4.137  4.580  4.870  5.183  5.483
-24    4.269  4.644  5.152  5.486  5.848  6.195
-28    4.819  5.250  5.837  6.225  6.646  7.052
-31    5.302  5.785  6.442  6.878  7.353  7.812
+0     2.421  2.608  2.855  3.015  3.184  3.343
+4     2.617  2.823  3.097  3.274  3.463  3.640
+8     2.846  3.074  3.378  3.576  3.787  3.987
+12    3.110  3.365  3.706  3.928  4.167  4.393
+16    3.425  3.711  4.096  4.348  4.620  4.878
+20    3.796  4.120  4.558  4.846  5.158  5.456
+24    4.246  4.617  5.120  5.452  5.814  6.161
+28    4.794  5.223  5.807  6.195  6.618  7.028
+31    5.286  5.768  6.427  6.866  7.346  7.813
 ====  =====  =====  =====  =====  =====  =====
 
 ff_hot process, low resistors:
@@ -487,23 +489,24 @@ ff_hot process, low resistors:
 ====  =====  =====  ======  ======  ======  ======
 code  -20 C  0 C    27 C    45 C    65 C    85 C
 ====  =====  =====  ======  ======  ======  ======
-0     3.642  3.956  4.379   4.656   4.954   5.237
-4     3.978  4.326  4.797   5.106   5.439   5.757
-8     4.368  4.757  5.283   5.630   6.005   6.364
-12    4.820  5.256  5.849   6.240   6.665   7.073
-16    5.356  5.849  6.522   6.967   7.452   7.920
-20    5.986  6.548  7.316   7.826   8.384   8.924
-24    6.747  7.392  8.277   8.867   9.515   10.145
-28    7.667  8.414  9.444   10.134  10.893  11.635
-31    8.488  9.328  10.490  11.270  12.131  12.975
+0     3.696  4.009  4.431   4.706   5.002   5.283
+4     4.016  4.363  4.831   5.137   5.468   5.783
+8     4.389  4.776  5.298   5.642   6.014   6.370
+12    4.824  5.257  5.844   6.232   6.654   7.059
+16    5.343  5.832  6.499   6.940   7.422   7.887
+20    5.958  6.515  7.276   7.783   8.338   8.876
+24    6.706  7.346  8.226   8.814   9.461   10.090
+28    7.621  8.366  9.393   10.083  10.844  11.589
+31    8.446  9.286  10.450  11.233  12.100  12.952
 ====  =====  =====  ======  ======  ======  ======
 
 The largest difference of any output's current between model and
-transistors at the twelve checked points is 0.18% at tt (code 16, -20 C),
-0.22% at the ss_cold process (code 16, 85 C) and 0.15% at the ff_hot process
-(code 0, 45 C). At the four points the fit never saw it is 0.16%, 0.17% and
-0.15%. A part trimmed at 27 C keeps its code, so its current follows one row
-of a table, from 4.17 uA at -20 C to 6.04 uA at 85 C at code 16 and tt.
+transistors at the twelve checked points is 0.11% at tt, 0.12% at the
+ss_cold process and 0.13% at the ff_hot process, each at code 0 and 45 C,
+one of the four points that the fit never saw. At the eight fitted points it
+is 0.05%, 0.07% and 0.11%. A part trimmed at 27 C keeps its code, so its
+current follows one row of a table, from 4.16 uA at -20 C to 6.02 uA at
+85 C at code 16 and tt.
 
 Noise
 ~~~~~
@@ -511,9 +514,12 @@ Noise
 The dashed curve of the noise plot is the model at tt. Its noise parameters
 are solved from the noise bench's 1 kHz and band figures, so it meets the
 transistors there. At the points compared in the model document it is
-within 16% from 10 Hz to 100 kHz and 34% low at 0.1 Hz, because the transistors' flicker noise
-falls faster than 1/f. The model document gives the comparison point by
-point.
+within 16% from 10 Hz to 100 kHz and 34% low at 0.1 Hz, because the
+transistors' flicker noise falls faster than 1/f. The model's noise scales
+with its current, so the relative noise of tt holds at every code,
+temperature and corner. Against the noise bench at 1 kHz that leaves the
+model 7.4% low at ss_cold and 6.8% high at ff_hot (``make model-noise`` on
+commit c668f97). The model document gives both comparisons point by point.
 
 What was run
 ------------

@@ -82,14 +82,14 @@ output's sink strings and cascodes. i_noise is the core current at which the
 densities were taken, so the noise relative to the current holds over the
 code, the temperature, the supply and a corner refitted with tt's noise
 parameters. For example, at ff_hot the model trims to code 6 and carries
-6.05 uA at 85 C, 1.20 times i_noise, so both densities rise by 1.45 in power
-and the output's noise at 1 kHz from 1.954 to 2.350 pA/rtHz.
+about 6.07 uA at 85 C, 1.21 times i_noise, so both densities rise by 1.46 in
+power and the output's noise at 1 kHz from 1.946 to 2.353 pA/rtHz.
 
 Parameters
 ----------
 
 The defaults are the fit at tt. They were written into the source by ``make
-model-defaults`` on commit 4fe1e3f, which ran ``signoff sim
+model-defaults`` on commit 1aa2268, which ran ``signoff sim
 signoff/rolvane.toml model noise --corner tt`` with the array and cascode
 bias extracted and the other blocks from their schematics. The comment above
 the parameters in ``model/rolvane.va`` names that run.
@@ -379,53 +379,53 @@ temperature and supply. model_noise fits the model at the corner by the model
 bench's fit, keeps the noise parameters of the source (tt), finds the trimmed
 code on the model with the noise bench's search, and takes output 1's noise at
 1 kHz and over 0.5 to 500 Hz as the noise bench does. The table below is its
-output on commit 63b0ee5 (``make model-noise JOBS=2``, 1 min 32 s), 1 kHz in
-pA/rtHz and the band in nA rms, with the array and cascode bias extracted.
+output on commit c668f97 (``make model-noise JOBS=2``), 1 kHz in pA/rtHz and
+the band in nA rms, with the array and cascode bias extracted.
 
 =======  ====  ==================  =====  ==========  =================  ======  ==========
 corner   code  1 kHz, transistors  model  difference  band, transistors  model   difference
 =======  ====  ==================  =====  ==========  =================  ======  ==========
-tt       16    1.954               1.954  +0.0%       0.1175             0.1175  +0.0%
-ss_cold  23    1.731               1.610  -7.0%       0.0997             0.0968  -2.9%
-ff_hot   6     2.231               2.350  +5.4%       0.1380             0.1413  +2.4%
+tt       16    1.946               1.946  +0.0%       0.1180             0.1180  +0.0%
+ss_cold  23    1.726               1.598  -7.4%       0.1001             0.0969  -3.2%
+ff_hot   6     2.202               2.353  +6.8%       0.1383             0.1426  +3.1%
 =======  ====  ==================  =====  ==========  =================  ======  ==========
 
-The model finds the transistors' trimmed code at every corner, and carries
-4.14 uA at ss_cold and 6.05 uA at ff_hot. With fixed densities, as before the
-scaling, the model gave the tt figures at every corner, +13% and +18% at
+The model finds the transistors' trimmed code at every corner. With fixed
+densities, as before the scaling, the model gave the tt figures at every
+corner, which on the circuit of commit 63b0ee5 were +13% and +18% off at
 ss_cold and -12% and -15% at ff_hot. Holding the relative noise now
 overshoots a little the other way. Across the three corners the transistors'
 1 kHz figure moves about as the current to the power 0.6 to 0.7 and the
-band's as its power 0.85 to 0.87, where the model takes the power 1. The tt
+band's as its power 0.84, where the model takes the power 1. The tt
 figures agree by construction, since the noise defaults are solved from them.
 
 The spectrum between and beyond those two figures is a real comparison. The
 datasheet's noise curve runs output 1 of the transistors and of the model
 through the same testbench at tt (``curve_noise`` and ``curve_model_noise`` of
-``make datasheet`` on commit c741ae8, ten points a decade from 0.1 Hz to
-100 kHz). The noise parameters are unchanged since, and at tt on code 16 the
-scaling is exactly 1:
+``make datasheet`` on commit 6a365ae, ten points a decade from 0.1 Hz to
+100 kHz). At tt on code 16 the scaling is exactly 1:
 
 ==========  ============  ===========  ================
 frequency   transistors   model        model against
             (pA/rtHz)     (pA/rtHz)    transistors
 ==========  ============  ===========  ================
-0.1 Hz      205.5         136.3        -34%
-0.5 Hz      78.7          60.9         -23%
-10 Hz       13.52         13.70        +1%
-100 Hz      3.910         4.532        +16%
-1 kHz       1.954         1.954        0
-10 kHz      1.717         1.465        -15%
-100 kHz     1.268         1.407        +11%
+0.1 Hz      207.4         137.0        -34%
+0.5 Hz      79.5          61.3         -23%
+10 Hz       13.59         13.77        +1%
+100 Hz      3.909         4.548        +16%
+1 kHz       1.946         1.946        0
+10 kHz      1.710         1.448        -15%
+100 kHz     1.245         1.389        +12%
 ==========  ============  ===========  ================
 
-Integrated over 0.5 to 500 Hz on the same ten points a decade, the model
-gives 0.1153 nA rms against the transistors' 0.1158 nA rms. The transistors'
+Integrated over 0.5 to 500 Hz on the same ten points a decade (trapezoids
+in linear frequency), the model gives 0.1158 nA rms against the transistors'
+0.1163 nA rms. The transistors'
 flicker noise falls faster than 1/f, about as f^-1.2 from 0.1 to 10 Hz, so a
 model with a 1/f source is low at the bottom of the band and high near its
 top, and the two errors cancel in the band's total. Above 1 kHz the
 transistors' spectrum holds near 1.7 pA/rtHz up to about 10 kHz and then
-falls to 1.27 pA/rtHz at 100 kHz, which a single white level does not follow.
+falls to 1.25 pA/rtHz at 100 kHz, which a single white level does not follow.
 The cause of that shelf was not traced.
 
 What the model leaves out
@@ -442,8 +442,8 @@ What the model leaves out
   transistors fall about as f^-1.2 below 10 Hz, so the model is 23% low at
   0.5 Hz and 34% low at 0.1 Hz. The shelf from 1 to 10 kHz and the fall to
   100 kHz are not followed either.
-- Noise over the corners beyond the held relative noise, which leaves -7% at
-  ss_cold and +5.4% at ff_hot at 1 kHz.
+- Noise over the corners beyond the held relative noise, which leaves -7.4%
+  at ss_cold and +6.8% at ff_hot at 1 kHz.
 - Noise in the knee. The densities follow the core current, not the output's
   own, so an output pulled below its compliance floor keeps the noise of a
   saturated one.
