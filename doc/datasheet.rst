@@ -98,13 +98,14 @@ ff_hot   ff       1.98 V  85 C   low
 Results
 -------
 
-The figures below come from ``.ci/run`` on a fresh clone of commit 1345e88
+The figures below come from ``.ci/run`` on a fresh clone of commit ffe1ed9
 (signoff 1.6c, ngspice 45), whose ``signoff run`` gave SIGNOFF PASS for the
 generator and for both drawn cells. Every bench simulates the output array
 and the cascode bias from their extracted netlists (Magic, capacitance only)
 and the reference, start-up, trim and filter from their schematics. We mark
 such a figure "extracted core". Signoff itself calls these rows "met on the
-schematic", because four blocks have no layout. Rows marked trimmed use the
+schematic", because four blocks have no layout. The start-up cell's own rows
+simulate that cell alone from its schematic. Rows marked trimmed use the
 code that the bench's own search finds at 27 C and 1.8 V (16 at tt, 23 at
 ss_cold and 6 at ff_hot).
 
@@ -120,36 +121,36 @@ ss_cold and 6 at ff_hot).
      - source
    * - output current noise at 1 kHz, worst output, trimmed (noise_1k)
      - at most 3.0
-     - 1.954
-     - 1.731
-     - 2.231
+     - 1.946
+     - 1.726
+     - 2.202
      - pA/rtHz
      - extracted core
    * - current change for 0.4 to 1.3 V out at 1.62 V, trimmed (compliance)
      - at most 1.0
-     - 0.087
-     - 0.121
-     - 0.084
+     - 0.037
+     - 0.051
+     - 0.069
      - %
      - extracted core
    * - current change for 1.62 to 1.98 V, trimmed (supply)
      - at most 0.5
-     - 0.043
-     - 0.066
-     - 0.089
+     - 0.064
+     - 0.090
+     - 0.092
      - %
      - extracted core
    * - mean error after trim at 27 C (trim_mean)
      - at most 3.0
-     - 0.54
-     - 0.55
-     - 0.99
+     - 0.33
+     - 0.74
+     - 1.07
      - %
      - extracted core
    * - each output against the eight-output mean, sigma of 50 samples
        (match_1 to match_8)
      - at most 0.5
-     - 0.088 to 0.132
+     - 0.095 to 0.111
      -
      -
      - %
@@ -157,9 +158,9 @@ ss_cold and 6 at ff_hot).
    * - settling after a 10 us ramp, worst of -20, 27 and 85 C, trimmed
        (settle)
      - at most 5
-     - 0.028
-     - 0.030
-     - 0.028
+     - 0.035
+     - 0.034
+     - 0.037
      - ms
      - extracted core
    * - supply current less the outputs (idd)
@@ -171,44 +172,75 @@ ss_cold and 6 at ff_hot).
      - extracted core
    * - outputs at code 16 (function_tt_low, function_tt_high)
      - 4.75 to 5.25
-     - 5.027
+     - 5.016
      -
      -
      - uA
      - extracted core
    * - outputs at code 16, untrimmed (function_low, function_high)
      - 2.5 to 10
-     - 5.027
-     - 3.428
-     - 7.918
+     - 5.016
+     - 3.425
+     - 7.894
      - uA
      - extracted core
    * - least output 5 ms after a 10 ms ramp, worst of three temperatures
        (startup_slow)
      - at least 2.5
      - 4.17
-     - 4.13
-     - 4.19
+     - 4.12
+     - 4.20
      - uA
      - extracted core
    * - start-up supply current once running (startup_idle)
      - at most 100
-     - 22.1
-     - 15.3
-     - 32.2
+     - 53.0
+     - 39.2
+     - 68.7
      - nA
      - extracted core
    * - supply change at ss and 85 C (supply_ss_hot, own row)
      - at most 0.5
      -
-     - 0.087
+     - 0.100
      -
      - %
      - extracted core
+   * - least VDS - VDSAT of the saturated devices, trimmed (headroom,
+       own row)
+     - at least 50
+     - 72.5
+     - 63.6
+     - 66.7
+     - mV
+     - extracted core
+   * - headroom at ss and 85 C (headroom_ss_hot, own row)
+     - at least 50
+     -
+     - 63.3
+     -
+     - mV
+     - extracted core
+   * - start-up cell's injection with VBP at VDD, least of -20, 27 and
+       85 C (startup_inject, own row)
+     - at least 1.0
+     - 26.9
+     - 16.9
+     - 39.3
+     - uA
+     - schematic
+   * - start-up cell's supply current with VBP running, most of -20, 27
+       and 85 C (startup_hold_idle, own row)
+     - at most 100
+     - 59.2
+     - 41.9
+     - 80.5
+     - nA
+     - schematic
    * - mean error after trim in each of 30 mismatch samples
        (trim_mean_samples, own row)
      - at most 3.0
-     - 1.42
+     - 1.22
      -
      -
      - %
@@ -216,15 +248,23 @@ ss_cold and 6 at ff_hot).
    * - startup_slow at -20 C in each of 30 mismatch samples
        (startup_slow_samples, own row)
      - at least 2.5
-     - 4.08
+     - 4.12
      -
      -
      - uA
      - extracted core
-   * - model against transistors over all 32 codes, 27 C and 1.8 V
-       (model_agreement, worst at code 6)
+   * - model fitted at the corner against transistors over all 32 codes,
+       27 C and 1.8 V (model_agreement, worst at code 0)
      - at most 1.0
-     - 0.51
+     - 0.051
+     -
+     -
+     - %
+     - model against extracted core
+   * - model's shipped defaults against transistors, the same 32 codes
+       (model_defaults, own row)
+     - at most 1.0
+     - 0.051
      -
      -
      - %
@@ -241,8 +281,38 @@ Each drawn cell is also signed off alone from its extracted netlist, with
 its own row. Each output's current stays within 0.055% (tt), 0.077%
 (ss_cold) and 0.041% (ff_hot) of half the master's over 0.4 to 1.3 V out,
 against a 1% limit of the project's own. The cascode bias holds the sink's
-drain 37.5, 35.0 and 39.2 mV above its saturation voltage, against a window
-of 20 to 100 mV.
+drain at least 69.6, 62.9 and 76.1 mV above its saturation edge over 4 to
+6.5 uA, against a window of 50 to 100 mV.
+
+Noise shared and own
+~~~~~~~~~~~~~~~~~~~~
+
+Each output's noise has two parts. The shared part comes from the reference
+core and its resistor, the PMOS mirror, the master, the filter, the cascode
+bias and the start-up, and every output carries it fully correlated with the
+others. The own part comes from the output's two sink strings and two
+cascode halves, and is independent from output to output. The noise bench
+prints both for the worst output (``shared_1k_pa``, ``own_1k_pa``,
+``shared_band_na`` and ``own_band_na``). The figures below are from the same
+CI run, extracted core.
+
+=======  ==============  ===========  ==============  ===========
+corner   shared, 1 kHz   own, 1 kHz   shared, band    own, band
+         (pA/rtHz)       (pA/rtHz)    (nA rms)        (nA rms)
+=======  ==============  ===========  ==============  ===========
+tt       1.650           1.032        0.0894          0.0770
+ss_cold  1.464           0.914        0.0757          0.0656
+ff_hot   1.872           1.160        0.1058          0.0891
+=======  ==============  ===========  ==============  ===========
+
+What reaches an amplifier depends on how the outputs are used. A matched
+input pair rejects the noise of its own tail current as common mode, because
+the tail splits equally between the two sides, so only the pair's mismatch
+turns it into input noise, whichever part it comes from. Where two outputs
+bias the two sides of a differential stage separately, the shared part moves
+both sides together and cancels, and only the two own parts add, 1.46
+pA/rtHz at 1 kHz at tt. Where an output feeds a single-ended branch, the
+whole total applies. The split, not the total, is the figure to budget.
 
 Curves
 ------
@@ -415,13 +485,16 @@ Drawn core
 The output array and the cascode bias are drawn by ``layout/core.py``, and
 the picture is generated by ``$PYTHON_EXE doc/render_core.py`` from that
 drawing. The array is a 4 x 5 field of sink strings with a column of dummies
-at each end, and each output's two strings sit point-symmetrically about the
-field's centre, so every output shares the master's centroid.
+at each end and a strip of dummies under and over it, and each output's two
+strings sit point-symmetrically about the field's centre, so every output
+shares the master's centroid and has a neighbour on each side. A test of the
+project extracts the drawn GDS and checks those places, because no sign-off
+check sees placement.
 
 ===============  ==============  ==========
 cell             size            area
 ===============  ==============  ==========
-rolvane_array    368.4 x 155.5   57,263 um2
+rolvane_array    368.4 x 207.5   76,418 um2
 rolvane_casbias  76.0 x 27.6     2,095 um2
 ===============  ==============  ==========
 
@@ -526,9 +599,10 @@ What was run
 
 Every curve above was run once, at the corners named in its section, by
 ``make datasheet``, and the trim tables by ``make trim-temperature``. The
-results table is the CI run's. The corner crossings and the 200-sample
-mismatch run at tt are recorded in their own documents and are not repeated
-here. The following were not run for this datasheet:
+results table is the CI run's. The corner crossings are recorded in their
+own document. The 200-sample mismatch run at tt in its document was made on
+the circuit before the repairs of the reference and the start-up and was not
+run again. The following were not run for this datasheet:
 
 - supply, temperature and constant gm at ss_cold and ff_hot;
 - the 10 ms supply ramp, and the start-up curve at tt and ff_hot;

@@ -38,49 +38,65 @@ band, which device area sets.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 1345e88
+The figures below come from `.ci/run` on a fresh clone of commit ffe1ed9
 (signoff 1.6c, ngspice 45), which ran `signoff run` on every configuration
-in `signoff/`. Every bench of `signoff/rolvane.toml` simulates the output
-array and the cascode bias from their extracted netlists (Magic, capacitance
-only) and the reference, start-up, trim and filter from their schematics,
-with estimated loads on the wires between those four. Because four blocks
-have no layout, signoff marks each of these rows "met on the schematic".
-Rows 1, 2 and 5 are set by the drawn array and cascode bias, whose extracted
-netlists they simulate. Rows marked trimmed use the code that the bench's own
-search finds at 27 C and 1.8 V (16 at tt, 23 at ss_cold and 6 at ff_hot).
+in `signoff/` in 10 minutes. Every bench of `signoff/rolvane.toml` simulates
+the output array and the cascode bias from their extracted netlists (Magic,
+capacitance only) and the reference, start-up, trim and filter from their
+schematics, with estimated loads on the wires between those four. Because
+four blocks have no layout, signoff marks each of these rows "met on the
+schematic". Rows 1, 2 and 5 are set by the drawn array and cascode bias,
+whose extracted netlists they simulate. Rows marked trimmed use the code that
+the bench's own search finds at 27 C and 1.8 V (16 at tt, 23 at ss_cold and
+6 at ff_hot).
 
 | row | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|
-| 1. noise_1k, output current noise at 1 kHz, worst output (trimmed) | at most 3.0 | 1.954 | 1.731 | 2.231 | pA/rtHz |
-| 2. compliance, current change for 0.4 to 1.3 V out at 1.62 V (trimmed) | at most 1.0 | 0.087 | 0.121 | 0.084 | % |
-| 3. supply, current change for 1.62 to 1.98 V (trimmed) | at most 0.5 | 0.043 | 0.066 | 0.089 | % |
-| 4. trim_mean, mean error after trim at 27 C | at most 3.0 | 0.54 | 0.55 | 0.99 | % |
-| 5. match_1 to match_8, deviation from the mean, sigma of 50 samples | at most 0.5 | 0.088 to 0.132 | | | % |
-| 6. settle, 10 us ramp, worst of -20, 27 and 85 C (trimmed) | at most 5 | 0.028 | 0.030 | 0.028 | ms |
+| 1. noise_1k, output current noise at 1 kHz, worst output (trimmed) | at most 3.0 | 1.946 | 1.726 | 2.202 | pA/rtHz |
+| 2. compliance, current change for 0.4 to 1.3 V out at 1.62 V (trimmed) | at most 1.0 | 0.037 | 0.051 | 0.069 | % |
+| 3. supply, current change for 1.62 to 1.98 V (trimmed) | at most 0.5 | 0.064 | 0.090 | 0.092 | % |
+| 4. trim_mean, mean error after trim at 27 C | at most 3.0 | 0.33 | 0.74 | 1.07 | % |
+| 5. match_1 to match_8, deviation from the mean, sigma of 50 samples | at most 0.5 | 0.095 to 0.111 | | | % |
+| 6. settle, 10 us ramp, worst of -20, 27 and 85 C (trimmed) | at most 5 | 0.035 | 0.034 | 0.037 | ms |
 | 7. idd, supply current less the outputs | at most 50 | 43.9 | | | uA |
-| function_tt_low and function_tt_high, outputs at code 16 | 4.75 to 5.25 | 5.027 | | | uA |
-| function_low and function_high, outputs at code 16 | 2.5 to 10 | 5.027 | 3.428 | 7.918 | uA |
-| startup_slow, least output 5 ms after a 10 ms ramp, worst of three temperatures | at least 2.5 | 4.17 | 4.13 | 4.19 | uA |
-| startup_idle, start-up supply current once running | at most 100 | 22.1 | 15.3 | 32.2 | nA |
-| supply_ss_hot, row 3 at ss and 85 C (own row) | at most 0.5 | | 0.087 | | % |
-| trim_mean_samples, row 4 in each of 30 mismatch samples (own row) | at most 3.0 | 1.42 | | | % |
-| startup_slow_samples, startup_slow at -20 C in each of 30 mismatch samples (own row) | at least 2.5 | 4.08 | | | uA |
-| model_agreement, Verilog-A model against the transistors over all 32 codes at 27 C and 1.8 V (worst at code 6) | at most 1.0 | 0.51 | | | % |
+| function_tt_low and function_tt_high, outputs at code 16 | 4.75 to 5.25 | 5.016 | | | uA |
+| function_low and function_high, outputs at code 16 | 2.5 to 10 | 5.016 | 3.425 | 7.894 | uA |
+| startup_slow, least output 5 ms after a 10 ms ramp, worst of three temperatures | at least 2.5 | 4.17 | 4.12 | 4.20 | uA |
+| startup_idle, start-up supply current once running | at most 100 | 53.0 | 39.2 | 68.7 | nA |
+| supply_ss_hot, row 3 at ss and 85 C (own row) | at most 0.5 | | 0.100 | | % |
+| headroom, least VDS - VDSAT of the saturated devices (trimmed, own row) | at least 50 | 72.5 | 63.6 | 66.7 | mV |
+| headroom_ss_hot, headroom at ss and 85 C (own row) | at least 50 | | 63.3 | | mV |
+| startup_inject, start-up cell's injection with VBP at VDD, least of -20, 27 and 85 C (own row) | at least 1.0 | 26.9 | 16.9 | 39.3 | uA |
+| startup_hold_idle, start-up cell's supply current with VBP running, most of -20, 27 and 85 C (own row) | at most 100 | 59.2 | 41.9 | 80.5 | nA |
+| trim_mean_samples, row 4 in each of 30 mismatch samples (own row) | at most 3.0 | 1.22 | | | % |
+| startup_slow_samples, startup_slow at -20 C in each of 30 mismatch samples (own row) | at least 2.5 | 4.12 | | | uA |
+| model_agreement, Verilog-A model fitted at the corner against the transistors over all 32 codes at 27 C and 1.8 V (worst at code 0) | at most 1.0 | 0.051 | | | % |
+| model_defaults, the model's shipped defaults against the transistors, the same 32 codes (own row) | at most 1.0 | 0.051 | | | % |
 | noise_integrated, 0.5 to 500 Hz, worst output (stretch) | at most 0.15 | 0.118 | 0.100 | 0.138 | nA rms |
 
+The headroom bench prints the least margin of each group too. At ss and 85 C
+the least is the PMOS cascode bias's NMOS string (63.3 mV), at ss_cold the
+sink strings of output 1 (63.6 mV), and at tt and ff_hot the PMOS mirror
+devices (72.5 and 66.7 mV).
+
 The verdict of that run for `signoff/rolvane.toml` is SIGNOFF PASS, with both
-of its planted faults caught. The same run signed off each drawn cell alone
-from its extracted netlist, with SIGNOFF PASS for both, and LVS caught the
-array's planted layout fault:
+of its planted faults caught: the start-up injector with its gate on VSS
+draws 15.8 to 27.8 uA against startup_idle's 100 nA, and the slip in a trim
+segment moves model_agreement to 10.2%. The same run signed off each drawn
+cell alone from its extracted netlist, with SIGNOFF PASS for both. In the
+array's configuration LVS caught the string wired to its neighbour's drain
+track, and the GDS test caught the swapped rows.
 
 | configuration | row | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
 | signoff/rolvane_array.toml | array_ratio, each output against half the master's current, 0.4 to 1.3 V out | at most 1.0 | 0.055 | 0.077 | 0.041 | % |
-| signoff/rolvane_casbias.toml | sink_margin, sink drain voltage over its saturation voltage | 20 to 100 | 37.5 | 35.0 | 39.2 | mV |
+| signoff/rolvane_casbias.toml | sink_margin, sink drain voltage over its saturation edge, least over 4 to 6.5 uA | 50 to 100 | 69.6 | 62.9 | 76.1 | mV |
 
 The rows and their reasons at the corner crossings are in
-[doc/crossings.rst](doc/crossings.rst), and the trimmed figures over 200
-mismatch samples in [doc/mismatch.rst](doc/mismatch.rst).
+[doc/crossings.rst](doc/crossings.rst). The trimmed figures over 200
+mismatch samples in [doc/mismatch.rst](doc/mismatch.rst) were run on the
+circuit before the repairs of the reference and start-up and have not been
+run again.
 
 ### Noise by block
 
@@ -90,26 +106,37 @@ blocks add up in power to the output's total. The trim resistor is RS, so it
 counts with the reference core, and the PMOS pair that feeds IB counts with
 the cascode bias. The master holds its four sink strings and four cascodes,
 and the output holds the worst output's own two strings and two cascode
-halves. The figures below come from `signoff sim signoff/rolvane.toml noise
---corner CORNER -j 1` at commit fd4379b, on the schematic netlists. The eight
-outputs agree to ten digits there, so which one counts as the worst (output 6
-at ss_cold at 1 kHz, output 1 otherwise) is a matter of rounding.
+halves. The figures below are those of the CI run above. The eight outputs
+agree to many digits, so which one counts as the worst (output 7 here) is a
+matter of rounding.
 
 | block | 1 kHz, tt | ss_cold | ff_hot | band, tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| reference core and trim resistor | 1.368 | 1.197 | 1.604 | 0.0679 | 0.0567 | 0.0827 |
-| PMOS mirror output to IM | 0.492 | 0.455 | 0.534 | 0.0177 | 0.0167 | 0.0187 |
-| master | 0.724 | 0.641 | 0.813 | 0.0542 | 0.0461 | 0.0627 |
-| output sink and cascode | 1.024 | 0.906 | 1.150 | 0.0767 | 0.0652 | 0.0886 |
-| filter | 0.365 | 0.355 | 0.370 | 0.0082 | 0.0079 | 0.0083 |
-| cascode bias | 0.002 | 0.002 | 0.002 | below 0.0001 | below 0.0001 | below 0.0001 |
+| reference core and trim resistor | 1.349 | 1.181 | 1.554 | 0.0683 | 0.0570 | 0.0827 |
+| PMOS mirror output to IM | 0.481 | 0.445 | 0.523 | 0.0170 | 0.0161 | 0.0180 |
+| master | 0.730 | 0.646 | 0.820 | 0.0545 | 0.0464 | 0.0630 |
+| output sink and cascode | 1.032 | 0.914 | 1.160 | 0.0770 | 0.0656 | 0.0891 |
+| filter | 0.371 | 0.361 | 0.376 | 0.0083 | 0.0081 | 0.0084 |
+| cascode bias | 0.001 | 0.001 | 0.001 | below 0.0001 | below 0.0001 | below 0.0001 |
 | start-up | below 0.001 | below 0.001 | 0.007 | below 0.0001 | below 0.0001 | 0.0002 |
 | rest (other outputs, dummies, load pairs) | 0.001 | 0.001 | 0.001 | below 0.0001 | below 0.0001 | below 0.0001 |
-| total | 1.954 | 1.731 | 2.231 | 0.1175 | 0.0997 | 0.1380 |
+| total | 1.946 | 1.726 | 2.202 | 0.1180 | 0.1001 | 0.1383 |
+| shared by every output (all but the output and the rest) | 1.650 | 1.464 | 1.872 | 0.0894 | 0.0757 | 0.1058 |
+| the output's own | 1.032 | 0.914 | 1.160 | 0.0770 | 0.0656 | 0.0891 |
 
 The 1 kHz columns are in pA/rtHz and the band columns in nA rms. The
 reference core leads at 1 kHz, and over the band the output's own sinks lead
-just ahead of the reference core.
+just ahead of the reference core. The filter's share is its resistor's own
+noise, passed undivided because its corner is near 0.6 MHz.
+
+The shared part reaches every output fully correlated, while each output's
+own part is independent of the others. A matched input pair rejects its tail
+current's noise as common mode, because the tail splits equally between the
+two sides, so only the pair's mismatch turns a tail's noise into input noise.
+Where two outputs bias the two sides of a differential stage, the shared
+part moves both sides together and cancels, and only the two own parts add,
+1.46 pA/rtHz at 1 kHz at tt (1.032 times the square root of two). The split,
+not the total, is the figure to budget.
 
 ## Drawn core
 
