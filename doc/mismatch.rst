@@ -38,6 +38,13 @@ commit 6b452a5 (signoff 1.6c, ngspice 45). The array and cascode bias were
 drawn by ``make layout`` and extracted by signoff. Every one of the 1,200
 sample runs completed and printed every figure.
 
+That circuit is the one before the repairs of the reference (the matched
+units, the cascode biases), the start-up (its pull-down and check branch)
+and the cascode bias's level device, and this run has not been made again
+since. On the repaired circuit, CI's own samples at tt give a worst mean error
+after trim of 1.22% over 30 samples and a least startup_slow of 4.12 uA at
+-20 C over 30 samples (``.ci/run`` on commit ffe1ed9).
+
 Trim
 ----
 

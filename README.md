@@ -270,7 +270,7 @@ means that everything that failed is listed in `signoff/pending`.
 - [doc/crossings.rst](doc/crossings.rst): every row at the corner crossings
   that the specification's ranges allow.
 - [doc/mismatch.rst](doc/mismatch.rst): the trimmed figures over 200 mismatch
-  samples at tt.
+  samples at tt, on the circuit before the current repairs.
 - [doc/failures.rst](doc/failures.rst): the design failures met so far, with
   their causes and fixes.
 - [doc/model.rst](doc/model.rst): the Verilog-A model, how it is fitted,
