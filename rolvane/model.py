@@ -117,12 +117,7 @@ def trim_devices(path=TRIM_NETLIST):
             name, _, value = word.partition("=")
             if not name or not value:
                 raise ModelError(f"{where}: cannot read {word!r} of {words[0]}")
-            try:
-                number_value = float(value)
-            except ValueError:
-                raise ModelError(f"{where}: {words[0]} has {name}={value}, not a plain number") from None
-            if not math.isfinite(number_value):
-                raise ModelError(f"{where}: {words[0]} has {name}={value}")
+            _number(value, f"{where}: {words[0]} {name}")
             params[name.lower()] = value
         found[group].append((where, words[first - 1], params))
 

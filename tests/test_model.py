@@ -457,8 +457,8 @@ def test_trim_devices_survive_the_planted_segment_slip(tmp_path):
     [
         (" ad=29 as=29", " as=29", "lacks ad"),
         ("Xbit0 tap0 VSS VSS sky130_fd_pr__res_high_po w=2 l=5", "Xbit0 tap0 VSS VSS sky130_fd_pr__res_high_po w=2 l=6", "differs"),
-        ("Xfixed_a RS fixed_ab VSS sky130_fd_pr__res_high_po w=2 l=20", "Xfixed_a RS fixed_ab VSS sky130_fd_pr__res_high_po w={wf} l=20", "not a plain number"),
-        ("w=100 l=0.15 ad=29 as=29\n+ pd", "w=100 l=0.15u ad=29 as=29\n+ pd", "not a plain number"),
+        ("Xfixed_a RS fixed_ab VSS sky130_fd_pr__res_high_po w=2 l=20", "Xfixed_a RS fixed_ab VSS sky130_fd_pr__res_high_po w={wf} l=20", "is not a number"),
+        ("w=100 l=0.15 ad=29 as=29\n+ pd", "w=100 l=0.15u ad=29 as=29\n+ pd", "is not a number"),
         (" ad=29 as=29", " ad=0 as=29", "not positive"),
     ],
 )
