@@ -8,7 +8,9 @@ crossings below. Each one moves a figure that the locked corners do not reach
 together: the slow devices hot at the low supply have the least headroom, the
 fast devices hot at 1.62 V carry the hot current with the least room for the
 output cascode, and the two resistor crossings push the trim towards the ends
-of its range, as in the fourth finding of the design review.
+of its range, as in the fourth case of the design review. Two more corners
+skew the device types at 85 C for the start-up, whose hold node is a
+conducting NMOS string against the off-leakage of a PMOS sense device.
 
 ============================  =======  ======  =====  ============
 corner                        process  supply  temp   res and cap
@@ -17,71 +19,101 @@ ss_hot                        ss       1.62 V  85 C   high
 ff_hot_low_supply             ff       1.62 V  85 C   low
 ss_cold_res_low               ss       1.62 V  -20 C  low
 ff_hot_res_high               ff       1.98 V  85 C   high
+sf_hot                        sf       1.98 V  85 C   typical
+fs_hot                        fs       1.98 V  85 C   typical
 ============================  =======  ======  =====  ============
 
 The corners live in ``crossings/rolvane_crossings.toml``, which includes
-``signoff/rolvane.toml`` and adds only these four corners, so every bench and
-row is the one CI runs. It sits outside ``signoff/`` because CI signs off
-every configuration there. ``make crossings`` runs each bench that judges a
-row (dc, trim, supply, compliance, startup, noise and match) once at each
-crossing, one ``signoff sim crossings/rolvane_crossings.toml BENCH --corner
-CORNER`` a run. The rows keep their own ``at`` settings, so trim_mean is taken
-at 27 C, compliance at 1.62 V, and settle and startup_slow at -20, 27 and
-85 C.
+``signoff/rolvane.toml`` and adds only these corners, so every bench and row
+is the one CI runs. It sits outside ``signoff/`` because CI signs off every
+configuration there. ``make crossings`` runs each bench that judges a row
+(dc, trim, supply, compliance, startup, noise, match, headroom and
+startup_hold) once at each of the first four crossings, and the two start-up
+benches (startup and startup_hold) at sf_hot and fs_hot, one ``signoff sim
+crossings/rolvane_crossings.toml BENCH --corner CORNER`` a run. The rows keep
+their own ``at`` settings, so trim_mean is taken at 27 C, compliance at
+1.62 V, headroom_ss_hot and supply_ss_hot at 85 C, and settle, startup_slow,
+startup_inject and startup_hold_idle at -20, 27 and 85 C. Note that the
+kit's sf section gives fast NMOS and slow PMOS, and fs the reverse, so fs_hot
+is the case where the slow pull-down meets the fast sense device.
 
 Results
 -------
 
-The figures below come from ``make -k -j 3 crossings JOBS=1`` on commit
-71501c0 (signoff 1.6c, ngspice 45). The array and the cascode bias are drawn
+The figures below come from ``make -k -j2 crossings JOBS=2`` on commit
+6a365ae (signoff 1.6c, ngspice 45). The array and the cascode bias are drawn
 by ``make layout`` and simulated from their extracted netlists, and the
 reference, start-up, trim and filter from their schematics, which is why
 signoff calls each row "met on the schematic". Every row is met at every
 crossing. Trimmed benches use the code that their own search finds at 27 C
-and 1.8 V, given in the trim_mean line. The two rows with samples run their
-30 mismatch samples at the crossings too.
+and 1.8 V, given in the trim code line. The rows with samples run their
+mismatch samples at the crossings too.
 
 ========================================  ============  ==========  =================  ===============  ===============  =======
 row                                       limit         ss_hot      ff_hot_low_supply  ss_cold_res_low  ff_hot_res_high  unit
 ========================================  ============  ==========  =================  ===============  ===============  =======
-noise_1k, worst output                    at most 3.0   2.224       2.230              1.833            2.187            pA/rtHz
-compliance, at 1.62 V                     at most 1.0   0.084       0.084              0.122            0.083            %
-supply                                    at most 0.5   0.087       0.089              0.180            0.068            %
-supply_ss_hot, at 85 C                    at most 0.5   0.087       0.089              0.111            0.068            %
-trim_mean, at 27 C                        at most 3.0   0.55        0.90               0.95             0.63             %
+noise_1k, worst output                    at most 3.0   2.220       2.201              1.725            2.179            pA/rtHz
+compliance, at 1.62 V                     at most 1.0   0.068       0.069              0.050            0.065            %
+supply                                    at most 0.5   0.100       0.092              0.077            0.082            %
+supply_ss_hot, at 85 C                    at most 0.5   0.100       0.092              0.071            0.082            %
+trim_mean, at 27 C                        at most 3.0   0.74        0.98               0.003            1.04             %
 trim code found                                         23          6                  4                24
-trim_mean_samples, worst of 30 samples    at most 3.0   1.47        1.23               1.21             1.39             %
-match_1 to match_8, sigma of 50 samples   at most 0.5   0.080 to    0.065 to           0.096 to         0.081 to         %
-                                                        0.119       0.098              0.143            0.121
-settle, worst of -20, 27 and 85 C         at most 5     0.030       0.030              0.033            0.027            ms
-startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.13        4.18               4.09             4.14             uA
-startup_slow_samples, least at -20 C      at least 2.5  4.09        4.09               4.07             4.10             uA
-startup_idle                              at most 100   21.6        32.1               15.1             31.6             nA
-function_low and function_high, code 16   2.5 to 10     4.877       7.904              5.524            4.712            uA
-noise_integrated (stretch)                at most 0.15  0.136       0.138              0.102            0.134            nA rms
+trim_mean_samples, worst of 30 samples    at most 3.0   1.70        1.13               1.11             1.39             %
+match_1 to match_8, sigma of 50 samples   at most 0.5   0.086 to    0.070 to           0.103 to         0.087 to         %
+                                                        0.100       0.082              0.121            0.102
+headroom                                  at least 50   63.3        65.1               63.8             65.8             mV
+headroom_ss_hot, at 85 C                  at least 50   63.3        65.1               57.5             65.8             mV
+settle, worst of -20, 27 and 85 C         at most 5     0.034       0.034              0.036            0.033            ms
+startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.12        4.19               4.14             4.12             uA
+startup_slow_samples, least at -20 C      at least 2.5  4.07        4.10               4.09             4.10             uA
+startup_idle                              at most 100   38.4        54.1               39.2             68.1             nA
+startup_inject, least of three temps      at least 1.0  16.9        24.3               16.9             39.3             uA
+startup_hold_idle, most of three temps    at most 100   41.9        57.2               41.9             80.5             nA
+function_low and function_high, code 16   2.5 to 10     4.874       7.882              5.519            4.697            uA
+noise_integrated (stretch)                at most 0.15  0.137       0.138              0.101            0.134            nA rms
 ========================================  ============  ==========  =================  ===============  ===============  =======
 
-An earlier run of the same target, on commit ca2bab8 with the schematic
-array and cascode bias and their estimated wire loads, gave the same figures
-to the digits shown, apart from compliance (0.083, 0.082, 0.122 and 0.081%)
-and match (0.077 to 0.146%). The compliance bench has since gone from 5 mV to
-20 mV steps, and the match samples now draw their mismatch on the extracted
-devices, so each sample differs from before.
+The headroom bench names the device with the least margin. At ss_hot it is
+the top device of the PMOS cascode bias's NMOS string (63.3 mV). At
+ss_cold_res_low it is the sink strings of output 1 at -20 C (63.8 mV) and
+the same PMOS cascode bias string at 85 C (57.5 mV, the least of any run).
+At the two fast crossings it is the PMOS mirror devices (65.1 and 65.8 mV).
+
+At the skewed corners, where only the start-up benches run:
+
+========================================  ============  ==========  ==========  =======
+row                                       limit         sf_hot      fs_hot      unit
+========================================  ============  ==========  ==========  =======
+settle, worst of -20, 27 and 85 C         at most 5     0.044       0.028       ms
+startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.16        4.17        uA
+startup_slow_samples, least at -20 C      at least 2.5  4.11        4.08        uA
+startup_idle                              at most 100   58.9        64.3        nA
+startup_inject, least of three temps      at least 1.0  25.6        39.8        uA
+startup_hold_idle, most of three temps    at most 100   71.8        68.1        nA
+========================================  ============  ==========  ==========  =======
+
+The injection with VBP at VDD, which turns the sense device off, stays at
+16.9 uA or more everywhere, so the pull-down holds the hold node low at
+every corner and temperature that was run. The start-up's supply current
+once running is 80.5 nA at most (ff_hot_res_high at -20 C), against 100 nA.
 
 The trim reaches both resistor crossings with room to spare. With low
 resistors on slow devices the search stops at code 4 and with high resistors
 on fast devices at code 24, so neither end of the 32 codes is used. The
-largest mean error after trim at the nominal device, 0.95% at
-ss_cold_res_low, is within half an LSB, and the worst of 30 mismatch samples
-is 1.47% at ss_hot.
+largest mean error after trim at the nominal device, 1.04% at
+ff_hot_res_high, is within half an LSB, and the worst of 30 mismatch samples
+is 1.70% at ss_hot.
 
-Supply sensitivity is largest at ss_cold_res_low, 0.18% against 0.066% at
-ss_cold (``signoff sim signoff/rolvane.toml supply --corner ss_cold`` on
-commit ca2bab8), still under half the limit. Its cause was not traced.
-
-The ss_hot trim line repeats ss_cold's (code 23, 0.55%), because trim_mean is
+The ss_hot trim line repeats ss_cold's (code 23), because trim_mean is
 taken at 27 C and the two corners then differ in nothing. For the same reason
-supply_ss_hot repeats the supply row at the three hot crossings.
+supply_ss_hot and headroom_ss_hot repeat their base rows at the three hot
+crossings.
+
+An earlier run of the same target, on commit 71501c0 before the repairs of
+the reference, the start-up and the cascode bias, gave noise_1k of 1.833 to
+2.230 pA/rtHz, compliance of 0.083 to 0.122% and supply of 0.068 to 0.180%,
+with the largest supply figure at ss_cold_res_low, whose cause was not
+traced. On the repaired circuit that crossing gives 0.077%.
 
 Rows held at tt only
 --------------------
@@ -94,8 +126,8 @@ typical. ``signoff sim --corner`` still prints them at each crossing, at code
 ========================  ==============  ======  =================  ===============  ===============  ====
 row                       limit at tt     ss_hot  ff_hot_low_supply  ss_cold_res_low  ff_hot_res_high  unit
 ========================  ==============  ======  =================  ===============  ===============  ====
-idd                       at most 50      42.6    69.0               48.2             41.2             uA
-function_tt_low and high  4.75 to 5.25    4.877   7.904              5.524            4.712            uA
+idd                       at most 50      42.6    68.9               48.3             41.1             uA
+function_tt_low and high  4.75 to 5.25    4.874   7.882              5.519            4.697            uA
 ========================  ==============  ======  =================  ===============  ===============  ====
 
 The supply current at ff_hot_low_supply follows the untrimmed 7.9 uA outputs,
