@@ -310,10 +310,11 @@ Agreement
 
 Two rows hold the model at tt, 27 C and 1.8 V. model_agreement holds err_pct
 (the bench's own fit) to at most 1%, and model_defaults holds
-defaults_err_pct (the source as shipped) to at most 1%. The figures below come
-from ``signoff sim signoff/rolvane.toml model --corner CORNER --at temp=27``
-on commit 63b0ee5, with the array and cascode bias extracted and the other
-blocks from their schematics. The two extreme corners run with their own
+defaults_err_pct (the source as shipped) to at most 1%. The figures below
+come from the CI run of commit ffe1ed9 at tt, and from ``signoff sim
+signoff/rolvane.toml model --corner CORNER --at temp=27`` on commit c668f97
+at the other two corners (the same circuit), with the array and cascode bias
+extracted and the other blocks from their schematics. The two extreme corners run with their own
 process, resistors and supply but at 27 C, where the tt defaults are not
 meant to hold.
 
@@ -326,26 +327,27 @@ meant to hold.
      - fit_err_pct
      - defaults_err_pct
    * - tt, 1.8 V
-     - 0.514
-     - 6
-     - 0.371
-     - 0.515 (code 6)
+     - 0.051
+     - 0
+     - 0.051
+     - 0.051 (code 0)
    * - ss_cold (ss, high resistors), 1.62 V
-     - 0.619
-     - 6
-     - 0.488
-     - 23.96 (code 31)
+     - 0.077
+     - 0
+     - 0.068
+     - 23.82 (code 31)
    * - ff_hot (ff, low resistors), 1.98 V
-     - 0.383
-     - 5
-     - 0.250
-     - 24.01 (code 31)
+     - 0.136
+     - 31
+     - 0.110
+     - 23.93 (code 31)
 
-At tt the trimmed currents run from 3.395 uA at code 0 to 7.988 uA at code
-31. The error is largest near codes 5 to 7, where the model is low by about
-0.5%, and the model is high by about 0.3% near code 24. This bow is the part
-of ln I that is not quadratic in x, and the fit codes were spread evenly over
-the range rather than tuned to it.
+At tt the trimmed currents run from 3.461 uA at code 0 to 7.963 uA at code
+31. The error is largest at the two ends of the range (0.051% at code 0 and
+0.039% at code 31) and under 0.01% from code 8 to code 20. On the circuit
+before the repairs of the reference (commit 63b0ee5) the same fit left 0.51%
+near codes 5 to 7, because ln I was less close to quadratic in x there. The
+fit codes were spread evenly over the range, not tuned to either circuit.
 
 Two copies of the project at commit 63b0ee5, each run with ``signoff sim
 signoff/rolvane.toml model --corner tt``, show what the rows catch:
