@@ -217,11 +217,7 @@ def read_values(path, items):
         raise HeadroomError(f"{path}: the output currents were not all printed")
     if min(currents.values()) < ZERO_STATE:
         raise HeadroomError(f"{path}: the operating point is the zero-current state")
-    missing = [
-        device.probe(item.instance, quantity)
-        for item in items for device in item.devices for quantity in ("vds", "vdsat")
-        if device.probe(item.instance, quantity) not in values
-    ]
+    missing = [probe for probe in probes(items) if probe not in values]
     if missing:
         raise HeadroomError(f"{path}: no value for {missing[0]}")
     return values
@@ -258,8 +254,12 @@ def figures(items, margin):
 
 # bench
 
+def probes(items):
+    """Every VDS and VDSAT that the deck prints, in the order it prints them."""
+    return [device.probe(item.instance, quantity) for item in items for device in item.devices for quantity in ("vds", "vdsat")]
+
+
 def deck(header, netlist, items, supply):
-    probes = [device.probe(item.instance, quantity) for item in items for device in item.devices for quantity in ("vds", "vdsat")]
     lines = [
         "* Rolvane saturation margins at the production trim code",
         f".include {header}",
@@ -271,7 +271,7 @@ def deck(header, netlist, items, supply):
         ".control",
         "op",
         "print " + " ".join(f"i(vsense{output})" for output in range(1, 9)),
-        *(f"print {probe}" for probe in probes),
+        *(f"print {probe}" for probe in probes(items)),
         ".endc",
         ".end",
         "",
