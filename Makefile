@@ -46,7 +46,7 @@ layout:
 	$(PYTHON_EXE) layout/core.py build/gds
 
 # the benches simulate the extracted cells, so the runs below need the GDS
-$(GDS) &: layout/core.py layout/placement.py
+$(GDS) &: $(wildcard layout/*.py)
 	$(PYTHON_EXE) layout/core.py build/gds
 
 # Verilog-A model, compiled by OpenVAF
