@@ -50,11 +50,15 @@ class ModelError(Exception):
 # segment table of rolvane_trim
 
 UNITS = {4: 4.0, 3: 2.0, 2: 1.0, 1: 0.5, 0: 0.25}
-FIXED_UNITS = 4
+FIXED_UNITS = 12.5
+
+# The Verilog-A model adds the fixed part up as four pieces of r_fixed, so
+# r_fixed is a quarter of the fixed part's units.
+FIXED_PIECES = 4
 
 
 def resistance(code, r_unit, r_fixed, r_on):
-    total = FIXED_UNITS * r_fixed
+    total = FIXED_PIECES * r_fixed
     for bit, units in UNITS.items():
         segment = units * r_unit
         if (code >> bit) & 1:
@@ -97,10 +101,11 @@ def _netlist_lines(path):
 
 
 def trim_devices(path=TRIM_NETLIST):
-    """Model and parameters of one trim unit, one fixed segment and one switch, from the trim netlist.
+    """Model and parameters of one trim unit and one fixed unit, and the fingers of one switch, from the trim netlist.
 
-    Every instance of a group must have the same model and parameters, so the
-    units deck can stand one of each for all of them.
+    Every unit of a group must have the same model and parameters, and every
+    switch the same fingers, so the units deck can stand one of each for all
+    of them. A switch's fingers are the instances that share its gate pin.
     """
     found = {name: [] for name in TRIM_DEVICES}
     for number, line in _netlist_lines(path):
@@ -119,22 +124,35 @@ def trim_devices(path=TRIM_NETLIST):
                 raise ModelError(f"{where}: cannot read {word!r} of {words[0]}")
             _number(value, f"{where}: {words[0]} {name}")
             params[name.lower()] = value
-        found[group].append((where, words[first - 1], params))
+        found[group].append((where, words[first - 1], params, words[2]))
 
     devices = {}
     for group, (prefix, required) in TRIM_DEVICES.items():
         if not found[group]:
             raise ModelError(f"{path}: no {prefix.upper()}* instance for the trim {group}")
-        where, model, params = found[group][0]
-        missing = [name for name in required if name not in params]
-        if missing:
-            raise ModelError(f"{where}: the trim {group} lacks {' '.join(missing)}")
-        if any(float(params[name]) <= 0 for name in required):
-            raise ModelError(f"{where}: the trim {group} has a size that is not positive")
-        for other, other_model, other_params in found[group][1:]:
-            if (other_model, other_params) != (model, params):
-                raise ModelError(f"{other}: the trim {group} differs from {where}")
-        devices[group] = (model, params)
+        for where, model, params, _ in found[group]:
+            missing = [name for name in required if name not in params]
+            if missing:
+                raise ModelError(f"{where}: the trim {group} lacks {' '.join(missing)}")
+            if any(float(params[name]) <= 0 for name in required):
+                raise ModelError(f"{where}: the trim {group} has a size that is not positive")
+        if group != "switch":
+            where, model, params, _ = found[group][0]
+            for other, other_model, other_params, _ in found[group][1:]:
+                if (other_model, other_params) != (model, params):
+                    raise ModelError(f"{other}: the trim {group} differs from {where}")
+            devices[group] = (model, params)
+            continue
+
+        # fingers of each switch, by gate pin
+        switches = {}
+        for where, model, params, gate in found[group]:
+            switches.setdefault(gate, []).append((where, model, params))
+        first, *others = switches.values()
+        for fingers in others:
+            if [finger[1:] for finger in fingers] != [finger[1:] for finger in first]:
+                raise ModelError(f"{fingers[0][0]}: the trim switch differs from {first[0][0]}")
+        devices[group] = [finger[1:] for finger in first]
     return devices
 
 
@@ -263,7 +281,7 @@ def read_resistors(path):
         raise ModelError(f"{path}: lacks {' '.join(sorted(missing))}")
     resistors = {
         "r_unit": values["v(unit)"] / RS_CURRENT,
-        "r_fixed": values["v(fixed)"] / RS_CURRENT,
+        "r_fixed": values["v(fixed)"] / RS_CURRENT * FIXED_UNITS / FIXED_PIECES,
         "r_on": values["v(switch)"] / RS_CURRENT,
     }
     for name, value in resistors.items():
@@ -554,21 +572,24 @@ def transistor_deck(header, netlist, points, corner_temperature, corner_supply):
 
 
 def units_deck(header, corner_supply, devices):
-    def instance(name, nodes, group):
-        model, params = devices[group]
+    def instance(name, nodes, model, params):
         return f"{name} {nodes} {model} " + " ".join(f"{key}={value}" for key, value in params.items())
 
+    fingers = [
+        instance(f"Xswitch_{number}", "switch gate 0 0", model, params)
+        for number, (model, params) in enumerate(devices["switch"], 1)
+    ]
     return "\n".join(
         [
             "* Rolvane model bench, trim resistor units and switch",
             f".include {header}",
             f"Iunit 0 unit {RS_CURRENT:g}",
-            instance("Xunit", "unit 0 0", "unit"),
+            instance("Xunit", "unit 0 0", *devices["unit"]),
             f"Ifixed 0 fixed {RS_CURRENT:g}",
-            instance("Xfixed", "fixed 0 0", "fixed"),
+            instance("Xfixed", "fixed 0 0", *devices["fixed"]),
             f"Iswitch 0 switch {RS_CURRENT:g}",
             f"Vgate gate 0 {corner_supply:g}",
-            instance("Xswitch", "switch gate 0 0", "switch"),
+            *fingers,
             ".control",
             "op",
             "print v(unit) v(fixed) v(switch)",

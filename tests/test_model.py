@@ -39,6 +39,7 @@ from rolvane.model import (
     resistance,
     trim_devices,
     units_deck,
+    FIXED_PIECES,
     FIXED_UNITS,
     MODEL_PARAMETERS,
     UNITS,
@@ -239,7 +240,8 @@ def test_missing_log_fails(tmp_path):
 
 def test_resistors_are_read_from_the_units_log():
     resistors = read_resistors(CASES / "model_units.log")
-    assert resistors == pytest.approx({"r_unit": 1250.0, "r_fixed": 4000.0, "r_on": 5.0})
+    # r_fixed is a quarter of the fixed part, which is FIXED_UNITS of the printed unit
+    assert resistors == pytest.approx({"r_unit": 1250.0, "r_fixed": 4000.0 * FIXED_UNITS / 4, "r_on": 5.0})
 
 
 def test_units_log_missing_the_switch_fails(tmp_path):
@@ -323,7 +325,7 @@ def test_source_holds_the_designed_segment_table():
     segments = dict(re.findall(r"seg(\d) = ([^;]+);", text))
     r_unit = 1.0
     assert {int(bit): eval(expression, {"__builtins__": {}, "r_unit": r_unit}) for bit, expression in segments.items()} == UNITS
-    assert re.search(rf"r_code = {FIXED_UNITS} \* r_fixed", text)
+    assert re.search(rf"r_code = {FIXED_PIECES} \* r_fixed", text)
 
 
 def test_compiled_model_follows_the_equations(tmp_path):
@@ -420,21 +422,21 @@ def test_trim_devices_are_read_from_the_netlist():
     devices = trim_devices(CASES / "model_trim.spice")
     assert devices["unit"] == ("sky130_fd_pr__res_high_po", {"w": "2", "l": "5"})
     assert devices["fixed"] == ("sky130_fd_pr__res_high_po", {"w": "2", "l": "20"})
-    model, switch = devices["switch"]
+    [(model, switch)] = devices["switch"]
     assert model == "sky130_fd_pr__nfet_01v8"
     assert switch == {"w": "100", "l": "0.15", "ad": "29", "as": "29", "pd": "200.58", "ps": "200.58"}
 
     deck = units_deck("header.spice", 1.62, devices).splitlines()
     assert "Xunit unit 0 0 sky130_fd_pr__res_high_po w=2 l=5" in deck
     assert "Xfixed fixed 0 0 sky130_fd_pr__res_high_po w=2 l=20" in deck
-    assert "Xswitch switch gate 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58" in deck
+    assert "Xswitch_1 switch gate 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58" in deck
     assert "Vgate gate 0 1.62" in deck
 
 
 def test_trim_devices_of_the_design_are_readable():
     devices = trim_devices()
     assert set(devices) == {"unit", "fixed", "switch"}
-    assert {"ad", "as", "pd", "ps"} <= set(devices["switch"][1])
+    assert all({"ad", "as", "pd", "ps"} <= set(params) for _, params in devices["switch"])
 
 
 def test_trim_devices_survive_the_planted_segment_slip(tmp_path):
@@ -448,7 +450,7 @@ def test_trim_devices_survive_the_planted_segment_slip(tmp_path):
         cwd=tmp_path,
         check=True,
     )
-    assert "Xbit3_b" not in netlist.read_text()
+    assert "Xbit3_2" not in netlist.read_text()
     assert trim_devices(netlist) == trim_devices()
 
 
