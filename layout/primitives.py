@@ -6,7 +6,9 @@ GRID = 0.005
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "label": (68, 5),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "nwell": (64, 20), "rpm": (86, 20),
+    "polyres": (66, 13), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "capm": (89, 44),
+    "met4": (71, 20), "label": (68, 5),
 }
 
 # device strips
@@ -14,6 +16,20 @@ END = 0.36
 MIDDLE = 0.42
 BAR = (0.3, 1.1)
 RING = 1.0
+
+# n-well: clearance from the devices to the n+ ring, and the well's overlap of the ring
+WELL_GAP = 0.8
+WELL_OVERLAP = 0.3
+
+# res_high_po: contact head beyond the body, and the slot contacts in it
+HEAD = 2.08
+SLOT = (0.19, 2.0)
+SLOT_SPACE = 0.33
+
+# MIM capacitor: bottom plate's overlap, top plate's inset and via3 grid
+CAPM_OVERLAP = 0.14
+TOP_INSET = 0.2
+VIA3 = (0.2, 0.4)
 
 
 def snap(value):
@@ -101,6 +117,9 @@ class Drawing:
 
     def ring(self, x1, y1, x2, y2):
         """p+ tap ring inside the box, tied up to metal1."""
+        self._ring(x1, y1, x2, y2, "psdm")
+
+    def _ring(self, x1, y1, x2, y2, implant):
         sides = [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2), (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)]
         for k, (left, bottom, right, top) in enumerate(sides):
             self.box("tap", left, bottom, right, top)
@@ -110,10 +129,10 @@ class Drawing:
             low, high = (bottom, top) if k < 2 else (bottom + RING, top - RING)
             self.cuts("licon", left + 0.2, low + 0.2, right - 0.2, high - 0.2, 0.17, 0.5)
             self.cuts("mcon", left + 0.2, low + 0.2, right - 0.2, high - 0.2, 0.17, 0.5)
-        self.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y1 + RING + 0.125)
-        self.box("psdm", x1 - 0.125, y2 - RING - 0.125, x2 + 0.125, y2 + 0.125)
-        self.box("psdm", x1 - 0.125, y1 - 0.125, x1 + RING + 0.125, y2 + 0.125)
-        self.box("psdm", x2 - RING - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        self.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y1 + RING + 0.125)
+        self.box(implant, x1 - 0.125, y2 - RING - 0.125, x2 + 0.125, y2 + 0.125)
+        self.box(implant, x1 - 0.125, y1 - 0.125, x1 + RING + 0.125, y2 + 0.125)
+        self.box(implant, x2 - RING - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
 
     def tap_strip(self, x1, y1, x2, y2):
         """p+ tap under a metal1 strip of the same size, for the latch-up distance to every n-diffusion."""
@@ -124,9 +143,64 @@ class Drawing:
         self.cuts("licon", x1 + 0.2, y1 + 0.1, x2 - 0.2, y2 - 0.1, 0.17, 0.5)
         self.cuts("mcon", x1 + 0.2, y1 + 0.1, x2 - 0.2, y2 - 0.1, 0.17, 0.5)
 
-    def implants(self, x1, y1, x2, y2):
-        self.box("nsdm", x1 - 0.25, y1 - 0.25, x2 + 0.25, y2 + 0.25)
-        self.box("lvtn", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+    def implants(self, x1, y1, x2, y2, kind="n", lvt=True):
+        """Source and drain implant of an n or p strip; lvtn makes it an lvt device."""
+        self.box("nsdm" if kind == "n" else "psdm", x1 - 0.25, y1 - 0.25, x2 + 0.25, y2 + 0.25)
+        if lvt:
+            self.box("lvtn", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+
+    def well(self, x1, y1, x2, y2):
+        """n-well around the devices' box with an n+ tap ring on metal1 inside its edge;
+        returns the well's outline."""
+        inner = (x1 - WELL_GAP, y1 - WELL_GAP, x2 + WELL_GAP, y2 + WELL_GAP)
+        outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+        self._ring(*outer, "nsdm")
+        well = (outer[0] - WELL_OVERLAP, outer[1] - WELL_OVERLAP, outer[2] + WELL_OVERLAP, outer[3] + WELL_OVERLAP)
+        self.box("nwell", *well)
+        return well
+
+    def resistor(self, x, y, width, length):
+        """Vertical res_high_po unit, its body from y to y + length; returns the
+        centres of the bottom and top heads' metal1 pads."""
+        top = y + length
+        self.box("poly", x, y - HEAD, x + width, top + HEAD)
+        self.box("polyres", x, y, x + width, top)
+        # rpm is at least 1.27 um wide, wider than a narrow unit needs
+        side = max(0.2, (1.27 - width) / 2)
+        self.box("rpm", x - side, y - HEAD - 0.2, x + width + side, top + HEAD + 0.2)
+        self.box("psdm", x - 0.11, y - HEAD - 0.11, x + width + 0.11, top + HEAD + 0.11)
+        self.box("npc", x - 0.095, y - HEAD - 0.095, x + width + 0.095, top + HEAD + 0.095)
+        slots = max(1, int((width - 0.5 + SLOT_SPACE) / (SLOT[0] + SLOT_SPACE)))
+        start = x + (width - slots * SLOT[0] - (slots - 1) * SLOT_SPACE) / 2
+        pads = []
+        for low, high in ((y - SLOT[1], y), (top, top + SLOT[1])):
+            for k in range(slots):
+                left = start + k * (SLOT[0] + SLOT_SPACE)
+                self.box("licon", left, low, left + SLOT[0], high)
+            self.box("li", x, low - 0.08 if low < y else low, x + width, high + 0.08 if high > top else high)
+            self.cuts("mcon", x + 0.05, low + 0.05, x + width - 0.05, high - 0.05, 0.17, 0.36)
+            self.box("met1", x + 0.03, low, x + width - 0.03, high)
+            pads.append((x + width / 2, (low + high) / 2))
+        return pads
+
+    def mim(self, x, y, side):
+        """cap_mim_m3_1 with its lower-left corner at (x, y): capm on a metal3 bottom
+        plate that overlaps it, and a metal4 top plate inset on a via3 grid."""
+        self.box("capm", x, y, x + side, y + side)
+        self.box("met3", x - CAPM_OVERLAP, y - CAPM_OVERLAP, x + side + CAPM_OVERLAP, y + side + CAPM_OVERLAP)
+        self.box("met4", x + TOP_INSET, y + TOP_INSET, x + side - TOP_INSET, y + side - TOP_INSET)
+        size, pitch = VIA3
+        self.cuts("via3", x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, size, pitch)
+
+    def stack(self, x, y, top):
+        """Vias from metal1 up to metal2, 3 or 4 at one point, each with its pads."""
+        self.via(x, y)
+        if top >= 3:
+            self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            self.box("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        if top >= 4:
+            self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            self.box("met4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
 
 def string_length(length, gates):
