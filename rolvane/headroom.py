@@ -15,15 +15,18 @@ TOP = ROOT / "spice" / "rolvane.spice"
 ZERO_STATE = 1e-6
 OUTPUT = 1
 
-# The reference's devices by family. The trim switches, the start-up and the
-# level device of the cascode bias run in triode or off by design, and the
-# level-matching diode is saturated by construction, so none of them is held.
-GROUPS = (
-    (re.compile(r"x(?:core|cascode)[12]\w*"), "core"),
-    (re.compile(r"x(?:mirror[12]|im_|ib_)\w*"), "mirror"),
-    (re.compile(r"xpbias\w*"), "pbias"),
-    (re.compile(r"xnbias\w*"), "nbias"),
-)
+# The reference's devices by family, found by the nets that their channels
+# reach, because the extraction renames devices but keeps the schematic's net
+# names. The trim switches, the start-up and the level device of the cascode
+# bias run in triode or off by design, and the level-matching diode is
+# saturated by construction, so none of them is held.
+CHANNELS = {
+    "core1_drain": "core", "core2_drain": "core",
+    "mirror1_drain": "mirror", "mirror2_drain": "mirror", "im_drain": "mirror", "ib_drain": "mirror",
+    "vbpc": "pbias",
+    "vbnc": "nbias", "nbias_level": "nbias",
+}
+SUPPLIES = {"vdd", "vss"}
 ARRAY_ROLES = {"vbn": "sink", "vbn_master": "sink", "vcasc": "cascode"}
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 VALUE_LINE = re.compile(r"^(@m\.\S+\[(vds|vdsat)\]) = (\S+)\s*$")
@@ -149,11 +152,13 @@ def reference_items(cells, instance, where):
     items = []
     for string in strings(devices, set(cells["rolvane_ref"][0]) | others):
         name = string[0].name
-        for pattern, group in GROUPS:
-            if pattern.fullmatch(name):
-                break
-        else:
-            raise HeadroomError(f"{where}: the reference's device {name} belongs to no group")
+        nets = {net for device in string for net in (device.drain, device.gate, device.source)}
+        if len(nets) == 1 and nets <= SUPPLIES:
+            continue
+        groups = {CHANNELS[net] for device in string for net in (device.drain, device.source) if net in CHANNELS}
+        if len(groups) != 1:
+            raise HeadroomError(f"{where}: the reference's device {name} belongs to {len(groups)} groups, not one")
+        group = groups.pop()
         label = f"{instance}.{name}" if len(string) == 1 else f"{instance}.{name} string"
         items.append(Item(label, group, instance, string))
     return items

@@ -481,6 +481,40 @@ class ArrayNetlist:
         return place
 
 
+class ReferenceNetlist:
+    """Places the reference's devices by the nets that their channels reach.
+
+    IM's and IB's sources each feed their cascodes through a net of their own,
+    which the extraction keeps under its schematic name; every other device of
+    the cell is the reference's own.
+    """
+
+    BRANCHES = {"im_drain": "mirror", "ib_drain": "cascode_bias"}
+
+    def __init__(self, path, cell="rolvane_ref"):
+        self.path = path
+        self.places = {}
+        for line in ArrayNetlist._body(path, cell)[1:]:
+            if line.startswith(".") or line[0] == "c":
+                continue
+            tokens = [token for token in line.split() if "=" not in token]
+            if line[0] != "x" or len(tokens) < 4:
+                raise MeasureError(f"{path}: cannot place the element {line!r} of {cell}")
+            nodes = tokens[1:-1]
+            channel = (nodes[0], nodes[2]) if len(nodes) == 4 else tuple(nodes[:2])
+            found = {self.BRANCHES[node] for node in channel if node in self.BRANCHES}
+            if len(found) > 1:
+                raise MeasureError(f"{path}: the reference's device {tokens[0]} joins IM's and IB's branches")
+            self.places[tokens[0]] = found.pop() if found else "reference"
+
+    def place(self, name):
+        # A subcircuit device's noise comes from its inner elements (x12.rend).
+        name = name.split(".")[0]
+        if name not in self.places:
+            raise MeasureError(f"{self.path}: the reference has no device {name}")
+        return self.places[name]
+
+
 def _array_place(device, netlist):
     """'master', 'dummy' or the output number of one of the array's devices."""
     match = _ARRAY_DEVICE.fullmatch(device)
@@ -495,11 +529,11 @@ def _array_place(device, netlist):
     return netlist().place(device)
 
 
-def block_of(path, output, netlist=None):
+def block_of(path, output, netlist=None, reference=None):
     """The block whose noise a device is, seen from output `output`.
 
-    netlist is a callable that returns an ArrayNetlist, used only for array
-    devices whose names are not the schematic's.
+    netlist and reference are callables that return an ArrayNetlist and a
+    ReferenceNetlist, used only for devices whose names are not the schematic's.
     """
     parts = path.split(".")
     if parts[0] != "xdut":
@@ -514,7 +548,9 @@ def block_of(path, output, netlist=None):
         for pattern, block in _REFERENCE_DEVICES:
             if pattern.fullmatch(device):
                 return block
-        raise MeasureError(f"cannot place {path}: not a device of the reference's schematic")
+        if reference is None:
+            raise MeasureError(f"cannot place {path}: not a device of the reference's schematic, and no netlist was given")
+        return reference().place(device)
     if instance == "xarray":
         place = _array_place(device, netlist)
         if place == "master":
@@ -527,11 +563,11 @@ def block_of(path, output, netlist=None):
     raise MeasureError(f"cannot place {path}: {instance} is not a block of rolvane")
 
 
-def block_noise(devices, total, output, where, netlist=None):
+def block_noise(devices, total, output, where, netlist=None, reference=None):
     """Each block's noise, in the unit of `devices`, checked against the total."""
     powers = dict.fromkeys(BLOCKS, 0.0)
     for path, amplitude in devices.items():
-        powers[block_of(path, output, netlist)] += amplitude * amplitude
+        powers[block_of(path, output, netlist, reference)] += amplitude * amplitude
     combined = math.sqrt(sum(powers.values()))
     if not math.isclose(combined, total, rel_tol=1e-3):
         raise MeasureError(f"{where}: the blocks add up to {combined:.6g} against the total {total:.6g}")
@@ -557,12 +593,15 @@ def noise(directory, outputs=8, shares=5):
     if len(ranked) < shares:
         raise MeasureError(f"{directory}: output {worst + 1} has only {len(ranked)} noise sources")
 
-    # The netlist is read only when an array device has a flat name.
+    # The netlist is read only when a drawn cell's device has a flat name.
     netlist = functools.cache(lambda: ArrayNetlist(directory / "cells.spice"))
+    reference = functools.cache(lambda: ReferenceNetlist(directory / "cells.spice"))
 
-    spot_blocks = block_noise(spots[worst][1], spots[worst][0], worst + 1, directory / f"noise_1k_{worst + 1}", netlist)
+    spot_blocks = block_noise(
+        spots[worst][1], spots[worst][0], worst + 1, directory / f"noise_1k_{worst + 1}", netlist, reference
+    )
     band_blocks = block_noise(
-        bands[worst_band][1], bands[worst_band][0], worst_band + 1, directory / f"noise_band_{worst_band + 1}", netlist
+        bands[worst_band][1], bands[worst_band][0], worst_band + 1, directory / f"noise_band_{worst_band + 1}", netlist, reference
     )
 
     figures = {

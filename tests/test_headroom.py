@@ -58,12 +58,19 @@ def test_strings_need_one_gate_and_a_free_net():
     assert grouped == [["xa"], ["xb"], ["xc"], ["xd"]]
 
 
-def test_unknown_reference_device_fails(tmp_path):
-    text = CELLS.read_text().replace("Xcore2 ", "Xspare ")
+def test_reference_device_on_no_known_net_fails(tmp_path):
+    text = CELLS.read_text().replace("Xcore2 core2_drain ", "Xcore2 spare_drain ")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(text)
-    with pytest.raises(HeadroomError, match="xspare belongs to no group"):
+    with pytest.raises(HeadroomError, match="xcore2 belongs to 0 groups"):
         select(netlist)
+
+
+def test_reference_dummies_are_not_held(tmp_path):
+    text = CELLS.read_text().replace(".ends rolvane_ref", "X99 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15\n.ends rolvane_ref")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    assert labels(select(netlist)) == labels(select(CELLS))
 
 
 def test_missing_array_fails(tmp_path):

@@ -12,6 +12,7 @@ import pytest
 from rolvane.measure import (
     BLOCKS,
     ArrayNetlist,
+    ReferenceNetlist,
     MeasureError,
     block_of,
     compliance,
@@ -489,11 +490,12 @@ def test_noise_fails_on_garbled_band_case(tmp_path):
 
 
 # An extracted array comes back flat, with renumbered devices and inner nets.
-def flat_array(path):
-    """Rename the schematic array's devices and inner nets; return the new names in order."""
+def flat_array(path, cell="rolvane_array", inner=True):
+    """Rename a schematic cell's devices, and its inner nets too unless `inner` is
+    false; return the new names in order."""
     ports = set()
     nets, names, lines = {}, [], []
-    for line in (ROOT / "spice" / "rolvane_array.spice").read_text().splitlines():
+    for line in (ROOT / "spice" / f"{cell}.spice").read_text().splitlines():
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
@@ -503,7 +505,7 @@ def flat_array(path):
         elif fields[0].lower().startswith("x"):
             name = f"X{len(names)}"
             names.append(fields[0].lower())
-            nodes = [node if node in ports else nets.setdefault(node, f"a_{len(nets)}#") for node in fields[1:5]]
+            nodes = [node if node in ports or not inner else nets.setdefault(node, f"a_{len(nets)}#") for node in fields[1:5]]
             lines.append(" ".join([name, *nodes, *fields[5:]]))
         else:
             lines.append(line)
@@ -517,6 +519,22 @@ def test_array_netlist_places_flat_devices_as_the_schematic(tmp_path):
     for old, new in renamed.items():
         for output in (1, 8):
             assert block_of(f"xdut.xarray.{new}", output, lambda: netlist) == block_of(f"xdut.xarray.{old}", output)
+
+
+# The extraction keeps the reference's inner net names, so only its devices are renamed.
+def test_reference_netlist_places_flat_devices_as_the_schematic(tmp_path):
+    renamed = flat_array(tmp_path / "cells.spice", "rolvane_ref", inner=False)
+    netlist = ReferenceNetlist(tmp_path / "cells.spice")
+    assert len(renamed) == 81
+    for old, new in renamed.items():
+        assert block_of(f"xdut.xreference.{new}", 1, reference=lambda: netlist) == block_of(f"xdut.xreference.{old}", 1)
+    assert block_of("xdut.xreference.x0.rend", 1, reference=lambda: netlist) == "reference"
+
+
+def test_reference_netlist_refuses_unknown_devices(tmp_path):
+    flat_array(tmp_path / "cells.spice", "rolvane_ref", inner=False)
+    with pytest.raises(MeasureError, match="has no device x99"):
+        block_of("xdut.xreference.x99", 1, reference=lambda: ReferenceNetlist(tmp_path / "cells.spice"))
 
 
 def test_noise_blocks_with_flat_array(tmp_path):

@@ -8,10 +8,10 @@ Xmirror1 mirror1_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20
 Xmirror1_cascode VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4
 Xcore1_a core1_drain VBN_REF core1_ab VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15
 Xcore1_b core1_ab VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15
-Xcore2 VBP VBN_REF RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15
-Xnbias_upper VBNC VBNC nbias_middle VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4
-Xnbias_lower nbias_middle VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4
-Rnbias nbias_middle VSS 1k
+Xcore2 core2_drain VBN_REF RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15
+Xnbias_upper VBNC VBNC nbias_level VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4
+Xnbias_lower nbias_level VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4
+Rnbias nbias_level VSS 1k
 .ends rolvane_ref
 
 .subckt rolvane_array IM VBN_MASTER VBN VCASC OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VSS
