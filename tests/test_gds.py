@@ -298,3 +298,238 @@ def test_string_off_the_grid_is_refused(drawn, tmp_path):
     layout.write(str(path))
     errors = drawing_errors(extract(path))
     assert any("do not fill one grid" in error for error in errors)
+
+
+# trim
+
+TRIM_ROOT = Path(__file__).resolve().parents[1]
+TRIM_LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+}
+TRIM_LABEL = (68, 5)
+TRIM_PORTS = ["RS", "VSS", "T0", "T1", "T2", "T3", "T4"]
+TRIM_UNIT = (1.41, 4.22)
+
+# the row from left to right, as the schematic splits the resistor
+TRIM_ROW = ["dummy"] + ["fixed"] * 14 + ["bit4"] * 4 + ["bit3"] * 2 + ["bit2"] + ["bit1"] * 2 + ["bit0"] * 4 + ["dummy"]
+
+
+class TrimDrawingError(Exception):
+    """The trim drawing cannot be read far enough to be judged."""
+
+
+def trim_build(folder, layout=TRIM_ROOT / "layout"):
+    run = subprocess.run([sys.executable, str(layout / "core.py"), str(folder)], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise TrimDrawingError(f"layout/core.py failed:\n{run.stdout}{run.stderr}")
+    return Path(folder) / "rolvane_trim.gds"
+
+
+def trim_extract(path):
+    """Every resistor unit and switch finger of the drawn trim, with its size, place and terminal nets."""
+    if not Path(path).is_file():
+        raise TrimDrawingError(f"no GDS at {path}")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("rolvane_trim")
+    if cell is None:
+        raise TrimDrawingError(f"{path} has no cell rolvane_trim")
+
+    # devices and nets; the resistor body is poly under its marker, so the heads alone conduct
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(layout.layer(*number), name) for name, number in TRIM_LAYERS.items()}
+    labels = l2n.make_text_layer(layout.layer(*TRIM_LABEL), "label")
+    bulk = l2n.make_layer("bulk")
+    body = layers["poly"] & layers["polyres"]
+    layers["wire"] = layers["poly"] - layers["polyres"]
+    layers["sd"] = layers["diff"] - layers["poly"]
+    for name in ("wire", "sd"):
+        l2n.register(layers[name], name)
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("nfet"),
+                        {"SD": layers["sd"], "G": layers["diff"] & layers["poly"], "P": layers["wire"], "W": bulk})
+    l2n.extract_devices(db.DeviceExtractorResistor("unit", 1.0), {"R": body, "C": layers["wire"]})
+    for name in ("wire", "sd", "tap", "li", "met1", "met2"):
+        l2n.connect(layers[name])
+    for lower, upper in [("wire", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
+                         ("mcon", "met1"), ("met1", "via"), ("via", "met2")]:
+        l2n.connect(layers[lower], layers[upper])
+    l2n.connect(layers["met1"], labels)
+    l2n.connect_global(bulk, "substrate")
+    l2n.connect_global(layers["tap"], "substrate")
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name("rolvane_trim")
+
+    # ports by label
+    ports = {}
+    for name in TRIM_PORTS:
+        net = circuit.net_by_name(name)
+        if net is None:
+            raise TrimDrawingError(f"no net is labelled {name}")
+        ports[net.cluster_id] = name
+    if len(ports) != len(TRIM_PORTS):
+        raise TrimDrawingError("two labels name one net")
+
+    def net_of(device, terminal):
+        net = device.net_for_terminal(terminal)
+        if net is None:
+            return "floating"
+        return ports.get(net.cluster_id, f"net{net.cluster_id}")
+
+    units, fingers = [], []
+    for device in circuit.each_device():
+        kind = device.device_class().name
+        entry = {"x": device.trans.disp.x, "y": device.trans.disp.y,
+                 "w": device.parameter("W"), "l": device.parameter("L")}
+        if kind == "unit":
+            entry["ends"] = (net_of(device, "A"), net_of(device, "B"))
+            units.append(entry)
+        else:
+            entry["gate"] = net_of(device, "G")
+            entry["ends"] = (net_of(device, "S"), net_of(device, "D"))
+            fingers.append(entry)
+    return units, fingers
+
+
+def trim_segments(units, fingers):
+    """Each unit's segment, from the nets that the switches short, or a list of what hides them."""
+    errors = []
+
+    # each switch's two nets
+    switches = {}
+    for finger in fingers:
+        switches.setdefault(finger["gate"], set()).update(finger["ends"])
+    if sorted(switches) != [f"T{bit}" for bit in range(5)]:
+        return None, [f"the switch gates are {sorted(switches)}, not T0 to T4"]
+    for gate, ends in switches.items():
+        if len(ends) != 2:
+            errors.append(f"the fingers of switch {gate} reach {sorted(ends)}, not two nets")
+    if errors:
+        return None, errors
+    bounds = {frozenset(ends): f"bit{gate[1]}" for gate, ends in switches.items()}
+    taps = {"RS", "VSS"}.union(*switches.values())
+
+    # units joined by nets that no switch and no port reaches belong together
+    groups = list(range(len(units)))
+
+    def root(k):
+        while groups[k] != k:
+            k = groups[k]
+        return k
+
+    inner = {}
+    for k, unit in enumerate(units):
+        for net in unit["ends"]:
+            if net not in taps:
+                inner.setdefault(net, []).append(k)
+    for members in inner.values():
+        for k in members[1:]:
+            groups[root(k)] = root(members[0])
+    reach = {}
+    for k, unit in enumerate(units):
+        reach.setdefault(root(k), set()).update(net for net in unit["ends"] if net in taps)
+
+    segments = []
+    for k, unit in enumerate(units):
+        ends = frozenset(reach[root(k)])
+        if unit["ends"] == ("VSS", "VSS"):
+            segments.append("a dummy")
+        elif ends in bounds:
+            segments.append(f"a unit of {bounds[ends]}")
+        elif "RS" in ends and len(ends) == 2:
+            segments.append("a unit of fixed")
+        else:
+            segments.append(f"a unit between {sorted(ends)}")
+    return segments, errors
+
+
+def trim_errors(units, fingers):
+    errors = []
+    for unit in units:
+        if abs(unit["w"] - TRIM_UNIT[0]) > TOLERANCE or abs(unit["l"] - TRIM_UNIT[1]) > TOLERANCE:
+            errors.append(f"the unit at x = {unit['x']:.3f} is {unit['w']:.3f} x {unit['l']:.3f} um, not {TRIM_UNIT[0]} x {TRIM_UNIT[1]}")
+    if len({round(unit["y"], 3) for unit in units}) != 1:
+        errors.append("the trim units are not in one row")
+    units = sorted(units, key=lambda unit: unit["x"])
+    pitches = {round(second["x"] - first["x"], 3) for first, second in zip(units, units[1:])}
+    if len(pitches) > 1:
+        errors.append(f"the trim units stand at pitches of {sorted(pitches)} um, not at one pitch")
+
+    segments, problems = trim_segments(units, fingers)
+    errors += problems
+    if segments is None:
+        return errors
+    if len(segments) != len(TRIM_ROW):
+        errors.append(f"the trim row holds {len(segments)} units, and the table gives {len(TRIM_ROW)}")
+        return errors
+    for place, (found, expected) in enumerate(zip(segments, TRIM_ROW)):
+        wanted = "a dummy" if expected == "dummy" else f"a unit of {expected}"
+        if found != wanted:
+            errors.append(f"place {place} of the trim row holds {found}, where the table gives {wanted}")
+    return errors
+
+
+@pytest.fixture(scope="module")
+def trim_drawn(tmp_path_factory):
+    return trim_build(tmp_path_factory.mktemp("trim_gds"))
+
+
+def test_trim_row_follows_its_table(trim_drawn):
+    errors = trim_errors(*trim_extract(trim_drawn))
+    assert not errors, "\n".join(errors)
+
+
+def test_trim_switches_are_drawn_whole(trim_drawn):
+    _, fingers = trim_extract(trim_drawn)
+    by_gate = {}
+    for finger in fingers:
+        by_gate.setdefault(finger["gate"], []).append((round(finger["w"], 3), round(finger["l"], 3)))
+    assert by_gate == {f"T{bit}": [(10.0, 0.18)] * 16 for bit in range(5)}
+
+
+def test_missing_trim_gds_is_refused(tmp_path):
+    with pytest.raises(TrimDrawingError, match="no GDS"):
+        trim_extract(tmp_path / "rolvane_trim.gds")
+
+
+def test_missing_trim_label_is_refused(trim_drawn, tmp_path):
+    layout = db.Layout()
+    layout.read(str(trim_drawn))
+    shapes = layout.cell("rolvane_trim").shapes(layout.layer(*TRIM_LABEL))
+    for shape in list(shapes.each()):
+        if shape.is_text() and shape.text_string == "T2":
+            shapes.erase(shape)
+    path = tmp_path / "rolvane_trim.gds"
+    layout.write(str(path))
+    with pytest.raises(TrimDrawingError, match="no net is labelled T2"):
+        trim_extract(path)
+
+
+def test_trim_unit_of_another_length_is_refused(trim_drawn, tmp_path):
+    layout = db.Layout()
+    layout.read(str(trim_drawn))
+    cell = layout.cell("rolvane_trim")
+
+    # the marker of the unit at place 3 grown by 0.5 um into its top head
+    shapes = cell.shapes(layout.layer(*TRIM_LAYERS["polyres"]))
+    bodies = sorted(shapes.each(), key=lambda shape: shape.dbbox().left)
+    box = bodies[3].dbbox()
+    shapes.insert(db.DBox(box.left, box.top, box.right, box.top + 0.5))
+    path = tmp_path / "rolvane_trim.gds"
+    layout.write(str(path))
+    errors = trim_errors(*trim_extract(path))
+    assert any("is 1.410 x 4.720 um" in error for error in errors)
+
+
+def test_trim_bits_exchanged_are_refused(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(TRIM_ROOT / "layout", copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = TRIM_ROOT / "tests" / "faults" / "layout_trim_bits_exchanged.patch"
+    run = subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(copy), "-i", str(patch)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    errors = trim_errors(*trim_extract(trim_build(tmp_path, copy / "layout")))
+    assert errors == [
+        "place 21 of the trim row holds a unit of bit1, where the table gives a unit of bit2",
+        "place 23 of the trim row holds a unit of bit2, where the table gives a unit of bit1",
+    ]
