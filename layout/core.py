@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from placement import CASCODE_SLOTS, COLUMNS, OUTPUTS, PLACEMENT, ROWS  # noqa: E402
 from primitives import BAR, END, MIDDLE, RING, Drawing, string_length  # noqa: E402
 from trim import draw_trim  # noqa: E402
+from filter import draw_filter  # noqa: E402
 
 # device sizes
 SINK = (22.5, 15.0)
@@ -230,7 +231,7 @@ def draw_casbias(layout):
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_array, draw_casbias, draw_trim):
+    for draw in (draw_array, draw_casbias, draw_trim, draw_filter):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
