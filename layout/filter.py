@@ -1,6 +1,6 @@
 """The sink gate filter: six MIM pieces in a 2 x 3 block with the series resistor beside them."""
 
-from primitives import CAPM_OVERLAP, HEAD, RING, TOP_INSET, Drawing
+from primitives import CAPM_OVERLAP, RING, TOP_INSET, Drawing
 
 RESISTOR = (1.41, 16.0)
 PIECE = 29.0

@@ -1,6 +1,6 @@
 """The trim resistor: one row of equal res_high_po units over its five shorting switches."""
 
-from primitives import BAR, END, MIDDLE, Drawing
+from primitives import BAR, HEAD, SLOT, Drawing
 
 UNIT = (1.41, 4.22)
 UNIT_PITCH = 1.89
@@ -23,7 +23,6 @@ FIRST_STRIP = -3
 def draw_trim(layout):
     drawing = Drawing(layout, "rolvane_trim")
     width, length = UNIT
-    head = 2.08
 
     def centre(column):
         return column * UNIT_PITCH + width / 2
@@ -31,11 +30,15 @@ def draw_trim(layout):
     def between(column):
         return centre(column) + UNIT_PITCH / 2
 
+    def heads(node):
+        return (-SLOT[1], 0.0) if node % 2 else (length, length + SLOT[1])
+
     # units, a dummy at each end
     columns = 1 + sum(units for _, units in STAGES) + 1
     pads = [drawing.resistor(column * UNIT_PITCH, 0, width, length) for column in range(columns)]
-    drawing.box("rpm", -0.2, -head - 0.2, (columns - 1) * UNIT_PITCH + width + 0.2, length + head + 0.2)
-    drawing.box("psdm", -0.11, -head - 0.11, (columns - 1) * UNIT_PITCH + width + 0.11, length + head + 0.11)
+    # the units' own implant boxes stand too close to merge, so one box covers the row
+    drawing.box("rpm", -0.2, -HEAD - 0.2, (columns - 1) * UNIT_PITCH + width + 0.2, length + HEAD + 0.2)
+    drawing.box("psdm", -0.11, -HEAD - 0.11, (columns - 1) * UNIT_PITCH + width + 0.11, length + HEAD + 0.11)
     bottom_y, top_y = pads[0][0][1], pads[0][1][1]
 
     # serpentine: node k is on top for even k, at the bottom for odd k
@@ -43,13 +46,12 @@ def draw_trim(layout):
     column = 1
     for stage, (_, units) in enumerate(STAGES):
         for _ in range(units):
-            members.setdefault(stage, []).append((column, stage % 2))
-            members.setdefault(stage + 1, []).append((column, (stage + 1) % 2))
+            members.setdefault(stage, []).append(column)
+            members.setdefault(stage + 1, []).append(column)
             column += 1
-    for node, pins in members.items():
-        first, last = min(column for column, _ in pins), max(column for column, _ in pins)
-        low, high = (-2.0, 0.0) if node % 2 else (length, length + 2.0)
-        drawing.box("met1", first * UNIT_PITCH + 0.03, low, last * UNIT_PITCH + width - 0.03, high)
+    for node, joined in members.items():
+        low, high = heads(node)
+        drawing.box("met1", min(joined) * UNIT_PITCH + 0.03, low, max(joined) * UNIT_PITCH + width - 0.03, high)
 
     # segment ends, from the stage list
     entry, exit_ = {}, {}
@@ -64,7 +66,7 @@ def draw_trim(layout):
     # one riser from the row per tapped node, each in a column of its own
     taken = set()
     for node in tracked:
-        choices = sorted({column for column, _ in members[node]} - taken)
+        choices = sorted(set(members[node]) - taken)
         column = choices[len(choices) // 2]
         taken.add(column)
         y = top_y if node % 2 == 0 else bottom_y
@@ -120,14 +122,14 @@ def draw_trim(layout):
     # ring, with the dummies and the bit0 end tied to it
     ring_left = min(between(FIRST_STRIP) - 1.5, -2.5) - 1.0
     ring_right = max(between(FIRST_STRIP + STRIP_COLUMNS * len(SEGMENTS) - 1) + 1.5, centre(columns - 1) + 3.0) + 1.0
-    ring_top = length + head + 1.2 + 1.0
+    ring_top = length + HEAD + 1.2 + 1.0
     drawing.ring(ring_left, ring_inner - 1.0, ring_right, ring_top)
     last = columns - 1
-    for low, high in ((-2.0, 0.0), (length, length + 2.0)):
+    for low, high in (heads(1), heads(0)):
         drawing.box("met1", ring_left + 0.5, low, width - 0.03, high)
         drawing.box("met1", last * UNIT_PITCH + 0.03, low, ring_right - 0.5, high)
-    low, high = (-2.0, 0.0) if vss % 2 else (length, length + 2.0)
-    drawing.box("met1", min(column for column, _ in members[vss]) * UNIT_PITCH + 0.03, low, ring_right - 0.5, high)
+    low, high = heads(vss)
+    drawing.box("met1", min(members[vss]) * UNIT_PITCH + 0.03, low, ring_right - 0.5, high)
 
     # ports
     drawing.label("RS", pads[1][1][0], top_y)
