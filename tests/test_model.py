@@ -445,6 +445,8 @@ def test_trim_devices_survive_the_planted_segment_slip(tmp_path):
     netlist = tmp_path / "spice" / "rolvane_trim.spice"
     netlist.parent.mkdir()
     shutil.copy(ROOT / "spice" / "rolvane_trim.spice", netlist)
+    (tmp_path / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "trim.py", tmp_path / "layout" / "trim.py")
     subprocess.run(
         ["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / "trim_segment_slip.patch")],
         cwd=tmp_path,
