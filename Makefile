@@ -38,7 +38,8 @@ typical: $(GDS) $(OSDI)
 	signoff sim $(CONFIG) dc noise --corner tt --out build/typical > build/typical.log || { cat build/typical.log; exit 1; }
 	@$(PYTHON) -m rolvane.typical build/typical.log
 
-test:
+# The junction test extracts every drawn cell.
+test: $(GDS)
 	$(PYTHON) -m pytest -q tests
 
 # drawn cells, from the Python that has the klayout module
