@@ -6,8 +6,9 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from field import RAIL, TAP_ABOVE, Field  # noqa: E402
 from placement import CASCODE_SLOTS, COLUMNS, OUTPUTS, PLACEMENT, ROWS  # noqa: E402
-from primitives import BAR, END, MIDDLE, RING, Drawing, string_length  # noqa: E402
+from primitives import BAR, RING, Drawing, string_length  # noqa: E402
 
 # device sizes
 SINK = (22.5, 15.0)
@@ -18,13 +19,11 @@ LEVEL = (15.0, 15.0)
 GAP = 6.2
 SLOT = 1.0
 TRACK = 1.2
-RAIL = (-1.7, -0.5)
 ROW_PITCH = 26.0
 # The cascode pitch keeps every cascode's metal2 drop clear of the field's
 # risers, which check_met2 asserts; 12.65 to 13.9 um works.
 CASCODE_PITCH = 13.3
 TAP_BELOW = (-1.3, -0.5)
-TAP_ABOVE = (1.6, 2.4)
 
 
 def cascode_row_y():
@@ -37,22 +36,19 @@ def draw_array(layout):
     width, length = SINK
     span = string_length(length, 3)
     pitch = span + GAP
-
-    def column_x(column):
-        return (column + 1) * pitch
+    places = {place: owner for owner, unit in PLACEMENT.items() for place in unit["strings"]}
+    gate_nets = {column: "VBN_MASTER" if column == 2 else "VBN" for column in range(COLUMNS)}
+    field = Field(drawing, places, (width, length, 3), gate_nets, pitch, ROW_PITCH, origin=(pitch, 0.0))
+    column_x, row_y = field.column_x, field.row_y
 
     def slot_x(column, slot):
         return column_x(column) + span + SLOT * (slot + 1)
 
-    def row_y(row):
-        return row * ROW_PITCH
-
-    owner_of = {place: owner for owner, unit in PLACEMENT.items() for place in unit["strings"]}
     half_of = {slot: owner for owner, unit in PLACEMENT.items() for slot in unit["cascodes"]}
     left, right = -RING - 1.5, column_x(COLUMNS) + span + RING + 1.5
 
     # drain net of every string
-    drain_net = {place: owner for place, owner in owner_of.items() if owner != "dummy"}
+    drain_net = {place: owner for place, owner in places.items() if owner != "dummy"}
 
     # drain channel over the upper dummy strip, output channel over the cascodes
     nets = ["master"] + OUTPUTS
@@ -68,51 +64,23 @@ def draw_array(layout):
     output_vias = {net: [] for net in output_track}
 
     # sink field
-    for (row, column), owner in sorted(owner_of.items()):
-        x, y = column_x(column), row_y(row)
-        columns, spans, edge = drawing.strip(x, y, width, length, 3)
-        drawing.implants(x, y, edge, y + width)
-        if owner == "dummy":
-            for centre in columns:
-                drawing.column(centre, y, y + width)
-            drawing.gate_bar(spans[0][0], spans[-1][1], y + width, spans, bus=False)
-            drawing.box("met1", x - 0.3, y + RAIL[0], edge + 0.3, y + width + BAR[1])
-            continue
+    field.draw_strips()
+    for (row, column), net in sorted(drain_net.items()):
+        columns = field.strips[(row, column)]
+        y = row_y(row)
         drawing.column(columns[0], y, y + width, low=y + RAIL[0])
         drawing.column(columns[-1], y, y + width)
         riser = slot_x(column, row)
         middle = y + width / 2
         drawing.box("met1", columns[-1], middle - 0.2, riser, middle + 0.2)
         drawing.via(riser, middle)
-        net = drain_net[(row, column)]
         drawing.wire2(net, riser, middle, drain_track[net])
         drain_vias[net].append(riser)
+    field.draw_rails(left, right)
 
-    # source rails over their taps, dummy strips included
-    for row in range(-1, ROWS + 1):
-        drawing.box("met1", left, row_y(row) + RAIL[0], right, row_y(row) + RAIL[1])
-        drawing.tap_strip(left + RING, row_y(row) + RAIL[0] + 0.15, right - RING, row_y(row) + RAIL[1] - 0.15)
-    above = row_y(ROWS) + width
-    drawing.tap_strip(left + RING, above + TAP_ABOVE[0], right - RING, above + TAP_ABOVE[1])
-
-    # gate poly and buses; the master's column is cut from its neighbours
+    # gate buses; the master's column is cut from its neighbours
     spine = {"VBN": [slot_x(-1, 4), slot_x(COLUMNS - 1, 4)], "VBN_MASTER": [slot_x(2, 4)]}
-    segments = [((0, 1), "VBN", slot_x(-1, 4) - 0.2), ((2, 2), "VBN_MASTER", slot_x(2, 4) + 0.2),
-                ((3, 4), "VBN", slot_x(COLUMNS - 1, 4) + 0.2)]
-    for row in range(ROWS):
-        y = row_y(row) + width
-        for (first, last), net, reach in segments:
-            start = column_x(first) + END
-            stop = column_x(last) + span - END
-            spans = []
-            for column in range(first, last + 1):
-                offset = column_x(column) + END
-                spans += [(offset + k * (length + MIDDLE), offset + k * (length + MIDDLE) + length) for k in range(3)]
-            drawing.gate_bar(start, stop, y, spans)
-            drawing.box("met1", min(column_x(first) - 0.2, reach), y + BAR[0], max(stop, reach), y + BAR[1])
-            for x in spine[net]:
-                if min(start, reach) - 0.3 <= x <= max(stop, reach) + 0.3:
-                    drawing.via(x, y + 0.7)
+    field.draw_gates(spine)
     centre_bar = (BAR[0] + BAR[1]) / 2
     for x in spine["VBN"]:
         drawing.via(x, bottom_line)
