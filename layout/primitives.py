@@ -134,10 +134,10 @@ class Drawing:
         self.box(implant, x1 - 0.125, y1 - 0.125, x1 + RING + 0.125, y2 + 0.125)
         self.box(implant, x2 - RING - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
 
-    def tap_strip(self, x1, y1, x2, y2):
-        """p+ tap under a metal1 strip of the same size, for the latch-up distance to every n-diffusion."""
+    def tap_strip(self, x1, y1, x2, y2, kind="p"):
+        """p+ tap (n+ in an n-well) under a metal1 strip of the same size, for the latch-up distance to every diffusion."""
         self.box("tap", x1, y1, x2, y2)
-        self.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        self.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
         self.box("li", x1, y1, x2, y2)
         self.box("met1", x1, y1, x2, y2)
         self.cuts("licon", x1 + 0.2, y1 + 0.1, x2 - 0.2, y2 - 0.1, 0.17, 0.5)
