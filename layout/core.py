@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from field import RAIL, TAP_ABOVE, Field  # noqa: E402
 from placement import CASCODE_SLOTS, COLUMNS, OUTPUTS, PLACEMENT, ROWS  # noqa: E402
 from primitives import BAR, RING, Drawing, string_length  # noqa: E402
+from ref import draw_ref  # noqa: E402
 
 # device sizes
 SINK = (22.5, 15.0)
@@ -197,7 +198,7 @@ def draw_casbias(layout):
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_array, draw_casbias):
+    for draw in (draw_array, draw_casbias, draw_ref):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

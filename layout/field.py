@@ -40,7 +40,7 @@ class Field:
         for (row, column), owner in sorted(self.places.items()):
             x, y = self.column_x(column), self.row_y(row)
             columns, spans, edge = drawing.strip(x, y, self.width, self.length, self.gates)
-            drawing.implants(x, y, edge, y + self.width, **self.implant_kind())
+            drawing.implants(x, y, edge, y + self.width, kind=self.kind)
             self.strips[(row, column)] = columns
             if owner != "dummy":
                 continue
@@ -48,9 +48,6 @@ class Field:
                 drawing.column(centre, y, y + self.width)
             drawing.gate_bar(spans[0][0], spans[-1][1], y + self.width, spans, bus=False)
             drawing.box("met1", x - 0.3, y + RAIL[0], edge + 0.3, y + self.width + BAR[1])
-
-    def implant_kind(self):
-        return {} if self.kind == "n" else {"kind": self.kind}
 
     def segments(self):
         """Runs of neighbouring columns on one gate net."""
@@ -89,10 +86,10 @@ class Field:
     def draw_rails(self, left, right):
         """A metal1 rail on a tap strip under every row, and a tap strip over the top row."""
         drawing = self.drawing
-        tap = {} if self.kind == "n" else {"kind": "n" if self.kind == "p" else "p"}
+        tap = "p" if self.kind == "n" else "n"
         for row in self.rows:
             y = self.row_y(row)
             drawing.box("met1", left, y + RAIL[0], right, y + RAIL[1])
-            drawing.tap_strip(left + RING, y + RAIL[0] + 0.15, right - RING, y + RAIL[1] - 0.15, **tap)
+            drawing.tap_strip(left + RING, y + RAIL[0] + 0.15, right - RING, y + RAIL[1] - 0.15, kind=tap)
         above = self.row_y(self.rows[-1]) + self.width
-        drawing.tap_strip(left + RING, above + TAP_ABOVE[0], right - RING, above + TAP_ABOVE[1], **tap)
+        drawing.tap_strip(left + RING, above + TAP_ABOVE[0], right - RING, above + TAP_ABOVE[1], kind=tap)

@@ -1,4 +1,4 @@
-"""Placement of the output array, shared by layout/core.py and tests/test_placement.py."""
+"""Placement of the output array and the reference, shared by the layout and tests/test_placement.py."""
 
 ROWS = 4
 COLUMNS = 5
@@ -25,3 +25,41 @@ PLACEMENT = {
 }
 
 OUTPUTS = [f"OUT{k}" for k in range(1, 9)]
+
+
+# Reference core pair, one 20/15 unit a place. MN1's strings run from drain to
+# source along a row; A and C are point images of each other and B sits on the
+# centre row, so MN1 and MN2 share the field's centre.
+REF_ROWS = 3
+REF_COLUMNS = 9
+REF_CORE = {
+    "MN1": [
+        [(0, column) for column in range(5)],
+        [(1, column) for column in range(2, 7)],
+        [(2, column) for column in range(8, 3, -1)],
+    ],
+    "MN2": [(0, 5), (0, 6), (0, 7), (0, 8), (1, 0), (1, 1), (1, 7), (1, 8), (2, 0), (2, 1), (2, 2), (2, 3)],
+    "dummy": [(row, end) for row in range(REF_ROWS) for end in (-1, REF_COLUMNS)],
+}
+
+# Reference's PMOS units on VBP by slot, left to right, with their cascodes
+# in the same slots of the row above. An odd group cannot be mirror-symmetric
+# once nbias_source takes the centre, so mirror2 is the mirror image of
+# mirror1 and both keep the centroid.
+REF_SLOTS = 17
+REF_PMOS = {
+    "mirror1": [1, 4, 6, 13, 16],
+    "mirror2": [0, 3, 10, 12, 15],
+    "im_source": [2, 7, 9, 14],
+    "ib_source": [5, 11],
+    "nbias_source": [8],
+    "dummy": [-1, REF_SLOTS],
+}
+
+# reference's NMOS core cascodes by slot
+REF_CASCODE_SLOTS = 12
+REF_CASCODES = {
+    "cascode1": [0, 3, 4, 7, 8, 11],
+    "cascode2": [1, 2, 5, 6, 9, 10],
+    "dummy": [-1, REF_CASCODE_SLOTS],
+}

@@ -35,28 +35,30 @@ Xmirror2_cascode_e VBP VBPC mirror2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l
 * MN1, diode through its cascode
 * Three strings of five 20/15 units in series give W/L 0.8. Its 4500 um2
 * keeps MN1's flicker noise, which reaches the outputs doubled, under the
-* sinks' own in the 0.5 to 500 Hz band.
+* sinks' own in the 0.5 to 500 Hz band. Every unit of MN1 and MN2 is drawn
+* as its own strip, so MN1's series nodes are joined in metal and every
+* junction is a strip end.
 Xcascode1_a VBN_REF VBNC core1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=7.2 as=7.2 pd=40.72 ps=40.72
 Xcascode1_b VBN_REF VBNC core1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=7.2 as=7.2 pd=40.72 ps=40.72
 Xcascode1_c VBN_REF VBNC core1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=7.2 as=7.2 pd=40.72 ps=40.72
 Xcascode1_d VBN_REF VBNC core1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=7.2 as=7.2 pd=40.72 ps=40.72
 Xcascode1_e VBN_REF VBNC core1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=7.2 as=7.2 pd=40.72 ps=40.72
 Xcascode1_f VBN_REF VBNC core1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=7.2 as=7.2 pd=40.72 ps=40.72
-Xcore1_a1 core1_drain VBN_REF core1_a1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=4.2 pd=40.72 ps=20.42
-Xcore1_a2 core1_a1 VBN_REF core1_a2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=4.2 pd=20.42 ps=20.42
-Xcore1_a3 core1_a2 VBN_REF core1_a3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=4.2 pd=20.42 ps=20.42
-Xcore1_a4 core1_a3 VBN_REF core1_a4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=4.2 pd=20.42 ps=20.42
-Xcore1_a5 core1_a4 VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=7.2 pd=20.42 ps=40.72
-Xcore1_b1 core1_drain VBN_REF core1_b1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=4.2 pd=40.72 ps=20.42
-Xcore1_b2 core1_b1 VBN_REF core1_b2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=4.2 pd=20.42 ps=20.42
-Xcore1_b3 core1_b2 VBN_REF core1_b3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=4.2 pd=20.42 ps=20.42
-Xcore1_b4 core1_b3 VBN_REF core1_b4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=4.2 pd=20.42 ps=20.42
-Xcore1_b5 core1_b4 VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=7.2 pd=20.42 ps=40.72
-Xcore1_c1 core1_drain VBN_REF core1_c1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=4.2 pd=40.72 ps=20.42
-Xcore1_c2 core1_c1 VBN_REF core1_c2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=4.2 pd=20.42 ps=20.42
-Xcore1_c3 core1_c2 VBN_REF core1_c3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=4.2 pd=20.42 ps=20.42
-Xcore1_c4 core1_c3 VBN_REF core1_c4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=4.2 pd=20.42 ps=20.42
-Xcore1_c5 core1_c4 VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=4.2 as=7.2 pd=20.42 ps=40.72
+Xcore1_a1 core1_drain VBN_REF core1_a1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_a2 core1_a1 VBN_REF core1_a2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_a3 core1_a2 VBN_REF core1_a3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_a4 core1_a3 VBN_REF core1_a4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_a5 core1_a4 VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_b1 core1_drain VBN_REF core1_b1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_b2 core1_b1 VBN_REF core1_b2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_b3 core1_b2 VBN_REF core1_b3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_b4 core1_b3 VBN_REF core1_b4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_b5 core1_b4 VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_c1 core1_drain VBN_REF core1_c1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_c2 core1_c1 VBN_REF core1_c2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_c3 core1_c2 VBN_REF core1_c3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_c4 core1_c3 VBN_REF core1_c4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
+Xcore1_c5 core1_c4 VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2 as=7.2 pd=40.72 ps=40.72
 
 * MN2, K = 20, source to RS
 * Twelve 20/15 units in parallel, W/L 16. About 0.25 V across RS at 12.5 uA

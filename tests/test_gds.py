@@ -1,4 +1,4 @@
-"""The drawn output array read back from its GDS: owners, centroids and dummies."""
+"""The drawn output array and reference read back from their GDS: owners, centroids and dummies."""
 
 import shutil
 import subprocess
@@ -11,16 +11,17 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUTS = [f"OUT{k}" for k in range(1, 9)]
 PORTS = OUTPUTS + ["IM", "VBN", "VBN_MASTER", "VCASC", "VSS"]
+REF_PORTS = ["VDD", "VSS", "RS", "VBN_REF", "VBNC", "VBP", "IM", "IB"]
 
 # sky130 layers by GDS number, labels on metal1
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
-    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "nwell": (64, 20), "polyres": (66, 13),
 }
 LABEL = (68, 5)
 CONTACTS = [
-    ("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
-    ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
+    ("nsd", "licon"), ("psd", "licon"), ("poly", "licon"), ("ptap", "licon"), ("ntap", "licon"), ("licon", "li"), ("li", "mcon"),
+    ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("ntap", "nwell"),
 ]
 
 # Positions are compared in um, and the script snaps to 5 nm.
@@ -38,44 +39,52 @@ def build(folder, layout=ROOT / "layout"):
     return Path(folder) / "rolvane_array.gds"
 
 
-def extract(path):
-    """Every MOS of the drawing with its diffusion strip, gate centre and terminal nets, ports by name."""
+def extract(path, name="rolvane_array", port_names=PORTS):
+    """Every MOS of the drawing with its diffusion strip, gate centre, size and terminal nets, ports by name."""
     if not Path(path).is_file():
         raise DrawingError(f"no GDS at {path}")
     layout = db.Layout()
     layout.read(str(path))
-    cell = layout.cell("rolvane_array")
+    cell = layout.cell(name)
     if cell is None:
-        raise DrawingError(f"{path} has no cell rolvane_array")
+        raise DrawingError(f"{path} has no cell {name}")
 
-    # devices and nets
+    # devices and nets; n and p devices split by the n-well, resistor bodies cut from the poly
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: l2n.make_layer(layout.layer(*number), name) for name, number in LAYERS.items()}
+    layers = {key: l2n.make_layer(layout.layer(*number), key) for key, number in LAYERS.items()}
     labels = l2n.make_text_layer(layout.layer(*LABEL), "label")
     bulk = l2n.make_layer("bulk")
-    layers["sd"] = layers["diff"] - layers["poly"]
-    l2n.register(layers["sd"], "sd")
+    sd = layers["diff"] - layers["poly"]
+    layers["nsd"] = sd - layers["nwell"]
+    layers["psd"] = sd & layers["nwell"]
+    layers["ntap"] = layers["tap"] & layers["nwell"]
+    layers["ptap"] = layers["tap"] - layers["nwell"]
+    layers["poly"] = layers["poly"] - layers["polyres"]
+    for key in ("nsd", "psd", "ntap", "ptap", "poly"):
+        l2n.register(layers[key], f"{key}_net")
     gate = layers["diff"] & layers["poly"]
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor("nfet"),
-                        {"SD": layers["sd"], "G": gate, "P": layers["poly"], "W": bulk})
-    for name in ("sd", "poly", "tap", "li", "met1", "met2"):
-        l2n.connect(layers[name])
+                        {"SD": layers["nsd"], "G": gate - layers["nwell"], "P": layers["poly"], "W": bulk})
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("pfet"),
+                        {"SD": layers["psd"], "G": gate & layers["nwell"], "P": layers["poly"], "W": layers["nwell"]})
+    for key in ("nsd", "psd", "poly", "ptap", "ntap", "li", "met1", "met2", "nwell"):
+        l2n.connect(layers[key])
     for lower, upper in CONTACTS:
         l2n.connect(layers[lower], layers[upper])
     l2n.connect(layers["met1"], labels)
     l2n.connect_global(bulk, "substrate")
-    l2n.connect_global(layers["tap"], "substrate")
+    l2n.connect_global(layers["ptap"], "substrate")
     l2n.extract_netlist()
-    circuit = l2n.netlist().circuit_by_name("rolvane_array")
+    circuit = l2n.netlist().circuit_by_name(name)
 
     # ports by label
     ports = {}
-    for name in PORTS:
-        net = circuit.net_by_name(name)
+    for port in port_names:
+        net = circuit.net_by_name(port)
         if net is None:
-            raise DrawingError(f"no net is labelled {name}")
-        ports[net.cluster_id] = name
-    if len(ports) != len(PORTS):
+            raise DrawingError(f"no net is labelled {port}")
+        ports[net.cluster_id] = port
+    if len(ports) != len(port_names):
         raise DrawingError("two labels name one net")
 
     def net_of(device, terminal):
@@ -96,6 +105,7 @@ def extract(path):
             raise DrawingError(f"the device at ({centre.x:.3f}, {centre.y:.3f}) lies on no single diffusion strip")
         devices.append({
             "strip": homes[0].to_dtype(dbu), "x": centre.x, "y": centre.y,
+            "kind": device.device_class().name, "W": device.parameter("W"), "L": device.parameter("L"),
             "gate": net_of(device, "G"), "bulk": net_of(device, "B"),
             "ends": {net_of(device, "S"), net_of(device, "D")},
         })
@@ -298,3 +308,136 @@ def test_string_off_the_grid_is_refused(drawn, tmp_path):
     layout.write(str(path))
     errors = drawing_errors(extract(path))
     assert any("do not fill one grid" in error for error in errors)
+
+
+# reference
+
+# PMOS groups named by the output that their cascodes drive
+GROUP_OF_OUTPUT = {"VBN_REF": "mirror1", "VBP": "mirror2", "IM": "im_source", "IB": "ib_source"}
+GROUP_SIZES = {"mirror1": 5, "mirror2": 5, "im_source": 4, "ib_source": 2, "nbias_source": 1}
+
+
+def sized(devices, kind, width, length):
+    return [device for device in devices
+            if device["kind"] == kind and abs(device["W"] - width) < 1e-3 and abs(device["L"] - length) < 1e-3]
+
+
+def is_dummy(device, rail):
+    return device["ends"] | {device["gate"]} | {device["bulk"]} == {rail}
+
+
+def row_errors(devices, rail, what):
+    """One row with a dummy at each end and none inside; returns the errors and the active devices by x."""
+    devices = sorted(devices, key=lambda device: device["x"])
+    if len({round(device["y"], 3) for device in devices}) != 1:
+        return [f"the {what} are not in one row"], []
+    dummies = [is_dummy(device, rail) for device in devices]
+    if len(devices) < 3 or dummies != [True] + [False] * (len(devices) - 2) + [True]:
+        return [f"the {what}' dummies are not at the row's ends"], []
+    return [], devices[1:-1]
+
+
+def ref_errors(devices):
+    errors = []
+
+    # core pair: MN2's units have a contact on RS, dummy columns at both ends
+    core = sized(devices, "nfet", 20, 15)
+    xs = sorted({round(device["x"], 3) for device in core})
+    ends = [device for device in core if round(device["x"], 3) in (xs[0], xs[-1])] if xs else []
+    active = [device for device in core if device not in ends]
+    if not ends or not all(is_dummy(device, "VSS") for device in ends) or any(is_dummy(device, "VSS") for device in active):
+        errors.append("the core field's dummies are not its end columns")
+    if any(device["gate"] != "VBN_REF" for device in active):
+        errors.append("a core unit's gate is not on VBN_REF")
+    mn2 = [device for device in active if "RS" in device["ends"]]
+    mn1 = [device for device in active if "RS" not in device["ends"]]
+    if (len(mn1), len(mn2)) != (15, 12):
+        errors.append(f"the core field holds {len(mn1)} units of MN1 and {len(mn2)} of MN2, not 15 and 12")
+    elif not close(centroid(mn1), centroid(active)) or not close(centroid(mn2), centroid(active)):
+        errors.append("MN1 and MN2 do not share the field's centre")
+
+    # core cascodes: cascode1 drives VBN_REF and cascode2 VBP
+    row, cascodes = row_errors(sized(devices, "nfet", 20, 4), "VSS", "core cascodes")
+    errors += row
+    for net, name in (("VBN_REF", "cascode1"), ("VBP", "cascode2")):
+        mine = [device for device in cascodes if net in device["ends"] and device["gate"] == "VBNC"]
+        if len(mine) != 6 or not close(centroid(mine), centroid(cascodes)):
+            errors.append(f"{name}'s units are off the core cascode row's centre")
+
+    # PMOS units, each group found through the output of the cascodes on its drain
+    row, units = row_errors(sized(devices, "pfet", 16, 20), "VDD", "PMOS units")
+    errors += row
+    row, pcascodes = row_errors(sized(devices, "pfet", 16, 4), "VDD", "PMOS cascodes")
+    errors += row
+    if not units or not pcascodes:
+        return errors
+    if min(cascode["y"] for cascode in pcascodes) <= max(unit["y"] for unit in units):
+        errors.append("the PMOS cascodes are not in the row above their units")
+    group_of_drain = {}
+    for cascode in pcascodes:
+        outputs = cascode["ends"] & set(GROUP_OF_OUTPUT)
+        if len(outputs) != 1:
+            errors.append(f"the PMOS cascode at ({cascode['x']:.3f}, {cascode['y']:.3f}) drives {sorted(cascode['ends'])}")
+            continue
+        cascode["group"] = GROUP_OF_OUTPUT[outputs.pop()]
+        for drain in cascode["ends"] - set(REF_PORTS):
+            if group_of_drain.setdefault(drain, cascode["group"]) != cascode["group"]:
+                errors.append(f"one drain net feeds the cascodes of {group_of_drain[drain]} and {cascode['group']}")
+    for unit in units:
+        drains = unit["ends"] - {"VDD"}
+        drain = drains.pop() if len(drains) == 1 and unit["gate"] == "VBP" else None
+        unit["group"] = "nbias_source" if drain == "VBNC" else group_of_drain.get(drain)
+        if unit["group"] is None:
+            errors.append(f"the PMOS unit at ({unit['x']:.3f}, {unit['y']:.3f}) has gate {unit['gate']} and ends {sorted(unit['ends'])}")
+    groups = {}
+    for unit in units:
+        groups.setdefault(unit.get("group"), []).append(unit)
+    for group, size in GROUP_SIZES.items():
+        mine = groups.get(group, [])
+        if len(mine) != size:
+            errors.append(f"the number of {group}'s units is {len(mine)}, not {size}")
+        elif not close(centroid(mine), centroid(units)):
+            errors.append(f"{group}'s units are off the row's centre")
+
+    # every cascode above a unit of its own group, in the units' order
+    order = [unit.get("group") for unit in units if unit.get("group") != "nbias_source"]
+    if [cascode.get("group") for cascode in pcascodes] != order:
+        errors.append("the PMOS cascodes are not in their units' order")
+    return errors
+
+
+@pytest.fixture(scope="module")
+def drawn_ref(drawn):
+    return drawn.with_name("rolvane_ref.gds")
+
+
+def extract_ref(path):
+    return extract(path, "rolvane_ref", REF_PORTS)
+
+
+def test_drawn_reference_keeps_its_placement(drawn_ref):
+    errors = ref_errors(extract_ref(drawn_ref))
+    assert not errors, "\n".join(errors)
+
+
+def test_every_reference_dummy_is_drawn(drawn_ref):
+    devices = extract_ref(drawn_ref)
+    counts = []
+    for kind, width, length, rail in (("nfet", 20, 15, "VSS"), ("nfet", 20, 4, "VSS"), ("pfet", 16, 20, "VDD"), ("pfet", 16, 4, "VDD")):
+        group = sized(devices, kind, width, length)
+        counts.append((len(group), sum(is_dummy(device, rail) for device in group)))
+    assert counts == [(33, 6), (14, 2), (19, 2), (18, 2)]
+
+
+def test_reference_units_swapped_are_refused(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "layout", copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "layout_ref_units_swapped.patch"
+    run = subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(copy), "-i", str(patch)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    errors = ref_errors(extract_ref(build(tmp_path, copy / "layout").with_name("rolvane_ref.gds")))
+    assert errors == ["mirror1's units are off the row's centre", "mirror2's units are off the row's centre"]
+
+
+# trim

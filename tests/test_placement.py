@@ -1,4 +1,4 @@
-"""Placement of the output array: point symmetry and the shared centroid."""
+"""Placement of the output array and the reference: symmetry and shared centroids."""
 
 import importlib.util
 import sys
@@ -7,7 +7,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
-from placement import CASCODE_SLOTS, COLUMNS, OUTPUTS, PLACEMENT, ROWS  # noqa: E402
+from placement import (  # noqa: E402
+    CASCODE_SLOTS, COLUMNS, OUTPUTS, PLACEMENT, REF_CASCODE_SLOTS, REF_CASCODES, REF_COLUMNS, REF_CORE, REF_PMOS,
+    REF_ROWS, REF_SLOTS, ROWS,
+)
 
 
 def load_case(name):
@@ -81,3 +84,64 @@ def test_short_dummy_strip_is_rejected():
     errors = placement_errors(load_case("placement_garbled").SHORT_STRIP)
     assert errors == ["the field's places are not each taken exactly once", "the dummy strings do not ring the field"]
 
+
+
+def core_errors(table):
+    errors = []
+    centre = ((REF_ROWS - 1) / 2, (REF_COLUMNS - 1) / 2)
+    mn1 = [place for string in table["MN1"] for place in string]
+
+    # MN1's strings: five units side by side in one row, so series neighbours abut
+    for string in table["MN1"]:
+        rows = {row for row, _ in string}
+        steps = {second[1] - first[1] for first, second in zip(string, string[1:])}
+        if len(string) != 5 or len(rows) != 1 or len(steps) != 1 or steps.pop() not in (-1, 1):
+            errors.append(f"MN1's string {string} is not five neighbouring units of one row")
+    if len(mn1) != 15 or len(table["MN2"]) != 12:
+        errors.append("MN1 and MN2 do not have 15 and 12 units")
+    if centroid(mn1) != centre:
+        errors.append("MN1's units are off the field's centre")
+    if centroid(table["MN2"]) != centre:
+        errors.append("MN2's units are off the field's centre")
+
+    # every place taken once, dummy columns at both ends
+    places = mn1 + table["MN2"] + table["dummy"]
+    expected = [(row, column) for row in range(REF_ROWS) for column in range(-1, REF_COLUMNS + 1)]
+    if sorted(places) != expected:
+        errors.append("the core field's places are not each taken exactly once")
+    if sorted(table["dummy"]) != sorted((row, end) for row in range(REF_ROWS) for end in (-1, REF_COLUMNS)):
+        errors.append("the core field's dummies are not its end columns")
+    return errors
+
+
+def row_errors(table, slots, name):
+    errors = []
+    centre = (slots - 1) / 2
+    for group, members in table.items():
+        if group != "dummy" and sum(members) != centre * len(members):
+            errors.append(f"{group}'s {name} are off the row's centre")
+    taken = [slot for members in table.values() for slot in members]
+    if sorted(taken) != list(range(-1, slots + 1)):
+        errors.append(f"the {name} row's slots are not each taken exactly once")
+    if sorted(table["dummy"]) != [-1, slots]:
+        errors.append(f"the {name} row's dummies are not at its ends")
+    return errors
+
+
+def test_reference_core_shares_its_centre():
+    assert core_errors(REF_CORE) == []
+
+
+def test_reference_rows_share_their_centres():
+    assert row_errors(REF_PMOS, REF_SLOTS, "units") == []
+    assert row_errors(REF_CASCODES, REF_CASCODE_SLOTS, "cascodes") == []
+    sizes = {group: len(members) for group, members in REF_PMOS.items()}
+    assert sizes == {"mirror1": 5, "mirror2": 5, "im_source": 4, "ib_source": 2, "nbias_source": 1, "dummy": 2}
+
+
+def test_reference_slip_is_rejected():
+    pmos = dict(REF_PMOS, mirror1=[0, 4, 6, 13, 16], mirror2=[1, 3, 10, 12, 15])
+    assert row_errors(pmos, REF_SLOTS, "units") == ["mirror1's units are off the row's centre",
+                                                   "mirror2's units are off the row's centre"]
+    split = dict(REF_CORE, MN1=[[(0, 0), (0, 1), (0, 2), (0, 3), (1, 4)]] + REF_CORE["MN1"][1:])
+    assert "MN1's string [(0, 0), (0, 1), (0, 2), (0, 3), (1, 4)] is not five neighbouring units of one row" in core_errors(split)
