@@ -77,23 +77,26 @@ def draw_ref(layout):
         y = core.row_y(row)
         for centre, net in zip(core.strips[(row, column)], (left, right)):
             drawing.column(centre, y, y + width, low=y + RAIL[0] if net == "VSS" else None)
+    # A gap either jumps an MN1 series node in metal1 or takes its row's riser.
+    # Where a string's drain meets an MN2 unit, the drain rises in slot 3.
     for row in range(REF_ROWS):
         middle = core.row_y(row) + width / 2
         for column in range(-1, REF_COLUMNS):
             left = sides.get((row, column), (None, None))[1]
             right = sides.get((row, column + 1), (None, None))[0]
+            left_contact = core.strips[(row, column)][-1]
+            right_contact = core.strips[(row, column + 1)][0]
             if left is not None and left == right and left.startswith("core1_") and left != "core1_drain":
-                drawing.box("met1", core.strips[(row, column)][-1], middle - 0.2, core.strips[(row, column + 1)][0], middle + 0.2)
+                drawing.box("met1", left_contact, middle - 0.2, right_contact, middle + 0.2)
                 continue
             risers = []
             if left in track and left == right:
-                risers.append((slot_x(column, row), [core.strips[(row, column)][-1], core.strips[(row, column + 1)][0]], left))
+                risers.append((slot_x(column, row), [left_contact, right_contact], left))
             else:
                 if left in track:
-                    risers.append((slot_x(column, row), [core.strips[(row, column)][-1]], left))
+                    risers.append((slot_x(column, row), [left_contact], left))
                 if right in track:
-                    slot = 3 if left in track else row
-                    risers.append((slot_x(column, slot), [core.strips[(row, column + 1)][0]], right))
+                    risers.append((slot_x(column, 3 if left in track else row), [right_contact], right))
             for x, contacts, net in risers:
                 for contact in contacts:
                     drawing.box("met1", min(contact, x), middle - 0.2, max(contact, x), middle + 0.2)
@@ -271,11 +274,11 @@ def draw_ref(layout):
     drawing.wire2("VBN_REF", pbias_spine, pbias_bar, track["VBN_REF"])
     to_track("VBN_REF", pbias_spine)
 
-    # VSS ring's right side, clear of the well
+    # pbias string's tap strip, out to the VSS ring's right side clear of the well
     outer_right = well[2] + 1.5 + RING
     drawing.tap_strip(pbias_x - 1.0, pbias_y + TAP_BELOW[0], outer_right - RING, pbias_y + TAP_BELOW[1])
 
-    # RB under the nbias diode: four units in series from the diode's source to VSS
+    # nbias diode beside the cascodes, its drain on its own gate bar
     resistor_width, resistor_length = RB
     diode_width, diode_length = NBIAS_DIODE
     nbias_x = cascode_right + 6.0
@@ -291,6 +294,7 @@ def draw_ref(layout):
     drawing.wire2("VBNC", nbias_spine, nbias_bar, track["VBNC"])
     to_track("VBNC", nbias_spine)
 
+    # RB under the diode: four units in series from the diode's source to VSS
     resistor_bottom = core.row_y(0) + 1.5
     pads = []
     for k in range(4):
@@ -298,7 +302,8 @@ def draw_ref(layout):
         pads.append(drawing.resistor(x, resistor_bottom, resistor_width, resistor_length))
     group_left = columns[0] - resistor_width / 2 - 3 * RESISTOR_PITCH
     group_right = columns[0] + resistor_width / 2
-    # the units' own p+ implants sit closer than their spacing rule, so one box covers the group
+    # The units' own p+ implants sit closer than their spacing rule allows, so
+    # one box covers the group.
     drawing.box("psdm", group_left - 0.11, resistor_bottom - 2.19, group_right + 0.11, resistor_bottom + resistor_length + 2.19)
     drawing.box("rpm", group_left - 0.29, resistor_bottom - 2.28, group_right + 0.29, resistor_bottom + resistor_length + 2.28)
     (bottom_a, top_a), (bottom_b, top_b), (bottom_c, top_c), (bottom_d, top_d) = pads
@@ -307,6 +312,8 @@ def draw_ref(layout):
     drawing.via(columns[0], nbias_y + diode_width / 2)
     drawing.via(top_a[0], top_a[1])
     drawing.wire2("nbias_level", columns[0], top_a[1], nbias_y + diode_width / 2)
+
+    # tap strips of the cascode row and the diode; RB's last unit ends on the lower one
     tap_y = cascode_y + TAP_BELOW[0]
     drawing.tap_strip(core_right - 1.0, tap_y, top_d[0] + 0.3, cascode_y + TAP_BELOW[1])
     drawing.box("met1", top_d[0] - 0.3, top_d[1], top_d[0] + 0.3, tap_y + 0.2)

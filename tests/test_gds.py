@@ -20,8 +20,8 @@ LAYERS = {
 }
 LABEL = (68, 5)
 CONTACTS = [
-    ("nsd", "licon"), ("psd", "licon"), ("poly", "licon"), ("ptap", "licon"), ("ntap", "licon"), ("licon", "li"), ("li", "mcon"),
-    ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("ntap", "nwell"),
+    ("nsd", "licon"), ("psd", "licon"), ("poly", "licon"), ("ptap", "licon"), ("ntap", "licon"), ("licon", "li"),
+    ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("ntap", "nwell"),
 ]
 
 # Positions are compared in um, and the script snaps to 5 nm.
@@ -388,7 +388,8 @@ def ref_errors(devices):
         drain = drains.pop() if len(drains) == 1 and unit["gate"] == "VBP" else None
         unit["group"] = "nbias_source" if drain == "VBNC" else group_of_drain.get(drain)
         if unit["group"] is None:
-            errors.append(f"the PMOS unit at ({unit['x']:.3f}, {unit['y']:.3f}) has gate {unit['gate']} and ends {sorted(unit['ends'])}")
+            place = f"({unit['x']:.3f}, {unit['y']:.3f})"
+            errors.append(f"the PMOS unit at {place} has gate {unit['gate']} and ends {sorted(unit['ends'])}")
     groups = {}
     for unit in units:
         groups.setdefault(unit.get("group"), []).append(unit)
@@ -423,7 +424,8 @@ def test_drawn_reference_keeps_its_placement(drawn_ref):
 def test_every_reference_dummy_is_drawn(drawn_ref):
     devices = extract_ref(drawn_ref)
     counts = []
-    for kind, width, length, rail in (("nfet", 20, 15, "VSS"), ("nfet", 20, 4, "VSS"), ("pfet", 16, 20, "VDD"), ("pfet", 16, 4, "VDD")):
+    sizes = [("nfet", 20, 15, "VSS"), ("nfet", 20, 4, "VSS"), ("pfet", 16, 20, "VDD"), ("pfet", 16, 4, "VDD")]
+    for kind, width, length, rail in sizes:
         group = sized(devices, kind, width, length)
         counts.append((len(group), sum(is_dummy(device, rail) for device in group)))
     assert counts == [(33, 6), (14, 2), (19, 2), (18, 2)]
