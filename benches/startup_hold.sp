@@ -37,8 +37,6 @@ Vrunning_vbnc running_vbnc 0 0.96
 
 .save v(vdd) i(vdead_vbn_ref) i(vlifted_vbn_ref) i(vrunning_supply)
 .save v(xdead.hold) v(xlifted.hold) v(xrunning.hold)
-.save @m.xlifted.xsense.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xrunning.xpulldown10.xunit10.msky130_fd_pr__nfet_01v8[id]
 
 .control
 tran 0.5u 200u
@@ -49,8 +47,6 @@ meas tran idle avg i(vrunning_supply) from=100u to=200u
 meas tran dead_hold avg v(xdead.hold) from=100u to=200u
 meas tran lifted_hold avg v(xlifted.hold) from=100u to=200u
 meas tran running_hold avg v(xrunning.hold) from=100u to=200u
-meas tran sense_leak avg @m.xlifted.xsense.msky130_fd_pr__pfet_01v8_lvt[id] from=100u to=200u
-meas tran pulldown avg @m.xrunning.xpulldown10.xunit10.msky130_fd_pr__nfet_01v8[id] from=100u to=200u
 if running_hold < 0.5 * supply
   echo Error: the hold node is low with the reference running
 end
@@ -64,8 +60,6 @@ let idle_na = idle * 1e9
 let dead_hold_v = dead_hold
 let lifted_hold_v = lifted_hold
 let running_hold_v = running_hold
-let sense_leak_na = abs(sense_leak) * 1e9
-let pulldown_na = pulldown * 1e9
-print inject_ua idle_na dead_hold_v lifted_hold_v running_hold_v sense_leak_na pulldown_na
+print inject_ua idle_na dead_hold_v lifted_hold_v running_hold_v
 .endc
 .end
