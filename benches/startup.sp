@@ -13,13 +13,8 @@ Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 .save i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7) i(vsense8)
 
-* The start-up draws from VDD through the four devices whose source is on
-* VDD. The pull-down string's gates are on VDD too, but the kit's models
-* carry no gate current, and its current reaches VDD through the sense.
-.save @m.xdut.xstartup.xsense.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xdut.xstartup.xinject_gate.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xdut.xstartup.xinject_cascode.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xdut.xstartup.xcheck_source_upper.msky130_fd_pr__pfet_01v8_lvt[id]
+* start-up supply, sensed at the top level
+.save i(v.xdut.vstartup_supply)
 
 .control
 set wr_singlescale
@@ -50,7 +45,7 @@ let iout6 = -i(vsense6)
 let iout7 = -i(vsense7)
 let iout8 = -i(vsense8)
 wrdata fast_ramp.txt iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8
-let startup_supply = @m.xdut.xstartup.xsense.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xstartup.xinject_gate.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xstartup.xinject_cascode.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xstartup.xcheck_source_upper.msky130_fd_pr__pfet_01v8_lvt[id]
+let startup_supply = i(v.xdut.vstartup_supply)
 meas tran idle avg startup_supply from=9m to=10m
 let idle_na = idle * 1e9
 print idle_na
