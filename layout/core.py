@@ -8,6 +8,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from placement import CASCODE_SLOTS, COLUMNS, OUTPUTS, PLACEMENT, ROWS  # noqa: E402
 from primitives import BAR, END, MIDDLE, RING, Drawing, string_length  # noqa: E402
+from startup import draw_startup  # noqa: E402
 
 # device sizes
 SINK = (22.5, 15.0)
@@ -229,7 +230,7 @@ def draw_casbias(layout):
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_array, draw_casbias):
+    for draw in (draw_array, draw_casbias, draw_startup):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
