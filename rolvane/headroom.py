@@ -236,10 +236,14 @@ def _measured(text, where):
 
 
 def margins(items, values):
-    """Each item's margin in volts: VDS - VDSAT of its best device."""
+    """Each item's margin in volts: |VDS| - VDSAT of its best device.
+
+    The extraction writes a symmetric device's drain and source either way
+    round, and the simulator then reports its VDS negative.
+    """
     return {
         item.label: max(
-            values[device.probe(item.instance, "vds")] - values[device.probe(item.instance, "vdsat")]
+            abs(values[device.probe(item.instance, "vds")]) - values[device.probe(item.instance, "vdsat")]
             for device in item.devices
         )
         for item in items

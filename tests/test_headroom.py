@@ -95,6 +95,11 @@ def test_margin_is_the_best_device_of_a_string():
     assert margins([string], values) == {"a": pytest.approx(0.12)}
 
 
+def test_margin_of_a_device_written_source_for_drain():
+    string, values = item("a", "core", (-0.30, 0.18))
+    assert margins([string], values) == {"a": pytest.approx(0.12)}
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_take_the_least_in_either_order(order):
     groups = ("core", "mirror", "pbias", "nbias", "master", "output")
