@@ -2,6 +2,7 @@
 
 CONFIG := signoff/rolvane.toml
 CROSSINGS := crossings/rolvane_crossings.toml
+STARTUP_CROSSINGS := crossings/rolvane_startup_crossings.toml
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= 3
@@ -9,7 +10,8 @@ OUT ?= build
 
 # Every bench simulates the drawn cells, and every deck of the configuration
 # loads the compiled model, so the runs need both.
-GDS := build/gds/rolvane_array.gds build/gds/rolvane_casbias.gds
+CELLS := rolvane_ref rolvane_startup rolvane_trim rolvane_casbias rolvane_filter rolvane_array
+GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 OSDI := build/rolvane.osdi
 
 SHELL := /bin/bash
@@ -63,9 +65,10 @@ signoff: $(GDS) $(OSDI)
 crossings: $(CROSSING_RUNS)
 
 # The corner names hold underscores only, so the last dash parts corner from bench.
+# The start-up cell's own bench runs from its own configuration.
 $(CROSSING_RUNS): crossing-%: $(GDS) $(OSDI)
 	mkdir -p $(OUT)/crossings
-	signoff sim $(CROSSINGS) $(lastword $(subst -, ,$*)) --corner $(patsubst %-$(lastword $(subst -, ,$*)),%,$*) \
+	signoff sim $(if $(filter startup_hold,$(lastword $(subst -, ,$*))),$(STARTUP_CROSSINGS),$(CROSSINGS)) $(lastword $(subst -, ,$*)) --corner $(patsubst %-$(lastword $(subst -, ,$*)),%,$*) \
 		-j $(JOBS) --out $(OUT)/crossings/$* | tee $(OUT)/crossings/$*.log
 
 mismatch: $(MISMATCH_RUNS)
