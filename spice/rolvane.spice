@@ -21,15 +21,18 @@ Xarray VBN_MASTER VBN_MASTER VBN VCASC OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 V
 * no schematic names, so the startup bench reads its supply current here.
 Vstartup_supply VDD startup_vdd 0
 
-* estimated wire loads
-* IM and VBN_MASTER, and IB and VCASC, are each one net joined here. Only
-* nets between undrawn blocks keep an estimate. VBN and VCASC run inside the
-* drawn array and cascode bias, whose extracted netlists carry them, and
-* VBN_MASTER keeps only its route from the reference to the filter.
-Cwire_rs RS VSS 30f
-Cwire_vbn_ref VBN_REF VSS 20f
-Cwire_vbnc VBNC VSS 20f
-Cwire_vbp VBP VSS 20f
+* wire loads between cells
+* Every cell is extracted with its own wiring, so only the routes between
+* cells, which no extraction carries, keep an estimate: 0.1 fF per um of
+* metal2 on a floorplan with the start-up over the reference, the trim at
+* its side, and the filter and cascode bias between the reference and the
+* array. IM and VBN_MASTER, and IB and VCASC, are each one net joined here.
+Cwire_rs RS VSS 5f
+Cwire_vbn_ref VBN_REF VSS 10f
+Cwire_vbnc VBNC VSS 10f
+Cwire_vbp VBP VSS 10f
 Cwire_vbn_master VBN_MASTER VSS 30f
+Cwire_vcasc VCASC VSS 30f
+Cwire_vbn VBN VSS 10f
 
 .ends rolvane
