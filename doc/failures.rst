@@ -256,3 +256,24 @@ pull-down cut, startup_inject then fails at ff_hot and fs_hot at 85 C
 (2.4 and 4.2 nA). At tt and ss_cold the off-leakage of hold_clear still holds
 the node low, as it did in the old design.
 
+
+Junction check that LVS never made
+----------------------------------
+
+The design review's row on junction areas named LVS's property check of each
+drawn cell as its cover. The kit's netgen set-up deletes ad, as, pd and ps of
+every MOS before it compares, so LVS passes any junctions at all. A test of
+our own now extracts every drawn cell and compares each MOS size's drain and
+source junctions with the schematic's (``tests/test_junctions.py``). It
+passes on all six cells.
+
+Headroom read swapped devices as out of saturation
+--------------------------------------------------
+
+With the reference extracted, the headroom bench reported the core at
+-275 mV at tt. Magic writes a symmetric device's drain and source either way
+round, and the simulator then gives such a device a negative VDS, so six of
+MN2's units read as deep in triode. The bench now takes the magnitude of VDS
+and gives 72.5 mV at tt, as on the schematic. It also finds the reference's
+groups by the nets their channels reach instead of by device names, which
+the extraction drops.
