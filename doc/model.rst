@@ -40,7 +40,7 @@ parallel with its switch:
      - units of r_unit
      - shorted by
    * - fixed part
-     - four segments of r_fixed in series
+     - 4 r_fixed, twelve units in series with a parallel pair
      - never
    * - bit 4
      - four in series
@@ -89,9 +89,8 @@ Parameters
 ----------
 
 The defaults are the fit at tt. They were written into the source by ``make
-model-defaults`` on commit 1aa2268, which ran ``signoff sim
-signoff/rolvane.toml model noise --corner tt`` with the array and cascode
-bias extracted and the other blocks from their schematics. The comment above
+model-defaults`` on commit f17a36f, which ran ``signoff sim
+signoff/rolvane.toml model noise --corner tt`` with every cell extracted. The comment above
 the parameters in ``model/rolvane.va`` names that run.
 
 .. list-table::
@@ -106,75 +105,75 @@ the parameters in ``model/rolvane.va`` names that run.
      - Ohm
      - one trim unit (Xbit* of ``spice/rolvane_trim.spice``)
    * - r_fixed
-     - 3939.77
+     - 3905.59
      - Ohm
-     - one of the four fixed segments (Xfixed*)
+     - a quarter of the fixed part, which is 12.5 trim units (Xfixed*)
    * - r_on
-     - 5.440
+     - 5.47499
      - Ohm
      - one closed switch (Xswitch*)
    * - i16
-     - 5.0282e-6
+     - 5.07499e-06
      - A
      - output current at code 16, 27 C, 1.8 V and 0.6 V out
    * - alpha
-     - 1.7899
+     - 1.73893
      -
      - slope of ln I against x
    * - beta
-     - 0.013937
+     - -0.183441
      -
      - curvature of ln I against x
    * - a1
-     - 3.6257e-3
+     - 0.0036962
      - 1/C
      - temperature coefficient at code 16
    * - g
-     - -1.2159e-3
+     - -0.00152785
      - 1/C
      - change of the temperature coefficient with x
    * - a2
-     - -7.8724e-6
+     - -7.45011e-06
      - 1/C^2
      - temperature curvature
    * - s
-     - 1.1845e-3
+     - 0.00175812
      - 1/V
      - supply coefficient
    * - lambda
-     - 7.900e-4
+     - 0.000257531
      - 1/V
      - output conductance above the knee, relative
    * - v_knee
-     - 0.10940
+     - 0.109201
      - V
      - knee voltage
    * - knee_order
-     - 1.0958
+     - 1.1036
      -
      - sharpness of the knee
    * - idd
-     - 43.914e-6
+     - 4.44155e-05
      - A
      - supply current less the outputs, at code 16
    * - shared_white
-     - 1.74919e-24
+     - 1.67421e-24
      - A^2/Hz
      - shared white noise at each output, at i_noise
    * - shared_flicker
-     - 1.02181e-21
+     - 1.00057e-21
      - A^2
      - shared flicker noise at each output, PSD times frequency, at i_noise
    * - own_white
-     - 2.12737e-25
+     - 2.32398e-25
      - A^2/Hz
      - own white noise of each output, at i_noise
    * - own_flicker
-     - 8.35675e-22
+     - 8.15563e-22
      - A^2
      - own flicker noise of each output, PSD times frequency, at i_noise
    * - i_noise
-     - 5.02818e-6
+     - 4.93553e-06
      - A
      - core current at which the noise densities hold
 
@@ -184,8 +183,8 @@ for both figures. The shared group adds the reference, mirror, master, filter
 and cascode bias shares in power, and the own group is the output's share.
 The start-up and the rest (other outputs, dummies, load pairs) are left out,
 at most 0.002 pA/rtHz. i_noise is the fitted core current at the noise run's
-trimmed code (16 at tt), temperature and supply, so it equals i16 as long as
-tt trims to code 16.
+trimmed code, temperature and supply. tt now trims to code 15, so i_noise is
+one step under i16.
 
 Fitting
 -------
@@ -209,8 +208,8 @@ the model in the same testbench. The fitting code is ``rolvane/model.py``.
      -
      - corner
      - corner
-     - r_unit, r_fixed and r_on from one unit, one fixed segment and one
-       switch at 12.5 uA, the current through RS
+     - r_unit, r_fixed and r_on from one unit, one fixed unit and one
+       switch of sixteen fingers at 12.5 uA, the current through RS
    * - output sweep
      - 16
      - corner

@@ -13,38 +13,38 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
 
     // Defaults written by python3 -m rolvane.model defaults from the fit and
     // the noise bench of make model-defaults (signoff sim
-    // signoff/rolvane.toml model noise --corner tt) on commit 1aa2268.
+    // signoff/rolvane.toml model noise --corner tt) on commit f17a36f.
 
     // trim resistor units
     parameter real r_unit = 1249.79 from (0:inf);
-    parameter real r_fixed = 3939.77 from (0:inf);
-    parameter real r_on = 5.43964 from (0:inf);
+    parameter real r_fixed = 3905.59 from (0:inf);
+    parameter real r_on = 5.47499 from (0:inf);
 
     // current against trim, temperature and supply
-    parameter real i16 = 5.01622e-06 from (0:inf);
-    parameter real alpha = 1.73601;
-    parameter real beta = -0.182802;
-    parameter real a1 = 0.00360182;
-    parameter real g = -0.00141748;
-    parameter real a2 = -7.67954e-06;
-    parameter real s = 0.0017642;
+    parameter real i16 = 5.07499e-06 from (0:inf);
+    parameter real alpha = 1.73893;
+    parameter real beta = -0.183441;
+    parameter real a1 = 0.0036962;
+    parameter real g = -0.00152785;
+    parameter real a2 = -7.45011e-06;
+    parameter real s = 0.00175812;
 
     // output voltage
-    parameter real lambda = 0.000265328;
-    parameter real v_knee = 0.108649 from (0:inf);
-    parameter real knee_order = 1.10251 from [1:inf);
+    parameter real lambda = 0.000257531;
+    parameter real v_knee = 0.109201 from (0:inf);
+    parameter real knee_order = 1.1036 from [1:inf);
 
     // supply current of the internal branches
-    parameter real idd = 4.39032e-05 from [0:inf);
+    parameter real idd = 4.44155e-05 from [0:inf);
 
     // noise at each output, at a core current of i_noise
     // Every density scales with (i_core / i_noise)^2, so the relative noise
     // holds over code, temperature, supply and a refitted corner.
-    parameter real shared_white = 1.68651e-24 from [0:inf);
-    parameter real shared_flicker = 1.03453e-21 from [0:inf);
-    parameter real own_white = 2.23491e-25 from [0:inf);
-    parameter real own_flicker = 8.42545e-22 from [0:inf);
-    parameter real i_noise = 5.01622e-06 from (0:inf);
+    parameter real shared_white = 1.67421e-24 from [0:inf);
+    parameter real shared_flicker = 1.00057e-21 from [0:inf);
+    parameter real own_white = 2.32398e-25 from [0:inf);
+    parameter real own_flicker = 8.15563e-22 from [0:inf);
+    parameter real i_noise = 4.93553e-06 from (0:inf);
 
     // The pins are read with a 20 mV wide tanh, steep enough for a static
     // pin and smooth for the solver.
