@@ -32,7 +32,7 @@ SEED := 1
 SAMPLES := 200
 MISMATCH_RUNS := mismatch-trim mismatch-supply mismatch-startup mismatch-compliance
 
-.PHONY: typical test layout model model-defaults model-noise signoff crossings mismatch datasheet trim-temperature clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
+.PHONY: typical test layout pictures model model-defaults model-noise signoff crossings mismatch datasheet trim-temperature clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
 
 # the generator at tt: eight currents, supply current and noise
 typical: $(GDS) $(OSDI)
@@ -51,6 +51,10 @@ layout:
 # the benches simulate the extracted cells, so the runs below need the GDS
 $(GDS) &: $(wildcard layout/*.py)
 	$(PYTHON_EXE) layout/core.py build/gds
+
+# a picture of every drawn cell in doc/layout/
+pictures: $(GDS)
+	$(PYTHON_EXE) doc/render_layout.py
 
 # Verilog-A model, compiled by OpenVAF
 model: $(OSDI)
