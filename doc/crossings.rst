@@ -30,7 +30,11 @@ configuration there. ``make crossings`` runs each bench that judges a row
 (dc, trim, supply, compliance, startup, noise, match, headroom and
 startup_hold) once at each of the first four crossings, and the two start-up
 benches (startup and startup_hold) at sf_hot and fs_hot, one ``signoff sim
-crossings/rolvane_crossings.toml BENCH --corner CORNER`` a run. The rows keep
+crossings/rolvane_crossings.toml BENCH --corner CORNER`` a run. The start-up
+cell's own bench, startup_hold, now belongs to
+``signoff/rolvane_startup.toml``, so it runs from
+``crossings/rolvane_startup_crossings.toml``, which adds the same corners to
+that configuration. The rows keep
 their own ``at`` settings, so trim_mean is taken at 27 C, compliance at
 1.62 V, headroom_ss_hot and supply_ss_hot at 85 C, and settle, startup_slow,
 startup_inject and startup_hold_idle at -20, 27 and 85 C. Note that the
@@ -44,7 +48,8 @@ The figures below come from ``make -k -j2 crossings JOBS=2`` on commit
 6a365ae (signoff 1.6c, ngspice 45). The array and the cascode bias are drawn
 by ``make layout`` and simulated from their extracted netlists, and the
 reference, start-up, trim and filter from their schematics, which is why
-signoff calls each row "met on the schematic". Every row is met at every
+signoff calls each row "met on the schematic". The crossings have not been
+run again since those four cells were drawn. Every row is met at every
 crossing. Trimmed benches use the code that their own search finds at 27 C
 and 1.8 V, given in the trim code line. The rows with samples run their
 mismatch samples at the crossings too.

@@ -38,65 +38,82 @@ band, which device area sets.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit ffe1ed9
+The figures below come from `.ci/run` on a fresh clone of commit 3615bf1
 (signoff 1.6c, ngspice 45), which ran `signoff run` on every configuration
-in `signoff/` in 10 minutes. Every bench of `signoff/rolvane.toml` simulates
-the output array and the cascode bias from their extracted netlists (Magic,
-capacitance only) and the reference, start-up, trim and filter from their
-schematics, with estimated loads on the wires between those four. Because
-four blocks have no layout, signoff marks each of these rows "met on the
-schematic". Rows 1, 2 and 5 are set by the drawn array and cascode bias,
-whose extracted netlists they simulate. Rows marked trimmed use the code that
-the bench's own search finds at 27 C and 1.8 V (16 at tt, 23 at ss_cold and
-6 at ff_hot).
+in `signoff/` in 16 minutes, side by side with a second clone run without
+`../shared`, which was green too. Every bench of `signoff/rolvane.toml`
+simulates the six cells from their extracted netlists (Magic, capacitance
+only), so signoff marks every row "met" and names no cell as simulated from
+its schematic. What stays estimated is the wiring between the cells: the
+seven routes of `spice/rolvane.spice` carry 5 to 30 fF each, at 0.1 fF per
+um of metal2 on a floorplan that is not drawn yet. Rows marked trimmed use
+the code that the bench's own search finds at 27 C and 1.8 V (15 at tt, 23
+at ss_cold and 5 at ff_hot).
 
 | row | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|
-| 1. noise_1k, output current noise at 1 kHz, worst output (trimmed) | at most 3.0 | 1.946 | 1.726 | 2.202 | pA/rtHz |
-| 2. compliance, current change for 0.4 to 1.3 V out at 1.62 V (trimmed) | at most 1.0 | 0.037 | 0.051 | 0.069 | % |
-| 3. supply, current change for 1.62 to 1.98 V (trimmed) | at most 0.5 | 0.064 | 0.090 | 0.092 | % |
-| 4. trim_mean, mean error after trim at 27 C | at most 3.0 | 0.33 | 0.74 | 1.07 | % |
-| 5. match_1 to match_8, deviation from the mean, sigma of 50 samples | at most 0.5 | 0.095 to 0.111 | | | % |
+| 1. noise_1k, output current noise at 1 kHz, worst output (trimmed) | at most 3.0 | 1.929 | 1.736 | 2.188 | pA/rtHz |
+| 2. compliance, current change for 0.4 to 1.3 V out at 1.62 V (trimmed) | at most 1.0 | 0.037 | 0.050 | 0.067 | % |
+| 3. supply, current change for 1.62 to 1.98 V (trimmed) | at most 0.5 | 0.089 | 0.091 | 0.091 | % |
+| 4. trim_mean, mean error after trim at 27 C | at most 3.0 | 1.28 | 0.76 | 0.59 | % |
+| 5. match_1 to match_8, deviation from the mean, sigma of 50 samples | at most 0.5 | 0.093 to 0.118 | | | % |
 | 6. settle, 10 us ramp, worst of -20, 27 and 85 C (trimmed) | at most 5 | 0.035 | 0.034 | 0.037 | ms |
-| 7. idd, supply current less the outputs | at most 50 | 43.9 | | | uA |
-| function_tt_low and function_tt_high, outputs at code 16 | 4.75 to 5.25 | 5.016 | | | uA |
-| function_low and function_high, outputs at code 16 | 2.5 to 10 | 5.016 | 3.425 | 7.894 | uA |
-| startup_slow, least output 5 ms after a 10 ms ramp, worst of three temperatures | at least 2.5 | 4.17 | 4.12 | 4.20 | uA |
-| startup_idle, start-up supply current once running | at most 100 | 53.0 | 39.2 | 68.7 | nA |
-| supply_ss_hot, row 3 at ss and 85 C (own row) | at most 0.5 | | 0.100 | | % |
-| headroom, least VDS - VDSAT of the saturated devices (trimmed, own row) | at least 50 | 72.5 | 63.6 | 66.7 | mV |
-| headroom_ss_hot, headroom at ss and 85 C (own row) | at least 50 | | 63.3 | | mV |
-| startup_inject, start-up cell's injection with VBP at VDD, least of -20, 27 and 85 C (own row) | at least 1.0 | 26.9 | 16.9 | 39.3 | uA |
-| startup_hold_idle, start-up cell's supply current with VBP running, most of -20, 27 and 85 C (own row) | at most 100 | 59.2 | 41.9 | 80.5 | nA |
-| trim_mean_samples, row 4 in each of 30 mismatch samples (own row) | at most 3.0 | 1.22 | | | % |
-| startup_slow_samples, startup_slow at -20 C in each of 30 mismatch samples (own row) | at least 2.5 | 4.12 | | | uA |
-| model_agreement, Verilog-A model fitted at the corner against the transistors over all 32 codes at 27 C and 1.8 V (worst at code 0) | at most 1.0 | 0.051 | | | % |
-| model_defaults, the model's shipped defaults against the transistors, the same 32 codes (own row) | at most 1.0 | 0.051 | | | % |
-| noise_integrated, 0.5 to 500 Hz, worst output (stretch) | at most 0.15 | 0.118 | 0.100 | 0.138 | nA rms |
+| 7. idd, supply current less the outputs | at most 50 | 44.4 | | | uA |
+| function_tt_low and function_tt_high, outputs at code 16 | 4.75 to 5.25 | 5.075 | | | uA |
+| function_low and function_high, outputs at code 16 | 2.5 to 10 | 5.075 | 3.457 | 8.005 | uA |
+| startup_slow, least output 5 ms after a 10 ms ramp, worst of three temperatures | at least 2.5 | 4.09 | 4.16 | 4.12 | uA |
+| startup_idle, start-up supply current once running | at most 100 | 52.7 | 39.3 | 68.4 | nA |
+| supply_ss_hot, row 3 at ss and 85 C (own row) | at most 0.5 | | 0.103 | | % |
+| headroom, least VDS - VDSAT of the saturated devices (trimmed, own row) | at least 50 | 72.0 | 63.9 | 66.4 | mV |
+| headroom_ss_hot, headroom at ss and 85 C (own row) | at least 50 | | 52.1 | | mV |
+| trim_mean_samples, row 4 in each of 30 mismatch samples (own row) | at most 3.0 | 1.55 | | | % |
+| startup_slow_samples, startup_slow at -20 C in each of 30 mismatch samples (own row) | at least 2.5 | 4.07 | | | uA |
+| model_agreement, Verilog-A model fitted at the corner against the transistors over all 32 codes at 27 C and 1.8 V (worst at code 0) | at most 1.0 | 0.040 | | | % |
+| model_defaults, the model's shipped defaults against the transistors, the same 32 codes (own row) | at most 1.0 | 0.040 | | | % |
+| noise_integrated, 0.5 to 500 Hz, worst output (stretch) | at most 0.15 | 0.116 | 0.101 | 0.137 | nA rms |
 
-The headroom bench prints the least margin of each group too. At ss and 85 C
-the least is the PMOS cascode bias's NMOS string (63.3 mV), at ss_cold the
-sink strings of output 1 (63.6 mV), and at tt and ff_hot the PMOS mirror
-devices (72.5 and 66.7 mV).
+Every cell is now made of whole units, the trim of 1.41/4.22 res_high_po
+units throughout, and its fixed part of 12.5 units lies between the designed
+12.43 and the next whole count. Code 16 now gives 5.075 uA at tt, 1.5% over
+the design centre, so tt trims to code 15, whose 1.28% error is under half a
+step. The least headroom is now the PMOS cascode bias's NMOS string at ss and
+85 C, 52.1 mV, against 63.3 mV in the previous CI run (commit ffe1ed9).
+Headroom runs at ss_cold with the reference, or the trim, simulated from its
+schematic give the same 52.05 mV, so the drop came with the trim's new
+units and not with the drawing. The same run at the two slow crossings of
+[doc/crossings.rst](doc/crossings.rst) at 85 C gave 52.1 mV (ss_hot) and
+51.7 mV (ss_cold_res_low), on commit 3615bf1. At ss_cold (-20 C) the least
+is output 1's sink string (63.9 mV), and at tt and ff_hot the PMOS mirror
+devices (72.0 and 66.4 mV).
 
 The verdict of that run for `signoff/rolvane.toml` is SIGNOFF PASS, with both
-of its planted faults caught: the start-up injector with its gate on VSS
-draws 15.8 to 27.8 uA against startup_idle's 100 nA, and the slip in a trim
-segment moves model_agreement to 10.2%. The same run signed off each drawn
-cell alone from its extracted netlist, with SIGNOFF PASS for both. In the
-array's configuration LVS caught the string wired to its neighbour's drain
-track, and the GDS test caught the swapped rows.
+of its planted faults caught, each on the drawn cell: the start-up injector
+with its gate on VSS draws 15.8 to 27.8 uA against startup_idle's 100 nA, and
+the slip in a trim segment moves model_agreement to 10.26%. The same run
+signed off each drawn cell alone, with SIGNOFF PASS for all six and every
+layout slip caught: LVS caught the sink string wired to its neighbour's drain
+track, and the GDS test caught the swapped sink rows, the swapped PMOS units
+of the reference and the exchanged trim segments.
 
 | configuration | row | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
+| signoff/rolvane_ref.toml | ref_ratio, IM against twice IB, RS a kit res_high_po of the trim's code-16 resistance | at most 0.1 | 0.009 | 0.014 | 0.007 | % |
+| signoff/rolvane_ref.toml | ref_im, IM into 0.63 V with that RS | 6.5 to 16.5 | 10.03 | 6.86 | 15.77 | uA |
+| signoff/rolvane_trim.toml | trim_table, R(code) / R(0) against the designed ratio, all 32 codes | at most 0.5 | 0.174 | 0.157 | 0.211 | % |
+| signoff/rolvane_filter.toml | filter_corner, corner with 50 pF of sink gates against kit devices in the same run | at most 1.0 | 0.754 | 0.739 | 0.769 | % |
+| signoff/rolvane_filter.toml | filter_drop, DC drop with 10 nA drawn from VBN | at most 100 | 39.6 | 43.8 | 35.2 | uV |
+| signoff/rolvane_startup.toml | startup_inject, injection with VBP at VDD, least of -20, 27 and 85 C | at least 1.0 | 26.9 | 16.9 | 39.3 | uA |
+| signoff/rolvane_startup.toml | startup_hold_idle, supply current with VBP running, most of -20, 27 and 85 C | at most 100 | 59.2 | 41.9 | 80.5 | nA |
 | signoff/rolvane_array.toml | array_ratio, each output against half the master's current, 0.4 to 1.3 V out | at most 1.0 | 0.055 | 0.077 | 0.041 | % |
 | signoff/rolvane_casbias.toml | sink_margin, sink drain voltage over its saturation edge, least over 4 to 6.5 uA | 50 to 100 | 69.6 | 62.9 | 76.1 | mV |
 
-The rows and their reasons at the corner crossings are in
-[doc/crossings.rst](doc/crossings.rst). The trimmed figures over 200
-mismatch samples in [doc/mismatch.rst](doc/mismatch.rst) were run on the
-circuit before the repairs of the reference and start-up and have not been
-run again.
+Magic counts the filter's metal4 top plates over the metal3 bottom plate as
+0.46 pF of wiring besides the MIM devices, which is why the drawn filter's
+corner sits 0.75% under the kit devices'. The rows at the corner crossings
+in [doc/crossings.rst](doc/crossings.rst) and the trimmed figures over 200
+mismatch samples in [doc/mismatch.rst](doc/mismatch.rst) were run before
+the reference, start-up, trim and filter were drawn, and have not been run
+again.
 
 ### Noise by block
 
@@ -112,17 +129,17 @@ matter of rounding.
 
 | block | 1 kHz, tt | ss_cold | ff_hot | band, tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| reference core and trim resistor | 1.349 | 1.181 | 1.554 | 0.0683 | 0.0570 | 0.0827 |
-| PMOS mirror output to IM | 0.481 | 0.445 | 0.523 | 0.0170 | 0.0161 | 0.0180 |
-| master | 0.730 | 0.646 | 0.820 | 0.0545 | 0.0464 | 0.0630 |
-| output sink and cascode | 1.032 | 0.914 | 1.160 | 0.0770 | 0.0656 | 0.0891 |
-| filter | 0.371 | 0.361 | 0.376 | 0.0083 | 0.0081 | 0.0084 |
+| reference core and trim resistor | 1.337 | 1.188 | 1.544 | 0.0673 | 0.0576 | 0.0817 |
+| PMOS mirror output to IM | 0.478 | 0.447 | 0.521 | 0.0168 | 0.0162 | 0.0179 |
+| master | 0.724 | 0.650 | 0.815 | 0.0536 | 0.0468 | 0.0622 |
+| output sink and cascode | 1.024 | 0.920 | 1.152 | 0.0758 | 0.0662 | 0.0880 |
+| filter | 0.368 | 0.363 | 0.373 | 0.0082 | 0.0081 | 0.0083 |
 | cascode bias | 0.001 | 0.001 | 0.001 | below 0.0001 | below 0.0001 | below 0.0001 |
 | start-up | below 0.001 | below 0.001 | 0.007 | below 0.0001 | below 0.0001 | 0.0002 |
 | rest (other outputs, dummies, load pairs) | 0.001 | 0.001 | 0.001 | below 0.0001 | below 0.0001 | below 0.0001 |
-| total | 1.946 | 1.726 | 2.202 | 0.1180 | 0.1001 | 0.1383 |
-| shared by every output (all but the output and the rest) | 1.650 | 1.464 | 1.872 | 0.0894 | 0.0757 | 0.1058 |
-| the output's own | 1.032 | 0.914 | 1.160 | 0.0770 | 0.0656 | 0.0891 |
+| total | 1.929 | 1.736 | 2.188 | 0.1162 | 0.1011 | 0.1367 |
+| shared by every output (all but the output and the rest) | 1.635 | 1.472 | 1.860 | 0.0880 | 0.0764 | 0.1046 |
+| the output's own | 1.024 | 0.920 | 1.152 | 0.0758 | 0.0662 | 0.0880 |
 
 The 1 kHz columns are in pA/rtHz and the band columns in nA rms. The
 reference core leads at 1 kHz, and over the band the output's own sinks lead
@@ -135,44 +152,65 @@ current's noise as common mode, because the tail splits equally between the
 two sides, so only the pair's mismatch turns a tail's noise into input noise.
 Where two outputs bias the two sides of a differential stage, the shared
 part moves both sides together and cancels, and only the two own parts add,
-1.46 pA/rtHz at 1 kHz at tt (1.032 times the square root of two). The split,
+1.45 pA/rtHz at 1 kHz at tt (1.024 times the square root of two). The split,
 not the total, is the figure to budget.
 
-## Drawn core
+## Drawn generator
 
-The output array and the cascode bias are drawn by `layout/core.py` with
-the klayout module, from one placement table in `layout/placement.py`. The
-array is a 4 x 5 field of sink strings with a column of dummies at each end
-and a strip of dummies under and over it, so every output string has a
-neighbour on each side. The master's four strings take the centre column, and
-each output's two strings sit point-symmetrically about the field's centre,
-so every output shares the master's centroid. The cascode row above holds
-twenty halves in the same order, with a dummy at each end. One p+ guard ring
-surrounds the field, and tap strips under every row join it. The cascode bias
-is a separate cell with its own p+ tap, and its level device is one string of
-three 15/15 devices drawn under the diode's gate bar. The master's diode and
-the cascode bias's diode are joined at the top level, so each cell extracts
-on its own.
+Every cell is drawn by a short klayout.db script in `layout/`: shared
+primitives in `layout/primitives.py`, one function a cell, and one field
+function (`layout/field.py`) that draws a table of matched units with their
+dummies, gate bars and tap rails. The sink field, the reference's core pair
+and its PMOS row are all drawn by it from the tables in `layout/placement.py`.
+`make layout` writes the six GDS files under `build/gds/`, and
+`make pictures` renders them into `doc/layout/`.
 
+| cell | drawn as | size | area |
+|---|---|---|---|
+| rolvane_ref | MN1 and MN2 in a 3 x 9 field of 20/15 units in common centroid, dummy columns at the ends; the core cascodes beside; the seventeen 16/20 PMOS units in one row in one n-well, each group centred on the row, with their cascodes above in the same order | 453.1 x 139.8 um | 63,322 um2 |
+| rolvane_trim | one row of 27 equal res_high_po units and two end dummies over the five switches, each sixteen 10/0.18 fingers | 69.5 x 31.1 um | 2,158 um2 |
+| rolvane_filter | six 29 x 29 um MIM pieces in a 2 x 3 block on one bottom plate, the series resistor beside | 98.9 x 63.7 um | 6,303 um2 |
+| rolvane_startup | the ten pull-down strings of ten gates in pairs under shared gate bars, the PMOS devices in one n-well, the hold capacitor beside | 209.1 x 34.4 um | 7,181 um2 |
+| rolvane_casbias | the level string under the diode's gate bar | 76.0 x 27.6 um | 2,095 um2 |
+| rolvane_array | a 4 x 5 field of sink strings with dummies all round, the cascode row above | 368.4 x 207.5 um | 76,418 um2 |
+| total | | | 157,477 um2 |
+
+The reference is larger than the plan's 40,000 um2 because the PMOS row of
+nineteen units sets its width and three core rows, the fewest that give MN1
+and MN2 one centroid, set its height. The start-up's hundred 0.45/20
+pull-down devices make it nine times the plan's figure, which predates them.
+
+In the array, the master's four strings take the centre column and each
+output's two strings sit point-symmetrically about the field's centre, so
+every output shares the master's centroid. In the reference, MN1's three
+strings are five neighbouring units in a row, the outer two mirrored through
+the field's centre and the third on the centre row, and MN2's twelve units
+fill the rest. The PMOS row puts nbias_source in the centre, mirror2 as the
+mirror image of mirror1, and IM's and IB's units symmetric about the centre.
+The trim's units run in the order of its table, fixed part first, and every
+piece of it is the same 1.41/4.22 unit, the fixed part twelve in series with
+a parallel pair. The master's diode and the cascode bias's diode are joined
+at the top level, so each cell extracts on its own.
+
+![drawn reference](doc/layout/rolvane_ref.png)
 ![drawn array](doc/layout/rolvane_array.png)
 
-| cell | size | area |
-|---|---|---|
-| rolvane_array | 368.4 x 207.5 um | 76,418 um2 |
-| rolvane_casbias | 76.0 x 27.6 um | 2,095 um2 |
+The pictures of the other cells are in `doc/layout/`.
 
-`signoff/rolvane_array.toml` and `signoff/rolvane_casbias.toml` sign off each
-cell alone: DRC in KLayout and Magic, LVS, extraction with capacitance, and
-one row on the cell's own bench (each output against half the master's
-current, and the sink drain's margin over its saturation voltage from 4 to
-6.5 uA). Every bench of `signoff/rolvane.toml` simulates the two extracted
-cells, with the reference, start-up, trim and filter from their schematics.
-No sign-off check sees placement, so `tests/test_gds.py` builds the array,
-extracts its devices and nets from the GDS with the klayout module, and
-checks each output's centroid against the master's, the master's column and
-every dummy's place and terminals. A planted patch that swaps two drawn rows
-passes DRC and LVS and must fail that test. The picture is generated by
-`$PYTHON_EXE doc/render_layout.py`.
+Each cell has its own configuration of kind analog in `signoff/` (tt,
+ss_cold and ff_hot): DRC in KLayout and Magic, LVS, extraction with
+capacitance, and rows on the cell alone. No sign-off check sees placement or
+junctions, so two tests of our own read the drawing. `tests/test_gds.py`
+extracts devices and nets from the GDS with the klayout module, and checks
+every output's centroid against the master's, MN1's against MN2's, each PMOS
+group's against its row's centre, the trim row's order and every dummy.
+`tests/test_junctions.py` extracts every cell with `signoff extract` and
+compares each MOS size's drain and source junctions with the schematic's,
+which netgen drops before it compares. Two planted layout slips that keep
+every net (two sink rows swapped, two PMOS units of the reference swapped)
+pass DRC and LVS and must fail the GDS test. Two trim segments exchanged in
+the row must fail it too (LVS also sees that one), and a sink string wired to
+its neighbour's drain track must fail LVS.
 
 ## Ports
 
@@ -190,7 +228,7 @@ One LSB is 1.55% of the nominal resistor, about 2.8% of the current.
 
 The circuit is hand-written SPICE in `spice/`, one subcircuit a file, with
 `spice/rolvane.spice` holding the top level and the estimated loads of the
-wires between undrawn blocks. The
+routes between the cells. The
 benches are plain ngspice decks in `benches/`, each loading every output with
 the amplifier input pair of `benches/amp_pair.spice`. The measurement code
 that reads the files the benches write is the Python package `rolvane/`.
@@ -200,16 +238,18 @@ and noise:
 
     make typical
 
-Draw the output array and the cascode bias into `build/gds/` (the GDS is
-built, never committed):
+Draw the six cells into `build/gds/` (the GDS is built, never committed),
+and render their pictures into `doc/layout/`:
 
     make layout
+    make pictures
 
 Compile the Verilog-A model into `build/rolvane.osdi` with OpenVAF:
 
     make model
 
-Run the tests:
+Run the tests (the junction test extracts every drawn cell, so it needs the
+GDS and `signoff`):
 
     make test
 
