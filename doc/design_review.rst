@@ -107,22 +107,30 @@ First and second review
      - medium
      - Every dummy has all of its terminals on VSS, a drawn string's middle
        contacted too.
-     - LVS of rolvane_array in signoff/rolvane_array.toml (kind analog).
+     - LVS of every drawn cell in its configuration of kind analog, and
+       tests/test_gds.py, which checks every dummy's place and terminals in
+       the array, the reference's dummy columns and PMOS end units, and the
+       trim's end units. CI run on commit 3615bf1.
    * - 10
      - Every bench, once extracted: a diode (IM to VBN_MASTER, IB to VCASC)
        drawn inside its cell shorts two ports, and the cell cannot be
        extracted alone.
      - medium
      - Both joins stay at the top level, in spice/rolvane.spice.
-     - LVS and extraction of both drawn cells in their configurations of
-       kind analog, and every bench of signoff/rolvane.toml, which simulates
-       the extracted cells joined at the top level.
+     - LVS and extraction of rolvane_ref, rolvane_array and
+       rolvane_casbias in their configurations of kind analog, and every
+       bench of signoff/rolvane.toml, which simulates the six extracted
+       cells joined at the top level. CI run on commit 3615bf1.
    * - 11
      - LVS of rolvane_casbias: with the array's guard ring as the only
        substrate tie, the cell's bodies extract onto an untied node.
      - medium
-     - rolvane_casbias has its own p+ tap on VSS.
-     - LVS of rolvane_casbias in signoff/rolvane_casbias.toml (kind analog).
+     - rolvane_casbias has its own p+ tap on VSS, as has every other drawn
+       cell, and the PMOS devices sit in n-wells with their own n+ ring on
+       VDD.
+     - LVS of each of the six cells in its configuration of kind analog,
+       whose port VSS (and VDD) must hold every body. CI run on commit
+       3615bf1.
    * - 12
      - A layout fault of size or placement alone moves no figure, because
        extraction is capacitance only and the mismatch model has no
@@ -130,9 +138,12 @@ First and second review
      - low
      - The layout fault is a wiring slip caught by LVS, and a test of the
        project checks the placement table.
-     - The [[fault]] of signoff/rolvane_array.toml, which LVS must catch,
-       and tests/test_placement.py, which also holds a garbled table that
-       must fail.
+     - The [[fault]] string_on_neighbour_track of
+       signoff/rolvane_array.toml, which LVS must catch, the placement slips
+       rows_swapped (array), units_swapped (reference) and bits_exchanged
+       (trim), which the GDS test must catch, and tests/test_placement.py,
+       which also holds a garbled table that must fail. All four were caught
+       in the CI run on commit 3615bf1.
 
 Earlier cases of this project
 -----------------------------
@@ -230,9 +241,12 @@ followed.
        K = 20. One 16/20 unit for the PMOS mirror, IM, IB and the nbias
        source, with 16/4 units for their cascodes, and 20/4 units for the
        core cascodes.
-     - Rows trim_mean, function_low and function_high, noise_1k and headroom
-       on the new units. LVS of rolvane_ref comes with its drawing, which is
-       listed in ``signoff/pending``.
+     - LVS of rolvane_ref in signoff/rolvane_ref.toml, which matches the
+       drawn units to the schematic's 81 devices, and tests/test_gds.py,
+       which checks MN1's centroid against MN2's and each PMOS group's
+       against its row's centre, with the units_swapped slip that must fail
+       it. Rows trim_mean, function_low and function_high, noise_1k and
+       headroom on the drawn units. CI run on commit 3615bf1.
    * - 16
      - The drawn array extracts ad = 8.1 um2 at a string end and 4.7 um2 at
        a shared middle against 6.5 in the schematic, so the undrawn cells'
@@ -241,9 +255,12 @@ followed.
      - Every MOS of every schematic, and of the benches' own devices, takes
        ad, as, pd and ps from the drawing rules (0.36 um ends, 0.42 um
        shared middles).
-     - LVS with its property check of rolvane_array and rolvane_casbias in
-       their configurations of kind analog. The undrawn cells are checked
-       the same way once drawn.
+     - tests/test_junctions.py, which extracts each of the six drawn cells
+       with ``signoff extract`` and compares every MOS size's drain and
+       source junctions with the schematic's. The earlier cover, LVS's
+       property check, never held them, because the kit's netgen set-up
+       drops ad, as, pd and ps before it compares. All six cells passed in
+       the CI run on commit 3615bf1.
    * - 17
      - The RC filter's corner is near 0.67 MHz, so it does nothing at 1 kHz
        or in the band. A 400 Hz corner that keeps the resistor under 0.4 pA
@@ -270,7 +287,8 @@ followed.
        and every dummy's place and terminals.
      - tests/test_gds.py, and the fault rows_swapped of
        ``signoff/rolvane_array.toml``, whose patch swaps two rows and must
-       fail that test.
+       fail that test. The test now reads the drawn reference and trim too
+       (case 15). CI run on commit 3615bf1.
    * - 20
      - The model bench fits at the corner and compares the fit, so the
        defaults shipped in rolvane.va are never simulated.
