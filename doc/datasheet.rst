@@ -98,16 +98,14 @@ ff_hot   ff       1.98 V  85 C   low
 Results
 -------
 
-The figures below come from ``.ci/run`` on a fresh clone of commit ffe1ed9
+The figures below come from ``.ci/run`` on a fresh clone of commit 3615bf1
 (signoff 1.6c, ngspice 45), whose ``signoff run`` gave SIGNOFF PASS for the
-generator and for both drawn cells. Every bench simulates the output array
-and the cascode bias from their extracted netlists (Magic, capacitance only)
-and the reference, start-up, trim and filter from their schematics. We mark
-such a figure "extracted core". Signoff itself calls these rows "met on the
-schematic", because four blocks have no layout. The start-up cell's own rows
-simulate that cell alone from its schematic. Rows marked trimmed use the
-code that the bench's own search finds at 27 C and 1.8 V (16 at tt, 23 at
-ss_cold and 6 at ff_hot).
+generator and for each of the six drawn cells. Every bench simulates the six
+cells from their extracted netlists (Magic, capacitance only), marked
+"extracted layout" below. Only the routes between the cells carry estimated
+loads, 5 to 30 fF each in ``spice/rolvane.spice``. Rows marked trimmed use
+the code that the bench's own search finds at 27 C and 1.8 V (15 at tt, 23
+at ss_cold and 5 at ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -121,40 +119,40 @@ ss_cold and 6 at ff_hot).
      - source
    * - output current noise at 1 kHz, worst output, trimmed (noise_1k)
      - at most 3.0
-     - 1.946
-     - 1.726
-     - 2.202
+     - 1.929
+     - 1.736
+     - 2.188
      - pA/rtHz
-     - extracted core
+     - extracted layout
    * - current change for 0.4 to 1.3 V out at 1.62 V, trimmed (compliance)
      - at most 1.0
      - 0.037
-     - 0.051
-     - 0.069
+     - 0.050
+     - 0.067
      - %
-     - extracted core
+     - extracted layout
    * - current change for 1.62 to 1.98 V, trimmed (supply)
      - at most 0.5
-     - 0.064
-     - 0.090
-     - 0.092
+     - 0.089
+     - 0.091
+     - 0.091
      - %
-     - extracted core
+     - extracted layout
    * - mean error after trim at 27 C (trim_mean)
      - at most 3.0
-     - 0.33
-     - 0.74
-     - 1.07
+     - 1.28
+     - 0.76
+     - 0.59
      - %
-     - extracted core
+     - extracted layout
    * - each output against the eight-output mean, sigma of 50 samples
        (match_1 to match_8)
      - at most 0.5
-     - 0.095 to 0.111
+     - 0.093 to 0.118
      -
      -
      - %
-     - extracted core
+     - extracted layout
    * - settling after a 10 us ramp, worst of -20, 27 and 85 C, trimmed
        (settle)
      - at most 5
@@ -162,127 +160,187 @@ ss_cold and 6 at ff_hot).
      - 0.034
      - 0.037
      - ms
-     - extracted core
+     - extracted layout
    * - supply current less the outputs (idd)
      - at most 50
-     - 43.9
+     - 44.4
      -
      -
      - uA
-     - extracted core
+     - extracted layout
    * - outputs at code 16 (function_tt_low, function_tt_high)
      - 4.75 to 5.25
-     - 5.016
+     - 5.075
      -
      -
      - uA
-     - extracted core
+     - extracted layout
    * - outputs at code 16, untrimmed (function_low, function_high)
      - 2.5 to 10
-     - 5.016
-     - 3.425
-     - 7.894
+     - 5.075
+     - 3.457
+     - 8.005
      - uA
-     - extracted core
+     - extracted layout
    * - least output 5 ms after a 10 ms ramp, worst of three temperatures
        (startup_slow)
      - at least 2.5
-     - 4.17
+     - 4.09
+     - 4.16
      - 4.12
-     - 4.20
      - uA
-     - extracted core
+     - extracted layout
    * - start-up supply current once running (startup_idle)
      - at most 100
-     - 53.0
-     - 39.2
-     - 68.7
+     - 52.7
+     - 39.3
+     - 68.4
      - nA
-     - extracted core
+     - extracted layout
    * - supply change at ss and 85 C (supply_ss_hot, own row)
      - at most 0.5
      -
-     - 0.100
+     - 0.103
      -
      - %
-     - extracted core
+     - extracted layout
    * - least VDS - VDSAT of the saturated devices, trimmed (headroom,
        own row)
      - at least 50
-     - 72.5
-     - 63.6
-     - 66.7
+     - 72.0
+     - 63.9
+     - 66.4
      - mV
-     - extracted core
+     - extracted layout
    * - headroom at ss and 85 C (headroom_ss_hot, own row)
      - at least 50
      -
-     - 63.3
+     - 52.1
      -
      - mV
-     - extracted core
-   * - start-up cell's injection with VBP at VDD, least of -20, 27 and
-       85 C (startup_inject, own row)
+     - extracted layout
+   * - mean error after trim in each of 30 mismatch samples
+       (trim_mean_samples, own row)
+     - at most 3.0
+     - 1.55
+     -
+     -
+     - %
+     - extracted layout
+   * - startup_slow at -20 C in each of 30 mismatch samples
+       (startup_slow_samples, own row)
+     - at least 2.5
+     - 4.07
+     -
+     -
+     - uA
+     - extracted layout
+   * - model fitted at the corner against transistors over all 32 codes,
+       27 C and 1.8 V (model_agreement, worst at code 0)
+     - at most 1.0
+     - 0.040
+     -
+     -
+     - %
+     - model against extracted layout
+   * - model's shipped defaults against transistors, the same 32 codes
+       (model_defaults, own row)
+     - at most 1.0
+     - 0.040
+     -
+     -
+     - %
+     - model against extracted layout
+   * - noise over 0.5 to 500 Hz, worst output (noise_integrated, stretch)
+     - at most 0.15
+     - 0.116
+     - 0.101
+     - 0.137
+     - nA rms
+     - extracted layout
+
+Each drawn cell is also signed off alone from its extracted netlist, with
+rows of its own, in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - unit
+   * - reference, IM against twice IB with RS a kit res_high_po of the
+       trim's code-16 resistance (ref_ratio)
+     - at most 0.1
+     - 0.009
+     - 0.014
+     - 0.007
+     - %
+   * - reference, IM into 0.63 V with that RS (ref_im)
+     - 6.5 to 16.5
+     - 10.03
+     - 6.86
+     - 15.77
+     - uA
+   * - trim, R(code) / R(0) against the designed ratio, all 32 codes
+       (trim_table)
+     - at most 0.5
+     - 0.174
+     - 0.157
+     - 0.211
+     - %
+   * - filter, corner with 50 pF of sink gates against kit devices in the
+       same run (filter_corner)
+     - at most 1.0
+     - 0.754
+     - 0.739
+     - 0.769
+     - %
+   * - filter, DC drop with 10 nA drawn from VBN (filter_drop)
+     - at most 100
+     - 39.6
+     - 43.8
+     - 35.2
+     - uV
+   * - start-up, injection with VBP at VDD, least of -20, 27 and 85 C
+       (startup_inject)
      - at least 1.0
      - 26.9
      - 16.9
      - 39.3
      - uA
-     - schematic
-   * - start-up cell's supply current with VBP running, most of -20, 27
-       and 85 C (startup_hold_idle, own row)
+   * - start-up, supply current with VBP running, most of -20, 27 and
+       85 C (startup_hold_idle)
      - at most 100
      - 59.2
      - 41.9
      - 80.5
      - nA
-     - schematic
-   * - mean error after trim in each of 30 mismatch samples
-       (trim_mean_samples, own row)
-     - at most 3.0
-     - 1.22
-     -
-     -
-     - %
-     - extracted core
-   * - startup_slow at -20 C in each of 30 mismatch samples
-       (startup_slow_samples, own row)
-     - at least 2.5
-     - 4.12
-     -
-     -
-     - uA
-     - extracted core
-   * - model fitted at the corner against transistors over all 32 codes,
-       27 C and 1.8 V (model_agreement, worst at code 0)
+   * - array, each output against half the master's current over 0.4 to
+       1.3 V out (array_ratio)
      - at most 1.0
-     - 0.051
-     -
-     -
+     - 0.055
+     - 0.077
+     - 0.041
      - %
-     - model against extracted core
-   * - model's shipped defaults against transistors, the same 32 codes
-       (model_defaults, own row)
-     - at most 1.0
-     - 0.051
-     -
-     -
-     - %
-     - model against extracted core
-   * - noise over 0.5 to 500 Hz, worst output (noise_integrated, stretch)
-     - at most 0.15
-     - 0.118
-     - 0.100
-     - 0.138
-     - nA rms
-     - extracted core
+   * - cascode bias, sink drain over its saturation edge, least over 4 to
+       6.5 uA (sink_margin)
+     - 50 to 100
+     - 69.6
+     - 62.9
+     - 76.1
+     - mV
 
-Each drawn cell is also signed off alone from its extracted netlist, with
-its own row. Each output's current stays within 0.055% (tt), 0.077%
-(ss_cold) and 0.041% (ff_hot) of half the master's over 0.4 to 1.3 V out,
-against a 1% limit of the project's own. The cascode bias holds the sink's
-drain at least 69.6, 62.9 and 76.1 mV above its saturation edge over 4 to
-6.5 uA, against a window of 50 to 100 mV.
+The trim is now built of equal 1.41/4.22 units, its fixed part 12.5 of
+them, so code 16 gives 5.075 uA at tt and tt trims to code 15. The least
+headroom, 52.1 mV at ss and 85 C in the PMOS cascode bias's NMOS string,
+came down from 63.3 mV with those units; runs with the reference or the
+trim from its schematic give the same figure. Magic counts the filter's
+metal4 top plates over its metal3 bottom plate as 0.46 pF of wiring besides
+the MIM devices, so the drawn filter's corner sits 0.75% under that of the
+kit devices.
 
 Noise shared and own
 ~~~~~~~~~~~~~~~~~~~~
@@ -294,15 +352,15 @@ others. The own part comes from the output's two sink strings and two
 cascode halves, and is independent from output to output. The noise bench
 prints both for the worst output (``shared_1k_pa``, ``own_1k_pa``,
 ``shared_band_na`` and ``own_band_na``). The figures below are from the same
-CI run, extracted core.
+CI run, extracted layout.
 
 =======  ==============  ===========  ==============  ===========
 corner   shared, 1 kHz   own, 1 kHz   shared, band    own, band
          (pA/rtHz)       (pA/rtHz)    (nA rms)        (nA rms)
 =======  ==============  ===========  ==============  ===========
-tt       1.650           1.032        0.0894          0.0770
-ss_cold  1.464           0.914        0.0757          0.0656
-ff_hot   1.872           1.160        0.1058          0.0891
+tt       1.635           1.024        0.0880          0.0758
+ss_cold  1.472           0.920        0.0764          0.0662
+ff_hot   1.860           1.152        0.1046          0.0880
 =======  ==============  ===========  ==============  ===========
 
 What reaches an amplifier depends on how the outputs are used. A matched
@@ -310,7 +368,7 @@ input pair rejects the noise of its own tail current as common mode, because
 the tail splits equally between the two sides, so only the pair's mismatch
 turns it into input noise, whichever part it comes from. Where two outputs
 bias the two sides of a differential stage separately, the shared part moves
-both sides together and cancels, and only the two own parts add, 1.46
+both sides together and cancels, and only the two own parts add, 1.45
 pA/rtHz at 1 kHz at tt. Where an output feeds a single-ended branch, the
 whole total applies. The split, not the total, is the figure to budget.
 
