@@ -1,4 +1,4 @@
-"""The drawn output array and reference read back from their GDS: owners, centroids and dummies."""
+"""The drawn output array, reference and trim read back from their GDS: owners, centroids, order and dummies."""
 
 import shutil
 import subprocess
@@ -30,6 +30,36 @@ TOLERANCE = 0.001
 
 class DrawingError(Exception):
     """The drawing cannot be read far enough to be judged."""
+
+
+def patched_build(folder, patch):
+    """Draws a copy of layout/ with one of tests/faults/ applied; returns the folder of its GDS files."""
+    copy = folder / "copy"
+    shutil.copytree(ROOT / "layout", copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    run = subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / patch)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return build(folder, copy / "layout").parent
+
+
+def port_nets(circuit, names):
+    """A function giving each device terminal's net, named by its port label where it has one."""
+    ports = {}
+    for name in names:
+        net = circuit.net_by_name(name)
+        if net is None:
+            raise DrawingError(f"no net is labelled {name}")
+        ports[net.cluster_id] = name
+    if len(ports) != len(names):
+        raise DrawingError("two labels name one net")
+
+    def net_of(device, terminal):
+        net = device.net_for_terminal(terminal)
+        if net is None:
+            return "floating"
+        return ports.get(net.cluster_id, f"net{net.cluster_id}")
+
+    return net_of
 
 
 def build(folder, layout=ROOT / "layout"):
@@ -77,21 +107,7 @@ def extract(path, name="rolvane_array", port_names=PORTS):
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(name)
 
-    # ports by label
-    ports = {}
-    for port in port_names:
-        net = circuit.net_by_name(port)
-        if net is None:
-            raise DrawingError(f"no net is labelled {port}")
-        ports[net.cluster_id] = port
-    if len(ports) != len(port_names):
-        raise DrawingError("two labels name one net")
-
-    def net_of(device, terminal):
-        net = device.net_for_terminal(terminal)
-        if net is None:
-            return "floating"
-        return ports.get(net.cluster_id, f"net{net.cluster_id}")
+    net_of = port_nets(circuit, port_names)
 
     # diffusion strips
     strips = [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["diff"]))).merged().each()]
@@ -270,27 +286,27 @@ def test_missing_gds_is_refused(tmp_path):
         extract(tmp_path / "rolvane_array.gds")
 
 
-def test_missing_label_is_refused(drawn, tmp_path):
+def without_label(path, text, folder):
+    """A copy of a drawn cell with one port label taken out."""
     layout = db.Layout()
-    layout.read(str(drawn))
-    shapes = layout.cell("rolvane_array").shapes(layout.layer(*LABEL))
+    layout.read(str(path))
+    shapes = layout.top_cell().shapes(layout.layer(*LABEL))
     for shape in list(shapes.each()):
-        if shape.is_text() and shape.text_string == "OUT3":
+        if shape.is_text() and shape.text_string == text:
             shapes.erase(shape)
-    path = tmp_path / "rolvane_array.gds"
-    layout.write(str(path))
+    copy = folder / Path(path).name
+    layout.write(str(copy))
+    return copy
+
+
+def test_missing_label_is_refused(drawn, tmp_path):
     with pytest.raises(DrawingError, match="no net is labelled OUT3"):
-        extract(path)
+        extract(without_label(drawn, "OUT3", tmp_path))
 
 
 def test_swapped_rows_are_refused(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "layout", copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "layout_rows_swapped.patch"
-    run = subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(copy), "-i", str(patch)],
-                         capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    errors = drawing_errors(extract(build(tmp_path, copy / "layout")))
+    drawn = patched_build(tmp_path, "layout_rows_swapped.patch")
+    errors = drawing_errors(extract(drawn / "rolvane_array.gds"))
     assert errors == [f"{output}'s strings do not share the master's centroid" for output in OUTPUTS]
 
 
@@ -432,57 +448,35 @@ def test_every_reference_dummy_is_drawn(drawn_ref):
 
 
 def test_reference_units_swapped_are_refused(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "layout", copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "layout_ref_units_swapped.patch"
-    run = subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(copy), "-i", str(patch)],
-                         capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    errors = ref_errors(extract_ref(build(tmp_path, copy / "layout").with_name("rolvane_ref.gds")))
+    drawn = patched_build(tmp_path, "layout_ref_units_swapped.patch")
+    errors = ref_errors(extract_ref(drawn / "rolvane_ref.gds"))
     assert errors == ["mirror1's units are off the row's centre", "mirror2's units are off the row's centre"]
 
 
 # trim
 
-TRIM_ROOT = Path(__file__).resolve().parents[1]
-TRIM_LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
-    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-}
-TRIM_LABEL = (68, 5)
 TRIM_PORTS = ["RS", "VSS", "T0", "T1", "T2", "T3", "T4"]
 TRIM_UNIT = (1.41, 4.22)
-TRIM_TOLERANCE = 0.001
+TRIM_LAYERS = ("diff", "tap", "poly", "polyres", "licon", "li", "mcon", "met1", "via", "met2")
 
 # the row from left to right, as the schematic splits the resistor
 TRIM_ROW = ["dummy"] + ["fixed"] * 14 + ["bit4"] * 4 + ["bit3"] * 2 + ["bit2"] + ["bit1"] * 2 + ["bit0"] * 4 + ["dummy"]
 
 
-class TrimDrawingError(Exception):
-    """The trim drawing cannot be read far enough to be judged."""
-
-
-def trim_build(folder, layout=TRIM_ROOT / "layout"):
-    run = subprocess.run([sys.executable, str(layout / "core.py"), str(folder)], capture_output=True, text=True)
-    if run.returncode != 0:
-        raise TrimDrawingError(f"layout/core.py failed:\n{run.stdout}{run.stderr}")
-    return Path(folder) / "rolvane_trim.gds"
-
-
 def trim_extract(path):
     """Every resistor unit and switch finger of the drawn trim, with its size, place and terminal nets."""
     if not Path(path).is_file():
-        raise TrimDrawingError(f"no GDS at {path}")
+        raise DrawingError(f"no GDS at {path}")
     layout = db.Layout()
     layout.read(str(path))
     cell = layout.cell("rolvane_trim")
     if cell is None:
-        raise TrimDrawingError(f"{path} has no cell rolvane_trim")
+        raise DrawingError(f"{path} has no cell rolvane_trim")
 
     # devices and nets; the resistor body is poly under its marker, so the heads alone conduct
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: l2n.make_layer(layout.layer(*number), name) for name, number in TRIM_LAYERS.items()}
-    labels = l2n.make_text_layer(layout.layer(*TRIM_LABEL), "label")
+    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in TRIM_LAYERS}
+    labels = l2n.make_text_layer(layout.layer(*LABEL), "label")
     bulk = l2n.make_layer("bulk")
     body = layers["poly"] & layers["polyres"]
     layers["wire"] = layers["poly"] - layers["polyres"]
@@ -503,21 +497,7 @@ def trim_extract(path):
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name("rolvane_trim")
 
-    # ports by label
-    ports = {}
-    for name in TRIM_PORTS:
-        net = circuit.net_by_name(name)
-        if net is None:
-            raise TrimDrawingError(f"no net is labelled {name}")
-        ports[net.cluster_id] = name
-    if len(ports) != len(TRIM_PORTS):
-        raise TrimDrawingError("two labels name one net")
-
-    def net_of(device, terminal):
-        net = device.net_for_terminal(terminal)
-        if net is None:
-            return "floating"
-        return ports.get(net.cluster_id, f"net{net.cluster_id}")
+    net_of = port_nets(circuit, TRIM_PORTS)
 
     units, fingers = [], []
     for device in circuit.each_device():
@@ -589,7 +569,7 @@ def trim_segments(units, fingers):
 def trim_errors(units, fingers):
     errors = []
     for unit in units:
-        if abs(unit["w"] - TRIM_UNIT[0]) > TRIM_TOLERANCE or abs(unit["l"] - TRIM_UNIT[1]) > TRIM_TOLERANCE:
+        if abs(unit["w"] - TRIM_UNIT[0]) > TOLERANCE or abs(unit["l"] - TRIM_UNIT[1]) > TOLERANCE:
             errors.append(f"the unit at x = {unit['x']:.3f} is {unit['w']:.3f} x {unit['l']:.3f} um, not {TRIM_UNIT[0]} x {TRIM_UNIT[1]}")
     if len({round(unit["y"], 3) for unit in units}) != 1:
         errors.append("the trim units are not in one row")
@@ -614,7 +594,7 @@ def trim_errors(units, fingers):
 
 @pytest.fixture(scope="module")
 def trim_drawn(tmp_path_factory):
-    return trim_build(tmp_path_factory.mktemp("trim_gds"))
+    return build(tmp_path_factory.mktemp("trim_gds")).with_name("rolvane_trim.gds")
 
 
 def test_trim_row_follows_its_table(trim_drawn):
@@ -631,21 +611,13 @@ def test_trim_switches_are_drawn_whole(trim_drawn):
 
 
 def test_missing_trim_gds_is_refused(tmp_path):
-    with pytest.raises(TrimDrawingError, match="no GDS"):
+    with pytest.raises(DrawingError, match="no GDS"):
         trim_extract(tmp_path / "rolvane_trim.gds")
 
 
 def test_missing_trim_label_is_refused(trim_drawn, tmp_path):
-    layout = db.Layout()
-    layout.read(str(trim_drawn))
-    shapes = layout.cell("rolvane_trim").shapes(layout.layer(*TRIM_LABEL))
-    for shape in list(shapes.each()):
-        if shape.is_text() and shape.text_string == "T2":
-            shapes.erase(shape)
-    path = tmp_path / "rolvane_trim.gds"
-    layout.write(str(path))
-    with pytest.raises(TrimDrawingError, match="no net is labelled T2"):
-        trim_extract(path)
+    with pytest.raises(DrawingError, match="no net is labelled T2"):
+        trim_extract(without_label(trim_drawn, "T2", tmp_path))
 
 
 def test_trim_unit_of_another_length_is_refused(trim_drawn, tmp_path):
@@ -654,7 +626,7 @@ def test_trim_unit_of_another_length_is_refused(trim_drawn, tmp_path):
     cell = layout.cell("rolvane_trim")
 
     # the marker of the unit at place 3 grown by 0.5 um into its top head
-    shapes = cell.shapes(layout.layer(*TRIM_LAYERS["polyres"]))
+    shapes = cell.shapes(layout.layer(*LAYERS["polyres"]))
     bodies = sorted(shapes.each(), key=lambda shape: shape.dbbox().left)
     box = bodies[3].dbbox()
     shapes.insert(db.DBox(box.left, box.top, box.right, box.top + 0.5))
@@ -665,13 +637,8 @@ def test_trim_unit_of_another_length_is_refused(trim_drawn, tmp_path):
 
 
 def test_trim_bits_exchanged_are_refused(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(TRIM_ROOT / "layout", copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = TRIM_ROOT / "tests" / "faults" / "layout_trim_bits_exchanged.patch"
-    run = subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(copy), "-i", str(patch)],
-                         capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    errors = trim_errors(*trim_extract(trim_build(tmp_path, copy / "layout")))
+    drawn = patched_build(tmp_path, "layout_trim_bits_exchanged.patch")
+    errors = trim_errors(*trim_extract(drawn / "rolvane_trim.gds"))
     assert errors == [
         "place 21 of the trim row holds a unit of bit1, where the table gives a unit of bit2",
         "place 23 of the trim row holds a unit of bit2, where the table gives a unit of bit1",

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import pytest
 
+from rolvane.measure import _logical_lines
+
 ROOT = Path(__file__).resolve().parents[1]
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 SCALE = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -33,17 +35,8 @@ def number(text):
 
 
 def subcircuits(path):
-    lines = []
-    for raw in path.read_text().lower().splitlines():
-        text = raw.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text)
     cells, name = {}, None
-    for line in lines:
+    for line in _logical_lines(path):
         fields = line.split()
         if fields[0] == ".subckt":
             name = fields[1]
