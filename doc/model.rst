@@ -310,12 +310,11 @@ Agreement
 Two rows hold the model at tt, 27 C and 1.8 V. model_agreement holds err_pct
 (the bench's own fit) to at most 1%, and model_defaults holds
 defaults_err_pct (the source as shipped) to at most 1%. The figures below
-come from the CI run of commit ffe1ed9 at tt, and from ``signoff sim
-signoff/rolvane.toml model --corner CORNER --at temp=27`` on commit c668f97
-at the other two corners (the same circuit), with the array and cascode bias
-extracted and the other blocks from their schematics. The two extreme corners run with their own
-process, resistors and supply but at 27 C, where the tt defaults are not
-meant to hold.
+come from the CI run of commit 3615bf1 at tt, and from ``signoff sim
+signoff/rolvane.toml model --corner CORNER --at temp=27`` on commit ae20157
+at the other two corners (the same circuit), with every cell extracted. The
+two extreme corners run with their own process, resistors and supply but at
+27 C, where the tt defaults are not meant to hold.
 
 .. list-table::
    :header-rows: 1
@@ -326,24 +325,24 @@ meant to hold.
      - fit_err_pct
      - defaults_err_pct
    * - tt, 1.8 V
-     - 0.051
+     - 0.040
      - 0
-     - 0.051
-     - 0.051 (code 0)
+     - 0.062
+     - 0.040 (code 0)
    * - ss_cold (ss, high resistors), 1.62 V
-     - 0.077
+     - 0.066
      - 0
-     - 0.068
-     - 23.82 (code 31)
+     - 0.078
+     - 23.59 (code 31)
    * - ff_hot (ff, low resistors), 1.98 V
-     - 0.136
+     - 0.139
      - 31
-     - 0.110
-     - 23.93 (code 31)
+     - 0.111
+     - 23.51 (code 31)
 
-At tt the trimmed currents run from 3.461 uA at code 0 to 7.963 uA at code
-31. The error is largest at the two ends of the range (0.051% at code 0 and
-0.039% at code 31) and under 0.01% from code 8 to code 20. On the circuit
+At tt the trimmed currents run from 3.492 uA at code 0 to 8.091 uA at code
+31. The error is largest at the two ends of the range (0.040% at code 0 and
+0.025% at code 31) and at most 0.008% from code 8 to code 20. On the circuit
 before the repairs of the reference (commit 63b0ee5) the same fit left 0.51%
 near codes 5 to 7, because ln I was less close to quadratic in x there. The
 fit codes were spread evenly over the range, not tuned to either circuit.
@@ -369,7 +368,10 @@ signoff/rolvane.toml model --corner tt``, show what the rows catch:
 
 The planted fault leaves one of the two units of segment bit 3 out of the
 circuit, which the model's table still holds, and the sign-off configuration
-expects model_agreement to fail on it.
+expects model_agreement to fail on it. Since the trim is drawn, the patch
+takes the unit out of the drawing too, and the fault redraws the GDS before
+its run. In the CI run of commit 3615bf1 it moved model_agreement to
+10.26%.
 
 Noise against the transistors
 -----------------------------
