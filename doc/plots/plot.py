@@ -62,7 +62,7 @@ def plot_output(run, folder, commit):
     change.set_xlabel("output 1 voltage (V)")
     change.text(0.41, -2.7, "compliance range 0.4 to 1.3 V", fontsize=8)
     change.text(1.32, 0.55, "row 2 limit, 1%", fontsize=8, color="tab:green")
-    save(figure, folder, "output_current.png", "extracted array and cascode bias", commit)
+    save(figure, folder, "output_current.png", "six extracted cells", commit)
 
 
 # supply and temperature at three codes
@@ -86,7 +86,7 @@ def plot_codes(run, folder, commit):
         axes.grid(True, linewidth=0.3)
     supply.legend(loc="lower right")
     temperature.legend(loc="upper left")
-    save(figure, folder, "supply_temperature.png", "extracted array and cascode bias, tt", commit)
+    save(figure, folder, "supply_temperature.png", "six extracted cells, tt", commit)
 
 
 # noise spectrum
@@ -112,7 +112,7 @@ def plot_noise(run, folder, commit):
     axes.set_title("Output current noise, trimmed")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="upper right")
-    save(figure, folder, "noise.png", "extracted array and cascode bias, and the Verilog-A model at tt", commit)
+    save(figure, folder, "noise.png", "six extracted cells, and the Verilog-A model at tt", commit)
 
 
 # supply current against temperature
@@ -133,7 +133,7 @@ def plot_supply_current(run, folder, commit):
         axes.set_xlabel("temperature (C)")
         axes.grid(True, linewidth=0.3)
         axes.legend(loc="lower right")
-    save(figure, folder, "supply_current.png", "extracted array and cascode bias, trimmed", commit)
+    save(figure, folder, "supply_current.png", "six extracted cells, trimmed", commit)
 
 
 # start-up
@@ -156,7 +156,7 @@ def plot_startup(run, folder, commit):
     current.set_xlabel("time (us)")
     for axes in (supply, current):
         axes.grid(True, linewidth=0.3)
-    save(figure, folder, "startup.png", "extracted array and cascode bias", commit)
+    save(figure, folder, "startup.png", "six extracted cells", commit)
 
 
 # mismatch
@@ -174,7 +174,7 @@ def plot_match(run, folder, commit):
         transform=axes.transAxes, fontsize=8, verticalalignment="top",
     )
     axes.grid(True, linewidth=0.3)
-    save(figure, folder, "match.png", "extracted array and cascode bias", commit)
+    save(figure, folder, "match.png", "six extracted cells", commit)
 
 
 # constant gm
@@ -195,7 +195,7 @@ def plot_gm(run, folder, commit):
     axes.set_title("Load pair transconductance, tt")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="lower left")
-    save(figure, folder, "load_gm.png", "extracted array and cascode bias", commit)
+    save(figure, folder, "load_gm.png", "six extracted cells", commit)
 
 
 # trim table
@@ -214,7 +214,7 @@ def plot_trim(run, folder, commit):
     axes.set_xticks(range(0, 32, 4))
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left")
-    save(figure, folder, "trim.png", "extracted array and cascode bias", commit)
+    save(figure, folder, "trim.png", "six extracted cells", commit)
 
 
 PLOTS = {
