@@ -405,30 +405,32 @@ figures agree by construction, since the noise defaults are solved from them.
 The spectrum between and beyond those two figures is a real comparison. The
 datasheet's noise curve runs output 1 of the transistors and of the model
 through the same testbench at tt (``curve_noise`` and ``curve_model_noise`` of
-``make datasheet`` on commit 6a365ae, ten points a decade from 0.1 Hz to
-100 kHz). At tt on code 16 the scaling is exactly 1:
+``make datasheet`` on commit e945b26 with every cell extracted, ten points a
+decade from 0.1 Hz to 100 kHz). At tt the model lands on code 15, the code
+of the noise run that set its noise defaults, so it meets the transistors at
+1 kHz:
 
 ==========  ============  ===========  ================
 frequency   transistors   model        model against
             (pA/rtHz)     (pA/rtHz)    transistors
 ==========  ============  ===========  ================
-0.1 Hz      207.4         137.0        -34%
-0.5 Hz      79.5          61.3         -23%
-10 Hz       13.59         13.77        +1%
-100 Hz      3.909         4.548        +16%
-1 kHz       1.946         1.946        0
-10 kHz      1.710         1.448        -15%
-100 kHz     1.245         1.389        +12%
+0.1 Hz      204.0         134.8        -34%
+0.5 Hz      78.2          60.3         -23%
+10 Hz       13.37         13.55        +1%
+100 Hz      3.853         4.480        +16%
+1 kHz       1.929         1.929        0
+10 kHz      1.699         1.445        -15%
+100 kHz     1.231         1.387        +13%
 ==========  ============  ===========  ================
 
 Integrated over 0.5 to 500 Hz on the same ten points a decade (trapezoids
-in linear frequency), the model gives 0.1158 nA rms against the transistors'
-0.1163 nA rms. The transistors'
+in linear frequency), the model gives 0.1140 nA rms against the transistors'
+0.1145 nA rms. The transistors'
 flicker noise falls faster than 1/f, about as f^-1.2 from 0.1 to 10 Hz, so a
 model with a 1/f source is low at the bottom of the band and high near its
 top, and the two errors cancel in the band's total. Above 1 kHz the
 transistors' spectrum holds near 1.7 pA/rtHz up to about 10 kHz and then
-falls to 1.25 pA/rtHz at 100 kHz, which a single white level does not follow.
+falls to 1.23 pA/rtHz at 100 kHz, which a single white level does not follow.
 The cause of that shelf was not traced.
 
 What the model leaves out
