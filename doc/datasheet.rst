@@ -583,7 +583,7 @@ both figures.
 Trim against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make trim-temperature`` (on commit c668f97) runs the model bench's fit at
+``make trim-temperature`` (on commit 116a5e8, every cell extracted) runs the model bench's fit at
 27 C and 1.8 V with each corner's process and resistor corner, then sweeps
 the fitted model over all 32 codes at six temperatures. It also runs codes 0,
 16 and 31 at -20, 27, 45 and 85 C on the transistors, twelve points at each
@@ -594,34 +594,34 @@ tables below give the model's eight-output mean in uA at every fourth code.
 
 tt:
 
-====  =====  =====  =====  =====  =====  =====
+====  =====  =====  =====  =====  =====  ======
 code  -20 C  0 C    27 C   45 C   65 C   85 C
-====  =====  =====  =====  =====  =====  =====
-0     2.917  3.151  3.463  3.665  3.881  4.085
-4     3.160  3.419  3.765  3.990  4.231  4.459
-8     3.443  3.730  4.116  4.368  4.639  4.897
-12    3.772  4.093  4.526  4.810  5.117  5.409
-16    4.164  4.526  5.016  5.339  5.689  6.024
-20    4.627  5.039  5.598  5.967  6.370  6.757
-24    5.189  5.662  6.306  6.734  7.202  7.655
-28    5.876  6.424  7.175  7.676  8.225  8.760
-31    6.494  7.111  7.960  8.528  9.153  9.765
-====  =====  =====  =====  =====  =====  =====
+====  =====  =====  =====  =====  =====  ======
+0     2.935  3.173  3.494  3.703  3.927  4.141
+4     3.180  3.445  3.800  4.033  4.284  4.524
+8     3.467  3.761  4.158  4.419  4.702  4.973
+12    3.799  4.129  4.576  4.870  5.191  5.500
+16    4.196  4.568  5.075  5.411  5.778  6.133
+20    4.666  5.089  5.669  6.055  6.478  6.889
+24    5.236  5.724  6.393  6.841  7.334  7.816
+28    5.934  6.501  7.283  7.809  8.390  8.961
+31    6.564  7.203  8.089  8.687  9.350  10.003
+====  =====  =====  =====  =====  =====  ======
 
 ss_cold process, high resistors:
 
 ====  =====  =====  =====  =====  =====  =====
 code  -20 C  0 C    27 C   45 C   65 C   85 C
 ====  =====  =====  =====  =====  =====  =====
-0     2.421  2.608  2.855  3.015  3.184  3.343
-4     2.617  2.823  3.097  3.274  3.463  3.640
-8     2.846  3.074  3.378  3.576  3.787  3.987
-12    3.110  3.365  3.706  3.928  4.167  4.393
-16    3.425  3.711  4.096  4.348  4.620  4.878
-20    3.796  4.120  4.558  4.846  5.158  5.456
-24    4.246  4.617  5.120  5.452  5.814  6.161
-28    4.794  5.223  5.807  6.195  6.618  7.028
-31    5.286  5.768  6.427  6.866  7.346  7.813
+0     2.439  2.629  2.884  3.049  3.225  3.392
+4     2.638  2.848  3.130  3.313  3.510  3.697
+8     2.869  3.103  3.417  3.622  3.843  4.054
+12    3.137  3.399  3.751  3.983  4.233  4.472
+16    3.457  3.751  4.150  4.413  4.699  4.973
+20    3.834  4.169  4.624  4.925  5.253  5.571
+24    4.292  4.676  5.200  5.549  5.930  6.301
+28    4.851  5.296  5.906  6.314  6.763  7.202
+31    5.354  5.855  6.545  7.008  7.519  8.020
 ====  =====  =====  =====  =====  =====  =====
 
 ff_hot process, low resistors:
@@ -629,23 +629,23 @@ ff_hot process, low resistors:
 ====  =====  =====  ======  ======  ======  ======
 code  -20 C  0 C    27 C    45 C    65 C    85 C
 ====  =====  =====  ======  ======  ======  ======
-0     3.696  4.009  4.431   4.706   5.002   5.283
-4     4.016  4.363  4.831   5.137   5.468   5.783
-8     4.389  4.776  5.298   5.642   6.014   6.370
-12    4.824  5.257  5.844   6.232   6.654   7.059
-16    5.343  5.832  6.499   6.940   7.422   7.887
-20    5.958  6.515  7.276   7.783   8.338   8.876
-24    6.706  7.346  8.226   8.814   9.461   10.090
-28    7.621  8.366  9.393   10.083  10.844  11.589
-31    8.446  9.286  10.450  11.233  12.100  12.952
+0     3.707  4.026  4.457   4.740   5.046   5.340
+4     4.029  4.382  4.861   5.177   5.520   5.850
+8     4.404  4.798  5.334   5.689   6.075   6.448
+12    4.842  5.283  5.887   6.288   6.726   7.151
+16    5.364  5.864  6.549   7.006   7.509   7.997
+20    5.983  6.553  7.337   7.863   8.443   9.009
+24    6.736  7.393  8.301   8.912   9.588   10.253
+28    7.659  8.424  9.486   10.205  11.003  11.791
+31    8.491  9.355  10.560  11.377  12.288  13.191
 ====  =====  =====  ======  ======  ======  ======
 
 The largest difference of any output's current between model and
-transistors at the twelve checked points is 0.11% at tt, 0.12% at the
-ss_cold process and 0.13% at the ff_hot process, each at code 0 and 45 C,
+transistors at the twelve checked points is 0.10% at tt, 0.11% at the
+ss_cold process and 0.12% at the ff_hot process, each at code 0 and 45 C,
 one of the four points that the fit never saw. At the eight fitted points it
-is 0.05%, 0.07% and 0.11%. A part trimmed at 27 C keeps its code, so its
-current follows one row of a table, from 4.16 uA at -20 C to 6.02 uA at
+is 0.06%, 0.08% and 0.11%. A part trimmed at 27 C keeps its code, so its
+current follows one row of a table, from 4.20 uA at -20 C to 6.13 uA at
 85 C at code 16 and tt.
 
 Noise
@@ -658,8 +658,8 @@ within 16% from 10 Hz to 100 kHz and 34% low at 0.1 Hz, because the
 transistors' flicker noise falls faster than 1/f. The model's noise scales
 with its current, so the relative noise of tt holds at every code,
 temperature and corner. Against the noise bench at 1 kHz that leaves the
-model 7.4% low at ss_cold and 6.8% high at ff_hot (``make model-noise`` on
-commit c668f97). The model document gives both comparisons point by point.
+model 6.2% low at ss_cold and 7.0% high at ff_hot (``make model-noise`` on
+commit 116a5e8). The model document gives both comparisons point by point.
 
 What was run
 ------------

@@ -382,15 +382,15 @@ temperature and supply. model_noise fits the model at the corner by the model
 bench's fit, keeps the noise parameters of the source (tt), finds the trimmed
 code on the model with the noise bench's search, and takes output 1's noise at
 1 kHz and over 0.5 to 500 Hz as the noise bench does. The table below is its
-output on commit c668f97 (``make model-noise JOBS=2``), 1 kHz in pA/rtHz and
-the band in nA rms, with the array and cascode bias extracted.
+output on commit 116a5e8 (``make model-noise JOBS=2``), 1 kHz in pA/rtHz and
+the band in nA rms, with every cell extracted.
 
 =======  ====  ==================  =====  ==========  =================  ======  ==========
 corner   code  1 kHz, transistors  model  difference  band, transistors  model   difference
 =======  ====  ==================  =====  ==========  =================  ======  ==========
-tt       16    1.946               1.946  +0.0%       0.1180             0.1180  +0.0%
-ss_cold  23    1.726               1.598  -7.4%       0.1001             0.0969  -3.2%
-ff_hot   6     2.202               2.353  +6.8%       0.1383             0.1426  +3.1%
+tt       15    1.929               1.929  +0.0%       0.1162             0.1162  +0.0%
+ss_cold  23    1.736               1.628  -6.2%       0.1011             0.0980  -3.1%
+ff_hot   5     2.188               2.341  +7.0%       0.1367             0.1410  +3.1%
 =======  ====  ==================  =====  ==========  =================  ======  ==========
 
 The model finds the transistors' trimmed code at every corner. With fixed
@@ -447,8 +447,8 @@ What the model leaves out
   transistors fall about as f^-1.2 below 10 Hz, so the model is 23% low at
   0.5 Hz and 34% low at 0.1 Hz. The shelf from 1 to 10 kHz and the fall to
   100 kHz are not followed either.
-- Noise over the corners beyond the held relative noise, which leaves -7.4%
-  at ss_cold and +6.8% at ff_hot at 1 kHz.
+- Noise over the corners beyond the held relative noise, which leaves -6.2%
+  at ss_cold and +7.0% at ff_hot at 1 kHz.
 - Noise in the knee. The densities follow the core current, not the output's
   own, so an output pulled below its compliance floor keeps the noise of a
   saturated one.
