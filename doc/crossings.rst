@@ -45,44 +45,45 @@ Results
 -------
 
 The figures below come from ``make -k -j2 crossings JOBS=2`` on commit
-6a365ae (signoff 1.6c, ngspice 45). The array and the cascode bias are drawn
-by ``make layout`` and simulated from their extracted netlists, and the
-reference, start-up, trim and filter from their schematics, which is why
-signoff calls each row "met on the schematic". The crossings have not been
-run again since those four cells were drawn. Every row is met at every
+e945b26 (signoff 1.6c, ngspice 45), with every cell drawn by ``make layout``
+and simulated from its extracted netlist. Every row is met at every
 crossing. Trimmed benches use the code that their own search finds at 27 C
 and 1.8 V, given in the trim code line. The rows with samples run their
-mismatch samples at the crossings too.
+mismatch samples at the crossings too. The start-up cell's own rows come from
+``crossings/rolvane_startup_crossings.toml``.
 
 ========================================  ============  ==========  =================  ===============  ===============  =======
 row                                       limit         ss_hot      ff_hot_low_supply  ss_cold_res_low  ff_hot_res_high  unit
 ========================================  ============  ==========  =================  ===============  ===============  =======
-noise_1k, worst output                    at most 3.0   2.220       2.201              1.725            2.179            pA/rtHz
-compliance, at 1.62 V                     at most 1.0   0.068       0.069              0.050            0.065            %
-supply                                    at most 0.5   0.100       0.092              0.077            0.082            %
-supply_ss_hot, at 85 C                    at most 0.5   0.100       0.092              0.071            0.082            %
-trim_mean, at 27 C                        at most 3.0   0.74        0.98               0.003            1.04             %
-trim code found                                         23          6                  4                24
-trim_mean_samples, worst of 30 samples    at most 3.0   1.70        1.13               1.11             1.39             %
-match_1 to match_8, sigma of 50 samples   at most 0.5   0.086 to    0.070 to           0.103 to         0.087 to         %
-                                                        0.100       0.082              0.121            0.102
-headroom                                  at least 50   63.3        65.1               63.8             65.8             mV
-headroom_ss_hot, at 85 C                  at least 50   63.3        65.1               57.5             65.8             mV
-settle, worst of -20, 27 and 85 C         at most 5     0.034       0.034              0.036            0.033            ms
-startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.12        4.19               4.14             4.12             uA
-startup_slow_samples, least at -20 C      at least 2.5  4.07        4.10               4.09             4.10             uA
-startup_idle                              at most 100   38.4        54.1               39.2             68.1             nA
+noise_1k, worst output                    at most 3.0   2.246       2.186              1.728            2.206            pA/rtHz
+compliance, at 1.62 V                     at most 1.0   0.073       0.067              0.050            0.069            %
+supply                                    at most 0.5   0.103       0.091              0.076            0.084            %
+supply_ss_hot, at 85 C                    at most 0.5   0.103       0.091              0.072            0.084            %
+trim_mean, at 27 C                        at most 3.0   0.76        0.67               0.61             0.51             %
+trim code found                                         23          5                  4                24
+trim_mean_samples, worst of 30 samples    at most 3.0   1.50        1.19               1.23             1.32             %
+match_1 to match_8, sigma of 50 samples   at most 0.5   0.083 to    0.068 to           0.101 to         0.085 to         %
+                                                        0.106       0.087              0.128            0.108
+headroom                                  at least 50   52.1        64.8               63.8             66.3             mV
+headroom_ss_hot, at 85 C                  at least 50   52.1        64.8               51.7             66.3             mV
+settle, worst of -20, 27 and 85 C         at most 5     0.034       0.034              0.039            0.033            ms
+startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.16        4.12               4.16             4.17             uA
+startup_slow_samples, least at -20 C      at least 2.5  4.06        4.08               4.08             4.11             uA
+startup_idle                              at most 100   38.9        53.7               39.3             68.7             nA
 startup_inject, least of three temps      at least 1.0  16.9        24.3               16.9             39.3             uA
 startup_hold_idle, most of three temps    at most 100   41.9        57.2               41.9             80.5             nA
-function_low and function_high, code 16   2.5 to 10     4.874       7.882              5.519            4.697            uA
-noise_integrated (stretch)                at most 0.15  0.137       0.138              0.101            0.134            nA rms
+function_low and function_high, code 16   2.5 to 10     4.968       7.991              5.539            4.788            uA
+noise_integrated (stretch)                at most 0.15  0.140       0.137              0.101            0.137            nA rms
 ========================================  ============  ==========  =================  ===============  ===============  =======
 
-The headroom bench names the device with the least margin. At ss_hot it is
-the top device of the PMOS cascode bias's NMOS string (63.3 mV). At
-ss_cold_res_low it is the sink strings of output 1 at -20 C (63.8 mV) and
-the same PMOS cascode bias string at 85 C (57.5 mV, the least of any run).
-At the two fast crossings it is the PMOS mirror devices (65.1 and 65.8 mV).
+The headroom bench names the device with the least margin. At ss_hot and at
+ss_cold_res_low at 85 C it is the top device of the PMOS cascode bias's NMOS
+string (52.1 and 51.7 mV, the least of any run), which the trim's new equal
+units brought down from 63.3 and 57.5 mV (at ss_cold and 85 C, runs with
+the reference or the trim simulated from its schematic give the same
+figure). At
+ss_cold_res_low at -20 C it is the sink strings of output 1 (63.8 mV), and
+at the two fast crossings the PMOS mirror devices (64.8 and 66.3 mV).
 
 At the skewed corners, where only the start-up benches run:
 
@@ -105,9 +106,9 @@ once running is 80.5 nA at most (ff_hot_res_high at -20 C), against 100 nA.
 The trim reaches both resistor crossings with room to spare. With low
 resistors on slow devices the search stops at code 4 and with high resistors
 on fast devices at code 24, so neither end of the 32 codes is used. The
-largest mean error after trim at the nominal device, 1.04% at
-ff_hot_res_high, is within half an LSB, and the worst of 30 mismatch samples
-is 1.70% at ss_hot.
+largest mean error after trim at the nominal device, 0.76% at ss_hot, is
+within half an LSB, and the worst of 30 mismatch samples is 1.50% at
+ss_hot.
 
 The ss_hot trim line repeats ss_cold's (code 23), because trim_mean is
 taken at 27 C and the two corners then differ in nothing. For the same reason
@@ -118,7 +119,7 @@ An earlier run of the same target, on commit 71501c0 before the repairs of
 the reference, the start-up and the cascode bias, gave noise_1k of 1.833 to
 2.230 pA/rtHz, compliance of 0.083 to 0.122% and supply of 0.068 to 0.180%,
 with the largest supply figure at ss_cold_res_low, whose cause was not
-traced. On the repaired circuit that crossing gives 0.077%.
+traced. On the repaired and drawn circuit that crossing gives 0.076%.
 
 Rows held at tt only
 --------------------
@@ -131,14 +132,14 @@ typical. ``signoff sim --corner`` still prints them at each crossing, at code
 ========================  ==============  ======  =================  ===============  ===============  ====
 row                       limit at tt     ss_hot  ff_hot_low_supply  ss_cold_res_low  ff_hot_res_high  unit
 ========================  ==============  ======  =================  ===============  ===============  ====
-idd                       at most 50      42.6    68.9               48.3             41.1             uA
-function_tt_low and high  4.75 to 5.25    4.874   7.882              5.519            4.697            uA
+idd                       at most 50      43.4    69.9               48.4             41.9             uA
+function_tt_low and high  4.75 to 5.25    4.968   7.991              5.539            4.788            uA
 ========================  ==============  ======  =================  ===============  ===============  ====
 
-The supply current at ff_hot_low_supply follows the untrimmed 7.9 uA outputs,
+The supply current at ff_hot_low_supply follows the untrimmed 8.0 uA outputs,
 since every branch is a copy of the core current. Trimmed, the part runs the
 outputs near 5 uA at 27 C and the supply current falls with them. Because
 ``signoff sim`` exits non-zero when a row it prints is missed, the dc runs at
-ff_hot_low_supply, ss_cold_res_low and ff_hot_res_high fail on these rows,
+ff_hot_low_supply and ss_cold_res_low fail on these rows,
 and ``make crossings`` ends in an error unless ``-k`` lets the other runs
 finish. No other run failed.

@@ -80,11 +80,10 @@ step. The least headroom is now the PMOS cascode bias's NMOS string at ss and
 85 C, 52.1 mV, against 63.3 mV in the previous CI run (commit ffe1ed9).
 Headroom runs at ss_cold with the reference, or the trim, simulated from its
 schematic give the same 52.05 mV, so the drop came with the trim's new
-units and not with the drawing. The same run at the two slow crossings of
-[doc/crossings.rst](doc/crossings.rst) at 85 C gave 52.1 mV (ss_hot) and
-51.7 mV (ss_cold_res_low), on commit 3615bf1. At ss_cold (-20 C) the least
-is output 1's sink string (63.9 mV), and at tt and ff_hot the PMOS mirror
-devices (72.0 and 66.4 mV).
+units and not with the drawing. At the two slow crossings at 85 C it is
+52.1 mV (ss_hot) and 51.7 mV (ss_cold_res_low). At ss_cold (-20 C) the
+least is output 1's sink string (63.9 mV), and at tt and ff_hot the PMOS
+mirror devices (72.0 and 66.4 mV).
 
 The verdict of that run for `signoff/rolvane.toml` is SIGNOFF PASS, with both
 of its planted faults caught, each on the drawn cell: the start-up injector
@@ -109,10 +108,11 @@ of the reference and the exchanged trim segments.
 
 Magic counts the filter's metal4 top plates over the metal3 bottom plate as
 0.46 pF of wiring besides the MIM devices, which is why the drawn filter's
-corner sits 0.75% under the kit devices'. The rows at the corner crossings
-in [doc/crossings.rst](doc/crossings.rst) and the trimmed figures over 200
-mismatch samples in [doc/mismatch.rst](doc/mismatch.rst) were run before
-the reference, start-up, trim and filter were drawn, and have not been run
+corner sits 0.75% under the kit devices'. Every row at the corner crossings
+in [doc/crossings.rst](doc/crossings.rst) is met on the drawn cells (`make
+crossings` on commit e945b26). The trimmed figures over 200 mismatch samples
+in [doc/mismatch.rst](doc/mismatch.rst) were run before the reference,
+start-up, trim and filter were repaired and drawn, and have not been run
 again.
 
 ### Noise by block
