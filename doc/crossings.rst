@@ -90,12 +90,12 @@ At the skewed corners, where only the start-up benches run:
 ========================================  ============  ==========  ==========  =======
 row                                       limit         sf_hot      fs_hot      unit
 ========================================  ============  ==========  ==========  =======
-settle, worst of -20, 27 and 85 C         at most 5     0.044       0.028       ms
-startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.16        4.17        uA
-startup_slow_samples, least at -20 C      at least 2.5  4.11        4.08        uA
-startup_idle                              at most 100   58.9        64.3        nA
+settle, worst of -20, 27 and 85 C         at most 5     0.043       0.028       ms
+startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.20        4.10        uA
+startup_slow_samples, least at -20 C      at least 2.5  4.08        4.06        uA
+startup_idle                              at most 100   59.3        64.0        nA
 startup_inject, least of three temps      at least 1.0  25.6        39.8        uA
-startup_hold_idle, most of three temps    at most 100   71.8        68.1        nA
+startup_hold_idle, most of three temps    at most 100   71.9        68.2        nA
 ========================================  ============  ==========  ==========  =======
 
 The injection with VBP at VDD, which turns the sense device off, stays at
