@@ -131,9 +131,7 @@ def draw_array(layout):
     # tracks
     for tracks, vias in ((drain_track, drain_vias), (output_track, output_vias)):
         for net, y in tracks.items():
-            for x in vias[net]:
-                drawing.via(x, y)
-            drawing.box("met1", min(vias[net]) - 0.3, y - 0.3, max(vias[net]) + 0.3, y + 0.3)
+            drawing.track(y, vias[net])
     drawing.check_met2()
 
     drawing.ring(left, bottom, right, top)

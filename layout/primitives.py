@@ -103,6 +103,14 @@ class Drawing:
         self.box("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.box("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
+    def track(self, y, xs, reach=()):
+        """A metal1 track at height y through vias at each of xs, stretched to
+        the points of reach too."""
+        for x in xs:
+            self.via(x, y)
+        ends = list(xs) + list(reach)
+        self.box("met1", min(ends) - 0.3, y - 0.3, max(ends) + 0.3, y + 0.3)
+
     def wire2(self, net, x, y1, y2):
         """Vertical metal2 from via to via, kept for the spacing check."""
         y1, y2 = sorted((y1, y2))

@@ -323,10 +323,7 @@ def draw_ref(layout):
 
     # tracks
     for net, xs in track_vias.items():
-        y = track[net]
-        for x in xs:
-            drawing.via(x, y)
-        drawing.box("met1", min(xs) - 0.3, y - 0.3, max(xs) + 0.3, y + 0.3)
+        drawing.track(track[net], xs)
     drawing.check_met2()
 
     outer_top = well[3] + 1.5 + RING

@@ -152,9 +152,7 @@ def draw_startup(layout):
         y = track_y[net]
         for x, start in places:
             drawing.wire2(net, x, start, y)
-            drawing.via(x, y)
-        xs = [x for x, _ in places] + ([hold_end] if net == "hold" else [])
-        drawing.box("met1", min(xs) - 0.3, y - 0.3, max(xs) + 0.3, y + 0.3)
+        drawing.track(y, [x for x, _ in places], [hold_end] if net == "hold" else [])
     drawing.check_met2()
 
     top = track_y[TRACKS[-1]] + 1.2 + RING

@@ -114,9 +114,7 @@ def draw_trim(layout):
 
     # tracks
     for node, y_track in track_y.items():
-        for x in risers[node]:
-            drawing.via(x, y_track)
-        drawing.box("met1", min(risers[node]) - 0.3, y_track - 0.3, max(risers[node]) + 0.3, y_track + 0.3)
+        drawing.track(y_track, risers[node])
     drawing.check_met2()
 
     # ring, with the dummies and the bit0 end tied to it
