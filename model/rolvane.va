@@ -17,7 +17,7 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
 
     // trim resistor units
     parameter real r_unit = 1249.79 from (0:inf);
-    parameter real r_fixed = 3905.59 from (0:inf);
+    parameter real r_fixed = 15622.36 from (0:inf);
     parameter real r_on = 5.47499 from (0:inf);
 
     // current against trim, temperature and supply
@@ -88,9 +88,9 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
         seg2 = r_unit;
         seg1 = r_unit / 2;
         seg0 = r_unit / 4;
-        r_code = 4 * r_fixed + closed(seg4, r_on, b4) + closed(seg3, r_on, b3) + closed(seg2, r_on, b2)
+        r_code = r_fixed + closed(seg4, r_on, b4) + closed(seg3, r_on, b3) + closed(seg2, r_on, b2)
                  + closed(seg1, r_on, b1) + closed(seg0, r_on, b0);
-        r_16 = 4 * r_fixed + closed(seg4, r_on, 1) + seg3 + seg2 + seg1 + seg0;
+        r_16 = r_fixed + closed(seg4, r_on, 1) + seg3 + seg2 + seg1 + seg0;
         x = ln(r_code / r_16);
 
         // core current

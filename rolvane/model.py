@@ -52,13 +52,9 @@ class ModelError(Exception):
 UNITS = {4: 4.0, 3: 2.0, 2: 1.0, 1: 0.5, 0: 0.25}
 FIXED_UNITS = 12.5
 
-# The Verilog-A model adds the fixed part up as four pieces of r_fixed, so
-# r_fixed is a quarter of the fixed part's units.
-FIXED_PIECES = 4
-
 
 def resistance(code, r_unit, r_fixed, r_on):
-    total = FIXED_PIECES * r_fixed
+    total = r_fixed
     for bit, units in UNITS.items():
         segment = units * r_unit
         if (code >> bit) & 1:
@@ -281,7 +277,7 @@ def read_resistors(path):
         raise ModelError(f"{path}: lacks {' '.join(sorted(missing))}")
     resistors = {
         "r_unit": values["v(unit)"] / RS_CURRENT,
-        "r_fixed": values["v(fixed)"] / RS_CURRENT * FIXED_UNITS / FIXED_PIECES,
+        "r_fixed": values["v(fixed)"] / RS_CURRENT * FIXED_UNITS,
         "r_on": values["v(switch)"] / RS_CURRENT,
     }
     for name, value in resistors.items():

@@ -39,7 +39,6 @@ from rolvane.model import (
     resistance,
     trim_devices,
     units_deck,
-    FIXED_PIECES,
     FIXED_UNITS,
     MODEL_PARAMETERS,
     UNITS,
@@ -50,7 +49,7 @@ from rolvane.model import (
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
-RESISTORS = {"r_unit": 1250.0, "r_fixed": 4000.0, "r_on": 5.0}
+RESISTORS = {"r_unit": 1250.0, "r_fixed": 16000.0, "r_on": 5.0}
 KNOWN = {
     "i16": 5.03e-6,
     "alpha": 1.79,
@@ -96,7 +95,7 @@ def code_points(currents, group="codes"):
 # segment table
 
 def test_resistance_follows_the_designed_table():
-    r_unit, r_fixed, r_on = 1000.0, 4000.0, 10.0
+    r_unit, r_fixed, r_on = 1000.0, 16000.0, 10.0
     assert resistance(0, r_unit, r_fixed, r_on) == pytest.approx(16000 + 7750)
     closed = sum(units * r_unit * r_on / (units * r_unit + r_on) for units in (4, 2, 1, 0.5, 0.25))
     assert resistance(31, r_unit, r_fixed, r_on) == pytest.approx(16000 + closed)
@@ -240,8 +239,8 @@ def test_missing_log_fails(tmp_path):
 
 def test_resistors_are_read_from_the_units_log():
     resistors = read_resistors(CASES / "model_units.log")
-    # r_fixed is a quarter of the fixed part, which is FIXED_UNITS of the printed unit
-    assert resistors == pytest.approx({"r_unit": 1250.0, "r_fixed": 4000.0 * FIXED_UNITS / 4, "r_on": 5.0})
+    # r_fixed is the whole fixed part, which is FIXED_UNITS of the printed unit
+    assert resistors == pytest.approx({"r_unit": 1250.0, "r_fixed": 4000.0 * FIXED_UNITS, "r_on": 5.0})
 
 
 def test_units_log_missing_the_switch_fails(tmp_path):
@@ -325,7 +324,7 @@ def test_source_holds_the_designed_segment_table():
     segments = dict(re.findall(r"seg(\d) = ([^;]+);", text))
     r_unit = 1.0
     assert {int(bit): eval(expression, {"__builtins__": {}, "r_unit": r_unit}) for bit, expression in segments.items()} == UNITS
-    assert re.search(rf"r_code = {FIXED_PIECES} \* r_fixed", text)
+    assert re.search(r"r_code = r_fixed \+ closed\(seg4", text)
 
 
 def test_compiled_model_follows_the_equations(tmp_path):
