@@ -40,7 +40,7 @@ parallel with its switch:
      - units of r_unit
      - shorted by
    * - fixed part
-     - 4 r_fixed, twelve units in series with a parallel pair
+     - r_fixed, twelve units in series with a parallel pair
      - never
    * - bit 4
      - four in series
@@ -89,7 +89,7 @@ Parameters
 ----------
 
 The defaults are the fit at tt. They were written into the source by ``make
-model-defaults`` on commit f17a36f, which ran ``signoff sim
+model-defaults`` on commit 206b057, which ran ``signoff sim
 signoff/rolvane.toml model noise --corner tt`` with every cell extracted. The comment above
 the parameters in ``model/rolvane.va`` names that run.
 
@@ -105,9 +105,9 @@ the parameters in ``model/rolvane.va`` names that run.
      - Ohm
      - one trim unit (Xbit* of ``spice/rolvane_trim.spice``)
    * - r_fixed
-     - 3905.59
+     - 15622.3
      - Ohm
-     - a quarter of the fixed part, which is 12.5 trim units (Xfixed*)
+     - the fixed part, 12.5 trim units (Xfixed*)
    * - r_on
      - 5.47499
      - Ohm

@@ -13,11 +13,11 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
 
     // Defaults written by python3 -m rolvane.model defaults from the fit and
     // the noise bench of make model-defaults (signoff sim
-    // signoff/rolvane.toml model noise --corner tt) on commit f17a36f.
+    // signoff/rolvane.toml model noise --corner tt) on commit 206b057.
 
     // trim resistor units
     parameter real r_unit = 1249.79 from (0:inf);
-    parameter real r_fixed = 15622.36 from (0:inf);
+    parameter real r_fixed = 15622.3 from (0:inf);
     parameter real r_on = 5.47499 from (0:inf);
 
     // current against trim, temperature and supply

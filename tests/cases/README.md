@@ -12,7 +12,7 @@
 | trim_table.txt | a trim table written for the tests in the form that ngspice's `print mean_iout > trim_table` gives (benches/curves/trim_table.sp), with round means of 3.0 uA at code 0 rising by 0.1 uA a code, so every code's value is known |
 | model_points.log | three operating points in the form that the model bench's decks print (a `point` line, then `print` of the eight output voltages, the eight sense currents and the supply current), written for the tests with round currents (3.5, 5.0 and 6.0 uA), so the values read back are known |
 | model_points_garbled.log | model_points.log with one sense current of the second point made unreadable (`5.00000x0000e-06`), which the reader must refuse |
-| model_units.log | the three printed voltages of the model bench's units deck, written for the tests so that the unit, one fixed unit and the switch read back as 1250, 4000 and 5 Ohm (r_fixed, a quarter of 12.5 fixed units, is then 12,500 Ohm) |
+| model_units.log | the three printed voltages of the model bench's units deck, written for the tests so that the unit, one fixed unit and the switch read back as 1250, 4000 and 5 Ohm (r_fixed, the fixed part of 12.5 such units, is then 50,000 Ohm) |
 | model_noise_shares.log | block shares in the form that the noise bench's script prints (`share_BLOCK_1k_pa`, `share_BLOCK_band_na`), written for the tests with round figures so the shared and own sums are known, and with one device line that the grouping must skip |
 | trim_temperature_tt.txt | the model's table of every trim code against temperature at tt, from `make trim-temperature` (`spec/trim_temperature/tt_temp_27.0_vdd_1.8/trim_temperature.txt` of its run folder) on commit 9c8845b, copied unchanged |
 | headroom_cells.spice | a small reference and output array written for the headroom tests: a reference with a series string and a resistor on the middle net of two devices, and an array in the extraction's form (renumbered devices, one device written drain for source, wiring capacitors on inner nets) with the master, output 1, part of output 2 and a dummy, so the strings and places the headroom bench picks are known |
