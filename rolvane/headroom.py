@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rolvane.measure import ArrayNetlist, MeasureError, _logical_lines, _number
-from rolvane.model import ModelError, _environment, _run, check_log
+from rolvane import simulate
+from rolvane.simulate import SimulationError, check_log
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "rolvane.spice"
@@ -206,7 +207,7 @@ def select(netlist, top=TOP):
 def read_values(path, items):
     try:
         lines = check_log(path)
-    except ModelError as exc:
+    except SimulationError as exc:
         raise HeadroomError(str(exc)) from None
     values, currents = {}, {}
     for number, line in enumerate(lines, 1):
@@ -290,18 +291,18 @@ def deck(header, netlist, items, supply):
 
 def bench():
     try:
-        folder = Path(_environment("SIGNOFF_DIR"))
-        header = _environment("SIGNOFF_HEADER")
-        netlist = _environment("SIGNOFF_NETLIST")
-        supply = _number(_environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
-    except (ModelError, MeasureError) as exc:
+        folder = Path(simulate.environment("SIGNOFF_DIR"))
+        header = simulate.environment("SIGNOFF_HEADER")
+        netlist = simulate.environment("SIGNOFF_NETLIST")
+        supply = _number(simulate.environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    except (SimulationError, MeasureError) as exc:
         raise HeadroomError(str(exc)) from None
     items = select(netlist)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
     (folder / "headroom.sp").write_text(deck(header, netlist, items, supply))
     try:
-        _run(folder / "headroom.sp", folder / "headroom.log")
-    except ModelError as exc:
+        simulate.run(folder / "headroom.sp", folder / "headroom.log")
+    except SimulationError as exc:
         raise HeadroomError(str(exc)) from None
     margin = margins(items, read_values(folder / "headroom.log", items))
 

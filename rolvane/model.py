@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -14,8 +13,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from rolvane import simulate
 from rolvane.measure import OWN_BLOCKS, SHARED_BLOCKS, MeasureError, read_table, simple_table
 from rolvane.mismatch import read_log, read_sample
+from rolvane.simulate import SimulationError, check_log
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -43,7 +44,7 @@ NOISE_HIGH = 500.0
 NOISE_SPOT = 1000.0
 
 
-class ModelError(Exception):
+class ModelError(SimulationError):
     pass
 
 
@@ -203,7 +204,6 @@ class Point:
 PRINTED = [f"v(out{k})" for k in range(1, OUTPUTS + 1)] + [f"i(vsense{k})" for k in range(1, OUTPUTS + 1)] + ["i(vdd)"]
 POINT_LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 VALUE_LINE = re.compile(r"^(\S+) = (\S+)\s*$")
-FAILURE = re.compile(r"\berror\b|aborted|fatal|no such vector|not found|cannot", re.IGNORECASE)
 
 
 def _number(text, where):
@@ -214,17 +214,6 @@ def _number(text, where):
     if not math.isfinite(value):
         raise ModelError(f"{where}: {text!r} is not a finite number")
     return value
-
-
-def check_log(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as exc:
-        raise ModelError(f"cannot read {path}: {exc.strerror or exc}") from None
-    for number, line in enumerate(lines, 1):
-        if FAILURE.search(line) and not line.startswith("Warning: redefinition of .subckt"):
-            raise ModelError(f"{path}:{number}: {line.strip()}")
-    return lines
 
 
 def read_points(path):
@@ -695,24 +684,6 @@ def read_noise_log(path):
 
 # bench
 
-def _run(deck_path, log_path):
-    # Notes go to stderr unbuffered, so they get their own file to keep the
-    # printed values whole, and both files are searched for failures.
-    messages = log_path.with_suffix(".err")
-    with open(log_path, "w") as log, open(messages, "w") as errors:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log, stderr=errors)
-    if result.returncode != 0:
-        raise ModelError(f"ngspice exited with {result.returncode} on {deck_path}, see {log_path}")
-    check_log(messages)
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"{name} is not set")
-    return value
-
-
 def spiceinit(osdi):
     return "\n".join(
         [
@@ -734,11 +705,11 @@ def characterise(osdi, extra=()):
     the fitted parameters. Extra points (group, code, temperature, supply)
     are run on the transistors too, and never fitted.
     """
-    folder = Path(_environment("SIGNOFF_DIR"))
-    header = _environment("SIGNOFF_HEADER")
-    netlist = _environment("SIGNOFF_NETLIST")
-    temperature = _number(_environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
-    supply = _number(_environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    folder = Path(simulate.environment("SIGNOFF_DIR"))
+    header = simulate.environment("SIGNOFF_HEADER")
+    netlist = simulate.environment("SIGNOFF_NETLIST")
+    temperature = _number(simulate.environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+    supply = _number(simulate.environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
     osdi = Path(osdi).resolve()
     if not osdi.is_file():
         raise ModelError(f"{osdi} is missing (make model)")
@@ -747,12 +718,12 @@ def characterise(osdi, extra=()):
 
     # transistors
     (folder / "units.sp").write_text(units_deck(header, supply, trim_devices()))
-    _run(folder / "units.sp", folder / "units.log")
+    simulate.run(folder / "units.sp", folder / "units.log")
     resistors = read_resistors(folder / "units.log")
 
     deck, sweeps = transistor_deck(header, netlist, points, temperature, supply)
     (folder / "transistors.sp").write_text(deck)
-    _run(folder / "transistors.sp", folder / "transistors.log")
+    simulate.run(folder / "transistors.sp", folder / "transistors.log")
     transistor = read_points(folder / "transistors.log")
     if len(transistor) != len(points):
         raise ModelError(f"transistors.log holds {len(transistor)} points against {len(points)} planned")
@@ -768,7 +739,7 @@ def characterise(osdi, extra=()):
 def run_model(folder, header, params, points, supply, name="model"):
     """The model at the given points, in the same harness as the transistors."""
     (folder / f"{name}.sp").write_text(model_deck(header, params, points, supply))
-    _run(folder / f"{name}.sp", folder / f"{name}.log")
+    simulate.run(folder / f"{name}.sp", folder / f"{name}.log")
     model = read_points(folder / f"{name}.log")
     if len(model) != len(points):
         raise ModelError(f"{name}.log holds {len(model)} points against {len(points)} planned")
@@ -796,7 +767,7 @@ def code_agreement(transistor, model):
 
 
 def bench(source):
-    osdi = compile_model(source, _environment("SIGNOFF_DIR"))
+    osdi = compile_model(source, simulate.environment("SIGNOFF_DIR"))
     folder, header, supply, points, transistor, params = characterise(osdi)
     model = run_model(folder, header, params, points, supply)
 
@@ -829,10 +800,10 @@ def bench(source):
 
 def noise_bench(source):
     """The model fitted at the corner, with the source's noise defaults, through the noise bench's method."""
-    osdi = compile_model(source, _environment("SIGNOFF_DIR"))
+    osdi = compile_model(source, simulate.environment("SIGNOFF_DIR"))
     folder, header, supply, _, _, params = characterise(osdi)
     (folder / "noise.sp").write_text(noise_deck(header, params, supply))
-    _run(folder / "noise.sp", folder / "noise.log")
+    simulate.run(folder / "noise.sp", folder / "noise.log")
     figures = read_noise_log(folder / "noise.log")
     print(f"trim_code = {int(figures['trim_code'])}")
     print(f"iout_ua = {figures['iout_ua']:.5f}")
@@ -1015,7 +986,7 @@ def main(argv=None):
             print(noise_table(noise_comparison(arguments.run, arguments.corners.split(","))))
         else:
             defaults(arguments.fit, arguments.source, arguments.run, arguments.noise)
-    except ModelError as exc:
+    except SimulationError as exc:
         print(f"Error: {exc}", file=sys.stderr)
         return 1
     return 0

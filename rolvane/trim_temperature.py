@@ -8,6 +8,7 @@ import numpy as np
 
 from rolvane.measure import simple_table
 from rolvane.model import CODES, ModelError, agreement_at, characterise, fit_keys, run_model
+from rolvane.simulate import SimulationError
 
 TEMPERATURES = (-20.0, 0.0, 27.0, 45.0, 65.0, 85.0)
 CHECK_CODES = (0, 16, 31)
@@ -92,7 +93,7 @@ def main(argv=None):
             bench(arguments.osdi)
         else:
             print(rst_table(*read_table(arguments.table)))
-    except ModelError as exc:
+    except SimulationError as exc:
         print(f"Error: {exc}", file=sys.stderr)
         return 1
     return 0

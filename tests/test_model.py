@@ -45,6 +45,7 @@ from rolvane.model import (
     write_defaults,
     write_run_comment,
 )
+from rolvane.simulate import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -220,7 +221,7 @@ def test_log_with_an_error_fails(tmp_path):
     text = (CASES / "model_points.log").read_text() + "doAnalyses: iteration limit reached\nrun simulation(s) aborted\n"
     path = tmp_path / "aborted.log"
     path.write_text(text)
-    with pytest.raises(ModelError, match="aborted"):
+    with pytest.raises(SimulationError, match="aborted"):
         read_points(path)
 
 
@@ -233,7 +234,7 @@ def test_zero_current_state_fails(tmp_path):
 
 
 def test_missing_log_fails(tmp_path):
-    with pytest.raises(ModelError, match="cannot read"):
+    with pytest.raises(SimulationError, match="cannot read"):
         read_points(tmp_path / "absent.log")
 
 
@@ -647,7 +648,7 @@ def test_garbled_noise_log_fails(tmp_path, old, new, message):
     assert old in text
     path = tmp_path / "noise.log"
     path.write_text(text.replace(old, new))
-    with pytest.raises(ModelError, match=message):
+    with pytest.raises(SimulationError, match=message):
         read_noise_log(path)
 
 
