@@ -8,11 +8,10 @@ from primitives import BAR, END, RING, Drawing, string_length
 CORE = (20.0, 15.0)
 CORE_CASCODE = (20.0, 4.0)
 PMOS = (16.0, 20.0)
-PMOS_CASCODE = (16.0, 4.0)
+PMOS_CASCODE = (16.0, 2.0)
 PBIAS = (3.6, 15.0)
-PBIAS_DIODE = (1.5, 12.0)
-NBIAS_DIODE = (1.0, 4.0)
-RB = (0.69, 40.0)
+PBIAS_DIODE = (1.9, 12.0)
+NBIAS_DIODE = (1.0, 11.0)
 
 # pitches and channels
 # A gap of the core field holds one riser slot for each row and a fourth for
@@ -22,7 +21,6 @@ SLOT = 0.8
 CORE_ROW_PITCH = 23.5
 PMOS_GAP = 1.6
 CASCODE_PITCH = 6.2
-RESISTOR_PITCH = 1.2
 TRACK = 1.2
 TAP_BELOW = (-1.3, -0.5)
 
@@ -278,15 +276,16 @@ def draw_ref(layout):
     outer_right = well[2] + 1.5 + RING
     drawing.tap_strip(pbias_x - 1.0, pbias_y + TAP_BELOW[0], outer_right - RING, pbias_y + TAP_BELOW[1])
 
-    # nbias diode beside the cascodes, its drain on its own gate bar
-    resistor_width, resistor_length = RB
+    # nbias diode beside the cascodes, its drain on its own gate bar and its
+    # source down to the cascode row's tap strip, which reaches VSS in metal
     diode_width, diode_length = NBIAS_DIODE
     nbias_x = cascode_right + 6.0
     nbias_y = cascode_y + 3.0
+    nbias_tap = nbias_y + TAP_BELOW[0] - 0.3
     columns, spans, nbias_right = drawing.strip(nbias_x, nbias_y, diode_width, diode_length, 1)
     drawing.implants(nbias_x, nbias_y, nbias_right, nbias_y + diode_width)
     drawing.gate_bar(spans[0][0], spans[0][1], nbias_y + diode_width, spans)
-    drawing.column(columns[0], nbias_y, nbias_y + diode_width)
+    drawing.column(columns[0], nbias_y, nbias_y + diode_width, low=cascode_y + TAP_BELOW[0])
     drawing.column(columns[1], nbias_y, nbias_y + diode_width, high=nbias_y + diode_width + BAR[1])
     nbias_spine = (spans[0][0] + spans[0][1]) / 2
     nbias_bar = nbias_y + diode_width + (BAR[0] + BAR[1]) / 2
@@ -294,32 +293,11 @@ def draw_ref(layout):
     drawing.wire2("VBNC", nbias_spine, nbias_bar, track["VBNC"])
     to_track("VBNC", nbias_spine)
 
-    # RB under the diode: four units in series from the diode's source to VSS
-    resistor_bottom = core.row_y(0) + 1.5
-    pads = []
-    for k in range(4):
-        x = columns[0] - resistor_width / 2 - k * RESISTOR_PITCH
-        pads.append(drawing.resistor(x, resistor_bottom, resistor_width, resistor_length))
-    group_left = columns[0] - resistor_width / 2 - 3 * RESISTOR_PITCH
-    group_right = columns[0] + resistor_width / 2
-    # The units' own p+ implants sit closer than their spacing rule allows, so
-    # one box covers the group.
-    drawing.box("psdm", group_left - 0.11, resistor_bottom - 2.19, group_right + 0.11, resistor_bottom + resistor_length + 2.19)
-    drawing.box("rpm", group_left - 0.29, resistor_bottom - 2.28, group_right + 0.29, resistor_bottom + resistor_length + 2.28)
-    (bottom_a, top_a), (bottom_b, top_b), (bottom_c, top_c), (bottom_d, top_d) = pads
-    for first, second in ((bottom_a, bottom_b), (top_b, top_c), (bottom_c, bottom_d)):
-        drawing.box("met1", second[0] - 0.3, second[1] - 1.0, first[0] + 0.3, first[1] + 1.0)
-    drawing.via(columns[0], nbias_y + diode_width / 2)
-    drawing.via(top_a[0], top_a[1])
-    drawing.wire2("nbias_level", columns[0], top_a[1], nbias_y + diode_width / 2)
-
-    # tap strips of the cascode row and the diode; RB's last unit ends on the lower one
-    tap_y = cascode_y + TAP_BELOW[0]
-    drawing.tap_strip(core_right - 1.0, tap_y, top_d[0] + 0.3, cascode_y + TAP_BELOW[1])
-    drawing.box("met1", top_d[0] - 0.3, top_d[1], top_d[0] + 0.3, tap_y + 0.2)
+    # tap strips of the cascode row and the diode
+    drawing.tap_strip(core_right - 1.0, cascode_y + TAP_BELOW[0], columns[0] + 0.3, cascode_y + TAP_BELOW[1])
     drawing.tap_strip(core_right - 1.0, cascode_y + cascode_width + TAP_ABOVE[0], cascode_right + 1.0,
                       cascode_y + cascode_width + TAP_ABOVE[1])
-    drawing.tap_strip(nbias_x - 1.0, nbias_y + TAP_BELOW[0] - 0.3, nbias_right + 1.0, nbias_y + TAP_BELOW[1] - 0.3)
+    drawing.tap_strip(nbias_x - 1.0, nbias_tap, nbias_right + 1.0, nbias_y + TAP_BELOW[1] - 0.3)
 
     # tracks
     for net, xs in track_vias.items():

@@ -1,4 +1,4 @@
-"""Saturation margin of every device of Rolvane that must stay saturated."""
+"""Saturation margin of every device of Rolvane that must stay saturated, over the trim codes around the production code."""
 
 import argparse
 import re
@@ -16,6 +16,11 @@ TOP = ROOT / "spice" / "rolvane.spice"
 ZERO_STATE = 1e-6
 OUTPUT = 1
 
+# A part's mismatch can move its production code, so the codes either side
+# are held too.
+SPREAD = 2
+LAST_CODE = 31
+
 # The reference's devices by family, found by the nets that their channels
 # reach, because the extraction renames devices but keeps the schematic's net
 # names. The trim switches, the start-up and the level device of the cascode
@@ -25,13 +30,14 @@ CHANNELS = {
     "core1_drain": "core", "core2_drain": "core",
     "mirror1_drain": "mirror", "mirror2_drain": "mirror", "im_drain": "mirror", "ib_drain": "mirror",
     "vbpc": "pbias",
-    "vbnc": "nbias", "nbias_level": "nbias",
+    "vbnc": "nbias",
 }
 SUPPLIES = {"vdd", "vss"}
 ARRAY_ROLES = {"vbn": "sink", "vbn_master": "sink", "vcasc": "cascode"}
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 VALUE_LINE = re.compile(r"^(@m\.\S+\[(vds|vdsat)\]) = (\S+)\s*$")
 SENSE_LINE = re.compile(r"^i\(vsense(\d)\) = (\S+)\s*$")
+CODE_LINE = re.compile(r"^(trim_code|headroom_code) = (\S+)\s*$")
 
 
 class HeadroomError(Exception):
@@ -205,28 +211,52 @@ def select(netlist, top=TOP):
 # margins
 
 def read_values(path, items):
+    """The production code, and every probe's value at each code that the deck ran."""
     try:
         lines = check_log(path)
     except SimulationError as exc:
         raise HeadroomError(str(exc)) from None
-    values, currents = {}, {}
+    production, runs, code = None, {}, None
     for number, line in enumerate(lines, 1):
         where = f"{path}:{number}"
-        match = VALUE_LINE.match(line)
+        match = CODE_LINE.match(line)
         if match:
-            values[match[1].lower()] = _measured(match[3], where)
+            if match[1] == "trim_code":
+                production = int(_measured(match[2], where))
+            else:
+                code = int(_measured(match[2], where))
+                if code in runs:
+                    raise HeadroomError(f"{where}: code {code} was run twice")
+                runs[code] = ({}, {})
             continue
-        match = SENSE_LINE.match(line.lower())
-        if match:
+        match = VALUE_LINE.match(line) or SENSE_LINE.match(line.lower())
+        if not match:
+            continue
+        if code is None:
+            raise HeadroomError(f"{where}: a value comes before any code was named")
+        values, currents = runs[code]
+        if match.re is VALUE_LINE:
+            values[match[1].lower()] = _measured(match[3], where)
+        else:
             currents[int(match[1])] = -_measured(match[2], where)
-    if sorted(currents) != list(range(1, 9)):
-        raise HeadroomError(f"{path}: the output currents were not all printed")
-    if min(currents.values()) < ZERO_STATE:
-        raise HeadroomError(f"{path}: the operating point is the zero-current state")
-    missing = [probe for probe in probes(items) if probe not in values]
-    if missing:
-        raise HeadroomError(f"{path}: no value for {missing[0]}")
-    return values
+    if production is None:
+        raise HeadroomError(f"{path}: the trim search printed no code")
+    wanted = codes_around(production)
+    if sorted(runs) != wanted:
+        raise HeadroomError(f"{path}: the codes run were {sorted(runs)}, not {wanted}")
+    for code, (values, currents) in runs.items():
+        if sorted(currents) != list(range(1, 9)):
+            raise HeadroomError(f"{path}: the output currents at code {code} were not all printed")
+        if min(currents.values()) < ZERO_STATE:
+            raise HeadroomError(f"{path}: the operating point at code {code} is the zero-current state")
+        missing = [probe for probe in probes(items) if probe not in values]
+        if missing:
+            raise HeadroomError(f"{path}: no value for {missing[0]} at code {code}")
+    return production, {code: values for code, (values, _) in runs.items()}
+
+
+def codes_around(production):
+    return [code for code in range(production - SPREAD, production + SPREAD + 1) if 0 <= code <= LAST_CODE]
 
 
 def _measured(text, where):
@@ -251,15 +281,19 @@ def margins(items, values):
     }
 
 
-def figures(items, margin):
-    least = min(margin, key=margin.get)
-    result = {"margin_mv": margin[least] * 1e3}
+def figures(items, margin_at):
+    """The least margin over every code and device, and each group's least, from margins by code."""
+    least_code, least = min(
+        ((code, label) for code, margin in margin_at.items() for label in margin),
+        key=lambda place: margin_at[place[0]][place[1]],
+    )
+    result = {"margin_mv": margin_at[least_code][least] * 1e3, "margin_code": float(least_code)}
     for group in ("core", "mirror", "pbias", "nbias", "master", "output"):
-        members = [margin[item.label] for item in items if item.group == group]
+        members = [margin[item.label] for margin in margin_at.values() for item in items if item.group == group]
         if not members:
             raise HeadroomError(f"no device of group {group} was held")
         result[f"margin_{group}_mv"] = min(members) * 1e3
-    return least, result
+    return least, least_code, result
 
 
 # bench
@@ -271,7 +305,7 @@ def probes(items):
 
 def deck(header, netlist, items, supply):
     lines = [
-        "* Rolvane saturation margins at the production trim code",
+        "* Rolvane saturation margins at the production trim code and the codes around it",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'benches' / 'harness.spice'}",
@@ -279,9 +313,22 @@ def deck(header, netlist, items, supply):
         "Vdd vdd 0 dc {vdd}",
         f".include {ROOT / 'benches' / 'trim_search.spice'}",
         ".control",
-        "op",
-        "print " + " ".join(f"i(vsense{output})" for output in range(1, 9)),
-        *(f"print {probe}" for probe in probes(items)),
+        "* Each analysis makes a new plot that hides the vectors of the last one,",
+        "* so the production code is kept in a variable.",
+        "set production = $&trim_code",
+        f"foreach step {' '.join(str(step) for step in range(2 * SPREAD + 1))}",
+        f"  let headroom_code = $production - {SPREAD} + $step",
+        "  if headroom_code >= 0",
+        f"    if headroom_code <= {LAST_CODE}",
+        "      echo headroom_code = $&headroom_code",
+        "      alterparam code = $&headroom_code",
+        "      reset",
+        "      op",
+        "      print " + " ".join(f"i(vsense{output})" for output in range(1, 9)),
+        *(f"      print {probe}" for probe in probes(items)),
+        "    end",
+        "  end",
+        "end",
         ".endc",
         ".end",
         "",
@@ -304,16 +351,19 @@ def bench():
         simulate.run(folder / "headroom.sp", folder / "headroom.log")
     except SimulationError as exc:
         raise HeadroomError(str(exc)) from None
-    margin = margins(items, read_values(folder / "headroom.log", items))
+    production, values_at = read_values(folder / "headroom.log", items)
+    margin_at = {code: margins(items, values) for code, values in values_at.items()}
 
     with open(folder / "margins.txt", "w") as table:
-        table.write("group device margin_mv\n")
-        for item in sorted(items, key=lambda item: margin[item.label]):
-            table.write(f"{item.group} {item.label.replace(' ', '_')} {margin[item.label] * 1e3:.2f}\n")
-    least, result = figures(items, margin)
+        table.write("code group device margin_mv\n")
+        for code, margin in sorted(margin_at.items()):
+            for item in sorted(items, key=lambda item: margin[item.label]):
+                table.write(f"{code} {item.group} {item.label.replace(' ', '_')} {margin[item.label] * 1e3:.2f}\n")
+    least, least_code, result = figures(items, margin_at)
+    result["margin_production_mv"] = min(margin_at[production].values()) * 1e3
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
-    print(f"least margin at {least}")
+    print(f"least margin at {least}, code {least_code} (production code {production})")
 
 
 def main(argv=None):

@@ -3,7 +3,9 @@
 .subckt rolvane_ref VDD VSS RS VBN_REF VBNC VBP IM IB
 
 * The PMOS devices on VBP are 16/20 pfet_01v8_lvt units and their cascodes
-* 16/4 units, at 2.5 uA a unit, so the group can be drawn matched.
+* 16/2 units, at 2.5 uA a unit, so the group can be drawn matched. The
+* cascodes are short so that their low VSG leaves the mirror devices room
+* at ss and 1.62 V two codes above the production code.
 * Junctions follow the drawing: 0.36 um at a strip end, 0.42 um shared
 * between series devices on one strip.
 
@@ -16,21 +18,21 @@ Xmirror1_b mirror1_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.
 Xmirror1_c mirror1_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
 Xmirror1_d mirror1_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
 Xmirror1_e mirror1_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xmirror1_cascode_a VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xmirror1_cascode_b VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xmirror1_cascode_c VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xmirror1_cascode_d VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xmirror1_cascode_e VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xmirror1_cascode_a VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xmirror1_cascode_b VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xmirror1_cascode_c VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xmirror1_cascode_d VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xmirror1_cascode_e VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
 Xmirror2_a mirror2_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
 Xmirror2_b mirror2_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
 Xmirror2_c mirror2_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
 Xmirror2_d mirror2_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
 Xmirror2_e mirror2_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xmirror2_cascode_a VBP VBPC mirror2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xmirror2_cascode_b VBP VBPC mirror2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xmirror2_cascode_c VBP VBPC mirror2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xmirror2_cascode_d VBP VBPC mirror2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xmirror2_cascode_e VBP VBPC mirror2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xmirror2_cascode_a VBP VBPC mirror2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xmirror2_cascode_b VBP VBPC mirror2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xmirror2_cascode_c VBP VBPC mirror2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xmirror2_cascode_d VBP VBPC mirror2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xmirror2_cascode_e VBP VBPC mirror2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
 
 * MN1, diode through its cascode
 * Three strings of five 20/15 units in series give W/L 0.8. Its 4500 um2
@@ -84,45 +86,42 @@ Xcore2_l core2_drain VBN_REF RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15 ad=7.2
 
 * PMOS cascode bias, 1.25 uA
 * A tenth of MN1 sinks from a long diode that puts the mirror drains about
-* 0.37 V under VDD at tt. The diode's width splits the room at 1.62 V between the
-* mirror devices and the sink's top device, whose drain is VBPC. At W = 1.5
-* both keep 60 mV over their saturation voltage at ss and 85 C and at ff
-* and 85 C.
-Xpbias_diode VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=12 ad=0.54 as=0.54 pd=3.72 ps=3.72
+* 0.4 V under VDD at tt. The diode's width splits the room at 1.62 V between
+* the mirror devices and the sink's top device, whose drain is VBPC. At
+* W = 1.9 the mirror devices keep 60 mV over saturation at ss and -20 C, and
+* the sink 55 mV at sf, 85 C and 1.62 V two codes above the production code.
+Xpbias_diode VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.9 l=12 ad=0.684 as=0.684 pd=4.52 ps=4.52
 Xpbias_upper VBPC VBN_REF pbias_middle VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=15 ad=1.296 as=0.756 pd=7.92 ps=4.02
 Xpbias_centre pbias_middle VBN_REF pbias_lower VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=15 ad=0.756 as=0.756 pd=4.02 ps=4.02
 Xpbias_bottom pbias_lower VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=15 ad=0.756 as=1.296 pd=4.02 ps=7.92
 
 * NMOS cascode bias, 2.5 uA
-* The diode sits on RB, so the core drains follow the drop across RS from
-* corner to corner. RB does not follow the trim, so on its own it leaves
-* MN2 too little room at low codes or MN2's cascode too little at high ones.
-* RB is therefore smaller and the diode, at 24 times the core cascodes'
-* current density, adds a fixed step. Both then keep 70 mV over saturation
-* from code 4 (ss, -20 C, res low) to code 23 (ss, 85 C, res high).
+* VBNC must stay between MN2's need, VGS of its cascode over the drop across
+* RS, and its cascode's, which falls with VBP at 1.62 V and hot. A series
+* resistor under the diode made VBNC rise by 13 mV a code with the current
+* and follow the res corner, which pairs high with ss, so no value held
+* both ends two codes from the production code. The diode alone, dense
+* enough to sit in strong inversion, tracks the core's own VGS and leaves
+* both cascodes 68 mV over saturation at every corner and crossing.
 * The source device has no cascode, because at ss, 85 C and 1.62 V only
 * 0.49 V is left between VDD and VBNC.
 Xnbias_source VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xnbias_diode VBNC VBNC nbias_level VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.36 as=0.36 pd=2.72 ps=2.72
-Xnbias_ra nbias_level nbias_rb VSS sky130_fd_pr__res_high_po w=0.69 l=40
-Xnbias_rb nbias_rb nbias_rc VSS sky130_fd_pr__res_high_po w=0.69 l=40
-Xnbias_rc nbias_rc nbias_rd VSS sky130_fd_pr__res_high_po w=0.69 l=40
-Xnbias_rd nbias_rd VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40
+Xnbias_diode VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=11 ad=0.36 as=0.36 pd=2.72 ps=2.72
 
 * IM, 10 uA to the master
 Xim_source_a im_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
 Xim_source_b im_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
 Xim_source_c im_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
 Xim_source_d im_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xim_cascode_a IM VBPC im_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xim_cascode_b IM VBPC im_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xim_cascode_c IM VBPC im_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xim_cascode_d IM VBPC im_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xim_cascode_a IM VBPC im_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xim_cascode_b IM VBPC im_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xim_cascode_c IM VBPC im_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xim_cascode_d IM VBPC im_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
 
 * IB, 5 uA to the cascode bias
 Xib_source_a ib_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
 Xib_source_b ib_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xib_cascode_a IB VBPC ib_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
-Xib_cascode_b IB VBPC ib_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xib_cascode_a IB VBPC ib_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
+Xib_cascode_b IB VBPC ib_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=5.76 as=5.76 pd=32.72 ps=32.72
 
 .ends rolvane_ref

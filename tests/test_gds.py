@@ -383,7 +383,7 @@ def ref_errors(devices):
     # PMOS units, each group found through the output of the cascodes on its drain
     row, units = row_errors(sized(devices, "pfet", 16, 20), "VDD", "PMOS units")
     errors += row
-    row, pcascodes = row_errors(sized(devices, "pfet", 16, 4), "VDD", "PMOS cascodes")
+    row, pcascodes = row_errors(sized(devices, "pfet", 16, 2), "VDD", "PMOS cascodes")
     errors += row
     if not units or not pcascodes:
         return errors
@@ -440,7 +440,7 @@ def test_drawn_reference_keeps_its_placement(drawn_ref):
 def test_every_reference_dummy_is_drawn(drawn_ref):
     devices = extract_ref(drawn_ref)
     counts = []
-    sizes = [("nfet", 20, 15, "VSS"), ("nfet", 20, 4, "VSS"), ("pfet", 16, 20, "VDD"), ("pfet", 16, 4, "VDD")]
+    sizes = [("nfet", 20, 15, "VSS"), ("nfet", 20, 4, "VSS"), ("pfet", 16, 20, "VDD"), ("pfet", 16, 2, "VDD")]
     for kind, width, length, rail in sizes:
         group = sized(devices, kind, width, length)
         counts.append((len(group), sum(is_dummy(device, rail) for device in group)))
