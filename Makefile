@@ -32,7 +32,7 @@ SEED := 1
 SAMPLES := 200
 MISMATCH_RUNS := mismatch-trim mismatch-supply mismatch-startup mismatch-compliance
 
-.PHONY: typical test layout pictures model model-defaults model-noise signoff crossings mismatch datasheet trim-temperature clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
+.PHONY: typical test layout pictures model model-defaults model-noise signoff crossings mismatch datasheet trim-temperature trim-rc clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
 
 # the generator at tt: eight currents, supply current and noise
 typical: $(GDS) $(OSDI)
@@ -127,6 +127,20 @@ trim-temperature: $(GDS) $(OSDI)
 		echo "$$corner"; \
 		$(PYTHON) -m rolvane.trim_temperature table $(OUT)/trim_temperature/spec/trim_temperature/$${corner}_temp_27.0_vdd_1.8/trim_temperature.txt; \
 	done | tee $(OUT)/trim_temperature.rst
+
+# The trim alone on an RC extraction, outside CI: a copy of its configuration
+# with parasitics = "rc" under build/ (its paths stay relative to the root).
+# Sign-off keeps "c", because Magic's resistance extraction counts the
+# res_high_po heads' contact resistance that the kit model already holds.
+TRIM_RC := $(OUT)/trim_rc
+
+trim-rc: $(GDS)
+	mkdir -p $(TRIM_RC)
+	git describe --always --dirty --abbrev=7 > $(TRIM_RC)/commit
+	sed 's/^parasitics = "c"$$/parasitics = "rc"/' signoff/rolvane_trim.toml > $(TRIM_RC)/rolvane_trim_rc.toml
+	grep -q '^parasitics = "rc"$$' $(TRIM_RC)/rolvane_trim_rc.toml
+	signoff sim $(TRIM_RC)/rolvane_trim_rc.toml trim_alone --corner $(CORNERS) -j $(JOBS) --out $(TRIM_RC)/run \
+		| tee $(TRIM_RC)/run.log
 
 # Verilog-A defaults from one tt run of the model and noise benches, then the
 # model bench once more on the defaults just written

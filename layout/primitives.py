@@ -26,6 +26,10 @@ HEAD = 2.08
 SLOT = (0.19, 2.0)
 SLOT_SPACE = 0.33
 
+# via1: cut size and pitch, and metal1's and metal2's enclosure on every side
+VIA1 = (0.15, 0.32)
+VIA1_ENCLOSURE = 0.085
+
 # MIM capacitor: bottom plate's overlap, top plate's inset and via3 grid
 CAPM_OVERLAP = 0.14
 TOP_INSET = 0.2
@@ -102,6 +106,14 @@ class Drawing:
         self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         self.box("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.box("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via_array(self, x1, y1, x2, y2):
+        """via1 cuts on a grid filling the box, under metal1 and metal2 of the box's size;
+        returns the number of cuts."""
+        self.box("met1", x1, y1, x2, y2)
+        self.box("met2", x1, y1, x2, y2)
+        return len(self.cuts("via", x1 + VIA1_ENCLOSURE, y1 + VIA1_ENCLOSURE, x2 - VIA1_ENCLOSURE, y2 - VIA1_ENCLOSURE,
+                             *VIA1))
 
     def track(self, y, xs, reach=()):
         """A metal1 track at height y through vias at each of xs, stretched to
