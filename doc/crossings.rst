@@ -143,3 +143,38 @@ outputs near 5 uA at 27 C and the supply current falls with them. Because
 ff_hot_low_supply and ss_cold_res_low fail on these rows,
 and ``make crossings`` ends in an error unless ``-k`` lets the other runs
 finish. No other run failed.
+
+Trim on an RC extraction
+------------------------
+
+Sign-off extracts the trim resistor with capacitance only, and stays so.
+Magic's resistance extraction also counts the contact resistance of the
+res_high_po heads, which the kit model already holds: at tt it gives R(0) as
+25.54 kOhm against 25.31 kOhm on the capacitance-only extraction, about
+11.5 Ohm more for each unit's two heads. Row trim_table is a ratio of
+resistances, R(code) / R(0), which cancels most of that, so it can be read on
+an RC extraction, and there it holds the wiring in series with each closed
+switch against an LSB of 315 Ohm (finding 34 of the design review).
+
+``make trim-rc`` writes a copy of ``signoff/rolvane_trim.toml`` with
+``parasitics = "rc"`` to ``build/trim_rc/`` and runs its bench trim_alone at
+tt, ss_cold and ff_hot. It is not part of CI. The figures below are from
+``make trim-rc`` on commit 8a187f0, and, for comparison, from the same steps on
+main's drawing of the trim (``layout/trim.py`` of commit 234abfa), with its
+single via1 cuts, 0.6 um metal1 tracks and 0.4 um bars.
+
+=============================================  ===========  ======  =======  ======  ====
+figure                                         limit        tt      ss_cold  ff_hot  unit
+=============================================  ===========  ======  =======  ======  ====
+trim_table, RC, this drawing                   at most 0.5  0.221   0.199    0.263   %
+trim_table, RC, drawing of 234abfa             at most 0.5  1.058   0.958    1.202   %
+trim_table, capacitance only (sign-off)        at most 0.5  0.174   0.157    0.211   %
+R(0), RC, this drawing                                      25.540  28.268   22.672  kOhm
+R(31), RC, this drawing                                     15.800  17.484   14.032  kOhm
+R(31), RC, drawing of 234abfa                               15.935  17.619   14.165  kOhm
+=============================================  ===========  ======  =======  ======  ====
+
+At code 31, with all five switches closed, the redrawn wiring takes 133 to
+135 Ohm off the resistor. What the RC figure keeps above the
+capacitance-only one, 0.04 to 0.05% at the three corners, is the wiring that
+remains and the share of the heads that the ratio does not cancel.

@@ -277,3 +277,25 @@ MN2's units read as deep in triode. The bench now takes the magnitude of VDS
 and gives 72.5 mV at tt, as on the schematic. It also finds the reference's
 groups by the nets their channels reach instead of by device names, which
 the extraction drops.
+
+Trim wiring against an LSB of 315 Ohm
+-------------------------------------
+
+With resistance extracted, the drawn trim left 25 to 71 Ohm in series with
+each closed switch, of which the switch is 5.4 Ohm, and trim_table read 0.96
+to 1.20% against 0.5% (finding 34 of the design review). The wiring set it,
+against an LSB of 315 Ohm: a single via1 cut at every riser (about 4.5 Ohm
+each in Magic's deck), metal1 tracks 0.6 um wide and up to 40 um long, and
+source and drain bars 0.4 um wide. The switch strips stood seven unit pitches
+apart from the row's left end, so bit4's switch sat under the fixed part and
+its tracks ran most of the row. Sign-off did not see it, since it extracts
+capacitance only.
+
+The switches now stand under the row in the segments' order. Each one's
+drains rise on a via1 column per contact to a metal2 plate over the strip,
+which goes on up as a strap at least 2.3 um wide to its tap, and its sources
+come down to a 1.5 um metal1 bar that meets the next tap's metal2 on a via1
+array. Every riser lands on the row's heads on a via1 array of 42 cuts or
+more. On an RC extraction (``make trim-rc``, see the crossings document)
+trim_table reads 0.20 to 0.26%; the capacitance-only sign-off reads 0.16 to
+0.21%.
