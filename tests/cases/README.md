@@ -19,3 +19,5 @@
 | model_trim.spice | a trim resistor netlist written for the tests, with sizes unlike the design's (units w=2 l=5, fixed segments w=2 l=20, switches w=100 l=0.15 with ad, as, pd and ps) and one switch's parameters continued on a `+` line, so the sizes the model bench reads back are known |
 | model_noise.log | the figures that the model's noise deck prints (rolvane.model noise-bench), written for the tests with round values (code 16, 1.95 pA/rtHz at 1 kHz, 0.1175 nA rms over the band) |
 | model_noise_run/ | a small run folder in the layout of `signoff sim doc/plots/curves.toml noise model_noise`, written for the tests, not simulated: the noise bench's deck title lines, deck log and script log at tt (code 17, 27 C, 1.8 V) and ff_hot (code 6, 85 C, 1.98 V), with the block shares of model_noise_shares.log, and the model_noise bench's log at both corners. The figures are round so that each difference is known (tt +10% at 1 kHz and -10% over the band, ff_hot -20% and +20% with the model on code 7) |
+| loop_reference.spice | a small reference in the extraction's form written for the loop tests: renumbered devices, two mirror1 and two mirror2 units (one of each written source for drain), mirror2's cascode on VBP written the same way, nbias_source and one IM source on VBP, an NMOS cascode on VBP, a dummy, a resistor and wiring capacitors on VBP, so which gates the loop break moves and which it keeps are known |
+| loop_run/ | a small run folder of the loop bench written for the tests, not simulated: loop.log in the form the deck prints (trim_code 15, then codes 13 to 17 each with eight output currents of 4.6 to 5.0 uA) and one four-point wrdata file a code (1 Hz, 1 kHz, 1 MHz and 1 GHz, with VBP's and the drive's real and imaginary parts). The drive is 2 V so that the ratio matters, and T is 0.40, 0.45, 0.50, 0.55 and 0.48 at 1 Hz, with code 14 peaking at 0.62 at 1 kHz (return 1.24j against drive 2j) and reading 0.3 - 0.4j at 1 MHz |
