@@ -277,3 +277,15 @@ MN2's units read as deep in triode. The bench now takes the magnitude of VDS
 and gives 72.5 mV at tt, as on the schematic. It also finds the reference's
 groups by the nets their channels reach instead of by device names, which
 the extraction drops.
+
+Loop gain broken at the diode side's gates
+------------------------------------------
+
+The first loop-gain bench moved every gate on VBP to the driven node, the
+diode side's mirror2 units included. VBP was then no longer a diode node but
+the drain of two cascodes, and the bench measured mirror2's own local loop,
+a negative feedback with T of about -3240 at tt, instead of the reference's
+positive loop. The bench now keeps the gates of the devices whose current
+returns to VBP through their cascode, finds them by the nets their channels
+reach, and refuses a T at 1 Hz that is not positive. It then reads 0.49 at
+tt, as the design review found at ss_cold and ff_hot.
