@@ -237,9 +237,13 @@ def figures(sweeps, production):
         raise LoopError(f"no sweep at the production code {production}")
 
     worst = max(sweeps, key=lambda sweep: np.max(np.abs(sweep.gain)))
-    peak = int(np.argmax(np.abs(worst.gain)))
+    magnitude = np.abs(worst.gain)
+
+    # |T| is flat to round-off up to about 1 kHz, so the first point within
+    # 1e-9 of the largest names where it falls, not a point picked by noise.
+    peak = int(np.argmax(magnitude >= magnitude.max() * (1 - 1e-9)))
     return {
-        "t_max": float(np.abs(worst.gain[peak])),
+        "t_max": float(magnitude.max()),
         "t_max_hz": float(worst.frequency[peak]),
         "t_max_code": worst.code,
         "t_dc": float(by_code[production].gain[0].real),

@@ -71,6 +71,12 @@ def test_dc_is_the_production_code():
     assert result["t_dc"] == pytest.approx(0.3)
 
 
+def test_flat_top_falls_at_its_first_point():
+    result = figures([sweep(3, 0.5, 0.5 * (1 + 1e-12), 0.5, 0.1)], 3)
+    assert result["t_max"] == pytest.approx(0.5)
+    assert result["t_max_hz"] == pytest.approx(1.0)
+
+
 def test_negative_feedback_at_dc_fails():
     with pytest.raises(LoopError, match="not positive feedback"):
         figures([sweep(15, 0.5, 0.1), sweep(16, -0.5, 0.1)], 15)
