@@ -38,20 +38,26 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     parameter real idd = 4.44155e-05 from [0:inf);
 
     // noise at each output, at a core current of i_noise
-    // Every density scales with (i_core / i_noise)^2, so the relative noise
-    // holds over code, temperature, supply and a refitted corner.
     parameter real shared_white = 1.67421e-24 from [0:inf);
     parameter real shared_flicker = 1.00057e-21 from [0:inf);
     parameter real own_white = 2.32398e-25 from [0:inf);
     parameter real own_flicker = 8.15563e-22 from [0:inf);
     parameter real i_noise = 4.93553e-06 from (0:inf);
 
+    // Each density's amplitude goes as (i_core / i_noise)^exponent, so an
+    // exponent of 1 holds that source's relative noise.
+    parameter real shared_white_exponent = 1;
+    parameter real shared_flicker_exponent = 1;
+    parameter real own_white_exponent = 1;
+    parameter real own_flicker_exponent = 1;
+
     // The pins are read with a 20 mV wide tanh, steep enough for a static
     // pin and smooth for the solver.
     localparam real v_pin = 0.02;
 
     real vdd_half, b0, b1, b2, b3, b4;
-    real seg4, seg3, seg2, seg1, seg0, r_code, r_16, x, dt, i_core, noise_scale;
+    real seg4, seg3, seg2, seg1, seg0, r_code, r_16, x, dt, i_core, noise_ratio;
+    real shared_white_now, shared_flicker_now, own_white_now, own_flicker_now;
 
     analog function real closed;
         input segment, switch, bit;
@@ -111,15 +117,19 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
         // internal branches
         I(VDD, VSS) <+ idd * i_core / i16;
 
-        // noise power against the densities' own current
-        noise_scale = (i_core / i_noise) * (i_core / i_noise);
+        // noise densities at this core current
+        noise_ratio = ln(i_core / i_noise);
+        shared_white_now = shared_white * exp(2 * shared_white_exponent * noise_ratio);
+        shared_flicker_now = shared_flicker * exp(2 * shared_flicker_exponent * noise_ratio);
+        own_white_now = own_white * exp(2 * own_white_exponent * noise_ratio);
+        own_flicker_now = own_flicker * exp(2 * own_flicker_exponent * noise_ratio);
 
         // shared noise
         // A noise current into 1 Ohm gives a voltage that every output adds
         // to its current at 1 A/V, so the eight outputs are fully correlated.
         I(shared, VSS) <+ V(shared, VSS);
-        I(shared, VSS) <+ white_noise(noise_scale * shared_white, "shared");
-        I(shared, VSS) <+ flicker_noise(noise_scale * shared_flicker, 1, "shared");
+        I(shared, VSS) <+ white_noise(shared_white_now, "shared");
+        I(shared, VSS) <+ flicker_noise(shared_flicker_now, 1, "shared");
         I(OUT1, VSS) <+ V(shared, VSS);
         I(OUT2, VSS) <+ V(shared, VSS);
         I(OUT3, VSS) <+ V(shared, VSS);
@@ -130,13 +140,13 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
         I(OUT8, VSS) <+ V(shared, VSS);
 
         // own noise of each output
-        I(OUT1, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
-        I(OUT2, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
-        I(OUT3, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
-        I(OUT4, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
-        I(OUT5, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
-        I(OUT6, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
-        I(OUT7, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
-        I(OUT8, VSS) <+ white_noise(noise_scale * own_white, "own") + flicker_noise(noise_scale * own_flicker, 1, "own");
+        I(OUT1, VSS) <+ white_noise(own_white_now, "own") + flicker_noise(own_flicker_now, 1, "own");
+        I(OUT2, VSS) <+ white_noise(own_white_now, "own") + flicker_noise(own_flicker_now, 1, "own");
+        I(OUT3, VSS) <+ white_noise(own_white_now, "own") + flicker_noise(own_flicker_now, 1, "own");
+        I(OUT4, VSS) <+ white_noise(own_white_now, "own") + flicker_noise(own_flicker_now, 1, "own");
+        I(OUT5, VSS) <+ white_noise(own_white_now, "own") + flicker_noise(own_flicker_now, 1, "own");
+        I(OUT6, VSS) <+ white_noise(own_white_now, "own") + flicker_noise(own_flicker_now, 1, "own");
+        I(OUT7, VSS) <+ white_noise(own_white_now, "own") + flicker_noise(own_flicker_now, 1, "own");
+        I(OUT8, VSS) <+ white_noise(own_white_now, "own") + flicker_noise(own_flicker_now, 1, "own");
     end
 endmodule
