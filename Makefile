@@ -128,11 +128,12 @@ trim-temperature: $(GDS) $(OSDI)
 		$(PYTHON) -m rolvane.trim_temperature table $(OUT)/trim_temperature/spec/trim_temperature/$${corner}_temp_27.0_vdd_1.8/trim_temperature.txt; \
 	done | tee $(OUT)/trim_temperature.rst
 
-# Verilog-A defaults from one tt run of the model and noise benches, then the
-# model bench once more on the defaults just written
+# Verilog-A defaults from one tt run of the model and noise benches and of the
+# transistors' noise at three fixed codes, then the model's two benches once
+# more on the defaults just written
 # The commit is taken before the run, because writing the defaults leaves the
 # tree dirty. The first run exits non-zero whenever the old defaults miss their
-# row, which is the usual case here, so rolvane.model checks both run folders
+# rows, which is the usual case here, so rolvane.model checks every run folder
 # itself before it writes anything.
 MODEL_DEFAULTS := $(OUT)/model_defaults
 
@@ -140,19 +141,20 @@ model-defaults: $(GDS) $(OSDI)
 	rm -rf $(MODEL_DEFAULTS)
 	mkdir -p $(MODEL_DEFAULTS)
 	git describe --always --dirty --abbrev=7 > $(MODEL_DEFAULTS)/commit
-	signoff sim $(CONFIG) model noise --corner tt -j $(JOBS) --out $(MODEL_DEFAULTS)/run | tee $(MODEL_DEFAULTS)/run.log \
-		|| echo "signoff sim exited with $$?, the run folders are checked next"
+	signoff sim $(CURVES) model noise noise_codes --corner tt -j $(JOBS) --out $(MODEL_DEFAULTS)/run \
+		| tee $(MODEL_DEFAULTS)/run.log || echo "signoff sim exited with $$?, the run folders are checked next"
 	$(PYTHON) -m rolvane.model defaults $(MODEL_DEFAULTS)/run/spec/model/tt_temp_27/fit.json model/rolvane.va \
-		--noise $(MODEL_DEFAULTS)/run/spec/noise/tt \
-		--run "make model-defaults (signoff sim $(CONFIG) model noise --corner tt) on commit $$(cat $(MODEL_DEFAULTS)/commit)"
+		--noise $(MODEL_DEFAULTS)/run/spec/noise/tt --codes $(MODEL_DEFAULTS)/run/spec/noise_codes/tt \
+		--run "make model-defaults (signoff sim $(CURVES) model noise noise_codes --corner tt) on commit $$(cat $(MODEL_DEFAULTS)/commit)"
 	$(MAKE) model
-	signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_DEFAULTS)/check | tee $(MODEL_DEFAULTS)/check.log
+	signoff sim $(CONFIG) model model_noise_codes --corner tt -j $(JOBS) --out $(MODEL_DEFAULTS)/check \
+		| tee $(MODEL_DEFAULTS)/check.log
 
-# model noise against the noise bench at each corner, the model fitted there
-# and its noise parameters from tt
+# model noise against the transistors at each corner, trimmed and at three
+# fixed codes, the model fitted there and its noise parameters from tt
 model-noise: $(GDS) $(OSDI)
 	mkdir -p $(OUT)
-	signoff sim $(CURVES) noise model_noise --corner $(CORNERS) -j $(JOBS) --out $(OUT)/model_noise \
+	signoff sim $(CURVES) noise noise_codes model_noise --corner $(CORNERS) -j $(JOBS) --out $(OUT)/model_noise \
 		| tee $(OUT)/model_noise.log
 	$(PYTHON) -m rolvane.model noise-table $(OUT)/model_noise | tee $(OUT)/model_noise.rst
 

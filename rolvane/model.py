@@ -1,6 +1,7 @@
 """Fit of the Rolvane Verilog-A model to the transistors, and their agreement over the trim codes."""
 
 import argparse
+import functools
 import json
 import math
 import re
@@ -14,7 +15,18 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from rolvane import simulate
-from rolvane.measure import OWN_BLOCKS, SHARED_BLOCKS, MeasureError, read_table, simple_table
+from rolvane.measure import (
+    OWN_BLOCKS,
+    SHARED_BLOCKS,
+    ArrayNetlist,
+    MeasureError,
+    ReferenceNetlist,
+    band_noise,
+    block_noise,
+    read_table,
+    simple_table,
+    spot_noise,
+)
 from rolvane.mismatch import read_log, read_sample
 from rolvane.simulate import SimulationError, check_log
 
@@ -682,6 +694,194 @@ def read_noise_log(path):
     return figures
 
 
+# noise at fixed codes
+
+NOISE_CODES = (0, 15, 31)
+
+
+def _code_noise_lines(codes, band, per_device):
+    # A noise run leaves its integrated plot current, so the density is one
+    # plot back. The per-device summaries are printed before any let, which
+    # would add a vector to the plot.
+    lines = []
+    for code in codes:
+        lines += [
+            f"alterparam code = {code}",
+            "reset",
+            "op",
+            "if -i(vsense1) < 1u",
+            "  echo Error: the operating point is the zero-current state",
+            "end",
+            f"let code{code}_iout_ua = -i(vsense1) * 1e6",
+            f"print code{code}_iout_ua",
+            "noise v(noise1) vdd dec 1 1k 2k 1",
+            "setplot previous",
+        ]
+        if per_device:
+            lines.append(f"print all > noise_1k_code{code}")
+        lines += [
+            f"let code{code}_frequency = frequency",
+            f"let code{code}_1k_pa = onoise_spectrum * 1e12",
+            f"print code{code}_frequency code{code}_1k_pa",
+        ]
+        if band:
+            lines.append(f"noise v(noise1) vdd dec 10 {NOISE_LOW:g} {NOISE_HIGH:g} 1")
+            if per_device:
+                lines.append(f"print all > noise_band_code{code}")
+            lines += [f"let code{code}_band_na = onoise_total * 1e9", f"print code{code}_band_na"]
+    return lines
+
+
+def code_noise_deck(header, codes, corner_supply, netlist=None, params=None, band=False, per_device=False):
+    """Output 1's noise at fixed codes, on the transistors when a netlist is given, else on the model."""
+    if netlist is None:
+        title = "* Rolvane model bench, output noise of the Verilog-A model at fixed codes"
+        body = _model_lines(header, params)
+    else:
+        title = "* Rolvane model bench, output noise of the transistors at fixed codes"
+        body = [f".include {header}", f".include {netlist}", f".include {ROOT / 'benches' / 'harness.spice'}"]
+    lines = [
+        title,
+        *body,
+        f".param vdd={corner_supply:g}",
+        "Vdd vdd 0 dc {vdd} ac 1",
+        "Hnoise1 noise1 0 vsense1 1",
+        ".control",
+        *_code_noise_lines(codes, band, per_device),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_code_noise(path, codes, band=False):
+    """Each code's output current and noise from a fixed-code noise deck's log."""
+    kinds = ["iout_ua", "frequency", "1k_pa"] + (["band_na"] if band else [])
+    wanted = {f"code{code}_{kind}": (code, kind) for code in codes for kind in kinds}
+    found = {code: {} for code in codes}
+    for number, line in enumerate(check_log(path), 1):
+        match = VALUE_LINE.match(line)
+        if match and match.group(1) in wanted:
+            code, kind = wanted[match.group(1)]
+            if kind in found[code]:
+                raise ModelError(f"{path}:{number}: {match.group(1)} printed twice")
+            found[code][kind] = _number(match.group(2), f"{path}:{number}")
+    missing = [name for name, (code, kind) in wanted.items() if kind not in found[code]]
+    if missing:
+        raise ModelError(f"{path}: lacks {' '.join(missing)}")
+    for code, figures in found.items():
+        if not math.isclose(figures.pop("frequency"), NOISE_SPOT, rel_tol=1e-6):
+            raise ModelError(f"{path}: the density of code {code} is not taken at 1 kHz")
+        if any(value <= 0 for value in figures.values()):
+            raise ModelError(f"{path}: code {code} gives no current or no noise")
+    return found
+
+
+def code_noise_groups(folder, codes, netlist, band=False):
+    """Shared and own noise of output 1 at each code, from the transistors' per-device summaries."""
+    array = functools.cache(lambda: ArrayNetlist(netlist))
+    reference = functools.cache(lambda: ReferenceNetlist(netlist))
+    runs = [("1k_pa", "noise_1k_code{}", spot_noise, 1e12)]
+    if band:
+        runs.append(("band_na", "noise_band_code{}", band_noise, 1e9))
+    groups = {}
+    try:
+        for code in codes:
+            groups[code] = {}
+            for kind, name, reader, scale in runs:
+                path = Path(folder) / name.format(code)
+                total, devices = reader(path)
+                blocks = block_noise(devices, total, 1, path, array, reference)
+                for part, members in (("shared", SHARED_BLOCKS), ("own", OWN_BLOCKS)):
+                    groups[code][f"{part}_{kind}"] = math.hypot(*(blocks[block] for block in members)) * scale
+    except MeasureError as exc:
+        raise ModelError(str(exc)) from None
+    return groups
+
+
+def code_noise_agreement(transistor, model):
+    """Worst difference of the 1 kHz density in percent, its code, and every code's difference."""
+    if set(transistor) != set(model):
+        raise ModelError("the transistor and model noise runs hold different codes")
+    errors = {code: abs(model[code]["1k_pa"] / transistor[code]["1k_pa"] - 1) * 100 for code in sorted(transistor)}
+    worst = max(errors, key=errors.get)
+    return errors[worst], worst, errors
+
+
+# noise exponents
+
+NOISE_GROUPS = ("shared", "own")
+NOISE_EXPONENTS = tuple(f"{group}_{kind}_exponent" for group in NOISE_GROUPS for kind in ("white", "flicker"))
+
+
+def group_noise(white, flicker, ratio, white_exponent, flicker_exponent, low=NOISE_LOW, high=NOISE_HIGH, spot=NOISE_SPOT):
+    """Spot PSD and band power of one group whose levels go as ratio**(2 * exponent)."""
+    ratio = np.asarray(ratio, dtype=float)
+    white = white * ratio ** (2 * white_exponent)
+    flicker = flicker * ratio ** (2 * flicker_exponent)
+    return white + flicker / spot, white * (high - low) + flicker * math.log(high / low)
+
+
+def fit_noise_exponents(white, flicker, ratios, spots, bands):
+    """White and flicker exponents of one group from its spot PSD and band power at several core currents.
+
+    The levels stay those of i_noise. Both figures of every code are fitted in
+    log, so the 1 kHz density and the band weigh alike.
+    """
+    ratios, spots, bands = (np.asarray(values, dtype=float) for values in (ratios, spots, bands))
+    if len(set(np.round(np.log(ratios), 6))) < 2:
+        raise ModelError("the noise exponents need at least two core currents")
+    if min(ratios.min(), spots.min(), bands.min(), white, flicker) <= 0:
+        raise ModelError("a current, a noise figure or a level for the noise exponents is not positive")
+
+    def residual(values):
+        spot, band = group_noise(white, flicker, ratios, *values)
+        return np.concatenate([np.log(spot / spots), np.log(band / bands)])
+
+    result = least_squares(residual, [0.5, 1.0], xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise ModelError(f"the noise exponent fit did not converge: {result.message}")
+    return tuple(float(value) for value in result.x)
+
+
+def read_code_shares(folder, codes=NOISE_CODES):
+    """Temperature, supply and each code's group figures from a noise_codes bench run."""
+    log = Path(folder) / "command.log"
+    try:
+        figures, errors = read_log(log, strict=False)
+    except MeasureError as exc:
+        raise ModelError(str(exc)) from None
+    if errors:
+        raise ModelError("the fixed-code noise run is void:\n  " + "\n  ".join(errors))
+    kinds = [f"{group}_{kind}" for group in NOISE_GROUPS for kind in ("1k_pa", "band_na")]
+    names = ["temperature", "supply"] + [f"code{code}_{kind}" for code in codes for kind in kinds]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError(f"{log}: lacks {' '.join(missing)}")
+    shares = {code: {kind: figures[f"code{code}_{kind}"] for kind in kinds} for code in codes}
+    if any(value <= 0 for code in codes for value in shares[code].values()):
+        raise ModelError(f"{log}: a noise figure is not positive")
+    return figures["temperature"], figures["supply"], shares
+
+
+def noise_exponents(folder, params):
+    """The four exponents, for the levels and i_noise in params, from a noise_codes bench run."""
+    temperature, supply, shares = read_code_shares(folder)
+    resistors = {name: params[name] for name in ("r_unit", "r_fixed", "r_on")}
+    codes = sorted(shares)
+    ratios = [
+        float(core_current(params, log_ratio(code, resistors), temperature, supply)) / params["i_noise"] for code in codes
+    ]
+    chosen = {}
+    for group in NOISE_GROUPS:
+        spots = [(shares[code][f"{group}_1k_pa"] * 1e-12) ** 2 for code in codes]
+        bands = [(shares[code][f"{group}_band_na"] * 1e-9) ** 2 for code in codes]
+        white, flicker = fit_noise_exponents(params[f"{group}_white"], params[f"{group}_flicker"], ratios, spots, bands)
+        chosen[f"{group}_white_exponent"] = white
+        chosen[f"{group}_flicker_exponent"] = flicker
+    return chosen
+
 # bench
 
 def spiceinit(osdi):
@@ -799,16 +999,76 @@ def bench(source):
 
 
 def noise_bench(source):
-    """The model fitted at the corner, with the source's noise defaults, through the noise bench's method."""
+    """The model fitted at the corner, with the source's noise defaults, through the noise bench's method,
+    then at the fixed codes."""
     osdi = compile_model(source, simulate.environment("SIGNOFF_DIR"))
     folder, header, supply, _, _, params = characterise(osdi)
     (folder / "noise.sp").write_text(noise_deck(header, params, supply))
     simulate.run(folder / "noise.sp", folder / "noise.log")
     figures = read_noise_log(folder / "noise.log")
+    deck = code_noise_deck(header, NOISE_CODES, supply, params=params, band=True)
+    codes = run_code_noise(folder, "noise_codes", deck, NOISE_CODES, band=True)
     print(f"trim_code = {int(figures['trim_code'])}")
     print(f"iout_ua = {figures['iout_ua']:.5f}")
     print(f"model_1k_pa = {figures['model_1k_pa']:.5f}")
     print(f"model_band_na = {figures['model_band_na']:.6f}")
+    for code in NOISE_CODES:
+        print(f"code{code}_model_1k_pa = {codes[code]['1k_pa']:.5f}")
+        print(f"code{code}_model_band_na = {codes[code]['band_na']:.6f}")
+
+
+def _corner():
+    folder = Path(simulate.environment("SIGNOFF_DIR"))
+    header = simulate.environment("SIGNOFF_HEADER")
+    netlist = simulate.environment("SIGNOFF_NETLIST")
+    temperature = _number(simulate.environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+    supply = _number(simulate.environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    return folder, header, netlist, temperature, supply
+
+
+def run_code_noise(folder, name, deck, codes, band=False):
+    (folder / f"{name}.sp").write_text(deck)
+    simulate.run(folder / f"{name}.sp", folder / f"{name}.log")
+    return read_code_noise(folder / f"{name}.log", codes, band)
+
+
+def code_noise_bench(source):
+    """Output 1's noise at 1 kHz at fixed codes, on the transistors and on the source's defaults."""
+    folder, header, netlist, _, supply = _corner()
+    osdi = compile_model(source, folder)
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    transistor = run_code_noise(
+        folder, "transistor_codes", code_noise_deck(header, NOISE_CODES, supply, netlist=netlist), NOISE_CODES
+    )
+    model = run_code_noise(folder, "model_codes", code_noise_deck(header, NOISE_CODES, supply), NOISE_CODES)
+    err_pct, err_code, errors = code_noise_agreement(transistor, model)
+
+    with open(folder / "noise_codes.txt", "w") as table:
+        table.write("code transistor_ua transistor_1k_pa model_ua model_1k_pa err_pct\n")
+        for code in NOISE_CODES:
+            table.write(
+                f"{code} {transistor[code]['iout_ua']:.5f} {transistor[code]['1k_pa']:.5f} "
+                f"{model[code]['iout_ua']:.5f} {model[code]['1k_pa']:.5f} {errors[code]:.3f}\n"
+            )
+    for code in NOISE_CODES:
+        print(f"code{code}_transistor_1k_pa = {transistor[code]['1k_pa']:.5f}")
+        print(f"code{code}_model_1k_pa = {model[code]['1k_pa']:.5f}")
+    print(f"err_pct = {err_pct:.3f}")
+    print(f"err_code = {err_code}")
+
+
+def code_shares_bench():
+    """Output 1's noise at fixed codes on the transistors, at 1 kHz and over the band, split into shared and own."""
+    folder, header, netlist, temperature, supply = _corner()
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
+    deck = code_noise_deck(header, NOISE_CODES, supply, netlist=netlist, band=True, per_device=True)
+    totals = run_code_noise(folder, "transistor_codes", deck, NOISE_CODES, band=True)
+    groups = code_noise_groups(folder, NOISE_CODES, netlist, band=True)
+    print(f"temperature = {temperature:g}")
+    print(f"supply = {supply:g}")
+    for code in NOISE_CODES:
+        for name, value in {**totals[code], **groups[code]}.items():
+            print(f"code{code}_{name} = {value:.6g}")
 
 
 def agreement_at(transistor, model, keys):
@@ -900,6 +1160,28 @@ def noise_table(rows):
     return simple_table(header, body)
 
 
+def code_noise_comparison(run, corners=CORNERS, codes=NOISE_CODES):
+    """The noise_codes bench (transistors) and the model_noise bench (model) at the fixed codes, corner by corner."""
+    rows = []
+    for corner in corners:
+        logs = [Path(run) / "spec" / bench / corner / "command.log" for bench in ("noise_codes", "model_noise")]
+        found = []
+        for log in logs:
+            try:
+                figures, errors = read_log(log, strict=False)
+            except MeasureError as exc:
+                raise ModelError(str(exc)) from None
+            if errors:
+                raise ModelError(f"{log.parent.parent.name} at {corner} is void:\n  " + "\n  ".join(errors))
+            found.append(figures)
+        transistor, model = found
+        for code in codes:
+            spot, band = _figures(transistor, (f"code{code}_1k_pa", f"code{code}_band_na"), logs[0])
+            model_spot, model_band = _figures(model, (f"code{code}_model_1k_pa", f"code{code}_model_band_na"), logs[1])
+            rows.append(NoiseRow(corner, code, code, spot, model_spot, band, model_band))
+    return rows
+
+
 # defaults in the Verilog-A source
 
 def write_defaults(params, source):
@@ -915,9 +1197,14 @@ def write_defaults(params, source):
 RUN_COMMENT = re.compile(r"^    // Defaults .*\n(?:    //.*\n)*", re.MULTILINE)
 
 
-def write_run_comment(source, run, noise):
+def write_run_comment(source, run, noise, codes=False):
     """Name the run that wrote the defaults in the comment above the parameters."""
-    if noise:
+    if noise and codes:
+        sentence = (
+            "Defaults written by python3 -m rolvane.model defaults from the fit, the noise bench "
+            f"and the noise at codes {', '.join(map(str, NOISE_CODES[:-1]))} and {NOISE_CODES[-1]} of {run}."
+        )
+    elif noise:
         sentence = f"Defaults written by python3 -m rolvane.model defaults from the fit and the noise bench of {run}."
     else:
         sentence = (
@@ -932,7 +1219,7 @@ def write_run_comment(source, run, noise):
     Path(source).write_text(text)
 
 
-def defaults(fit_path, source, run, noise=None):
+def defaults(fit_path, source, run, noise=None, codes=None):
     # The fit must come from a model bench run that finished, whatever rows
     # that run missed, so its log beside fit.json is read as well.
     log = Path(fit_path).parent / "command.log"
@@ -952,12 +1239,16 @@ def defaults(fit_path, source, run, noise=None):
     if missing:
         raise ModelError(f"{fit_path} lacks {' '.join(missing)}")
     chosen = {name: float(params[name]) for name in MODEL_PARAMETERS}
+    if codes and not noise:
+        raise ModelError("the noise exponents hold for the noise bench's levels, so --codes needs --noise")
     if noise:
         chosen.update(noise_defaults(noise, chosen))
+    if codes:
+        chosen.update(noise_exponents(codes, chosen))
 
     # Every input is read before the source is touched.
     write_defaults(chosen, source)
-    write_run_comment(source, run, noise)
+    write_run_comment(source, run, noise, bool(codes))
 
 
 def main(argv=None):
@@ -967,6 +1258,9 @@ def main(argv=None):
     run.add_argument("--source", default=str(ROOT / "model" / "rolvane.va"))
     noise = commands.add_parser("noise-bench", help="fit at the corner, then the model's output noise")
     noise.add_argument("--source", default=str(ROOT / "model" / "rolvane.va"))
+    codes = commands.add_parser("code-noise", help="the source's defaults against the transistors at fixed codes, 1 kHz")
+    codes.add_argument("--source", default=str(ROOT / "model" / "rolvane.va"))
+    commands.add_parser("code-shares", help="the transistors' shared and own noise at fixed codes")
     table = commands.add_parser("noise-table", help="model noise against the noise bench, from one run folder")
     table.add_argument("run")
     table.add_argument("--corners", default=",".join(CORNERS))
@@ -974,6 +1268,7 @@ def main(argv=None):
     write.add_argument("fit")
     write.add_argument("source")
     write.add_argument("--noise", help="the noise bench's run folder, or its post.log")
+    write.add_argument("--codes", help="the noise_codes bench's run folder, for the noise exponents")
     write.add_argument("--run", required=True, help="the run that made the fit, named in the source's comment")
     arguments = parser.parse_args(argv)
 
@@ -982,10 +1277,17 @@ def main(argv=None):
             bench(arguments.source)
         elif arguments.command == "noise-bench":
             noise_bench(arguments.source)
+        elif arguments.command == "code-noise":
+            code_noise_bench(arguments.source)
+        elif arguments.command == "code-shares":
+            code_shares_bench()
         elif arguments.command == "noise-table":
-            print(noise_table(noise_comparison(arguments.run, arguments.corners.split(","))))
+            corners = arguments.corners.split(",")
+            print(noise_table(noise_comparison(arguments.run, corners)))
+            print()
+            print(noise_table(code_noise_comparison(arguments.run, corners)))
         else:
-            defaults(arguments.fit, arguments.source, arguments.run, arguments.noise)
+            defaults(arguments.fit, arguments.source, arguments.run, arguments.noise, arguments.codes)
     except SimulationError as exc:
         print(f"Error: {exc}", file=sys.stderr)
         return 1

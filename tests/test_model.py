@@ -17,6 +17,15 @@ from rolvane.model import (
     Point,
     agreement,
     code_agreement,
+    code_noise_agreement,
+    code_noise_comparison,
+    code_noise_deck,
+    fit_noise_exponents,
+    noise_exponents,
+    read_code_noise,
+    read_code_shares,
+    NOISE_CODES,
+    NOISE_EXPONENTS,
     core_current,
     fit,
     fit_keys,
@@ -369,11 +378,61 @@ print onoise_spectrum
     assert -printed["i(vsense)"] == pytest.approx(core * output_factor(params, 0.6), rel=1e-6)
     assert -printed["i(v8)"] == pytest.approx(core * output_factor(params, 0.2), rel=1e-6)
     assert -printed["i(vdd)"] == pytest.approx(params["idd"] * core / params["i16"], rel=1e-6)
-    # Every density follows the core current squared, against its value at i_noise.
-    psd = params["shared_white"] + params["own_white"] + (params["shared_flicker"] + params["own_flicker"]) / 1000
-    psd *= (core / params["i_noise"]) ** 2
-    assert core / params["i_noise"] < 0.9
+    # Every density follows the core current to its own exponent, against its value at i_noise.
+    ratio = core / params["i_noise"]
+    psd = 0.0
+    for group in ("shared", "own"):
+        psd += params[f"{group}_white"] * ratio ** (2 * params[f"{group}_white_exponent"])
+        psd += params[f"{group}_flicker"] * ratio ** (2 * params[f"{group}_flicker_exponent"]) / 1000
+    assert ratio < 0.9
     assert printed["onoise_spectrum"] * 1e12 == pytest.approx(math.sqrt(psd) * 1e12, rel=1e-4)
+
+
+def test_compiled_model_gives_each_noise_source_its_own_exponent(tmp_path):
+    osdi = tmp_path / "rolvane.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "rolvane.va"), "-o", str(osdi)], check=True, capture_output=True)
+    params = source_defaults()
+    params.update(shared_white_exponent=0.3, shared_flicker_exponent=1.2, own_white_exponent=-0.4, own_flicker_exponent=0.8)
+    card = " ".join(f"{name}={params[name]}" for name in NOISE_EXPONENTS)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    outputs = "\n".join(f"V{k} o{k} 0 0.6" for k in range(2, 9))
+    deck = f"""* model noise check
+.model rolvane_model rolvane {card}
+Nmodel o1 o2 o3 o4 o5 o6 o7 o8 t0 t1 t2 t3 t4 vdd 0 rolvane_model
+Vdd vdd 0 dc 1.8 ac 1
+Vt0 t0 0 1.8
+Vt1 t1 0 1.8
+Vt2 t2 0 1.8
+Vt3 t3 0 1.8
+Vt4 t4 0 1.8
+Vsense o1 fixed 0
+V1 fixed 0 0.6
+Hsense sense 0 Vsense 1
+{outputs}
+.control
+pre_osdi {osdi}
+noise v(sense) vdd dec 1 10 100k
+setplot previous
+let low = onoise_spectrum[0]
+let high = onoise_spectrum[4]
+print low high
+.endc
+.end
+"""
+    (tmp_path / "check.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+    ratio = core_current(params, log_ratio(31, {name: params[name] for name in ("r_unit", "r_fixed", "r_on")}), 27.0, 1.8)
+    ratio /= params["i_noise"]
+    assert ratio > 1.5
+    for name, frequency in (("low", 10.0), ("high", 1e5)):
+        psd = 0.0
+        for group in ("shared", "own"):
+            psd += params[f"{group}_white"] * ratio ** (2 * params[f"{group}_white_exponent"])
+            psd += params[f"{group}_flicker"] * ratio ** (2 * params[f"{group}_flicker_exponent"]) / frequency
+        assert printed[name] == pytest.approx(math.sqrt(psd), rel=1e-4), name
 
 
 # shipped defaults against the transistors
@@ -693,3 +752,221 @@ def test_noise_comparison_refuses_a_failed_model_run(tmp_path):
     log.write_text("Error: ngspice exited with 1 on noise.sp, see noise.log\n")
     with pytest.raises(ModelError, match="void"):
         noise_comparison(run, ["ff_hot"])
+
+
+# noise at fixed codes
+
+def test_code_noise_log_is_read():
+    figures = read_code_noise(CASES / "model_code_noise.log", NOISE_CODES, band=True)
+    assert figures[0] == pytest.approx({"iout_ua": 3.5, "1k_pa": 1.6, "band_na": 0.085}, rel=1e-9)
+    assert figures[31] == pytest.approx({"iout_ua": 8.0, "1k_pa": 2.5, "band_na": 0.19}, rel=1e-9)
+    assert read_code_noise(CASES / "model_code_noise.log", NOISE_CODES)[15] == pytest.approx({"iout_ua": 5.0, "1k_pa": 2.0})
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("code15_1k_pa = 2.0000000000e+00\n", "", "lacks code15_1k_pa"),
+        ("code31_band_na = 1.9000000000e-01", "code31_band_na = 1.90000x0000e-01", "not a number"),
+        ("code0_frequency = 1.0000000000e+03", "code0_frequency = 2.0000000000e+03", "code 0 is not taken at 1 kHz"),
+        ("code31_1k_pa = 2.5000000000e+00", "code31_1k_pa = 0.0000000000e+00", "no current or no noise"),
+        ("code15_iout_ua = 5.0000000000e+00\n", "Error: the operating point is the zero-current state\n", "zero-current"),
+        ("code0_band_na = 8.5000000000e-02\n", "code0_band_na = 8.5000000000e-02\ncode0_band_na = 8.5e-02\n", "twice"),
+    ],
+)
+def test_garbled_code_noise_log_fails(tmp_path, old, new, message):
+    text = (CASES / "model_code_noise.log").read_text()
+    assert old in text
+    path = tmp_path / "codes.log"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(SimulationError, match=message):
+        read_code_noise(path, NOISE_CODES, band=True)
+
+
+def test_missing_code_noise_log_fails(tmp_path):
+    with pytest.raises(SimulationError, match="cannot read"):
+        read_code_noise(tmp_path / "codes.log", NOISE_CODES)
+
+
+def test_code_noise_decks():
+    transistor = code_noise_deck("header.spice", NOISE_CODES, 1.8, netlist="cells.spice", band=True, per_device=True)
+    assert ".include cells.spice" in transistor
+    assert "rolvane_model" not in transistor
+    assert transistor.count("noise v(noise1) vdd dec 1 1k 2k 1") == 3
+    assert transistor.count("noise v(noise1) vdd dec 10 0.5 500 1") == 3
+    assert transistor.index("print all > noise_1k_code31") < transistor.index("let code31_frequency")
+    model = code_noise_deck("header.spice", NOISE_CODES, 1.8)
+    assert ".model rolvane_model rolvane\n" in model
+    assert "print all" not in model
+    assert "0.5 500" not in model
+
+
+def code_figures(values):
+    return {code: {"iout_ua": 5.0, "1k_pa": value} for code, value in zip(NOISE_CODES, values)}
+
+
+def test_code_noise_agreement_known_answer():
+    err_pct, err_code, errors = code_noise_agreement(code_figures([2.0, 2.0, 2.0]), code_figures([1.0, 2.0, 4.0]))
+    assert errors == pytest.approx({0: 50.0, 15: 0.0, 31: 100.0})
+    assert (err_pct, err_code) == (pytest.approx(100.0), 31)
+
+
+@pytest.mark.parametrize("first, second", [(4.0, 12.0), (12.0, 4.0)])
+def test_code_noise_agreement_picks_the_worst_code_in_either_order(first, second):
+    model = code_figures([2.0 * (1 + first / 100), 2.0, 2.0 * (1 - second / 100)])
+    err_pct, err_code, _ = code_noise_agreement(code_figures([2.0, 2.0, 2.0]), model)
+    assert err_pct == pytest.approx(max(first, second))
+    assert err_code == (0 if first > second else 31)
+
+
+def test_code_noise_agreement_refuses_a_missing_code():
+    model = code_figures([2.0, 2.0, 2.0])
+    del model[15]
+    with pytest.raises(ModelError, match="different codes"):
+        code_noise_agreement(code_figures([2.0, 2.0, 2.0]), model)
+
+
+# noise exponents
+
+@pytest.mark.parametrize("white_exponent, flicker_exponent", [(0.2, 1.0), (-0.5, 0.9), (1.0, 0.5)])
+def test_noise_exponents_known_answer(white_exponent, flicker_exponent):
+    white, flicker = 1.6e-24, 1e-21
+    ratios = np.array([0.7, 1.0, 1.65])
+    white_now = white * ratios ** (2 * white_exponent)
+    flicker_now = flicker * ratios ** (2 * flicker_exponent)
+    spots = white_now + flicker_now / 1000
+    bands = white_now * 499.5 + flicker_now * math.log(1000)
+    fitted = fit_noise_exponents(white, flicker, ratios, spots, bands)
+    assert fitted == pytest.approx((white_exponent, flicker_exponent), abs=1e-6)
+
+
+def test_noise_exponents_need_two_currents():
+    with pytest.raises(ModelError, match="two core currents"):
+        fit_noise_exponents(1e-24, 1e-21, [1.0, 1.0, 1.0], [2e-24] * 3, [1e-20] * 3)
+
+
+CODES_RUN = NOISE_RUN / "spec" / "noise_codes" / "tt"
+CODES_LEVELS = {
+    "shared_white": 1.6e-24,
+    "shared_flicker": 1e-21,
+    "own_white": 2.4e-25,
+    "own_flicker": 8e-22,
+    "i_noise": float(core_current(KNOWN, log_ratio(15, RESISTORS), 27.0, 1.8)),
+}
+
+
+def test_noise_exponents_are_read_from_a_run():
+    chosen = noise_exponents(CODES_RUN, {**FIT, **CODES_LEVELS})
+    expected = {
+        "shared_white_exponent": 0.2,
+        "shared_flicker_exponent": 1.0,
+        "own_white_exponent": -0.5,
+        "own_flicker_exponent": 0.9,
+    }
+    assert chosen == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("code31_own_band_na = 0.1153186\n", "", "lacks code31_own_band_na"),
+        ("supply = 1.8\n", "", "lacks supply"),
+        ("code0_shared_1k_pa = 1.36849", "code0_shared_1k_pa = 1.3x849", "not a number"),
+        ("code15_own_1k_pa = 1.019804", "code15_own_1k_pa = -1.019804", "not positive"),
+        ("temperature = 27\n", "temperature = 27\nError: ngspice exited with 1 on transistor_codes.sp\n", "void"),
+    ],
+)
+def test_garbled_code_shares_fail(tmp_path, old, new, message):
+    text = (CODES_RUN / "command.log").read_text()
+    assert old in text
+    (tmp_path / "command.log").write_text(text.replace(old, new))
+    with pytest.raises(ModelError, match=message):
+        read_code_shares(tmp_path)
+
+
+def test_missing_code_shares_fail(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        read_code_shares(tmp_path)
+
+
+def test_defaults_command_writes_the_noise_exponents(tmp_path):
+    source = tmp_path / "rolvane.va"
+    shutil.copy(ROOT / "model" / "rolvane.va", source)
+    fit_path = model_run(tmp_path)
+    noise = NOISE_RUN / "spec" / "noise" / "tt"
+    arguments = ["defaults", str(fit_path), str(source), "--noise", str(noise), "--codes", str(CODES_RUN)]
+    assert main(arguments + ["--run", "a test run"]) == 0
+    written = {name: float(value) for name, value in re.findall(r"parameter real (\w+) = ([^ ;]+)", source.read_text())}
+    levels = noise_defaults(noise, FIT)
+    expected = noise_exponents(CODES_RUN, {**FIT, **levels})
+    for name in NOISE_EXPONENTS:
+        assert written[name] == pytest.approx(expected[name], rel=1e-5, abs=0), name
+    assert written["own_white_exponent"] != written["own_flicker_exponent"]
+    assert "the noise at codes 0, 15 and 31 of a test run." in " ".join(
+        line.strip().lstrip("/ ") for line in source.read_text().splitlines()
+    )
+
+
+def test_defaults_command_refuses_codes_without_noise(tmp_path, capsys):
+    source = tmp_path / "rolvane.va"
+    shutil.copy(ROOT / "model" / "rolvane.va", source)
+    before = source.read_text()
+    fit_path = model_run(tmp_path)
+    assert main(["defaults", str(fit_path), str(source), "--codes", str(CODES_RUN), "--run", "a test run"]) == 1
+    assert "--codes needs --noise" in capsys.readouterr().err
+    assert source.read_text() == before
+
+
+def test_defaults_command_leaves_the_source_on_a_bad_codes_run(tmp_path):
+    source = tmp_path / "rolvane.va"
+    shutil.copy(ROOT / "model" / "rolvane.va", source)
+    before = source.read_text()
+    fit_path = model_run(tmp_path)
+    codes = tmp_path / "codes"
+    codes.mkdir()
+    text = (CODES_RUN / "command.log").read_text()
+    (codes / "command.log").write_text(text.replace("code0_own_1k_pa = 0.8732871\n", ""))
+    noise = NOISE_RUN / "spec" / "noise" / "tt"
+    arguments = ["defaults", str(fit_path), str(source), "--noise", str(noise), "--codes", str(codes)]
+    assert main(arguments + ["--run", "a test run"]) == 1
+    assert source.read_text() == before
+
+
+# model noise at the fixed codes against the transistors
+
+def test_code_noise_comparison_known_answer():
+    rows = code_noise_comparison(NOISE_RUN, ["tt", "ff_hot"])
+    assert [(row.corner, row.transistor_code, row.model_code) for row in rows] == [
+        ("tt", 0, 0), ("tt", 15, 15), ("tt", 31, 31), ("ff_hot", 0, 0), ("ff_hot", 15, 15), ("ff_hot", 31, 31)
+    ]
+    assert [row.spot_pct() for row in rows] == pytest.approx([5.0, 0.0, -8.0, -10.0, 10.0, 20.0], abs=1e-3)
+    assert [row.band_pct() for row in rows] == pytest.approx([-10.0, 0.0, 20.0, 10.0, 0.0, -15.0], abs=1e-3)
+    lines = noise_table(rows).splitlines()
+    assert lines[3].split() == ["tt", "0", "1.623", "1.705", "+5.0%", "0.0844", "0.0760", "-10.0%"]
+    assert lines[8].split() == ["ff_hot", "31", "3.000", "3.600", "+20.0%", "0.2200", "0.1870", "-15.0%"]
+
+
+def test_code_noise_comparison_refuses_a_missing_transistor_run(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(NOISE_RUN, run)
+    shutil.rmtree(run / "spec" / "noise_codes" / "ff_hot")
+    with pytest.raises(ModelError, match="cannot read"):
+        code_noise_comparison(run, ["tt", "ff_hot"])
+
+
+def test_code_noise_comparison_refuses_a_model_run_without_a_code(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(NOISE_RUN, run)
+    log = run / "spec" / "model_noise" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("code31_model_band_na = 0.2162741\n", ""))
+    with pytest.raises(ModelError, match="lacks code31_model_band_na"):
+        code_noise_comparison(run, ["tt"])
+
+
+def test_code_noise_comparison_refuses_a_failed_transistor_run(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(NOISE_RUN, run)
+    log = run / "spec" / "noise_codes" / "tt" / "command.log"
+    log.write_text(log.read_text() + "Error: ngspice exited with 1 on transistor_codes.sp\n")
+    with pytest.raises(ModelError, match="void"):
+        code_noise_comparison(run, ["tt"])
