@@ -11,9 +11,10 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     electrical T0, T1, T2, T3, T4, VDD, VSS;
     electrical shared;
 
-    // Defaults written by python3 -m rolvane.model defaults from the fit and
-    // the noise bench of make model-defaults (signoff sim
-    // signoff/rolvane.toml model noise --corner tt) on commit 206b057.
+    // Defaults written by python3 -m rolvane.model defaults from the fit, the
+    // noise bench and the noise at codes 0, 15 and 31 of make model-defaults
+    // (signoff sim doc/plots/curves.toml model noise noise_codes --corner tt)
+    // on commit 88f49de.
 
     // trim resistor units
     parameter real r_unit = 1249.79 from (0:inf);
@@ -46,10 +47,10 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
 
     // Each density's amplitude goes as (i_core / i_noise)^exponent, so an
     // exponent of 1 holds that source's relative noise.
-    parameter real shared_white_exponent = 1;
-    parameter real shared_flicker_exponent = 1;
-    parameter real own_white_exponent = 1;
-    parameter real own_flicker_exponent = 1;
+    parameter real shared_white_exponent = 0.216976;
+    parameter real shared_flicker_exponent = 1.01846;
+    parameter real own_white_exponent = -0.468259;
+    parameter real own_flicker_exponent = 0.902599;
 
     // The pins are read with a 20 mV wide tanh, steep enough for a static
     // pin and smooth for the solver.
