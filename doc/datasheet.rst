@@ -578,7 +578,11 @@ sign-off fits the model to the transistors at the corner and compares the
 two at all 32 codes at 27 C and 1.8 V. The row model_agreement holds that
 comparison at tt, and the row model_defaults holds the defaults shipped in
 the source, run as they stand, to the same 1%. The Results table above gives
-both figures.
+both figures. The own row model_noise_codes holds the shipped noise defaults
+within 10% of the transistors' output 1 at 1 kHz at codes 0, 15 and 31 at
+tt. It came after the CI run of the table, and ``signoff sim
+signoff/rolvane.toml model_noise_codes --corner tt`` on commit 517cc3e gave
+3.573% at code 31 (model against extracted layout).
 
 Trim against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -655,11 +659,16 @@ The dashed curve of the noise plot is the model at tt. Its noise parameters
 are solved from the noise bench's 1 kHz and band figures, so it meets the
 transistors there. At the points compared in the model document it is
 within 16% from 10 Hz to 100 kHz and 34% low at 0.1 Hz, because the
-transistors' flicker noise falls faster than 1/f. The model's noise scales
-with its current, so the relative noise of tt holds at every code,
-temperature and corner. Against the noise bench at 1 kHz that leaves the
-model 6.2% low at ss_cold and 7.0% high at ff_hot (``make model-noise`` on
-commit 116a5e8). The model document gives both comparisons point by point.
+transistors' flicker noise falls faster than 1/f. Each of the model's four
+noise densities follows the core current with an exponent fitted to the
+transistors at codes 0, 15 and 31 at tt, because the transistors' noise at
+1 kHz grows only as about the current to the power 0.54 over the codes. At
+tt the model is then within 3.6% of the transistors at 1 kHz and 2.3% over
+the band at those codes, and at the trimmed codes of ss_cold and ff_hot
+within 2.0% (``make model-noise`` on commit 517cc3e, model against
+extracted cells). The 1 kHz figure does not hold at the far ends of the
+other corners, 11.0% high at code 0 at ss_cold and 10.2% high at code 31 at
+ff_hot. The model document gives every comparison point by point.
 
 What was run
 ------------

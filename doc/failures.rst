@@ -277,3 +277,15 @@ MN2's units read as deep in triode. The bench now takes the magnitude of VDS
 and gives 72.5 mV at tt, as on the schematic. It also finds the reference's
 groups by the nets their channels reach instead of by device names, which
 the extraction drops.
+
+Model noise held the relative noise over the codes
+--------------------------------------------------
+
+The model scaled every noise density with the square of its core current,
+on the view that the core's relative noise reaches each output 1:1. Over
+the trim codes the transistors' white noise barely grows with the current,
+so their 1 kHz figure goes as about the current to the power 0.54, and the
+model read 16% low at code 0 and 24% high at code 31 at tt. Each of the
+four densities now has an exponent fitted to the transistors at codes 0, 15
+and 31, and the row model_noise_codes holds the shipped defaults within 10%
+there (3.573% at code 31 on commit 517cc3e).

@@ -68,10 +68,13 @@ the reference, mirror, master and cascode bias branches. The outputs' own
 current enters at OUTk and leaves at VSS.
 
 Noise is one shared source and an own source per output, each white plus
-flicker, and both densities scale with the square of the core current::
+flicker, and each of the four densities follows the core current with an
+exponent of its own::
 
-    S_shared(f) = (shared_white + shared_flicker / f) (i_core / i_noise)^2
-    S_own(f)    = (own_white + own_flicker / f) (i_core / i_noise)^2
+    S_shared(f) = shared_white r^(2 n_sw) + shared_flicker r^(2 n_sf) / f
+    S_own(f)    = own_white r^(2 n_ow) + own_flicker r^(2 n_of) / f
+
+    r           = i_core / i_noise
 
 Output k's current noise is S_shared + S_own. The shared source is a noise
 current into an internal 1 Ohm node, and every output adds that node's
@@ -79,19 +82,26 @@ voltage to its current, so the eight outputs see it fully correlated. It
 stands for the reference core with the trim resistor, the PMOS mirror, the
 master, the filter and the cascode bias. The own source stands for the
 output's sink strings and cascodes. i_noise is the core current at which the
-densities were taken, so the noise relative to the current holds over the
-code, the temperature, the supply and a corner refitted with tt's noise
-parameters. For example, at ff_hot the model trims to code 6 and carries
-about 6.07 uA at 85 C, 1.21 times i_noise, so both densities rise by 1.46 in
-power and the output's noise at 1 kHz from 1.946 to 2.353 pA/rtHz.
+densities were taken, and n_sw, n_sf, n_ow and n_of are the parameters
+shared_white_exponent, shared_flicker_exponent, own_white_exponent and
+own_flicker_exponent. An exponent of 1 would hold that source's noise
+relative to the current. The core current moves with the code, the
+temperature, the supply and a corner refitted with tt's noise parameters,
+and the noise follows it the same way whichever of them moved it. For
+example, at code 31 at tt the core carries 8.09 uA, 1.64 times i_noise, so
+in power the shared white density rises by 1.24, the shared flicker by 2.74
+and the own flicker by 2.44, while the own white falls to 0.63 of its level. Output
+1's noise at 1 kHz goes from 1.929 to 2.636 pA/rtHz, against the
+transistors' 2.545.
 
 Parameters
 ----------
 
 The defaults are the fit at tt. They were written into the source by ``make
-model-defaults`` on commit 206b057, which ran ``signoff sim
-signoff/rolvane.toml model noise --corner tt`` with every cell extracted. The comment above
-the parameters in ``model/rolvane.va`` names that run.
+model-defaults`` on commit 88f49de, which ran ``signoff sim
+doc/plots/curves.toml model noise noise_codes --corner tt`` with every cell
+extracted. The comment above the parameters in ``model/rolvane.va`` names
+that run.
 
 .. list-table::
    :header-rows: 1
@@ -176,6 +186,22 @@ the parameters in ``model/rolvane.va`` names that run.
      - 4.93553e-06
      - A
      - core current at which the noise densities hold
+   * - shared_white_exponent
+     - 0.216976
+     -
+     - growth of the shared white noise's amplitude with i_core / i_noise
+   * - shared_flicker_exponent
+     - 1.01846
+     -
+     - the same for the shared flicker noise
+   * - own_white_exponent
+     - -0.468259
+     -
+     - the same for the own white noise
+   * - own_flicker_exponent
+     - 0.902599
+     -
+     - the same for the own flicker noise
 
 The noise defaults take each group's power at 1 kHz and over 0.5 to 500 Hz
 from the noise bench's block shares of the worst output, and solve W + F/f
@@ -185,6 +211,28 @@ The start-up and the rest (other outputs, dummies, load pairs) are left out,
 at most 0.002 pA/rtHz. i_noise is the fitted core current at the noise run's
 trimmed code, temperature and supply. tt now trims to code 15, so i_noise is
 one step under i16.
+
+The exponents come from the ``noise_codes`` bench of
+``doc/plots/curves.toml``, which runs output 1 of the transistors at codes
+0, 15 and 31, at 1 kHz and over 0.5 to 500 Hz, and splits each figure into
+the shared and own groups as the noise bench does. With the levels and
+i_noise held, each group's two exponents are fitted in log to its six
+figures (1 kHz and band at three codes). Over the codes both groups' 1 kHz
+figure goes as about the current to the power 0.54 and the band as its power
+0.95, each within 1% of a straight line in log. One exponent per group can
+follow only one of the two. Fitted at 1 kHz alone it leaves each group's
+band 12 to 14% high at code 0 and about 21% low at code 31, so white and
+flicker each get their own. The shared white part comes out nearly flat
+(0.22) and the shared flicker part goes as the current (1.02). The own white
+exponent is negative (-0.47), which is no physical trend. The sink strings'
+flicker noise falls faster than 1/f, so a 1/f source alone misses the 1 kHz
+figure, and the fit makes up the difference with the small white part. A
+white and flicker split of the own group's figures code by code gives a
+negative white level at codes 25 and 31, so the two own exponents should be
+read only as a pair. The power laws and the band errors of a single exponent
+come from a one-off run of the transistors at codes 0, 4, 8, 12, 15, 20, 25
+and 31 at tt with the bench's deck on commit 234abfa, set against the
+model's equations in Python, not against the compiled model.
 
 Fitting
 -------
@@ -283,20 +331,24 @@ After a change to the circuit, the defaults are rewritten from one tt run::
 
     make model-defaults JOBS=2
 
-The target runs ``signoff sim signoff/rolvane.toml model noise --corner tt``
-into ``build/model_defaults/run``, writes the fit and the noise parameters
+The target runs ``signoff sim doc/plots/curves.toml model noise noise_codes
+--corner tt`` into ``build/model_defaults/run``. The curves configuration
+includes the sign-off configuration, so the model and noise benches are the
+sign-off's own. It then writes the fit, the noise levels and the exponents
 into ``model/rolvane.va`` with ``python3 -m rolvane.model defaults``
-(``--noise`` takes the noise bench's run folder and ``--run`` the words that
-the comment gives for the run, with the commit taken before the run), rebuilds
-``build/rolvane.osdi`` and runs the model bench once more, whose
-defaults_err_pct must then equal err_pct. The first run exits non-zero
-whenever the old defaults miss model_defaults, which is the usual case after a
-change, so the target goes on and the defaults command checks the runs
-itself. It refuses a fit whose model bench log holds an error line or no
-err_pct, and a noise run that is void or lacks a block share or its trim code,
-and then leaves the source untouched. The whole target took 1 min 43 s on two
-cores on commit 4fe1e3f. The rewritten source is then committed, and its
-comment names the commit that was simulated (with ``-dirty`` when the tree had
+(``--noise`` takes the noise bench's run folder, ``--codes`` the noise_codes
+bench's and ``--run`` the words that the comment gives for the run, with the
+commit taken before the run). It rebuilds ``build/rolvane.osdi`` and runs the
+model and model_noise_codes benches once more, whose defaults_err_pct must
+then equal err_pct and whose err_pct must stay under 10%. The first run exits
+non-zero whenever the old defaults miss model_defaults, which is the usual
+case after a change, so the target goes on and the defaults command checks
+the runs itself. It refuses a fit whose model bench log holds an error line
+or no err_pct, a noise run that is void or lacks a block share or its trim
+code, and a noise_codes run that is void or lacks a figure, and then leaves
+the source untouched. The whole target took 2 min 45 s on two cores on
+commit 88f49de. The rewritten source is then committed, and its comment
+names the commit that was simulated (with ``-dirty`` when the tree had
 uncommitted changes).
 
 To follow another corner in a system simulation, run the model bench there
@@ -376,31 +428,73 @@ its run. In the CI run of commit 3615bf1 it moved model_agreement to
 Noise against the transistors
 -----------------------------
 
-``make model-noise`` runs the noise bench and the model_noise bench of
-``doc/plots/curves.toml`` at tt, ss_cold and ff_hot, at each corner's own
-temperature and supply. model_noise fits the model at the corner by the model
-bench's fit, keeps the noise parameters of the source (tt), finds the trimmed
-code on the model with the noise bench's search, and takes output 1's noise at
-1 kHz and over 0.5 to 500 Hz as the noise bench does. The table below is its
-output on commit 116a5e8 (``make model-noise JOBS=2``), 1 kHz in pA/rtHz and
-the band in nA rms, with every cell extracted.
+The row model_noise_codes holds the shipped noise defaults at tt, 27 C and
+1.8 V. Its bench (``model_noise_codes`` in the sign-off configuration)
+compiles ``model/rolvane.va`` into its run folder, runs output 1 of the
+transistors with every output loaded by its amplifier pair, as the noise
+bench has it, and the model with nothing on its model card in the same
+testbench, each at codes 0, 15 and 31 with one ``.noise`` at 1 kHz a code.
+It prints both densities at each code, err_pct, the largest difference of
+the three in percent (at most 10%), and err_code, the code where it occurs.
+``noise_codes.txt`` in the run folder keeps the three codes' currents and
+densities. The bench exits non-zero when OpenVAF or ngspice fails, an
+operating point lands in the zero-current state, or a density is missing,
+unreadable or not taken at 1 kHz. On commit 517cc3e, ``signoff sim
+signoff/rolvane.toml model_noise_codes --corner tt`` gave err_pct 3.573 at
+code 31 in 21 s, with every cell extracted. The same bench with every
+exponent at 1, the model's previous scaling (``model/rolvane.va`` of commit
+88f49de), gave 1.366 against 1.618 pA/rtHz at code 0 and 3.162 against
+2.545 at code 31, so err_pct 24.26 at code 31.
+
+``make model-noise`` runs the noise bench and the noise_codes and
+model_noise benches of ``doc/plots/curves.toml`` at tt, ss_cold and ff_hot,
+at each corner's own temperature and supply. model_noise fits the model at
+the corner by the model bench's fit, keeps the noise parameters of the
+source (tt), finds the trimmed code on the model with the noise bench's
+search, and takes output 1's noise at 1 kHz and over 0.5 to 500 Hz as the
+noise bench does, at the trimmed code and at codes 0, 15 and 31. The tables
+below are its output on commit 517cc3e (``make model-noise JOBS=2``, 3 min
+31 s), 1 kHz in pA/rtHz and the band in nA rms, with every cell extracted.
+The first compares the trimmed code with the noise bench, which takes the
+worst of the eight outputs, and the second output 1 at the fixed codes.
 
 =======  ====  ==================  =====  ==========  =================  ======  ==========
 corner   code  1 kHz, transistors  model  difference  band, transistors  model   difference
 =======  ====  ==================  =====  ==========  =================  ======  ==========
 tt       15    1.929               1.929  +0.0%       0.1162             0.1162  +0.0%
-ss_cold  23    1.736               1.628  -6.2%       0.1011             0.0980  -3.1%
-ff_hot   5     2.188               2.341  +7.0%       0.1367             0.1410  +3.1%
+ss_cold  23    1.736               1.771  +2.0%       0.1011             0.0997  -1.4%
+ff_hot   5     2.188               2.158  -1.4%       0.1367             0.1387  +1.5%
 =======  ====  ==================  =====  ==========  =================  ======  ==========
 
-The model finds the transistors' trimmed code at every corner. With fixed
-densities, as before the scaling, the model gave the tt figures at every
-corner, which on the circuit of commit 63b0ee5 were +13% and +18% off at
-ss_cold and -12% and -15% at ff_hot. Holding the relative noise now
-overshoots a little the other way. Across the three corners the transistors'
-1 kHz figure moves about as the current to the power 0.6 to 0.7 and the
-band's as its power 0.84, where the model takes the power 1. The tt
-figures agree by construction, since the noise defaults are solved from them.
+=======  ====  ==================  =====  ==========  =================  ======  ==========
+corner   code  1 kHz, transistors  model  difference  band, transistors  model   difference
+=======  ====  ==================  =====  ==========  =================  ======  ==========
+tt       0     1.618               1.641  +1.5%       0.0845             0.0856  +1.2%
+tt       15    1.929               1.929  +0.0%       0.1162             0.1162  +0.0%
+tt       31    2.545               2.636  +3.6%       0.1881             0.1837  -2.3%
+ss_cold  0     1.320               1.466  +11.0%      0.0623             0.0637  +2.3%
+ss_cold  15    1.554               1.618  +4.1%       0.0830             0.0829  -0.2%
+ss_cold  31    1.988               2.018  +1.5%       0.1284             0.1251  -2.6%
+ff_hot   0     2.063               2.016  -2.3%       0.1231             0.1249  +1.4%
+ff_hot   15    2.522               2.560  +1.5%       0.1758             0.1767  +0.5%
+ff_hot   31    3.502               3.859  +10.2%      0.3006             0.2929  -2.5%
+=======  ====  ==================  =====  ==========  =================  ======  ==========
+
+The model finds the transistors' trimmed code at every corner. At tt it
+holds the 1 kHz figure within 3.6% and the band within 2.3% at the three
+codes, and the tt figures at code 15 agree by construction, since the noise
+levels are solved from them. At the trimmed codes of the other two corners
+it holds both figures within 2.0%, where with every exponent at 1 (commit
+116a5e8) it was 6.2% low at ss_cold and 7.0% high at ff_hot at 1 kHz. The
+band holds within 2.6% at every corner and code in the tables. The 1 kHz
+figure does not hold at the ends of the range away from tt. It is 11.0% high
+at code 0 at ss_cold, where the core carries the least current of the
+tables, and 10.2% high at code 31 at ff_hot, where it carries the most. The
+exponents are fitted on tt's currents, 3.5 to 8.1 uA, and those two points
+lie at 2.4 and 13.3 uA, outside that span. With every exponent at 1, code
+31 at ff_hot read 5.159 pA/rtHz at 1 kHz, 47% high (``signoff sim
+doc/plots/curves.toml model_noise --corner ff_hot`` with ``model/rolvane.va``
+of commit 88f49de).
 
 The spectrum between and beyond those two figures is a real comparison. The
 datasheet's noise curve runs output 1 of the transistors and of the model
@@ -431,7 +525,9 @@ model with a 1/f source is low at the bottom of the band and high near its
 top, and the two errors cancel in the band's total. Above 1 kHz the
 transistors' spectrum holds near 1.7 pA/rtHz up to about 10 kHz and then
 falls to 1.23 pA/rtHz at 100 kHz, which a single white level does not follow.
-The cause of that shelf was not traced.
+The cause of that shelf was not traced. The exponents came after this run
+and leave it as it stands, because at code 15 at tt the core carries
+i_noise, where every exponent drops out.
 
 What the model leaves out
 -------------------------
@@ -447,8 +543,11 @@ What the model leaves out
   transistors fall about as f^-1.2 below 10 Hz, so the model is 23% low at
   0.5 Hz and 34% low at 0.1 Hz. The shelf from 1 to 10 kHz and the fall to
   100 kHz are not followed either.
-- Noise over the corners beyond the held relative noise, which leaves -6.2%
-  at ss_cold and +7.0% at ff_hot at 1 kHz.
+- Noise far from tt's currents. The exponents are fitted on tt's core
+  currents, 3.5 to 8.1 uA, and at the far ends of the other corners the
+  1 kHz figure is 11.0% high (ss_cold, code 0) and 10.2% high (ff_hot,
+  code 31). Only codes 0, 15 and 31 and the trimmed code are compared with
+  the transistors, at three corners.
 - Noise in the knee. The densities follow the core current, not the output's
   own, so an output pulled below its compliance floor keeps the noise of a
   saturated one.
