@@ -14,7 +14,7 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     // Defaults written by python3 -m rolvane.model defaults from the fit, the
     // noise bench and the noise at codes 0, 15 and 31 of make model-defaults
     // (signoff sim doc/plots/curves.toml model noise noise_codes --corner tt)
-    // on commit 88f49de.
+    // on commit a4cd2d3.
 
     // trim resistor units
     parameter real r_unit = 1249.79 from (0:inf);
@@ -22,35 +22,35 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     parameter real r_on = 5.47499 from (0:inf);
 
     // current against trim, temperature and supply
-    parameter real i16 = 5.07499e-06 from (0:inf);
-    parameter real alpha = 1.73893;
-    parameter real beta = -0.183441;
-    parameter real a1 = 0.0036962;
-    parameter real g = -0.00152785;
-    parameter real a2 = -7.45011e-06;
-    parameter real s = 0.00175812;
+    parameter real i16 = 5.06995e-06 from (0:inf);
+    parameter real alpha = 1.73308;
+    parameter real beta = -0.192925;
+    parameter real a1 = 0.0037026;
+    parameter real g = -0.00154122;
+    parameter real a2 = -7.46561e-06;
+    parameter real s = 0.00301332;
 
     // output voltage
-    parameter real lambda = 0.000257531;
-    parameter real v_knee = 0.109201 from (0:inf);
-    parameter real knee_order = 1.1036 from [1:inf);
+    parameter real lambda = 0.000258276;
+    parameter real v_knee = 0.109155 from (0:inf);
+    parameter real knee_order = 1.10351 from [1:inf);
 
     // supply current of the internal branches
-    parameter real idd = 4.44155e-05 from [0:inf);
+    parameter real idd = 4.43782e-05 from [0:inf);
 
     // noise at each output, at a core current of i_noise
-    parameter real shared_white = 1.67421e-24 from [0:inf);
-    parameter real shared_flicker = 1.00057e-21 from [0:inf);
-    parameter real own_white = 2.32398e-25 from [0:inf);
-    parameter real own_flicker = 8.15563e-22 from [0:inf);
-    parameter real i_noise = 4.93553e-06 from (0:inf);
+    parameter real shared_white = 1.65754e-24 from [0:inf);
+    parameter real shared_flicker = 1.0087e-21 from [0:inf);
+    parameter real own_white = 2.32882e-25 from [0:inf);
+    parameter real own_flicker = 8.14098e-22 from [0:inf);
+    parameter real i_noise = 4.9311e-06 from (0:inf);
 
     // Each density's amplitude goes as (i_core / i_noise)^exponent, so an
     // exponent of 1 holds that source's relative noise.
-    parameter real shared_white_exponent = 0.216976;
-    parameter real shared_flicker_exponent = 1.01846;
-    parameter real own_white_exponent = -0.468259;
-    parameter real own_flicker_exponent = 0.902599;
+    parameter real shared_white_exponent = 0.220254;
+    parameter real shared_flicker_exponent = 1.02037;
+    parameter real own_white_exponent = -0.468436;
+    parameter real own_flicker_exponent = 0.902665;
 
     // The pins are read with a 20 mV wide tanh, steep enough for a static
     // pin and smooth for the solver.
