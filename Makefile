@@ -19,13 +19,19 @@ SHELL := /bin/bash
 
 # crossings, each bench once per corner
 CROSSING_CORNERS := ss_hot ff_hot_low_supply ss_cold_res_low ff_hot_res_high
-CROSSING_BENCHES := compliance startup noise supply match dc trim headroom startup_hold
+CROSSING_BENCHES := compliance startup noise supply match dc trim headroom loop startup_hold
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(corner)-$(bench)))
 
 # The start-up's hold node against the sense device's leakage is worst with
 # one device type slow and the other fast.
 LEAKAGE_CORNERS := sf_hot fs_hot
 CROSSING_RUNS += $(foreach corner,$(LEAKAGE_CORNERS),crossing-$(corner)-startup crossing-$(corner)-startup_hold)
+
+# The PMOS cascode bias shares its room between the mirror devices and the
+# sink under it, and one device type slow against the other fast moves that
+# room most, so headroom and the loop run at sf and fs at both supply ends.
+SKEWED_CORNERS := sf_hot fs_hot sf_hot_low_supply fs_hot_low_supply
+CROSSING_RUNS += $(foreach corner,$(SKEWED_CORNERS),crossing-$(corner)-headroom crossing-$(corner)-loop)
 
 # mismatch at tt, fixed seed
 SEED := 1
