@@ -8,8 +8,11 @@ review and cases 8 to 12 from the second, which covered the layout, the model
 and the planted faults. Cases A to D are earlier cases of this project's own,
 kept from before the plan's second review. Cases 13 to 24 come from the review
 of the landed specification, and 27 and 28 from the review of the plan's
-repairs. Cases 25, 26 and 29 concern the sourcing outputs, which are not
-designed yet, and are listed with them in ``signoff/pending``. Each line names
+repairs. Cases 30 to 39 come from the review of the drawn generator and 40
+to 42 from the review of the plan's repairs, power-down and top cell. Cases
+25, 26 and 29 concern the sourcing outputs, 41 the power-down and 33, 39 and
+42 the drawn top cell, none of which is built yet, and they are listed with
+them in ``signoff/pending``. Each line names
 the test or run in this project that covers it. Rows named here are rows of
 ``signoff/rolvane.toml`` or of the locked limits it includes, unless another
 configuration is named.
@@ -302,9 +305,9 @@ followed.
        transistors give 2.231 pA/rtHz and 0.138 nA rms against the model's
        1.954 and 0.1175.
      - medium
-     - The noise densities scale with the square of the core current, so
-       the relative noise holds. doc/model.rst lists what the model leaves
-       out.
+     - The noise densities scale with the core current, each with an
+       exponent fitted at codes 0, 15 and 31 (case 32). doc/model.rst lists
+       what the model leaves out.
      - ``make model-noise``, the model against the noise bench at tt,
        ss_cold and ff_hot (doc/model.rst).
    * - 22
@@ -352,3 +355,141 @@ followed.
      - Rows headroom_ss_hot and supply_ss_hot, and rows startup_slow and
        startup_slow_samples at -20 C.
 
+Review of the drawn generator
+-----------------------------
+
+A review of the generator with all six cells drawn and extracted ran the
+operating point of every device at the corners and at the codes around the
+production code, broke the reference loop at the mirror's gate, extracted
+the drawn cells with resistance and tried the IP as a new user would. Cases
+40 to 42 come from the review of the plan's repairs, power-down and top cell
+that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - ss, 85 C, 1.62 V: the least margin is 52.1 mV at the production code
+       23 but 35.0, 18.5 and 1.5 mV at codes 24, 25 and 26 (the pbias
+       string's top device, then MN2's cascode), because RB and VBPC stay
+       fixed while RS follows the trim. Seven of 60 mismatch samples fall
+       under 50 mV.
+     - medium
+     - PMOS cascodes of 16/2 units, the pbias diode widened from 1.5 to
+       1.9 um, and VBNC from a 1/11 diode alone with RB removed (case 40).
+       The headroom bench runs the production code and two codes either
+       side and takes the least.
+     - Rows headroom (every corner) and headroom_ss_hot over the five
+       codes, and headroom_ss_hot_samples, the same row in each of 30
+       mismatch samples at ss and 85 C.
+   * - 31
+     - fs, 85 C: the diode-side PMOS cascodes keep 37.8 mV at 1.98 V and
+       39.5 mV at 1.62 V, and the crossings ran only the start-up benches at
+       sf and fs.
+     - medium
+     - VBPC re-centred with the pbias diode's width, which gives those
+       cascodes their room back.
+     - ``make crossings``, headroom and loop at sf and fs at 85 C at 1.98
+       and 1.62 V (doc/crossings.rst).
+   * - 32
+     - The model's noise goes as the core current while the transistors' at
+       1 kHz goes as about I^0.54 over the codes: 16% low at code 0 and 24%
+       high at code 31 at tt, 47% high at code 31 at ff_hot.
+     - medium
+     - Each of the four noise densities gets an exponent on the core
+       current, fitted from codes 0, 15 and 31 by ``make model-defaults``.
+       The documents say where the noise holds.
+     - Row model_noise_codes (tt, codes 0, 15 and 31, at most 10%), and
+       ``make model-noise`` at three corners (doc/model.rst).
+   * - 33
+     - No view an integrator can place: no top cell, no LEF, no symbol, pins
+       only as metal1 labels inside the cells, and the routes between cells
+       undrawn.
+     - medium
+     - The drawn top cell with its views, later work of the plan.
+     - Not built yet, listed as top_cell in ``signoff/pending``.
+   * - 34
+     - With resistance extracted, the trim leaves 25 to 71 Ohm in series
+       with each closed switch against an LSB of 315 Ohm, and trim_table
+       reads 0.96 to 1.20% against 0.5%.
+     - medium
+     - Via1 arrays at every riser, metal2 plates and straps of at least
+       2.3 um, source bars of 1.5 um, and the switches under the row in the
+       segments' order. Sign-off stays capacitance only.
+     - ``make trim-rc``, trim_table on an RC extraction of the trim alone
+       (doc/crossings.rst), and row trim_table of
+       ``signoff/rolvane_trim.toml``.
+   * - 35
+     - No bench shows the reference loop's gain, though each self-biased
+       block's stability must be shown.
+     - medium
+     - A loop-gain bench that breaks the loop at the mirror's gate with a
+       replica of the moved gates' load on VBP.
+     - Row loop_gain (largest \|T\| over 1 Hz to 1 GHz at most 0.8, every
+       corner, five codes), and the loop bench in ``make crossings``.
+   * - 36
+     - The kit's ngspice library gives 5.245 uA at code 16 at tt against
+       5.075 uA with the combined library that sign-off uses, and no
+       document names the library.
+     - low
+     - The README names the combined library with its .lib line and what
+       the other gives.
+     - README.
+   * - 37
+     - ``make typical`` prints currents at code 16 and noise at the trimmed
+       code without saying so, and not the shared and own split. The README
+       is long and carries CI history.
+     - low
+     - ``make typical`` names each figure's code and prints both parts of
+       the noise. The README is written for the IP's user, and the rest
+       moved to the datasheet.
+     - ``make typical`` and tests/test_typical.py.
+   * - 38
+     - Stale figures in the model document, the mismatch results and the
+       README's PMOS unit count.
+     - low
+     - Figures taken again from their runs, the mismatch run repeated on the
+       drawn cells.
+     - ``make mismatch`` and ``make model-noise`` (doc/mismatch.rst,
+       doc/model.rst).
+   * - 39
+     - VBNC and VBN_MASTER reach no cell edge, and the product netlist holds
+       a zero-volt sense on the start-up's supply that a drawn top's LVS
+       would refuse.
+     - low
+     - With the drawn top cell.
+     - Not built yet, listed as top_cell in ``signoff/pending``.
+   * - 40
+     - ss, 85 C, 1.62 V, code 26: the pbias string and the mirror devices
+       share about 95 mV, so neither VBPC nor RB alone gives both 50 mV.
+       RB 25% lower gives MN2's cascode 75 mV there, but leaves MN2 itself
+       20.5 mV at ff_hot two codes under the production code and 38.5 mV at
+       ss, -20 C with res low.
+     - high
+     - The shared PMOS room widened with 16/2 cascodes and VBPC re-centred.
+       RB made VBNC rise 13 mV a code with the current and follow the res
+       corner, so it was removed and the NMOS cascode bias diode lengthened
+       to 1/11, which leaves both of MN2's devices at least 68 mV at every
+       corner and crossing.
+     - Rows headroom, headroom_ss_hot and headroom_ss_hot_samples; rows
+       supply, compliance and noise_1k rerun on the shorter cascodes.
+   * - 41
+     - EN from control logic on a lower rail leaves the VBP pull-up half on:
+       -5.7% on every output at ff, 85 C, with EN at 1.62 V on a 1.98 V
+       supply.
+     - medium
+     - With the power-down, EN regenerated by two inverters on VDD.
+     - Not built yet, listed as power_down in ``signoff/pending``.
+   * - 42
+     - The plan's stacking of the drawn cells gives at least 214,800 um2, so
+       a top area of 200,000 um2 cannot be met.
+     - medium
+     - The top's area is judged as a ratio to the sum of the leaf cells'
+       boxes, at most 1.35.
+     - Not built yet, listed as top_cell in ``signoff/pending``.
