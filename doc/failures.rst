@@ -323,3 +323,27 @@ model read 16% low at code 0 and 24% high at code 31 at tt. Each of the
 four densities now has an exponent fitted to the transistors at codes 0, 15
 and 31, and the row model_noise_codes holds the shipped defaults within 10%
 there (3.573% at code 31 on commit 517cc3e).
+
+Headroom lost one code above the production code
+------------------------------------------------
+
+The headroom rows held at the production code only. At ss, 85 C and
+1.62 V the least margin was 52.1 mV at code 23, but 35.0 mV at 24 and
+18.5 mV at 25, and a part whose mismatch moves its code by one would miss
+the 50 mV row. RS follows the trim while the two cascode biases did not. A
+higher code gives more current, which raises the pbias string's saturation
+voltage and the PMOS cascode bias diode's VSG together, and it raised VBNC
+by 13 mV a code through RB (I x RB) while VBP fell by 5 mV a code, so the
+string lost 16.5 mV a code and MN2's cascode 19 mV a code.
+
+The PMOS cascodes are now 16/2 units, whose lower VSG gave the mirror
+devices 35 to 57 mV more, and the pbias diode is widened from 1.5 to 1.9 um
+to hand most of it to the string. The design review's other lever, RB 25%
+lower, gave MN2's cascode its room at ss and 85 C but left MN2 itself
+20.5 mV at ff_hot two codes under the production code. RB is an absolute
+res_high_po, so it follows the res corner, which the corners pair high with
+ss and low with ff, the opposite of what the two devices need. RB is gone,
+and VBNC is the VGS of a 1/11 diode alone, which follows the current only as
+a square root and the process as the core's own devices do. The headroom
+bench now runs the production code and the two codes either side of it and
+takes the least.
