@@ -104,7 +104,7 @@ Xpbias_bottom pbias_lower VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=15
 * enough to sit in strong inversion, tracks the core's own VGS and leaves
 * both cascodes 68 mV over saturation at every corner and crossing.
 * The source device has no cascode, because at ss, 85 C and 1.62 V only
-* 0.49 V is left between VDD and VBNC.
+* 0.54 V is left between VDD and VBNC.
 Xnbias_source VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=5.76 as=5.76 pd=32.72 ps=32.72
 Xnbias_diode VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=11 ad=0.36 as=0.36 pd=2.72 ps=2.72
 
