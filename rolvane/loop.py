@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from rolvane import simulate
-from rolvane.headroom import TOP, HeadroomError, instances, mos_devices, subcircuits
+from rolvane.headroom import LAST_CODE, SPREAD, TOP, HeadroomError, codes_around, instances, mos_devices, subcircuits
 from rolvane.measure import MeasureError, _number, read_table
 from rolvane.simulate import SimulationError, check_log
 
@@ -19,8 +19,6 @@ LOOP_NET = "vbp"
 DRIVE = "loop_drive"
 SUPPLIES = {"vdd", "vss"}
 ZERO_STATE = 1e-6
-CODES = range(32)
-WINDOW = 2
 LOW_HZ = 1.0
 HIGH_HZ = 1e9
 POINTS_PER_DECADE = 20
@@ -112,11 +110,6 @@ def open_reference(cells, where, cell="rolvane_ref"):
 
 # deck
 
-def window(production):
-    """The production code and two codes either side, inside 0 to 31."""
-    return [code for code in range(production - WINDOW, production + WINDOW + 1) if code in CODES]
-
-
 def deck(header, netlist, reference, supply, instance):
     drive = f"xdut.{instance}.{DRIVE}"
     back = f"xdut.{LOOP_NET}"
@@ -139,11 +132,11 @@ def deck(header, netlist, reference, supply, instance):
         "* Vectors made after an analysis live in its plot, so the code under",
         "* trial is kept in the constants' plot that every plot sees.",
         "set loop_production = $&trim_code",
-        f"foreach loop_offset {' '.join(str(offset) for offset in range(-WINDOW, WINDOW + 1))}",
+        f"foreach loop_offset {' '.join(str(offset) for offset in range(-SPREAD, SPREAD + 1))}",
         "  setplot const",
         "  let loop_trial = $loop_production + $loop_offset",
         "  if loop_trial >= 0",
-        "    if loop_trial < 32",
+        f"    if loop_trial <= {LAST_CODE}",
         "      alterparam code = $&loop_trial",
         "      reset",
         "      op",
@@ -192,8 +185,8 @@ def read_log(path):
             currents[codes[-1]][int(match[1])] = -_measured(match[2], where)
     if production is None:
         raise LoopError(f"{path}: no trim_code line")
-    if codes != window(production):
-        raise LoopError(f"{path}: codes {codes} run, not {window(production)} around {production}")
+    if codes != codes_around(production):
+        raise LoopError(f"{path}: codes {codes} run, not {codes_around(production)} around {production}")
     for code in codes:
         if sorted(currents[code]) != list(range(1, 9)):
             raise LoopError(f"{path}: the output currents at code {code} were not all printed")
@@ -253,7 +246,7 @@ def figures(sweeps, production):
 
 def _code(text, where):
     value = _measured(text, where)
-    if value != int(value) or int(value) not in CODES:
+    if value != int(value) or not 0 <= int(value) <= LAST_CODE:
         raise LoopError(f"{where}: {text!r} is not a trim code")
     return int(value)
 

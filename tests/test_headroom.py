@@ -8,11 +8,14 @@ from rolvane.headroom import (
     Device,
     HeadroomError,
     Item,
+    codes_around,
     figures,
     margins,
+    mos_devices,
     read_values,
     select,
     strings,
+    subcircuits,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -34,8 +37,7 @@ def test_select_groups_strings_and_keeps_master_and_output_1():
         "xreference.xcore2",
         "xreference.xmirror1",
         "xreference.xmirror1_cascode",
-        "xreference.xnbias_lower",
-        "xreference.xnbias_upper",
+        "xreference.xnbias_diode",
     ]
     by_label = {item.label: item for item in items}
     assert [device.name for device in by_label["xarray.x0 (master sink)"].devices] == ["x0", "x1"]
@@ -56,6 +58,19 @@ def test_strings_need_one_gate_and_a_free_net():
     assert grouped == [["xa", "xb"], ["xc"], ["xd"]]
     grouped = [[device.name for device in string] for string in strings(devices, {"vss", "top", "middle"})]
     assert grouped == [["xa"], ["xb"], ["xc"], ["xd"]]
+
+
+def test_a_resistor_on_the_middle_net_splits_a_string(tmp_path):
+    text = CELLS.read_text().replace("VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15\nXcore2", "VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15\nRsplit core1_ab VSS 1k\nXcore2")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    cells = subcircuits(netlist)
+    devices, others = mos_devices(cells, "rolvane_ref", netlist)
+    assert "core1_ab" in others
+    grouped = [[device.name for device in string] for string in strings(devices, set(cells["rolvane_ref"][0]) | others)]
+    assert ["xcore1_a"] in grouped and ["xcore1_b"] in grouped
+    with pytest.raises(HeadroomError, match="xcore1_b belongs to 0 groups"):
+        select(netlist)
 
 
 def test_reference_device_on_no_known_net_fails(tmp_path):
@@ -108,8 +123,8 @@ def test_figures_take_the_least_in_either_order(order):
     made = made[::order]
     items = [entry[0] for entry in made]
     values = {key: value for entry in made for key, value in entry[1].items()}
-    least, result = figures(items, margins(items, values))
-    assert least == "nbias"
+    least, code, result = figures(items, {15: margins(items, values)})
+    assert (least, code) == ("nbias", 15)
     assert result["margin_mv"] == pytest.approx(50.0)
     assert result["margin_nbias_mv"] == pytest.approx(50.0)
     assert result["margin_output_mv"] == pytest.approx(600.0)
@@ -118,35 +133,66 @@ def test_figures_take_the_least_in_either_order(order):
 def test_figures_need_every_group():
     string, values = item("a", "core", (0.3, 0.2))
     with pytest.raises(HeadroomError, match="group mirror"):
-        figures([string], margins([string], values))
+        figures([string], {15: margins([string], values)})
 
 
-def log_lines(items, currents=(5e-6,) * 8, skip=None, garble=None):
-    lines = [f"i(vsense{index}) = {-current:.6e}" for index, current in enumerate(currents, 1)]
-    for entry in items:
-        for device in entry.devices:
-            for quantity, value in (("vds", 0.4), ("vdsat", 0.1)):
-                probe = device.probe(entry.instance, quantity)
-                if probe == skip:
-                    continue
-                text = "0.4x" if probe == garble else f"{value:.6e}"
-                lines.append(f"{probe} = {text}")
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_take_the_least_code_in_either_order(order):
+    groups = ("core", "mirror", "pbias", "nbias", "master", "output")
+    made = [item(group, group, (0.3, 0.2)) for group in groups]
+    items = [entry[0] for entry in made]
+    values = {key: value for entry in made for key, value in entry[1].items()}
+    margin = margins(items, values)
+    margin_at = {code: dict(margin) for code in (13, 14, 15, 16, 17)}
+    margin_at[17]["pbias"] = 0.03
+    margin_at[13]["core"] = 0.06
+    margin_at = dict(list(margin_at.items())[::order])
+    least, code, result = figures(items, margin_at)
+    assert (least, code) == ("pbias", 17)
+    assert result["margin_mv"] == pytest.approx(30.0)
+    assert result["margin_code"] == 17
+    assert result["margin_core_mv"] == pytest.approx(60.0)
+    assert result["margin_mirror_mv"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("production, codes", [(15, [13, 14, 15, 16, 17]), (0, [0, 1, 2]), (30, [28, 29, 30, 31])])
+def test_codes_around_clip_to_the_trim_range(production, codes):
+    assert codes_around(production) == codes
+
+
+def log_lines(items, production=15, currents=(5e-6,) * 8, skip=None, garble=None, codes=None):
+    """A headroom log: the trim search's code, then every code's currents and probes."""
+    lines = [f"trim_code = {production}"]
+    for code in codes_around(production) if codes is None else codes:
+        lines.append(f"headroom_code = {code}")
+        lines += [f"i(vsense{index}) = {-current:.6e}" for index, current in enumerate(currents, 1)]
+        for entry in items:
+            for device in entry.devices:
+                for quantity, value in (("vds", 0.4 + 0.01 * (code - production)), ("vdsat", 0.1)):
+                    probe = device.probe(entry.instance, quantity)
+                    if probe == skip and code == production:
+                        continue
+                    text = "0.4x" if probe == garble and code == production else f"{value:.6e}"
+                    lines.append(f"{probe} = {text}")
     return "\n".join(lines) + "\n"
 
 
-def test_read_values_reads_every_probe(tmp_path):
+def test_read_values_reads_every_probe_at_every_code(tmp_path):
     items = select(CELLS)
     log = tmp_path / "headroom.log"
     log.write_text(log_lines(items))
-    values = read_values(log, items)
-    assert min(margins(items, values).values()) == pytest.approx(0.3)
+    production, values_at = read_values(log, items)
+    assert production == 15
+    assert sorted(values_at) == [13, 14, 15, 16, 17]
+    assert min(margins(items, values_at[13]).values()) == pytest.approx(0.28)
+    assert min(margins(items, values_at[17]).values()) == pytest.approx(0.32)
 
 
 def test_read_values_fails_on_a_missing_probe(tmp_path):
     items = select(CELLS)
     log = tmp_path / "headroom.log"
     log.write_text(log_lines(items, skip=items[0].devices[0].probe(items[0].instance, "vdsat")))
-    with pytest.raises(HeadroomError, match="no value for"):
+    with pytest.raises(HeadroomError, match="no value for .* at code 15"):
         read_values(log, items)
 
 
@@ -171,4 +217,29 @@ def test_read_values_fails_on_a_simulator_error(tmp_path):
     log = tmp_path / "headroom.log"
     log.write_text(log_lines(items) + "Error: no such vector @m.xdut.xreference.xgone\n")
     with pytest.raises(HeadroomError, match="no such vector"):
+        read_values(log, items)
+
+
+@pytest.mark.parametrize("codes", [[13, 14, 15, 16], [14, 15, 16, 17, 18], [15]], ids=["one short", "shifted", "production only"])
+def test_read_values_fails_without_the_five_codes(tmp_path, codes):
+    items = select(CELLS)
+    log = tmp_path / "headroom.log"
+    log.write_text(log_lines(items, codes=codes))
+    with pytest.raises(HeadroomError, match="codes run were"):
+        read_values(log, items)
+
+
+def test_read_values_fails_without_the_production_code(tmp_path):
+    items = select(CELLS)
+    log = tmp_path / "headroom.log"
+    log.write_text(log_lines(items).replace("trim_code = 15\n", ""))
+    with pytest.raises(HeadroomError, match="printed no code"):
+        read_values(log, items)
+
+
+def test_read_values_fails_on_a_value_before_any_code(tmp_path):
+    items = select(CELLS)
+    log = tmp_path / "headroom.log"
+    log.write_text(log_lines(items).replace("headroom_code = 13\n", "", 1))
+    with pytest.raises(HeadroomError, match="before any code"):
         read_values(log, items)

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from rolvane.headroom import subcircuits
-from rolvane.loop import DRIVE, LoopError, Sweep, deck, figures, open_reference, read_log, read_sweep, window
+from rolvane.headroom import codes_around
+from rolvane.loop import DRIVE, LoopError, Sweep, deck, figures, open_reference, read_log, read_sweep
 
 CASES = Path(__file__).resolve().parent / "cases"
 RUN = CASES / "loop_run"
@@ -94,7 +95,7 @@ def test_no_sweep_at_the_production_code_fails():
     [(15, [13, 14, 15, 16, 17]), (0, [0, 1, 2]), (1, [0, 1, 2, 3]), (30, [28, 29, 30, 31]), (31, [29, 30, 31])],
 )
 def test_window_clips_to_the_codes(production, codes):
-    assert window(production) == codes
+    assert codes_around(production) == codes
 
 
 # bad logs and sweeps

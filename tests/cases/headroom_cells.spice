@@ -1,17 +1,14 @@
 * Small reference and array for the headroom tests, in the form of the
-* benches' cell netlists: a reference with a series string and a resistor
-* between two devices, and an extracted-style array with renumbered devices
-* and wiring capacitance
+* benches' cell netlists: a reference with a series string, and an
+* extracted-style array with renumbered devices and wiring capacitance
 
 .subckt rolvane_ref VDD VSS RS VBN_REF VBNC VBP IM IB
 Xmirror1 mirror1_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20
-Xmirror1_cascode VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4
+Xmirror1_cascode VBN_REF VBPC mirror1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 Xcore1_a core1_drain VBN_REF core1_ab VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15
 Xcore1_b core1_ab VBN_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15
 Xcore2 core2_drain VBN_REF RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=15
-Xnbias_upper VBNC VBNC nbias_level VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4
-Xnbias_lower nbias_level VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4
-Rnbias nbias_level VSS 1k
+Xnbias_diode VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=11
 .ends rolvane_ref
 
 .subckt rolvane_array IM VBN_MASTER VBN VCASC OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VSS
