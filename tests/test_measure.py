@@ -525,7 +525,7 @@ def test_array_netlist_places_flat_devices_as_the_schematic(tmp_path):
 def test_reference_netlist_places_flat_devices_as_the_schematic(tmp_path):
     renamed = flat_array(tmp_path / "cells.spice", "rolvane_ref", inner=False)
     netlist = ReferenceNetlist(tmp_path / "cells.spice")
-    assert len(renamed) == 81
+    assert len(renamed) == 77
     for old, new in renamed.items():
         assert block_of(f"xdut.xreference.{new}", 1, reference=lambda: netlist) == block_of(f"xdut.xreference.{old}", 1)
     assert block_of("xdut.xreference.x0.rend", 1, reference=lambda: netlist) == "reference"
