@@ -75,11 +75,13 @@ signoff: $(GDS) $(OSDI)
 crossings: $(CROSSING_RUNS)
 
 # The corner names hold underscores only, so the last dash parts corner from bench.
-# The start-up cell's own bench runs from its own configuration.
+# The start-up cell's own bench runs from its own configuration. The rows with
+# mismatch samples are left out: a crossing checks the nominal devices, and
+# mismatch runs at tt in CI and in make mismatch.
 $(CROSSING_RUNS): crossing-%: $(GDS) $(OSDI)
 	mkdir -p $(OUT)/crossings
 	signoff sim $(if $(filter startup_hold,$(lastword $(subst -, ,$*))),$(STARTUP_CROSSINGS),$(CROSSINGS)) $(lastword $(subst -, ,$*)) --corner $(patsubst %-$(lastword $(subst -, ,$*)),%,$*) \
-		-j $(JOBS) --out $(OUT)/crossings/$* | tee $(OUT)/crossings/$*.log
+		--samples 0 -j $(JOBS) --out $(OUT)/crossings/$* | tee $(OUT)/crossings/$*.log
 
 mismatch: $(MISMATCH_RUNS)
 
