@@ -75,13 +75,14 @@ signoff: $(GDS) $(OSDI)
 crossings: $(CROSSING_RUNS)
 
 # The corner names hold underscores only, so the last dash parts corner from bench.
-# The start-up cell's own bench runs from its own configuration. The rows with
-# mismatch samples are left out: a crossing checks the nominal devices, and
-# mismatch runs at tt in CI and in make mismatch.
+# The start-up cell's own bench runs from its own configuration. Only the match
+# bench runs its mismatch samples: the other rows with samples repeat a row
+# of the nominal devices, which is what a crossing checks, and run at tt in
+# CI and in make mismatch.
 $(CROSSING_RUNS): crossing-%: $(GDS) $(OSDI)
 	mkdir -p $(OUT)/crossings
 	signoff sim $(if $(filter startup_hold,$(lastword $(subst -, ,$*))),$(STARTUP_CROSSINGS),$(CROSSINGS)) $(lastword $(subst -, ,$*)) --corner $(patsubst %-$(lastword $(subst -, ,$*)),%,$*) \
-		--samples 0 -j $(JOBS) --out $(OUT)/crossings/$* | tee $(OUT)/crossings/$*.log
+		$(if $(filter match,$(lastword $(subst -, ,$*))),,--samples 0) -j $(JOBS) --out $(OUT)/crossings/$* | tee $(OUT)/crossings/$*.log
 
 mismatch: $(MISMATCH_RUNS)
 
