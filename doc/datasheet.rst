@@ -522,6 +522,53 @@ inversion would leave only the resistor's own temperature coefficient, about
 before the repair of the reference, which left MN1, MN2 and RS as they were,
 and no run of the repaired circuit printed it again.
 
+Stability of the reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The beta multiplier is a positive-feedback loop whose gain T stays under one.
+A \|T\| under one at every frequency keeps 1 - T away from zero, so the closed
+loop can neither ring nor run away whatever T's phase. Row loop_gain holds the
+largest \|T\| from 1 Hz to 1 GHz to at most 0.8 at every corner.
+
+The loop bench (``loop`` in the sign-off configuration) breaks the loop at
+the PMOS mirror's gate, VBP. Every device on VBP's gate moves to a driven
+node except the diode side (mirror2's five units, whose current returns to
+VBP through their cascodes), so VBP stays the diode node that the loop
+returns to. A replica of each moved device stays on VBP with its other
+terminals on unity-gain copies of the original's nets, so VBP keeps its gate
+load, Miller part included. A 1 TH inductor closes the loop at DC, so the
+operating point is the closed loop's, and a 1 F capacitor brings the test
+signal to the driven gates. T is the voltage back on VBP over the drive,
+swept from 1 Hz to 1 GHz at 20 points a decade, at the production code that
+the trim search finds and at the two codes either side. The bench refuses
+an operating point in the zero-current state and a T at 1 Hz that is not
+positive, because a negative one means that the break measured some other
+loop.
+
+The figures below come from ``signoff sim signoff/rolvane.toml loop
+--corner tt,ss_cold,ff_hot -j 2 --out build/loop`` on commit 5039b59, with
+every cell extracted (48 s). The bench broke the loop at 12 gates on VBP and
+kept the 5 of the diode side.
+
+=======  ==========  ==========  ==============  ============  ===========
+corner   production  T at 1 Hz,  largest \|T\|,  half of T at  \|T\| at
+         code        production  five codes      1 Hz (MHz)    1 MHz
+=======  ==========  ==========  ==============  ============  ===========
+tt       15          0.491       0.494 (17)      0.37 to 0.39  0.071
+ss_cold  23          0.472       0.476 (25)      0.39 to 0.41  0.074
+ff_hot   5           0.511       0.514 (7)       0.35 to 0.37  0.071
+=======  ==========  ==========  ==============  ============  ===========
+
+T at 1 Hz is real and grows by about 0.0015 a code, so the largest \|T\| falls
+at the highest code of each window. \|T\| is never above its 1 Hz value beyond
+round-off. It falls to half its low-frequency value between 0.35 and 0.41 MHz
+at every corner and code, with 84 to 89 degrees of lag there, as from one
+dominant pole, and reaches its least, 0.014 to 0.015, near 13 MHz. Above that
+\|T\| rises again to 0.045 at 1 GHz with its phase going back to zero, which
+is a capacitive feed-through whose path was not traced. A T(0) near 0.5 also
+means that the closed loop doubles the noise of the diode side's PMOS devices
+(1 / (1 - T)), as the failure notes on the core noise describe.
+
 Trim table
 ~~~~~~~~~~
 
@@ -697,11 +744,12 @@ What was run
 ------------
 
 Every curve above was run once, at the corners named in its section, by
-``make datasheet``, and the trim tables by ``make trim-temperature``. The
-results table is the CI run's. The corner crossings are recorded in their
-own document. The 200-sample mismatch run at tt in its document was made on
-the circuit before the repairs of the reference and the start-up and was not
-run again. The following were not run for this datasheet:
+``make datasheet``, the loop gain by the loop bench alone, and the trim
+tables by ``make trim-temperature``. The results table is the CI run's. The
+corner crossings are recorded in their own document. The 200-sample mismatch
+run at tt in its document was made on the circuit before the repairs of the
+reference and the start-up and was not run again. The following were not run
+for this datasheet:
 
 - supply, temperature and constant gm at ss_cold and ff_hot;
 - the 10 ms supply ramp, and the start-up curve at tt and ff_hot;
@@ -712,4 +760,6 @@ run again. The following were not run for this datasheet:
   source at each corner's own supply;
 - the model against the transistors at codes other than 0, 16 and 31 away
   from 27 C;
+- the loop gain at sf and fs and at the crossings, which ``make crossings``
+  runs;
 - an operating point that prints the core's gm/ID on the repaired circuit.
