@@ -617,21 +617,24 @@ sit point-symmetrically about the master's column, and the trim's equal units
 run in the order of its table. A test of the project extracts the drawn GDS
 and checks those places, because no sign-off check sees placement.
 
-===============  ===============  ===========
-cell             size (um)        area (um2)
-===============  ===============  ===========
-rolvane_ref      453.1 x 139.8    63,322
-rolvane_trim     69.5 x 31.1      2,158
-rolvane_filter   98.9 x 63.7      6,303
-rolvane_startup  209.1 x 34.4     7,181
-rolvane_casbias  76.0 x 27.6      2,095
-rolvane_array    368.4 x 207.5    76,418
-total                             157,477
-===============  ===============  ===========
+===============  ================  ===========
+cell             size (um)         area (um2)
+===============  ================  ===========
+rolvane_ref      451.11 x 139.75   63,043
+rolvane_trim     75.30 x 31.75     2,391
+rolvane_filter   98.90 x 63.73     6,303
+rolvane_startup  209.05 x 34.35    7,181
+rolvane_casbias  76.03 x 27.55     2,095
+rolvane_array    368.37 x 207.45   76,418
+total                              157,430
+===============  ================  ===========
 
-The sizes are the drawn cells' bounding boxes, which LVS reports as each
-cell's area. The cells are not yet placed together, so the generator's own
-outline and the routes between the cells are not included.
+The sizes are the drawn cells' bounding boxes as ``make layout`` prints them
+on commit 5039b59, which LVS reports as each cell's area. The reference is
+drawn with the 16/2 PMOS cascodes and the NMOS cascode bias diode without RB,
+and the trim with its wiring redrawn on via arrays and wide straps. The cells
+are not yet placed together, so the generator's own outline and the routes
+between the cells are not included.
 
 Model
 -----
