@@ -88,20 +88,23 @@ own_flicker_exponent. An exponent of 1 would hold that source's noise
 relative to the current. The core current moves with the code, the
 temperature, the supply and a corner refitted with tt's noise parameters,
 and the noise follows it the same way whichever of them moved it. For
-example, at code 31 at tt the core carries 8.09 uA, 1.64 times i_noise, so
-in power the shared white density rises by 1.24, the shared flicker by 2.74
-and the own flicker by 2.44, while the own white falls to 0.63 of its level. Output
-1's noise at 1 kHz goes from 1.929 to 2.636 pA/rtHz, against the
-transistors' 2.545.
+example, the model refitted at ff_hot trims to code 5, where the core
+carries 5.99 uA, 1.21 times i_noise. In power the shared white density then
+rises by 1.09, the shared flicker by 1.49 and the own flicker by 1.42, while
+the own white falls to 0.83 of its level. Output 1's noise at 1 kHz goes
+from 1.927 pA/rtHz at tt to 2.158 pA/rtHz, against 2.185 pA/rtHz for the
+transistors' worst output (the first table under "Noise against the
+transistors"). At code 31 at tt the core carries 8.08 uA, 1.64 times
+i_noise, and the model gives 2.636 pA/rtHz against the transistors' 2.540.
 
 Parameters
 ----------
 
 The defaults are the fit at tt. They were written into the source by ``make
-model-defaults`` on commit 88f49de, which ran ``signoff sim
-doc/plots/curves.toml model noise noise_codes --corner tt`` with every cell
-extracted. The comment above the parameters in ``model/rolvane.va`` names
-that run.
+model-defaults`` on commit a4cd2d3, the repaired reference with the redrawn
+trim, which ran ``signoff sim doc/plots/curves.toml model noise noise_codes
+--corner tt`` with every cell extracted. The comment above the parameters in
+``model/rolvane.va`` names that run.
 
 .. list-table::
    :header-rows: 1
@@ -123,83 +126,83 @@ that run.
      - Ohm
      - one closed switch (Xswitch*)
    * - i16
-     - 5.07499e-06
+     - 5.06995e-06
      - A
      - output current at code 16, 27 C, 1.8 V and 0.6 V out
    * - alpha
-     - 1.73893
+     - 1.73308
      -
      - slope of ln I against x
    * - beta
-     - -0.183441
+     - -0.192925
      -
      - curvature of ln I against x
    * - a1
-     - 0.0036962
+     - 0.0037026
      - 1/C
      - temperature coefficient at code 16
    * - g
-     - -0.00152785
+     - -0.00154122
      - 1/C
      - change of the temperature coefficient with x
    * - a2
-     - -7.45011e-06
+     - -7.46561e-06
      - 1/C^2
      - temperature curvature
    * - s
-     - 0.00175812
+     - 0.00301332
      - 1/V
      - supply coefficient
    * - lambda
-     - 0.000257531
+     - 0.000258276
      - 1/V
      - output conductance above the knee, relative
    * - v_knee
-     - 0.109201
+     - 0.109155
      - V
      - knee voltage
    * - knee_order
-     - 1.1036
+     - 1.10351
      -
      - sharpness of the knee
    * - idd
-     - 4.44155e-05
+     - 4.43782e-05
      - A
      - supply current less the outputs, at code 16
    * - shared_white
-     - 1.67421e-24
+     - 1.65754e-24
      - A^2/Hz
      - shared white noise at each output, at i_noise
    * - shared_flicker
-     - 1.00057e-21
+     - 1.0087e-21
      - A^2
      - shared flicker noise at each output, PSD times frequency, at i_noise
    * - own_white
-     - 2.32398e-25
+     - 2.32882e-25
      - A^2/Hz
      - own white noise of each output, at i_noise
    * - own_flicker
-     - 8.15563e-22
+     - 8.14098e-22
      - A^2
      - own flicker noise of each output, PSD times frequency, at i_noise
    * - i_noise
-     - 4.93553e-06
+     - 4.9311e-06
      - A
      - core current at which the noise densities hold
    * - shared_white_exponent
-     - 0.216976
+     - 0.220254
      -
      - growth of the shared white noise's amplitude with i_core / i_noise
    * - shared_flicker_exponent
-     - 1.01846
+     - 1.02037
      -
      - the same for the shared flicker noise
    * - own_white_exponent
-     - -0.468259
+     - -0.468436
      -
      - the same for the own white noise
    * - own_flicker_exponent
-     - 0.902599
+     - 0.902665
      -
      - the same for the own flicker noise
 
@@ -217,22 +220,28 @@ The exponents come from the ``noise_codes`` bench of
 0, 15 and 31, at 1 kHz and over 0.5 to 500 Hz, and splits each figure into
 the shared and own groups as the noise bench does. With the levels and
 i_noise held, each group's two exponents are fitted in log to its six
-figures (1 kHz and band at three codes). Over the codes both groups' 1 kHz
-figure goes as about the current to the power 0.54 and the band as its power
-0.95, each within 1% of a straight line in log. One exponent per group can
-follow only one of the two. Fitted at 1 kHz alone it leaves each group's
-band 12 to 14% high at code 0 and about 21% low at code 31, so white and
-flicker each get their own. The shared white part comes out nearly flat
-(0.22) and the shared flicker part goes as the current (1.02). The own white
-exponent is negative (-0.47), which is no physical trend. The sink strings'
-flicker noise falls faster than 1/f, so a 1/f source alone misses the 1 kHz
-figure, and the fit makes up the difference with the small white part. A
-white and flicker split of the own group's figures code by code gives a
-negative white level at codes 25 and 31, so the two own exponents should be
-read only as a pair. The power laws and the band errors of a single exponent
-come from a one-off run of the transistors at codes 0, 4, 8, 12, 15, 20, 25
-and 31 at tt with the bench's deck on commit 234abfa, set against the
-model's equations in Python, not against the compiled model.
+figures (1 kHz and band at three codes). In the noise_codes run of ``make
+model-defaults`` on commit a4cd2d3, both groups' 1 kHz figure goes from code
+0 (3.495 uA) to code 31 (8.075 uA) as about the current to the power 0.54,
+and the band as its power 0.95 (shared) and 0.96 (own). One exponent per
+group can follow only one of the two, so white and flicker each get their
+own. The shared white part comes out nearly flat (0.22) and the shared
+flicker part goes as the current (1.02). The own white exponent is negative
+(-0.47), which is no physical trend. The sink strings' flicker noise falls
+faster than 1/f, so a 1/f source alone misses the 1 kHz figure, and the fit
+makes up the difference with the small white part, so the two own exponents
+should be read only as a pair.
+
+How far a single exponent would miss was measured on the circuit before the
+repair of the reference, in a one-off run of the transistors at codes 0, 4,
+8, 12, 15, 20, 25 and 31 at tt with the bench's deck on commit 234abfa, set
+against the model's equations in Python, not against the compiled model.
+There each group's figures lay within 1% of a straight line in log, one
+exponent fitted at 1 kHz alone left each group's band 12 to 14% high at code
+0 and about 21% low at code 31, and a white and flicker split of the own
+group's figures code by code gave a negative white level at codes 25 and
+31. That run was not repeated on the repaired circuit, whose three codes give
+both powers within 0.01 of that run's.
 
 Fitting
 -------
@@ -346,8 +355,8 @@ case after a change, so the target goes on and the defaults command checks
 the runs itself. It refuses a fit whose model bench log holds an error line
 or no err_pct, a noise run that is void or lacks a block share or its trim
 code, and a noise_codes run that is void or lacks a figure, and then leaves
-the source untouched. The whole target took 2 min 45 s on two cores on
-commit 88f49de. The rewritten source is then committed, and its comment
+the source untouched. The whole target took about 2 min 45 s on two cores on
+commit a4cd2d3. The rewritten source is then committed, and its comment
 names the commit that was simulated (with ``-dirty`` when the tree had
 uncommitted changes).
 
@@ -362,11 +371,13 @@ Agreement
 Two rows hold the model at tt, 27 C and 1.8 V. model_agreement holds err_pct
 (the bench's own fit) to at most 1%, and model_defaults holds
 defaults_err_pct (the source as shipped) to at most 1%. The figures below
-come from the CI run of commit 3615bf1 at tt, and from ``signoff sim
-signoff/rolvane.toml model --corner CORNER --at temp=27`` on commit ae20157
-at the other two corners (the same circuit), with every cell extracted. The
-two extreme corners run with their own process, resistors and supply but at
-27 C, where the tt defaults are not meant to hold.
+come from the check at the end of ``make model-defaults`` on commit a4cd2d3
+at tt, and from ``signoff sim signoff/rolvane.toml model --corner
+ss_cold,ff_hot --at temp=27 -j 2`` on commit 5039b59 (the same circuit) at
+the other two corners, with every cell extracted. The two extreme corners
+run with their own process, resistors and supply but at 27 C, where the tt
+defaults are not meant to hold, so that run reports model_defaults as
+missed there.
 
 .. list-table::
    :header-rows: 1
@@ -377,27 +388,27 @@ two extreme corners run with their own process, resistors and supply but at
      - fit_err_pct
      - defaults_err_pct
    * - tt, 1.8 V
-     - 0.040
+     - 0.038
      - 0
-     - 0.062
-     - 0.040 (code 0)
+     - 0.070
+     - 0.038 (code 0)
    * - ss_cold (ss, high resistors), 1.62 V
-     - 0.066
+     - 0.069
      - 0
-     - 0.078
-     - 23.59 (code 31)
+     - 0.080
+     - 23.57 (code 31)
    * - ff_hot (ff, low resistors), 1.98 V
-     - 0.139
+     - 0.060
      - 31
-     - 0.111
-     - 23.51 (code 31)
+     - 0.045
+     - 23.49 (code 31)
 
-At tt the trimmed currents run from 3.492 uA at code 0 to 8.091 uA at code
-31. The error is largest at the two ends of the range (0.040% at code 0 and
-0.025% at code 31) and at most 0.008% from code 8 to code 20. On the circuit
-before the repairs of the reference (commit 63b0ee5) the same fit left 0.51%
-near codes 5 to 7, because ln I was less close to quadratic in x there. The
-fit codes were spread evenly over the range, not tuned to either circuit.
+At tt the currents run from 3.495 uA at code 0 to 8.075 uA at code 31. The
+error is largest at code 0 (0.038%), at most 0.013% from code 8 to code 20 and
+0.018% at code 31. On the circuit before the repairs of the reference (commit
+63b0ee5) the same fit left 0.51% near codes 5 to 7, because ln I was less
+close to quadratic in x there. The fit codes were spread evenly over the
+range, not tuned to either circuit.
 
 Two copies of the project at commit 63b0ee5, each run with ``signoff sim
 signoff/rolvane.toml model --corner tt``, show what the rows catch:
@@ -439,12 +450,35 @@ the three in percent (at most 10%), and err_code, the code where it occurs.
 ``noise_codes.txt`` in the run folder keeps the three codes' currents and
 densities. The bench exits non-zero when OpenVAF or ngspice fails, an
 operating point lands in the zero-current state, or a density is missing,
-unreadable or not taken at 1 kHz. On commit 517cc3e, ``signoff sim
-signoff/rolvane.toml model_noise_codes --corner tt`` gave err_pct 3.573 at
-code 31 in 21 s, with every cell extracted. The same bench with every
-exponent at 1, the model's previous scaling (``model/rolvane.va`` of commit
-88f49de), gave 1.366 against 1.618 pA/rtHz at code 0 and 3.162 against
-2.545 at code 31, so err_pct 24.26 at code 31.
+unreadable or not taken at 1 kHz. The check at the end of ``make
+model-defaults`` on commit a4cd2d3 ran the bench on the refitted defaults
+(``signoff sim signoff/rolvane.toml model model_noise_codes --corner tt``,
+every cell extracted) and gave err_pct 3.755 at code 31:
+
+====  ===========  =====  ==========
+code  transistors  model  difference
+====  ===========  =====  ==========
+0     1.614        1.638  +1.5%
+15    1.927        1.927  0.0%
+31    2.540        2.636  +3.8%
+====  ===========  =====  ==========
+
+The densities are in pA/rtHz. On the circuit before the repair of the
+reference (commit 517cc3e) the same bench with every exponent at 1, the
+model's previous scaling (``model/rolvane.va`` of commit 88f49de), gave
+1.366 against 1.618 pA/rtHz at code 0 and 3.162 against 2.545 at code 31,
+so err_pct 24.26 at code 31.
+
+Because the row looks at three codes only, the codes next to them were checked
+once on a scratch copy of commit 9ab6bde (the circuit of a4cd2d3) with the
+bench's codes changed, every cell extracted. At codes 1, 14, 16 and 30 at tt
+it gave err_pct 3.314 at code 30 (2.570 against 2.487 pA/rtHz), and codes 14
+and 16 were within 0.1%. At codes 0, 15 and 31 with the sf and fs processes at
+27 C and 1.8 V, corners that the sign-off does not run, with the model on its
+tt defaults, it gave 3.257% at sf and 4.509% at fs, both at code 31, against
+the row's 10%. So the row's three codes are not a lucky choice, and a process
+skewed between the device types moves the figure by under one percentage
+point.
 
 ``make model-noise`` runs the noise bench and the noise_codes and
 model_noise benches of ``doc/plots/curves.toml`` at tt, ss_cold and ff_hot,
@@ -453,81 +487,82 @@ the corner by the model bench's fit, keeps the noise parameters of the
 source (tt), finds the trimmed code on the model with the noise bench's
 search, and takes output 1's noise at 1 kHz and over 0.5 to 500 Hz as the
 noise bench does, at the trimmed code and at codes 0, 15 and 31. The tables
-below are its output on commit 517cc3e (``make model-noise JOBS=2``, 3 min
-31 s), 1 kHz in pA/rtHz and the band in nA rms, with every cell extracted.
+below are its output on commit 5039b59 (``make model-noise JOBS=2``, about
+3.5 min), 1 kHz in pA/rtHz and the band in nA rms, with every cell extracted.
 The first compares the trimmed code with the noise bench, which takes the
 worst of the eight outputs, and the second output 1 at the fixed codes.
 
 =======  ====  ==================  =====  ==========  =================  ======  ==========
 corner   code  1 kHz, transistors  model  difference  band, transistors  model   difference
 =======  ====  ==================  =====  ==========  =================  ======  ==========
-tt       15    1.929               1.929  +0.0%       0.1162             0.1162  +0.0%
-ss_cold  23    1.736               1.771  +2.0%       0.1011             0.0997  -1.4%
-ff_hot   5     2.188               2.158  -1.4%       0.1367             0.1387  +1.5%
+tt       15    1.927               1.927  +0.0%       0.1163             0.1163  +0.0%
+ss_cold  23    1.731               1.766  +2.0%       0.1012             0.0997  -1.4%
+ff_hot   5     2.185               2.158  -1.2%       0.1366             0.1391  +1.8%
 =======  ====  ==================  =====  ==========  =================  ======  ==========
 
 =======  ====  ==================  =====  ==========  =================  ======  ==========
 corner   code  1 kHz, transistors  model  difference  band, transistors  model   difference
 =======  ====  ==================  =====  ==========  =================  ======  ==========
-tt       0     1.618               1.641  +1.5%       0.0845             0.0856  +1.2%
-tt       15    1.929               1.929  +0.0%       0.1162             0.1162  +0.0%
-tt       31    2.545               2.636  +3.6%       0.1881             0.1837  -2.3%
-ss_cold  0     1.320               1.466  +11.0%      0.0623             0.0637  +2.3%
-ss_cold  15    1.554               1.618  +4.1%       0.0830             0.0829  -0.2%
-ss_cold  31    1.988               2.018  +1.5%       0.1284             0.1251  -2.6%
-ff_hot   0     2.063               2.016  -2.3%       0.1231             0.1249  +1.4%
-ff_hot   15    2.522               2.560  +1.5%       0.1758             0.1767  +0.5%
-ff_hot   31    3.502               3.859  +10.2%      0.3006             0.2929  -2.5%
+tt       0     1.614               1.638  +1.5%       0.0843             0.0857  +1.7%
+tt       15    1.927               1.927  +0.0%       0.1163             0.1163  +0.0%
+tt       31    2.540               2.636  +3.8%       0.1880             0.1840  -2.1%
+ss_cold  0     1.316               1.461  +11.0%      0.0622             0.0638  +2.5%
+ss_cold  15    1.550               1.613  +4.1%       0.0831             0.0829  -0.3%
+ss_cold  31    1.982               2.015  +1.6%       0.1283             0.1251  -2.5%
+ff_hot   0     2.057               2.016  -2.0%       0.1225             0.1253  +2.2%
+ff_hot   15    2.520               2.563  +1.7%       0.1759             0.1772  +0.8%
+ff_hot   31    3.507               3.873  +10.5%      0.3009             0.2944  -2.2%
 =======  ====  ==================  =====  ==========  =================  ======  ==========
 
 The model finds the transistors' trimmed code at every corner. At tt it
-holds the 1 kHz figure within 3.6% and the band within 2.3% at the three
+holds the 1 kHz figure within 3.8% and the band within 2.1% at the three
 codes, and the tt figures at code 15 agree by construction, since the noise
 levels are solved from them. At the trimmed codes of the other two corners
 it holds both figures within 2.0%, where with every exponent at 1 (commit
-116a5e8) it was 6.2% low at ss_cold and 7.0% high at ff_hot at 1 kHz. The
-band holds within 2.6% at every corner and code in the tables. The 1 kHz
-figure does not hold at the ends of the range away from tt. It is 11.0% high
-at code 0 at ss_cold, where the core carries the least current of the
-tables, and 10.2% high at code 31 at ff_hot, where it carries the most. The
-exponents are fitted on tt's currents, 3.5 to 8.1 uA, and those two points
-lie at 2.4 and 13.3 uA, outside that span. With every exponent at 1, code
-31 at ff_hot read 5.159 pA/rtHz at 1 kHz, 47% high (``signoff sim
-doc/plots/curves.toml model_noise --corner ff_hot`` with ``model/rolvane.va``
-of commit 88f49de).
+116a5e8, before the repair of the reference) it was 6.2% low at ss_cold and
+7.0% high at ff_hot at 1 kHz. The band holds within 2.5% at every corner and
+code in the tables. The 1 kHz figure does not hold at the ends of the range
+away from tt. It is 11.0% high at code 0 at ss_cold, where the core carries
+the least current of the tables, and 10.5% high at code 31 at ff_hot, where
+it carries the most. The exponents are fitted on tt's currents, 3.5 to
+8.1 uA, and those two points lie at 2.4 and 13.2 uA, outside that span.
+With every exponent at 1, code 31 at ff_hot read 5.159 pA/rtHz at 1 kHz,
+47% high (``signoff sim doc/plots/curves.toml model_noise --corner ff_hot``
+with ``model/rolvane.va`` of commit 88f49de, on the circuit before the
+repair).
 
 The spectrum between and beyond those two figures is a real comparison. The
 datasheet's noise curve runs output 1 of the transistors and of the model
 through the same testbench at tt (``curve_noise`` and ``curve_model_noise`` of
-``make datasheet`` on commit e945b26 with every cell extracted, ten points a
-decade from 0.1 Hz to 100 kHz). At tt the model lands on code 15, the code
-of the noise run that set its noise defaults, so it meets the transistors at
-1 kHz:
+``make datasheet JOBS=2`` on commit cc13f37 with every cell extracted and the
+defaults of a4cd2d3, ten points a decade from 0.1 Hz to 100 kHz). At tt the
+model lands on code 15, the code of the noise run that set its noise defaults,
+so it meets the transistors at 1 kHz:
 
 ==========  ============  ===========  ================
 frequency   transistors   model        model against
             (pA/rtHz)     (pA/rtHz)    transistors
 ==========  ============  ===========  ================
-0.1 Hz      204.0         134.8        -34%
+0.1 Hz      204.4         135.0        -34%
 0.5 Hz      78.2          60.3         -23%
-10 Hz       13.37         13.55        +1%
-100 Hz      3.853         4.480        +16%
-1 kHz       1.929         1.929        0
-10 kHz      1.699         1.445        -15%
-100 kHz     1.231         1.387        +13%
+10 Hz       13.39         13.57        +1%
+100 Hz      3.856         4.485        +16%
+1 kHz       1.927         1.927        0
+10 kHz      1.696         1.440        -15%
+100 kHz     1.224         1.382        +13%
 ==========  ============  ===========  ================
 
 Integrated over 0.5 to 500 Hz on the same ten points a decade (trapezoids
-in linear frequency), the model gives 0.1140 nA rms against the transistors'
-0.1145 nA rms. The transistors'
+in linear frequency), the model gives 0.1142 nA rms against the transistors'
+0.1147 nA rms. The transistors'
 flicker noise falls faster than 1/f, about as f^-1.2 from 0.1 to 10 Hz, so a
 model with a 1/f source is low at the bottom of the band and high near its
 top, and the two errors cancel in the band's total. Above 1 kHz the
 transistors' spectrum holds near 1.7 pA/rtHz up to about 10 kHz and then
-falls to 1.23 pA/rtHz at 100 kHz, which a single white level does not follow.
-The cause of that shelf was not traced. The exponents came after this run
-and leave it as it stands, because at code 15 at tt the core carries
-i_noise, where every exponent drops out.
+falls to 1.22 pA/rtHz at 100 kHz, which a single white level does not follow.
+The cause of that shelf was not traced. The exponents play no part here,
+because at code 15 at tt the core carries i_noise, where every exponent
+drops out.
 
 What the model leaves out
 -------------------------
@@ -545,7 +580,7 @@ What the model leaves out
   100 kHz are not followed either.
 - Noise far from tt's currents. The exponents are fitted on tt's core
   currents, 3.5 to 8.1 uA, and at the far ends of the other corners the
-  1 kHz figure is 11.0% high (ss_cold, code 0) and 10.2% high (ff_hot,
+  1 kHz figure is 11.0% high (ss_cold, code 0) and 10.5% high (ff_hot,
   code 31). Only codes 0, 15 and 31 and the trimmed code are compared with
   the transistors, at three corners.
 - Noise in the knee. The densities follow the core current, not the output's
