@@ -37,7 +37,7 @@ ARRAY_ROLES = {"vbn": "sink", "vbn_master": "sink", "vcasc": "cascode"}
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 VALUE_LINE = re.compile(r"^(@m\.\S+\[(vds|vdsat)\]) = (\S+)\s*$")
 SENSE_LINE = re.compile(r"^i\(vsense(\d)\) = (\S+)\s*$")
-CODE_LINE = re.compile(r"^(trim_code|headroom_code) = (\S+)\s*$")
+CODE_LINE = re.compile(r"^(\w+_code) = (\S+)\s*$")
 
 
 class HeadroomError(Exception):
@@ -210,8 +210,14 @@ def select(netlist, top=TOP):
 
 # margins
 
-def read_values(path, items):
-    """The production code, and every probe's value at each code that the deck ran."""
+def code_runs(path, marker):
+    """The production code, and each code's log lines, from a log that runs the codes around it.
+
+    The trim search prints trim_code and the deck prints `MARKER = CODE`
+    before each code's results. Every code must print all eight output
+    currents in the running state, and the codes must be exactly the window
+    around the production code.
+    """
     try:
         lines = check_log(path)
     except SimulationError as exc:
@@ -219,40 +225,54 @@ def read_values(path, items):
     production, runs, code = None, {}, None
     for number, line in enumerate(lines, 1):
         where = f"{path}:{number}"
-        match = CODE_LINE.match(line)
-        if match:
-            if match[1] == "trim_code":
-                production = int(_measured(match[2], where))
+        fields = CODE_LINE.match(line.strip())
+        if fields and fields[1] in ("trim_code", marker):
+            value = _measured(fields[2], where)
+            if value != int(value) or not 0 <= int(value) <= LAST_CODE:
+                raise HeadroomError(f"{where}: {fields[2]!r} is not a trim code")
+            if fields[1] == "trim_code":
+                production = int(value)
             else:
-                code = int(_measured(match[2], where))
+                code = int(value)
                 if code in runs:
                     raise HeadroomError(f"{where}: code {code} was run twice")
-                runs[code] = ({}, {})
+                runs[code] = []
             continue
-        match = VALUE_LINE.match(line) or SENSE_LINE.match(line.lower())
-        if not match:
-            continue
-        if code is None:
-            raise HeadroomError(f"{where}: a value comes before any code was named")
-        values, currents = runs[code]
-        if match.re is VALUE_LINE:
-            values[match[1].lower()] = _measured(match[3], where)
-        else:
-            currents[int(match[1])] = -_measured(match[2], where)
+        if SENSE_LINE.match(line.strip().lower()) or VALUE_LINE.match(line):
+            if code is None:
+                raise HeadroomError(f"{where}: a value comes before any code was named")
+            runs[code].append((where, line))
     if production is None:
         raise HeadroomError(f"{path}: the trim search printed no code")
-    wanted = codes_around(production)
-    if sorted(runs) != wanted:
-        raise HeadroomError(f"{path}: the codes run were {sorted(runs)}, not {wanted}")
-    for code, (values, currents) in runs.items():
+    if list(runs) != codes_around(production):
+        raise HeadroomError(f"{path}: the codes run were {list(runs)}, not {codes_around(production)}")
+    for code, found in runs.items():
+        currents = {}
+        for where, line in found:
+            sense = SENSE_LINE.match(line.strip().lower())
+            if sense:
+                currents[int(sense[1])] = -_measured(sense[2], where)
         if sorted(currents) != list(range(1, 9)):
             raise HeadroomError(f"{path}: the output currents at code {code} were not all printed")
         if min(currents.values()) < ZERO_STATE:
             raise HeadroomError(f"{path}: the operating point at code {code} is the zero-current state")
+    return production, runs
+
+
+def read_values(path, items):
+    """The production code, and every probe's value at each code that the deck ran."""
+    production, runs = code_runs(path, "headroom_code")
+    values_at = {}
+    for code, found in runs.items():
+        values = values_at[code] = {}
+        for where, line in found:
+            probe = VALUE_LINE.match(line)
+            if probe:
+                values[probe[1].lower()] = _measured(probe[3], where)
         missing = [probe for probe in probes(items) if probe not in values]
         if missing:
             raise HeadroomError(f"{path}: no value for {missing[0]} at code {code}")
-    return production, {code: values for code, (values, _) in runs.items()}
+    return production, values_at
 
 
 def codes_around(production):

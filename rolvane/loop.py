@@ -1,7 +1,6 @@
 """Loop gain of Rolvane's beta-multiplier reference, broken at the PMOS mirror's gate."""
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,16 +8,15 @@ from pathlib import Path
 import numpy as np
 
 from rolvane import simulate
-from rolvane.headroom import LAST_CODE, SPREAD, TOP, HeadroomError, codes_around, instances, mos_devices, subcircuits
+from rolvane.headroom import LAST_CODE, SPREAD, TOP, HeadroomError, code_runs, instances, mos_devices, subcircuits
 from rolvane.measure import MeasureError, _number, read_table
-from rolvane.simulate import SimulationError, check_log
+from rolvane.simulate import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 
 LOOP_NET = "vbp"
 DRIVE = "loop_drive"
 SUPPLIES = {"vdd", "vss"}
-ZERO_STATE = 1e-6
 LOW_HZ = 1.0
 HIGH_HZ = 1e9
 POINTS_PER_DECADE = 20
@@ -29,8 +27,6 @@ POINTS_PER_DECADE = 20
 CLOSING_HENRY = 1e12
 INJECTING_FARAD = 1.0
 
-CODE_LINE = re.compile(r"^(trim_code|loop_code) = (\S+)\s*$")
-SENSE_LINE = re.compile(r"^i\(vsense(\d)\) = (\S+)\s*$")
 
 
 class LoopError(Exception):
@@ -163,36 +159,10 @@ def deck(header, netlist, reference, supply, instance):
 def read_log(path):
     """The production code and the codes the deck ran, each checked for a running operating point."""
     try:
-        lines = check_log(path)
-    except SimulationError as exc:
+        production, runs = code_runs(path, "loop_code")
+    except HeadroomError as exc:
         raise LoopError(str(exc)) from None
-    production, codes, currents = None, [], {}
-    for number, line in enumerate(lines, 1):
-        where = f"{path}:{number}"
-        match = CODE_LINE.match(line.strip())
-        if match:
-            code = _code(match[2], where)
-            if match[1] == "trim_code":
-                production = code
-            else:
-                codes.append(code)
-                currents[code] = {}
-            continue
-        match = SENSE_LINE.match(line.strip().lower())
-        if match:
-            if not codes:
-                raise LoopError(f"{where}: an output current before any loop code")
-            currents[codes[-1]][int(match[1])] = -_measured(match[2], where)
-    if production is None:
-        raise LoopError(f"{path}: no trim_code line")
-    if codes != codes_around(production):
-        raise LoopError(f"{path}: codes {codes} run, not {codes_around(production)} around {production}")
-    for code in codes:
-        if sorted(currents[code]) != list(range(1, 9)):
-            raise LoopError(f"{path}: the output currents at code {code} were not all printed")
-        if min(currents[code].values()) < ZERO_STATE:
-            raise LoopError(f"{path}: the operating point at code {code} is the zero-current state")
-    return production, codes
+    return production, list(runs)
 
 
 def read_sweep(path, code):
@@ -242,20 +212,6 @@ def figures(sweeps, production):
         "t_dc": float(by_code[production].gain[0].real),
         "trim_code": production,
     }
-
-
-def _code(text, where):
-    value = _measured(text, where)
-    if value != int(value) or not 0 <= int(value) <= LAST_CODE:
-        raise LoopError(f"{where}: {text!r} is not a trim code")
-    return int(value)
-
-
-def _measured(text, where):
-    try:
-        return _number(text, where)
-    except MeasureError as exc:
-        raise LoopError(str(exc)) from None
 
 
 # bench
