@@ -8,9 +8,11 @@ crossings below. Each one moves a figure that the locked corners do not reach
 together: the slow devices hot at the low supply have the least headroom, the
 fast devices hot at 1.62 V carry the hot current with the least room for the
 output cascode, and the two resistor crossings push the trim towards the ends
-of its range, as in the fourth case of the design review. Two more corners
-skew the device types at 85 C for the start-up, whose hold node is a
-conducting NMOS string against the off-leakage of a PMOS sense device.
+of its range, as in the fourth case of the design review. Four more corners
+skew the device types at 85 C. The start-up's hold node is a conducting NMOS
+string against the off-leakage of a PMOS sense device, and the PMOS cascode
+bias shares its room between the PMOS mirror devices and the NMOS string
+under it, so a slow type against a fast one moves both the most.
 
 ============================  =======  ======  =====  ============
 corner                        process  supply  temp   res and cap
@@ -21,82 +23,96 @@ ss_cold_res_low               ss       1.62 V  -20 C  low
 ff_hot_res_high               ff       1.98 V  85 C   high
 sf_hot                        sf       1.98 V  85 C   typical
 fs_hot                        fs       1.98 V  85 C   typical
+sf_hot_low_supply             sf       1.62 V  85 C   typical
+fs_hot_low_supply             fs       1.62 V  85 C   typical
 ============================  =======  ======  =====  ============
 
 The corners live in ``crossings/rolvane_crossings.toml``, which includes
 ``signoff/rolvane.toml`` and adds only these corners, so every bench and row
 is the one CI runs. It sits outside ``signoff/`` because CI signs off every
 configuration there. ``make crossings`` runs each bench that judges a row
-(dc, trim, supply, compliance, startup, noise, match, headroom and
-startup_hold) once at each of the first four crossings, and the two start-up
-benches (startup and startup_hold) at sf_hot and fs_hot, one ``signoff sim
+(dc, trim, supply, compliance, startup, noise, match, headroom, loop and
+startup_hold) once at each of the first four crossings, the two start-up
+benches (startup and startup_hold) at sf_hot and fs_hot, and headroom and
+loop at all four skewed corners, one ``signoff sim
 crossings/rolvane_crossings.toml BENCH --corner CORNER`` a run. The start-up
-cell's own bench, startup_hold, now belongs to
-``signoff/rolvane_startup.toml``, so it runs from
-``crossings/rolvane_startup_crossings.toml``, which adds the same corners to
-that configuration. The rows keep
-their own ``at`` settings, so trim_mean is taken at 27 C, compliance at
-1.62 V, headroom_ss_hot and supply_ss_hot at 85 C, and settle, startup_slow,
-startup_inject and startup_hold_idle at -20, 27 and 85 C. Note that the
-kit's sf section gives fast NMOS and slow PMOS, and fs the reverse, so fs_hot
-is the case where the slow pull-down meets the fast sense device.
+cell's own bench, startup_hold, belongs to ``signoff/rolvane_startup.toml``,
+so it runs from ``crossings/rolvane_startup_crossings.toml``, which adds the
+same corners to that configuration. The rows keep their own ``at``
+settings, so trim_mean is taken at 27 C, compliance at 1.62 V,
+headroom_ss_hot and supply_ss_hot at 85 C, and settle, startup_slow,
+startup_inject and startup_hold_idle at -20, 27 and 85 C. The rows that
+repeat a row over mismatch samples (trim_mean_samples, startup_slow_samples
+and headroom_ss_hot_samples) are left out with ``--samples 0``, because a
+crossing checks the nominal devices and those rows run at tt in CI. The
+match bench keeps its 50 samples, since its rows are about mismatch. Note
+that the kit's sf section gives fast NMOS and slow PMOS, and fs the
+reverse, so fs_hot is the case where the slow pull-down meets the fast
+sense device.
 
 Results
 -------
 
-The figures below come from ``make -k -j2 crossings JOBS=2`` on commit
-e945b26 (signoff 1.6c, ngspice 45), with every cell drawn by ``make layout``
+The figures below come from ``make -k -j2 crossings JOBS=3`` on commit
+9ab6bde (signoff 1.6c, ngspice 45), with every cell drawn by ``make layout``
 and simulated from its extracted netlist. Every row is met at every
 crossing. Trimmed benches use the code that their own search finds at 27 C
-and 1.8 V, given in the trim code line. The rows with samples run their
-mismatch samples at the crossings too. The start-up cell's own rows come from
-``crossings/rolvane_startup_crossings.toml``.
+and 1.8 V, given in the trim code line. The start-up cell's own rows come
+from ``crossings/rolvane_startup_crossings.toml``.
 
 ========================================  ============  ==========  =================  ===============  ===============  =======
 row                                       limit         ss_hot      ff_hot_low_supply  ss_cold_res_low  ff_hot_res_high  unit
 ========================================  ============  ==========  =================  ===============  ===============  =======
-noise_1k, worst output                    at most 3.0   2.246       2.186              1.728            2.206            pA/rtHz
+noise_1k, worst output                    at most 3.0   2.243       2.184              1.722            2.205            pA/rtHz
 compliance, at 1.62 V                     at most 1.0   0.073       0.067              0.050            0.069            %
-supply                                    at most 0.5   0.103       0.091              0.076            0.084            %
-supply_ss_hot, at 85 C                    at most 0.5   0.103       0.091              0.072            0.084            %
-trim_mean, at 27 C                        at most 3.0   0.76        0.67               0.61             0.51             %
+supply                                    at most 0.5   0.131       0.113              0.133            0.115            %
+supply_ss_hot, at 85 C                    at most 0.5   0.131       0.113              0.095            0.115            %
+trim_mean, at 27 C                        at most 3.0   0.61        0.69               0.66             0.28             %
 trim code found                                         23          5                  4                24
-trim_mean_samples, worst of 30 samples    at most 3.0   1.50        1.19               1.23             1.32             %
-match_1 to match_8, sigma of 50 samples   at most 0.5   0.083 to    0.068 to           0.101 to         0.085 to         %
-                                                        0.106       0.087              0.128            0.108
-headroom                                  at least 50   52.1        64.8               63.8             66.3             mV
-headroom_ss_hot, at 85 C                  at least 50   52.1        64.8               51.7             66.3             mV
-settle, worst of -20, 27 and 85 C         at most 5     0.034       0.034              0.039            0.033            ms
-startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.16        4.12               4.16             4.17             uA
-startup_slow_samples, least at -20 C      at least 2.5  4.06        4.08               4.08             4.11             uA
-startup_idle                              at most 100   38.9        53.7               39.3             68.7             nA
+match_1 to match_8, sigma of 50 samples   at most 0.5   0.087 to    0.072 to           0.105 to         0.089 to         %
+                                                        0.113       0.093              0.137            0.115
+headroom, five codes                      at least 50   74.5        64.5               60.8             65.8             mV
+headroom_ss_hot, five codes at 85 C       at least 50   74.5        64.5               74.8             65.8             mV
+loop_gain, five codes                     at most 0.8   0.519       0.514              0.475            0.515            V/V
+settle, worst of -20, 27 and 85 C         at most 5     0.036       0.031              0.038            0.026            ms
+startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.16        4.11               4.16             4.15             uA
+startup_idle                              at most 100   38.9        53.7               39.3             68.6             nA
 startup_inject, least of three temps      at least 1.0  16.9        24.3               16.9             39.3             uA
 startup_hold_idle, most of three temps    at most 100   41.9        57.2               41.9             80.5             nA
-function_low and function_high, code 16   2.5 to 10     4.968       7.991              5.539            4.788            uA
-noise_integrated (stretch)                at most 0.15  0.140       0.137              0.101            0.137            nA rms
+function_low and function_high, code 16   2.5 to 10     4.964       7.986              5.535            4.781            uA
+noise_integrated (stretch)                at most 0.15  0.140       0.137              0.101            0.138            nA rms
 ========================================  ============  ==========  =================  ===============  ===============  =======
 
-The headroom bench names the device with the least margin. At ss_hot and at
-ss_cold_res_low at 85 C it is the top device of the PMOS cascode bias's NMOS
-string (52.1 and 51.7 mV, the least of any run), which the trim's new equal
-units brought down from 63.3 and 57.5 mV (at ss_cold and 85 C, runs with
-the reference or the trim simulated from its schematic give the same
-figure). At
-ss_cold_res_low at -20 C it is the sink strings of output 1 (63.8 mV), and
-at the two fast crossings the PMOS mirror devices (64.8 and 66.3 mV).
+The headroom bench runs the production code and the two codes either side,
+and names the device and code of the least margin. At every crossing it is
+one of the PMOS mirror group two codes under the production code (74.5 mV
+at ss_hot, 60.8 mV at ss_cold_res_low), except at the skewed corners below.
+The loop's largest \|T\| is its value at 1 Hz at the highest code of the
+window everywhere, 0.475 to 0.519, and it never rises with frequency.
 
-At the skewed corners, where only the start-up benches run:
+At the skewed corners, where the start-up benches, headroom and the loop
+run:
 
-========================================  ============  ==========  ==========  =======
-row                                       limit         sf_hot      fs_hot      unit
-========================================  ============  ==========  ==========  =======
-settle, worst of -20, 27 and 85 C         at most 5     0.043       0.028       ms
-startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.20        4.10        uA
-startup_slow_samples, least at -20 C      at least 2.5  4.08        4.06        uA
-startup_idle                              at most 100   59.3        64.0        nA
-startup_inject, least of three temps      at least 1.0  25.6        39.8        uA
-startup_hold_idle, most of three temps    at most 100   71.9        68.2        nA
-========================================  ============  ==========  ==========  =======
+========================================  ============  ==========  ==========  =================  =================  =======
+row                                       limit         sf_hot      fs_hot      sf_hot_low_supply  fs_hot_low_supply  unit
+========================================  ============  ==========  ==========  =================  =================  =======
+headroom, five codes                      at least 50   79.9        63.4        55.0               62.0               mV
+headroom_ss_hot, five codes at 85 C       at least 50   79.9        63.4        55.0               62.0               mV
+loop_gain, five codes                     at most 0.8   0.517       0.516       0.517              0.515              V/V
+settle, worst of -20, 27 and 85 C         at most 5     0.044       0.025                                             ms
+startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.19        4.09                                              uA
+startup_idle                              at most 100   59.3        64.0                                              nA
+startup_inject, least of three temps      at least 1.0  25.6        39.8                                              uA
+startup_hold_idle, most of three temps    at most 100   71.8        68.1                                              nA
+========================================  ============  ==========  ==========  =================  =================  =======
+
+The least headroom of any run, 55.0 mV, is the top device of the PMOS
+cascode bias's NMOS string at sf_hot_low_supply two codes over the
+production code (code 18), where the string's saturation voltage is highest
+and the diode above it takes the most. At fs_hot and fs_hot_low_supply the
+PMOS mirror group keeps 63.4 and 62.0 mV, where the run on commit e945b26,
+before the reference's repair, gave its diode-side cascodes 37.8 and
+39.5 mV at the production code alone.
 
 The injection with VBP at VDD, which turns the sense device off, stays at
 16.9 uA or more everywhere, so the pull-down holds the hold node low at
@@ -105,21 +121,15 @@ once running is 80.5 nA at most (ff_hot_res_high at -20 C), against 100 nA.
 
 The trim reaches both resistor crossings with room to spare. With low
 resistors on slow devices the search stops at code 4 and with high resistors
-on fast devices at code 24, so neither end of the 32 codes is used. The
-largest mean error after trim at the nominal device, 0.76% at ss_hot, is
-within half an LSB, and the worst of 30 mismatch samples is 1.50% at
-ss_hot.
+on fast devices at code 24, so neither end of the 32 codes is used, and the
+headroom window of two codes either side stays inside them. The largest
+mean error after trim at the nominal device, 0.69% at ff_hot_low_supply, is
+within half an LSB.
 
 The ss_hot trim line repeats ss_cold's (code 23), because trim_mean is
 taken at 27 C and the two corners then differ in nothing. For the same reason
 supply_ss_hot and headroom_ss_hot repeat their base rows at the three hot
 crossings.
-
-An earlier run of the same target, on commit 71501c0 before the repairs of
-the reference, the start-up and the cascode bias, gave noise_1k of 1.833 to
-2.230 pA/rtHz, compliance of 0.083 to 0.122% and supply of 0.068 to 0.180%,
-with the largest supply figure at ss_cold_res_low, whose cause was not
-traced. On the repaired and drawn circuit that crossing gives 0.076%.
 
 Rows held at tt only
 --------------------
@@ -132,8 +142,8 @@ typical. ``signoff sim --corner`` still prints them at each crossing, at code
 ========================  ==============  ======  =================  ===============  ===============  ====
 row                       limit at tt     ss_hot  ff_hot_low_supply  ss_cold_res_low  ff_hot_res_high  unit
 ========================  ==============  ======  =================  ===============  ===============  ====
-idd                       at most 50      43.4    69.9               48.4             41.9             uA
-function_tt_low and high  4.75 to 5.25    4.968   7.991              5.539            4.788            uA
+idd                       at most 50      43.4    69.8               48.4             41.9             uA
+function_tt_low and high  4.75 to 5.25    4.964   7.986              5.535            4.781            uA
 ========================  ==============  ======  =================  ===============  ===============  ====
 
 The supply current at ff_hot_low_supply follows the untrimmed 8.0 uA outputs,
@@ -154,13 +164,13 @@ res_high_po heads, which the kit model already holds: at tt it gives R(0) as
 11.5 Ohm more for each unit's two heads. Row trim_table is a ratio of
 resistances, R(code) / R(0), which cancels most of that, so it can be read on
 an RC extraction, and there it holds the wiring in series with each closed
-switch against an LSB of 315 Ohm (finding 34 of the design review).
+switch against an LSB of 315 Ohm (case 34 of the design review).
 
 ``make trim-rc`` writes a copy of ``signoff/rolvane_trim.toml`` with
 ``parasitics = "rc"`` to ``build/trim_rc/`` and runs its bench trim_alone at
 tt, ss_cold and ff_hot. It is not part of CI. The figures below are from
 ``make trim-rc`` on commit 8a187f0, and, for comparison, from the same steps on
-main's drawing of the trim (``layout/trim.py`` of commit 234abfa), with its
+the earlier drawing of the trim (``layout/trim.py`` of commit 234abfa), with its
 single via1 cuts, 0.6 um metal1 tracks and 0.4 um bars.
 
 =============================================  ===========  ======  =======  ======  ====
