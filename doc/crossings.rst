@@ -88,7 +88,7 @@ and names the device and code of the least margin. At every crossing it is
 one of the PMOS mirror group two codes under the production code (74.5 mV
 at ss_hot, 60.8 mV at ss_cold_res_low), except at the skewed corners below.
 The loop's largest \|T\| is its value at 1 Hz at the highest code of the
-window everywhere, 0.475 to 0.519, and it never rises with frequency.
+window everywhere, 0.475 to 0.519, and no point of any sweep is above it.
 
 At the skewed corners, where the start-up benches, headroom and the loop
 run:
