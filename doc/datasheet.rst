@@ -110,14 +110,15 @@ ff_hot   ff       1.98 V  85 C   low
 Results
 -------
 
-The figures below come from ``.ci/run`` on a fresh clone of commit 3615bf1
+The figures below come from ``.ci/run`` on a fresh clone of commit 50ffe15
 (signoff 1.6c, ngspice 45), whose ``signoff run`` gave SIGNOFF PASS for the
-generator and for each of the six drawn cells. Every bench simulates the six
-cells from their extracted netlists (Magic, capacitance only), marked
-"extracted layout" below. Only the routes between the cells carry estimated
-loads, 5 to 30 fF each in ``spice/rolvane.spice``. Rows marked trimmed use
-the code that the bench's own search finds at 27 C and 1.8 V (15 at tt, 23
-at ss_cold and 5 at ff_hot).
+generator and for each of the six drawn cells, with both planted faults of
+the generator and the four layout faults of the cells caught. Every bench
+simulates the six cells from their extracted netlists (Magic, capacitance
+only), marked "extracted layout" below. Only the routes between the cells
+carry estimated loads, 5 to 30 fF each in ``spice/rolvane.spice``. Rows
+marked trimmed use the code that the bench's own search finds at 27 C and
+1.8 V (15 at tt, 23 at ss_cold and 5 at ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -131,9 +132,9 @@ at ss_cold and 5 at ff_hot).
      - source
    * - output current noise at 1 kHz, worst output, trimmed (noise_1k)
      - at most 3.0
-     - 1.929
-     - 1.736
-     - 2.188
+     - 1.927
+     - 1.731
+     - 2.185
      - pA/rtHz
      - extracted layout
    * - current change for 0.4 to 1.3 V out at 1.62 V, trimmed (compliance)
@@ -145,22 +146,22 @@ at ss_cold and 5 at ff_hot).
      - extracted layout
    * - current change for 1.62 to 1.98 V, trimmed (supply)
      - at most 0.5
-     - 0.089
-     - 0.091
-     - 0.091
+     - 0.135
+     - 0.157
+     - 0.113
      - %
      - extracted layout
    * - mean error after trim at 27 C (trim_mean)
      - at most 3.0
-     - 1.28
-     - 0.76
-     - 0.59
+     - 1.37
+     - 0.61
+     - 0.57
      - %
      - extracted layout
    * - each output against the eight-output mean, sigma of 50 samples
        (match_1 to match_8)
      - at most 0.5
-     - 0.093 to 0.118
+     - 0.097 to 0.126
      -
      -
      - %
@@ -168,9 +169,9 @@ at ss_cold and 5 at ff_hot).
    * - settling after a 10 us ramp, worst of -20, 27 and 85 C, trimmed
        (settle)
      - at most 5
-     - 0.035
-     - 0.034
-     - 0.037
+     - 0.032
+     - 0.036
+     - 0.026
      - ms
      - extracted layout
    * - supply current less the outputs (idd)
@@ -182,22 +183,22 @@ at ss_cold and 5 at ff_hot).
      - extracted layout
    * - outputs at code 16 (function_tt_low, function_tt_high)
      - 4.75 to 5.25
-     - 5.075
+     - 5.070
      -
      -
      - uA
      - extracted layout
    * - outputs at code 16, untrimmed (function_low, function_high)
      - 2.5 to 10
-     - 5.075
-     - 3.457
-     - 8.005
+     - 5.070
+     - 3.452
+     - 7.997
      - uA
      - extracted layout
    * - least output 5 ms after a 10 ms ramp, worst of three temperatures
        (startup_slow)
      - at least 2.5
-     - 4.09
+     - 4.08
      - 4.16
      - 4.12
      - uA
@@ -212,34 +213,50 @@ at ss_cold and 5 at ff_hot).
    * - supply change at ss and 85 C (supply_ss_hot, own row)
      - at most 0.5
      -
-     - 0.103
+     - 0.131
      -
      - %
      - extracted layout
-   * - least VDS - VDSAT of the saturated devices, trimmed (headroom,
-       own row)
+   * - least VDS - VDSAT of the saturated devices at the production code
+       and two codes either side (headroom, own row)
      - at least 50
-     - 72.0
-     - 63.9
-     - 66.4
+     - 65.5
+     - 60.5
+     - 65.9
      - mV
      - extracted layout
    * - headroom at ss and 85 C (headroom_ss_hot, own row)
      - at least 50
      -
-     - 52.1
+     - 74.5
      -
      - mV
      - extracted layout
-   * - mean error after trim in each of 30 mismatch samples
+   * - headroom at ss and 85 C in each of 30 mismatch samples, least
+       (headroom_ss_hot_samples, own row)
+     - at least 50
+     -
+     - 70.4
+     -
+     - mV
+     - extracted layout
+   * - largest loop gain of the reference over 1 Hz to 1 GHz at the
+       production code and two codes either side (loop_gain, own row)
+     - at most 0.8
+     - 0.494
+     - 0.476
+     - 0.514
+     - V/V
+     - extracted layout
+   * - mean error after trim in each of 30 mismatch samples, worst
        (trim_mean_samples, own row)
      - at most 3.0
-     - 1.55
+     - 1.50
      -
      -
      - %
      - extracted layout
-   * - startup_slow at -20 C in each of 30 mismatch samples
+   * - startup_slow at -20 C in each of 30 mismatch samples, least
        (startup_slow_samples, own row)
      - at least 2.5
      - 4.07
@@ -248,9 +265,9 @@ at ss_cold and 5 at ff_hot).
      - uA
      - extracted layout
    * - model fitted at the corner against transistors over all 32 codes,
-       27 C and 1.8 V (model_agreement, worst at code 0)
+       27 C and 1.8 V (model_agreement)
      - at most 1.0
-     - 0.040
+     - 0.038
      -
      -
      - %
@@ -258,7 +275,15 @@ at ss_cold and 5 at ff_hot).
    * - model's shipped defaults against transistors, the same 32 codes
        (model_defaults, own row)
      - at most 1.0
-     - 0.040
+     - 0.038
+     -
+     -
+     - %
+     - model against extracted layout
+   * - model's shipped noise at 1 kHz against transistors at codes 0, 15
+       and 31, worst at code 31 (model_noise_codes, own row)
+     - at most 10
+     - 3.76
      -
      -
      - %
@@ -270,6 +295,15 @@ at ss_cold and 5 at ff_hot).
      - 0.137
      - nA rms
      - extracted layout
+
+The headroom bench runs the production code and the two codes either side
+of it, because mismatch moves a part's code. The least margin at tt, ss_cold
+and ff_hot is in the PMOS mirror group two codes under the production code,
+and at ss and 85 C it is 74.5 mV at code 21, where before the repair it was
+52.1 mV at the production code alone and 18.5 mV two codes above it. The
+mismatch samples at ss and 85 C keep 70.4 to 77.0 mV. The crossings
+document gives the same rows at the corner crossings, where the least is
+55.0 mV (sf, 85 C, 1.62 V, the PMOS cascode bias's NMOS string at code 18).
 
 Each drawn cell is also signed off alone from its extracted netlist, with
 rows of its own, in the same CI run.
@@ -286,15 +320,15 @@ rows of its own, in the same CI run.
    * - reference, IM against twice IB with RS a kit res_high_po of the
        trim's code-16 resistance (ref_ratio)
      - at most 0.1
-     - 0.009
-     - 0.014
-     - 0.007
+     - 0.018
+     - 0.032
+     - 0.012
      - %
    * - reference, IM into 0.63 V with that RS (ref_im)
      - 6.5 to 16.5
-     - 10.03
-     - 6.86
-     - 15.77
+     - 10.02
+     - 6.85
+     - 15.75
      - uA
    * - trim, R(code) / R(0) against the designed ratio, all 32 codes
        (trim_table)
@@ -345,14 +379,11 @@ rows of its own, in the same CI run.
      - 76.1
      - mV
 
-The trim is now built of equal 1.41/4.22 units, its fixed part 12.5 of
-them, so code 16 gives 5.075 uA at tt and tt trims to code 15. The least
-headroom, 52.1 mV at ss and 85 C in the PMOS cascode bias's NMOS string,
-came down from 63.3 mV with those units; runs with the reference or the
-trim from its schematic give the same figure. Magic counts the filter's
-metal4 top plates over its metal3 bottom plate as 0.46 pF of wiring besides
-the MIM devices, so the drawn filter's corner sits 0.75% under that of the
-kit devices.
+The trim's rows hold on a capacitance-only extraction, as sign-off runs it,
+and on an RC extraction of the trim alone, which the crossings document
+records. Magic counts the filter's metal4 top plates over its metal3 bottom
+plate as 0.46 pF of wiring besides the MIM devices, so the drawn filter's
+corner sits 0.75% under that of the kit devices.
 
 Noise shared and own
 ~~~~~~~~~~~~~~~~~~~~
@@ -363,17 +394,36 @@ bias and the start-up, and every output carries it fully correlated with the
 others. The own part comes from the output's two sink strings and two
 cascode halves, and is independent from output to output. The noise bench
 prints both for the worst output (``shared_1k_pa``, ``own_1k_pa``,
-``shared_band_na`` and ``own_band_na``). The figures below are from the same
-CI run, extracted layout.
+``shared_band_na`` and ``own_band_na``), and each block's share
+(``share_BLOCK_1k_pa`` and ``share_BLOCK_band_na``), which add up in power to
+the output's total. The figures below are from the same CI run, extracted
+layout. The eight outputs agree to many digits, so which one counts as the
+worst (output 7 here) is a matter of rounding.
 
-=======  ==============  ===========  ==============  ===========
-corner   shared, 1 kHz   own, 1 kHz   shared, band    own, band
-         (pA/rtHz)       (pA/rtHz)    (nA rms)        (nA rms)
-=======  ==============  ===========  ==============  ===========
-tt       1.635           1.024        0.0880          0.0758
-ss_cold  1.472           0.920        0.0764          0.0662
-ff_hot   1.860           1.152        0.1046          0.0880
-=======  ==============  ===========  ==============  ===========
+=========================================  =====  =======  ======  ======  =======  ======
+block                                      1 kHz, pA/rtHz          0.5 to 500 Hz, nA rms
+-----------------------------------------  ----------------------  -----------------------
+\                                          tt     ss_cold  ff_hot  tt      ss_cold  ff_hot
+=========================================  =====  =======  ======  ======  =======  ======
+reference core and trim resistor           1.334  1.184    1.539   0.0677  0.0580   0.0816
+PMOS mirror output to IM                   0.479  0.446    0.523   0.0168  0.0161   0.0180
+master                                     0.723  0.649    0.815   0.0536  0.0467   0.0622
+output sink and cascode                    1.023  0.919    1.152   0.0758  0.0661   0.0880
+filter                                     0.368  0.363    0.373   0.0082  0.0081   0.0083
+cascode bias                               0.001  0.001    0.001   0.0000  0.0000   0.0000
+start-up                                   0.000  0.000    0.007   0.0000  0.0000   0.0002
+rest (other outputs, dummies, load pairs)  0.001  0.001    0.001   0.0000  0.0000   0.0000
+total                                      1.927  1.731    2.185   0.1163  0.1012   0.1366
+shared by every output                     1.633  1.468    1.856   0.0883  0.0766   0.1045
+the output's own                           1.023  0.919    1.152   0.0758  0.0661   0.0880
+=========================================  =====  =======  ======  ======  =======  ======
+
+The trim resistor is RS, so it counts with the reference core, and the PMOS
+pair that feeds IB counts with the cascode bias. The master holds its four
+sink strings and four cascodes. The reference core leads at 1 kHz, and over
+the band the output's own sinks lead just ahead of it. The filter's share is
+its resistor's own noise, passed undivided because its corner is near
+0.6 MHz. A figure of 0.000 is under 0.0005 in its unit.
 
 What reaches an amplifier depends on how the outputs are used. A matched
 input pair rejects the noise of its own tail current as common mode, because
