@@ -433,8 +433,8 @@ The planted fault leaves one of the two units of segment bit 3 out of the
 circuit, which the model's table still holds, and the sign-off configuration
 expects model_agreement to fail on it. Since the trim is drawn, the patch
 takes the unit out of the drawing too, and the fault redraws the GDS before
-its run. In the CI run of commit 3615bf1 it moved model_agreement to
-10.26%.
+its run. In the CI run of commit 50ffe15 it moved model_agreement to
+10.23%.
 
 Noise against the transistors
 -----------------------------
