@@ -845,15 +845,21 @@ def fit_noise_exponents(white, flicker, ratios, spots, bands):
     return tuple(float(value) for value in result.x)
 
 
-def read_code_shares(folder, codes=NOISE_CODES):
-    """Temperature, supply and each code's group figures from a noise_codes bench run."""
-    log = Path(folder) / "command.log"
+def finished_run(log, what):
+    """Figures of a bench run that finished, whatever rows it missed; a run whose log holds an error is void."""
     try:
         figures, errors = read_log(log, strict=False)
     except MeasureError as exc:
         raise ModelError(str(exc)) from None
     if errors:
-        raise ModelError("the fixed-code noise run is void:\n  " + "\n  ".join(errors))
+        raise ModelError(f"{what} is void:\n  " + "\n  ".join(errors))
+    return figures
+
+
+def read_code_shares(folder, codes=NOISE_CODES):
+    """Temperature, supply and each code's group figures from a noise_codes bench run."""
+    log = Path(folder) / "command.log"
+    figures = finished_run(log, "the fixed-code noise run")
     kinds = [f"{group}_{kind}" for group in NOISE_GROUPS for kind in ("1k_pa", "band_na")]
     names = ["temperature", "supply"] + [f"code{code}_{kind}" for code in codes for kind in kinds]
     missing = [name for name in names if name not in figures]
@@ -1120,11 +1126,9 @@ def noise_comparison(run, corners=CORNERS):
             raise ModelError(f"{folder}: no such run folder")
         try:
             transistor = read_sample(folder)
-            model, errors = read_log(Path(run) / "spec" / "model_noise" / corner / "command.log", strict=False)
         except MeasureError as exc:
             raise ModelError(str(exc)) from None
-        if errors:
-            raise ModelError("the model's noise run is void:\n  " + "\n  ".join(errors))
+        model = finished_run(Path(run) / "spec" / "model_noise" / corner / "command.log", "the model's noise run")
         code, spot, band = _figures(transistor, ("trim_code", "out_1k_pa", "int_na"), folder)
         model_code, model_spot, model_band = _figures(
             model, ("trim_code", "model_1k_pa", "model_band_na"), f"model_noise at {corner}"
@@ -1165,16 +1169,7 @@ def code_noise_comparison(run, corners=CORNERS, codes=NOISE_CODES):
     rows = []
     for corner in corners:
         logs = [Path(run) / "spec" / bench / corner / "command.log" for bench in ("noise_codes", "model_noise")]
-        found = []
-        for log in logs:
-            try:
-                figures, errors = read_log(log, strict=False)
-            except MeasureError as exc:
-                raise ModelError(str(exc)) from None
-            if errors:
-                raise ModelError(f"{log.parent.parent.name} at {corner} is void:\n  " + "\n  ".join(errors))
-            found.append(figures)
-        transistor, model = found
+        transistor, model = (finished_run(log, f"{log.parent.parent.name} at {corner}") for log in logs)
         for code in codes:
             spot, band = _figures(transistor, (f"code{code}_1k_pa", f"code{code}_band_na"), logs[0])
             model_spot, model_band = _figures(model, (f"code{code}_model_1k_pa", f"code{code}_model_band_na"), logs[1])
@@ -1223,12 +1218,7 @@ def defaults(fit_path, source, run, noise=None, codes=None):
     # The fit must come from a model bench run that finished, whatever rows
     # that run missed, so its log beside fit.json is read as well.
     log = Path(fit_path).parent / "command.log"
-    try:
-        figures, errors = read_log(log, strict=False)
-    except MeasureError as exc:
-        raise ModelError(str(exc)) from None
-    if errors:
-        raise ModelError("the model bench run is void:\n  " + "\n  ".join(errors))
+    figures = finished_run(log, "the model bench run")
     if "err_pct" not in figures:
         raise ModelError(f"{log}: the model bench printed no err_pct")
     try:
