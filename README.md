@@ -143,8 +143,8 @@ read and extract the drawn cells:
     make typical
     make test
 
-Both draw the cells into `build/gds/` (GDS is built, never committed) and
-compile the model first. The whole sign-off, as CI runs it, is `make
+Both draw the cells into `build/gds/` first (GDS is built, never
+committed), and `make typical` compiles the model too. The whole sign-off, as CI runs it, is `make
 signoff` for the generator and `signoff run signoff/CELL.toml` for each
 drawn cell. The runs outside CI (crossings, mismatch, datasheet curves,
 model refit) are make targets described in the documents that record them.
