@@ -168,8 +168,8 @@ SIGNOFF OPEN means that everything that failed is listed in
 - [doc/model.rst](doc/model.rst): the Verilog-A model.
 - [doc/crossings.rst](doc/crossings.rst): every row at the corner crossings
   that the specification's ranges allow, and the trim on an RC extraction.
-- [doc/mismatch.rst](doc/mismatch.rst): the trimmed figures over 200
-  mismatch samples.
+- [doc/mismatch.rst](doc/mismatch.rst): the trimmed figures over mismatch
+  samples at tt.
 - [doc/design_review.rst](doc/design_review.rst): the faults found in the
   plan and the test or run that covers each.
 - [doc/failures.rst](doc/failures.rst): the design failures met so far, with
