@@ -83,12 +83,12 @@ and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
 | noise_integrated, 0.5 to 500 Hz, worst output (stretch) | at most 0.15 | 0.116 | 0.101 | 0.137 | nA rms |
 
 Rows 1 to 7 are the specification's. The model rows compare the Verilog-A
-model with the extracted transistors; every other figure is the extracted
-layout's. The noise at 1 kHz has a part that every output shares (the reference, the
-PMOS mirror, the master and the filter) and a part of each output's own.
-Where two outputs bias the two sides of one differential stage, the shared
-part cancels and only the two own parts add. The split, each cell's own
-rows, the drawn cells and the curves are in the datasheet.
+model with the extracted transistors, and every other figure is the
+extracted layout's. The noise at 1 kHz has a part that every output shares
+(the reference, the PMOS mirror, the master and the filter) and a part of
+each output's own. Where two outputs bias the two sides of one differential
+stage, the shared part cancels and only the two own parts add. The split,
+each cell's own rows, the drawn cells and the curves are in the datasheet.
 
 ## Simulating it
 
