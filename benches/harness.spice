@@ -2,12 +2,13 @@
 
 .include ../spice/rolvane.spice
 .include amp_pair.spice
+.include src_load.spice
 
-.param code=16 vcm=1.0
+.param code=16 vcm=1.0 vcmp=0.3 range=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)}
 
-Xdut out1 out2 out3 out4 out5 out6 out7 out8 trim0 trim1 trim2 trim3 trim4 vdd 0 rolvane
+Xdut out1 out2 out3 out4 out5 out6 out7 out8 trim0 trim1 trim2 trim3 trim4 vdd 0 src1 src2 src3 src4 range_pin rolvane
 
 * trim pins tied to VDD or ground
 * A high pin follows VDD as it would on the chip, so supply sweeps and ramps
@@ -22,6 +23,10 @@ Rtie1 tie1 trim1 1k
 Rtie2 tie2 trim2 1k
 Rtie3 tie3 trim3 1k
 Rtie4 tie4 trim4 1k
+
+* RANGE, low for 5 uA and high for 1 uA, tied like a trim pin
+Etie_range tie_range 0 vdd 0 {range}
+Rtie_range tie_range range_pin 1k
 
 * sense sources and load pairs
 Vsense1 out1 tail1 0
@@ -41,3 +46,20 @@ Xload6 tail6 vcm vdd amp_pair
 Xload7 tail7 vcm vdd amp_pair
 Xload8 tail8 vcm vdd amp_pair
 Vcm vcm 0 {vcm}
+
+* sourcing outputs: sense sources and loads
+* The PMOS pairs' common mode VCMP puts each output near 0.75 V; the
+* electrodes return to a body potential at VDD/2, and the pairs' tails in
+* the 1 uA range to their own supply, so that neither is counted in the
+* generator's supply current.
+Vsource1 src1 srcload1 0
+Vsource2 src2 srcload2 0
+Vsource3 src3 srcload3 0
+Vsource4 src4 srcload4 0
+Xsrc_load1 srcload1 vcmp vbody vpair 0 src_load range={range}
+Xsrc_load2 srcload2 vcmp vbody vpair 0 src_load range={range}
+Xsrc_load3 srcload3 vcmp vbody vpair 0 src_load range={range}
+Xsrc_load4 srcload4 vcmp vbody vpair 0 src_load range={range}
+Vcmp vcmp 0 {vcmp}
+Ebody vbody 0 vdd 0 0.5
+Epair vpair 0 vdd 0 1
