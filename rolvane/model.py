@@ -617,7 +617,7 @@ def _model_lines(header, params):
     return [
         f".include {header}",
         model_card(params),
-        f".subckt rolvane {ports}",
+        f".subckt rolvane {ports} SRC1 SRC2 SRC3 SRC4 RANGE",
         f"Nmodel {ports} rolvane_model",
         ".ends rolvane",
         f".include {ROOT / 'benches' / 'harness.spice'}",

@@ -8,7 +8,7 @@
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)}
 
 Vdd vdd 0 dc {vdd}
-Xdut out1 out2 out3 out4 out5 out6 out7 out8 trim0 trim1 trim2 trim3 trim4 vdd 0 rolvane
+Xdut out1 out2 out3 out4 out5 out6 out7 out8 trim0 trim1 trim2 trim3 trim4 vdd 0 src1 src2 src3 src4 0 rolvane
 
 * trim pins
 Etie0 tie0 0 vdd 0 {bit0}
@@ -21,6 +21,12 @@ Rtie1 tie1 trim1 1k
 Rtie2 tie2 trim2 1k
 Rtie3 tie3 trim3 1k
 Rtie4 tie4 trim4 1k
+
+* sourcing outputs held at 0.6 V, in the 5 uA range
+Vsrc1 src1 0 dc 0.6
+Vsrc2 src2 0 dc 0.6
+Vsrc3 src3 0 dc 0.6
+Vsrc4 src4 0 dc 0.6
 
 * output 1 held by a source, the others on their load pairs
 * Output 1 sits at 0.85 V, the middle of the compliance range, while the trim
