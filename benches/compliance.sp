@@ -1,6 +1,6 @@
 * Rolvane output currents over the output voltage range, trimmed
 * The load pairs' common mode is swept, so each output moves as it would
-* under a real amplifier.
+* under a real amplifier. The sourcing outputs' pairs follow 0.85 V under it.
 
 .include harness.spice
 .include trim_search.spice
@@ -18,7 +18,7 @@ end
 * sweep point of this circuit falls back to gmin stepping, about a second a
 * point. The script interpolates linearly between points: at tt the 20 mV
 * steps moved dev_pct by 3e-5 of a percentage point against 5 mV steps.
-dc vcm 0.5 1.96 0.02
+dc vcm 0.3 1.96 0.02
 let vout1 = v(out1)
 let vout2 = v(out2)
 let vout3 = v(out3)
@@ -38,5 +38,15 @@ let iout8 = -i(vsense8)
 set wr_singlescale
 set wr_vecnames
 wrdata output_sweep vout1 vout2 vout3 vout4 vout5 vout6 vout7 vout8 iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8
+let vsrc1 = v(src1)
+let vsrc2 = v(src2)
+let vsrc3 = v(src3)
+let vsrc4 = v(src4)
+let isrc1 = i(vsource1)
+let isrc2 = i(vsource2)
+let isrc3 = i(vsource3)
+let isrc4 = i(vsource4)
+let vdd_v = v(vdd)
+wrdata source_sweep vsrc1 vsrc2 vsrc3 vsrc4 isrc1 isrc2 isrc3 isrc4 vdd_v
 .endc
 .end

@@ -4,7 +4,7 @@
 .include amp_pair.spice
 .include src_load.spice
 
-.param code=16 vcm=1.0 vcmp=0.3 range=0
+.param code=16 vcm=1.0 vcmp=0.15 range=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)}
 
@@ -48,10 +48,11 @@ Xload8 tail8 vcm vdd amp_pair
 Vcm vcm 0 {vcm}
 
 * sourcing outputs: sense sources and loads
-* The PMOS pairs' common mode VCMP puts each output near 0.75 V; the
-* electrodes return to a body potential at VDD/2, and the pairs' tails in
-* the 1 uA range to their own supply, so that neither is counted in the
-* generator's supply current.
+* The PMOS pairs' common mode VCMP puts each output near 0.6 V, the middle
+* of its compliance range. It rides on the sinks' common mode, so that one
+* sweep of VCM moves every output. The electrodes return to a body
+* potential at VDD/2, and the pairs' tails in the 1 uA range to their own
+* supply, so that neither is counted in the generator's supply current.
 Vsource1 src1 srcload1 0
 Vsource2 src2 srcload2 0
 Vsource3 src3 srcload3 0
@@ -60,6 +61,6 @@ Xsrc_load1 srcload1 vcmp vbody vpair 0 src_load range={range}
 Xsrc_load2 srcload2 vcmp vbody vpair 0 src_load range={range}
 Xsrc_load3 srcload3 vcmp vbody vpair 0 src_load range={range}
 Xsrc_load4 srcload4 vcmp vbody vpair 0 src_load range={range}
-Vcmp vcmp 0 {vcmp}
+Vcmp vcmp vcm {vcmp - vcm}
 Ebody vbody 0 vdd 0 0.5
 Epair vpair 0 vdd 0 1

@@ -14,6 +14,10 @@ Hnoise5 noise5 0 vsense5 1
 Hnoise6 noise6 0 vsense6 1
 Hnoise7 noise7 0 vsense7 1
 Hnoise8 noise8 0 vsense8 1
+Hsource1 source1 0 vsource1 1
+Hsource2 source2 0 vsource2 1
+Hsource3 source3 0 vsource3 1
+Hsource4 source4 0 vsource4 1
 
 .control
 op
@@ -30,6 +34,24 @@ foreach k 1 2 3 4 5 6 7 8
   print all > noise_1k_$k
   noise v(noise$k) vdd dec 10 0.5 500 1
   print all > noise_band_$k
+end
+
+* sourcing outputs at 1 kHz, in both ranges
+foreach k 1 2 3 4
+  noise v(source$k) vdd dec 1 1k 2k 1
+  setplot previous
+  print all > noise_source_1k_$k
+end
+alterparam range = 1
+reset
+op
+if i(vsource1) < 0.1u
+  echo Error: the 1 uA range's operating point is the zero-current state
+end
+foreach k 1 2 3 4
+  noise v(source$k) vdd dec 1 1k 2k 1
+  setplot previous
+  print all > noise_range_1k_$k
 end
 .endc
 .end

@@ -12,6 +12,7 @@ Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 .option method=gear
 
 .save i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7) i(vsense8)
+.save i(vsource1) i(vsource2) i(vsource3) i(vsource4)
 
 * start-up supply, sensed at the top level
 .save i(v.xdut.vstartup_supply)
@@ -45,6 +46,11 @@ let iout6 = -i(vsense6)
 let iout7 = -i(vsense7)
 let iout8 = -i(vsense8)
 wrdata fast_ramp.txt iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8
+let isrc1 = i(vsource1)
+let isrc2 = i(vsource2)
+let isrc3 = i(vsource3)
+let isrc4 = i(vsource4)
+wrdata source_ramp.txt isrc1 isrc2 isrc3 isrc4
 let startup_supply = i(v.xdut.vstartup_supply)
 meas tran idle avg startup_supply from=9m to=10m
 let idle_na = idle * 1e9

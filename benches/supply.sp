@@ -24,5 +24,10 @@ let iout8 = -i(vsense8)
 set wr_singlescale
 set wr_vecnames
 wrdata supply_sweep iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8
+let isrc1 = i(vsource1)
+let isrc2 = i(vsource2)
+let isrc3 = i(vsource3)
+let isrc4 = i(vsource4)
+wrdata source_supply_sweep isrc1 isrc2 isrc3 isrc4
 .endc
 .end

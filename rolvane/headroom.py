@@ -194,15 +194,48 @@ def array_items(path, cells, instance, where):
     return items
 
 
+def source_items(cells, instance, where):
+    """One sourcing output's legs and cascodes, and the feed of the PMOS cascode bias, placed by connectivity.
+
+    The level device runs in triode and the level-matching diodes are
+    saturated by construction, so neither is held, and the range switches
+    carry no current.
+    """
+    devices, others = mos_devices(cells, "rolvane_source", where)
+    output = f"src{OUTPUT}"
+    cascodes = [device for device in devices if output in (device.drain, device.source)]
+    if not cascodes:
+        raise HeadroomError(f"{where}: no device of rolvane_source reaches {output.upper()}")
+    legs_below = {device.source if device.drain == output else device.drain for device in cascodes}
+
+    items = [Item(f"{instance}.{device.name} ({output.upper()} cascode)", "source", instance, [device]) for device in cascodes]
+    for string in strings(devices, set(cells["rolvane_source"][0]) | others):
+        ends = {net for device in string for net in (device.drain, device.source)}
+        if ends & legs_below and string[0] not in cascodes:
+            items.append(Item(f"{instance}.{string[0].name} string ({output.upper()} leg)", "source", instance, string))
+        elif string[0].gate in ("vbn", "vcasc"):
+            role = "sink" if string[0].gate == "vbn" else "cascode"
+            items.append(Item(f"{instance}.{string[0].name} (feed {role})", "feed", instance, string))
+    legs = [item for item in items if item.label.endswith("leg)")]
+    feeds = {item.label.split("(feed ")[1] for item in items if item.group == "feed"}
+    if len(legs) != len(cascodes) or feeds != {"sink)", "cascode)"}:
+        raise HeadroomError(
+            f"{where}: found {len(legs)} legs under {len(cascodes)} cascodes of {output.upper()} and feed parts {sorted(feeds)}"
+        )
+    return items
+
+
 def select(netlist, top=TOP):
     cells = subcircuits(netlist)
     placed = instances(top)
-    for cell in ("rolvane_ref", "rolvane_array"):
+    for cell in ("rolvane_ref", "rolvane_array", "rolvane_source"):
         if cell not in placed:
             raise HeadroomError(f"{top}: the top level has no instance of {cell}")
     try:
-        return reference_items(cells, placed["rolvane_ref"], netlist) + array_items(
-            netlist, cells, placed["rolvane_array"], netlist
+        return (
+            reference_items(cells, placed["rolvane_ref"], netlist)
+            + array_items(netlist, cells, placed["rolvane_array"], netlist)
+            + source_items(cells, placed["rolvane_source"], netlist)
         )
     except MeasureError as exc:
         raise HeadroomError(str(exc)) from None
@@ -308,7 +341,7 @@ def figures(items, margin_at):
         key=lambda place: margin_at[place[0]][place[1]],
     )
     result = {"margin_mv": margin_at[least_code][least] * 1e3, "margin_code": float(least_code)}
-    for group in ("core", "mirror", "pbias", "nbias", "master", "output"):
+    for group in ("core", "mirror", "pbias", "nbias", "master", "output", "source", "feed"):
         members = [margin[item.label] for margin in margin_at.values() for item in items if item.group == group]
         if not members:
             raise HeadroomError(f"no device of group {group} was held")

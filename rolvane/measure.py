@@ -197,6 +197,14 @@ def settle(table, start=0.0, band=0.01):
     return {"settle_ms": (latest - start) * 1e3}
 
 
+def settles(args):
+    if len(args.files) != len(args.names):
+        raise MeasureError(f"{len(args.files)} files against {len(args.names)} figure names")
+    return {
+        name: settle(read_table(path), args.start, args.band)["settle_ms"] for path, name in zip(args.files, args.names)
+    }
+
+
 # supply sweep
 
 def spread(table, low, high, reference, name):
@@ -219,33 +227,39 @@ def spread(table, low, high, reference, name):
     return {name: max(spreads)}
 
 
+def spreads(args):
+    if len(args.files) != len(args.names):
+        raise MeasureError(f"{len(args.files)} files against {len(args.names)} figure names")
+    figures = {}
+    for path, name in zip(args.files, args.names):
+        figures.update(spread(read_table(path), args.low, args.high, args.reference, name))
+    return figures
+
+
 # output compliance
 
-_OUTPUT_COLUMN = re.compile(r"(vout|iout)(\d+)", re.IGNORECASE)
+_OUTPUT_COLUMN = re.compile(r"(vout|iout|vsrc|isrc)(\d+)", re.IGNORECASE)
 
 
-def _output_columns(table):
-    found = {"vout": {}, "iout": {}}
+def _output_columns(table, voltage="vout", current="iout"):
+    found = {voltage: {}, current: {}}
     for index, name in enumerate(table.names[1:], 1):
         match = _OUTPUT_COLUMN.fullmatch(name)
-        if match:
+        if match and match[1].lower() in found:
             found[match[1].lower()][int(match[2])] = index
 
-    count = max([*found["vout"], *found["iout"]], default=0)
+    count = max([*found[voltage], *found[current]], default=0)
     if count == 0:
-        raise MeasureError(f"{table.path}: no vout or iout columns in {' '.join(table.names)}")
+        raise MeasureError(f"{table.path}: no {voltage} or {current} columns in {' '.join(table.names)}")
     for output in range(1, count + 1):
-        for kind in ("vout", "iout"):
+        for kind in (voltage, current):
             if output not in found[kind]:
                 raise MeasureError(f"{table.path}: no column {kind}{output}")
-    return [(output, found["vout"][output], found["iout"][output]) for output in range(1, count + 1)]
+    return [(output, found[voltage][output], found[current][output]) for output in range(1, count + 1)]
 
 
-def compliance(table, low=0.4, high=1.3, reference=0.85, limit=1.95):
+def _compliance_spreads(table, columns, low, high, reference, voltage, limit=None):
     where = str(table.path)
-    if not low <= reference <= high or low == high:
-        raise MeasureError(f"need --low < --high with --reference between them, got {low:g}, {high:g}, {reference:g}")
-    columns = _output_columns(table)
     scale, values = _ascending(table.scale, table.values, where)
 
     spreads, vcm_lows, vcm_highs = [], [], []
@@ -257,17 +271,25 @@ def compliance(table, low=0.4, high=1.3, reference=0.85, limit=1.95):
             vcm_high = rising_crossing(scale, vout, high)
             vcm_reference = rising_crossing(scale, vout, reference)
         except MeasureError as exc:
-            raise MeasureError(f"{where}: vout{output} {exc}") from None
-        if vcm_high > limit:
+            raise MeasureError(f"{where}: {voltage}{output} {exc}") from None
+        if limit is not None and vcm_high > limit:
             raise MeasureError(
-                f"{where}: vout{output} needs VCM = {vcm_high:.4g} V to reach {high:g} V, above the {limit:g} V limit"
+                f"{where}: {voltage}{output} needs VCM = {vcm_high:.4g} V to reach {high:g} V, above the {limit:g} V limit"
             )
 
         window = _window(scale, iout, vcm_low, vcm_high)
         at_reference = np.interp(vcm_reference, scale, iout)
-        spreads.append(_spread_pct(window, at_reference, f"{where}: iout{output}"))
+        spreads.append(_spread_pct(window, at_reference, f"{where}: current of {voltage}{output}"))
         vcm_lows.append(vcm_low)
         vcm_highs.append(vcm_high)
+    return spreads, vcm_lows, vcm_highs
+
+
+def compliance(table, low=0.4, high=1.3, reference=0.85, limit=1.95):
+    if not low <= reference <= high or low == high:
+        raise MeasureError(f"need --low < --high with --reference between them, got {low:g}, {high:g}, {reference:g}")
+    columns = _output_columns(table)
+    spreads, vcm_lows, vcm_highs = _compliance_spreads(table, columns, low, high, reference, "vout", limit)
 
     worst = int(np.argmax(spreads))
     return {
@@ -276,6 +298,24 @@ def compliance(table, low=0.4, high=1.3, reference=0.85, limit=1.95):
         "vcm_high_v": max(vcm_highs),
         "worst_output": columns[worst][0],
     }
+
+
+def source_compliance(table, low=0.2, headroom=0.5):
+    """Sourcing outputs from low to VDD - headroom, against their current midway."""
+    where = str(table.path)
+    if "vdd_v" not in table.names:
+        raise MeasureError(f"{where}: no column vdd_v")
+    supply = table.values[:, table.names.index("vdd_v")]
+    if np.ptp(supply) > 1e-6:
+        raise MeasureError(f"{where}: the supply moves during the sweep")
+    high = supply[0] - headroom
+    if not low < high:
+        raise MeasureError(f"{where}: VDD - {headroom:g} V = {high:g} V is not above {low:g} V")
+    columns = _output_columns(table, "vsrc", "isrc")
+    spreads, _, _ = _compliance_spreads(table, columns, low, high, (low + high) / 2, "vsrc")
+
+    worst = int(np.argmax(spreads))
+    return {"src_dev_pct": spreads[worst], "src_high_v": high, "src_worst_output": columns[worst][0]}
 
 
 # noise
@@ -346,16 +386,18 @@ def band_noise(path):
 
 # noise blocks
 
-BLOCKS = ("reference", "mirror", "master", "output", "filter", "cascode_bias", "startup", "rest")
+BLOCKS = ("reference", "mirror", "master", "output", "filter", "cascode_bias", "startup", "source", "rest")
 
 # Every output sees the shared blocks' noise fully correlated, and only its
 # own sink strings and cascode halves alone.
-SHARED_BLOCKS = ("reference", "mirror", "master", "filter", "cascode_bias", "startup")
+SHARED_BLOCKS = ("reference", "mirror", "master", "filter", "cascode_bias", "startup", "source")
 OWN_BLOCKS = ("output",)
 
 # The trim resistor is RS, so it counts with the reference core. IB's PMOS
 # pair feeds only the cascode bias and counts there.
-_WHOLE_BLOCKS = {"xtrim": "reference", "xfilter": "filter", "xcascode_bias": "cascode_bias", "xstartup": "startup"}
+_WHOLE_BLOCKS = {
+    "xtrim": "reference", "xfilter": "filter", "xcascode_bias": "cascode_bias", "xstartup": "startup", "xsource": "source",
+}
 # Each group is built of units named by a letter (xmirror1_c, xim_source_b),
 # and MN1's strings add a place in the string (xcore1_b4). Older runs named
 # one device a group (xmirror1, xim_source) and are still placed.
@@ -580,7 +622,18 @@ def share_name(path):
     return "share_" + path.replace(".", "_") + "_pa"
 
 
-def noise(directory, outputs=8, shares=5):
+def source_noise(directory, sources):
+    """Largest 1 kHz noise of the sourcing outputs in each range."""
+    figures = {}
+    for prefix, name in (("noise_source_1k", "src"), ("noise_range_1k", "src1ua")):
+        spots = [spot_noise(directory / f"{prefix}_{output}")[0] for output in range(1, sources + 1)]
+        worst = int(np.argmax(spots))
+        figures[f"{name}_1k_pa"] = spots[worst] * 1e12
+        figures[f"{name}_worst_output"] = worst + 1
+    return figures
+
+
+def noise(directory, outputs=8, shares=5, sources=4):
     if outputs < 1:
         raise MeasureError("--outputs must be at least 1")
     directory = Path(directory)
@@ -619,6 +672,8 @@ def noise(directory, outputs=8, shares=5):
     for part, blocks in (("shared", SHARED_BLOCKS), ("own", OWN_BLOCKS)):
         figures[f"{part}_1k_pa"] = math.hypot(*(spot_blocks[block] for block in blocks)) * 1e12
         figures[f"{part}_band_na"] = math.hypot(*(band_blocks[block] for block in blocks)) * 1e9
+    if sources:
+        figures.update(source_noise(directory, sources))
     return figures
 
 
@@ -647,21 +702,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rolvane.measure")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("settle", help="settling time after power-up")
-    command.add_argument("file")
+    command = commands.add_parser("settle", help="settling time after power-up, a figure for each file")
+    command.add_argument("files", nargs="+", metavar="file")
     command.add_argument("--start", type=_finite, default=0.0)
     command.add_argument("--band", type=_finite, default=0.01)
-    command.set_defaults(run=lambda args: settle(read_table(args.file), args.start, args.band))
+    command.add_argument("--name", type=_figure_name, nargs="+", dest="names", default=["settle_ms"])
+    command.set_defaults(run=settles)
 
-    command = commands.add_parser("spread", help="largest current spread over a sweep")
-    command.add_argument("file")
+    command = commands.add_parser("spread", help="largest current spread over a sweep, a figure for each file")
+    command.add_argument("files", nargs="+", metavar="file")
     command.add_argument("--low", type=_finite, required=True)
     command.add_argument("--high", type=_finite, required=True)
     command.add_argument("--reference", type=_finite, required=True)
-    command.add_argument("--name", type=_figure_name, required=True)
-    command.set_defaults(
-        run=lambda args: spread(read_table(args.file), args.low, args.high, args.reference, args.name)
-    )
+    command.add_argument("--name", type=_figure_name, required=True, nargs="+", dest="names")
+    command.set_defaults(run=spreads)
 
     command = commands.add_parser("compliance", help="current change over the output voltage range")
     command.add_argument("file")
@@ -669,14 +723,19 @@ def main(argv=None):
     command.add_argument("--high", type=_finite, default=1.3)
     command.add_argument("--reference", type=_finite, default=0.85)
     command.add_argument("--limit", type=_finite, default=1.95)
+    command.add_argument("--sources", help="the sourcing outputs' sweep, judged from 0.2 V to VDD - 0.5 V")
     command.set_defaults(
-        run=lambda args: compliance(read_table(args.file), args.low, args.high, args.reference, args.limit)
+        run=lambda args: {
+            **compliance(read_table(args.file), args.low, args.high, args.reference, args.limit),
+            **(source_compliance(read_table(args.sources)) if args.sources else {}),
+        }
     )
 
     command = commands.add_parser("noise", help="output noise and its largest sources")
     command.add_argument("directory")
     command.add_argument("--outputs", type=int, default=8)
-    command.set_defaults(run=lambda args: noise(args.directory, args.outputs))
+    command.add_argument("--sources", type=int, default=4, help="sourcing outputs, 0 for none")
+    command.set_defaults(run=lambda args: noise(args.directory, args.outputs, sources=args.sources))
 
     args = parser.parse_args(argv)
     try:
