@@ -34,6 +34,7 @@ CHANNELS = {
 }
 SUPPLIES = {"vdd", "vss"}
 ARRAY_ROLES = {"vbn": "sink", "vbn_master": "sink", "vcasc": "cascode"}
+GROUPS = ("core", "mirror", "pbias", "nbias", "master", "output", "source", "feed")
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 VALUE_LINE = re.compile(r"^(@m\.\S+\[(vds|vdsat)\]) = (\S+)\s*$")
 SENSE_LINE = re.compile(r"^i\(vsense(\d)\) = (\S+)\s*$")
@@ -341,7 +342,7 @@ def figures(items, margin_at):
         key=lambda place: margin_at[place[0]][place[1]],
     )
     result = {"margin_mv": margin_at[least_code][least] * 1e3, "margin_code": float(least_code)}
-    for group in ("core", "mirror", "pbias", "nbias", "master", "output", "source", "feed"):
+    for group in GROUPS:
         members = [margin[item.label] for margin in margin_at.values() for item in items if item.group == group]
         if not members:
             raise HeadroomError(f"no device of group {group} was held")

@@ -633,7 +633,7 @@ def source_noise(directory, sources):
     return figures
 
 
-def noise(directory, outputs=8, shares=5, sources=4):
+def noise(directory, outputs=8, shares=5, sources=0):
     if outputs < 1:
         raise MeasureError("--outputs must be at least 1")
     directory = Path(directory)

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from rolvane.headroom import (
+    GROUPS,
     Device,
     HeadroomError,
     Item,
@@ -38,8 +39,17 @@ def test_select_groups_strings_and_keeps_master_and_output_1():
         "xreference.xmirror1",
         "xreference.xmirror1_cascode",
         "xreference.xnbias_diode",
+        "xsource.x0 string (SRC1 leg)",
+        "xsource.x10 (feed sink)",
+        "xsource.x12 (feed cascode)",
+        "xsource.x2 (SRC1 cascode)",
+        "xsource.x3 string (SRC1 leg)",
+        "xsource.x5 (SRC1 cascode)",
     ]
     by_label = {item.label: item for item in items}
+    assert [device.name for device in by_label["xsource.x3 string (SRC1 leg)"].devices] == ["x3", "x4"]
+    assert by_label["xsource.x10 (feed sink)"].group == "feed"
+    assert by_label["xsource.x5 (SRC1 cascode)"].group == "source"
     assert [device.name for device in by_label["xarray.x0 (master sink)"].devices] == ["x0", "x1"]
     assert [device.name for device in by_label["xarray.x3 (OUT1 sink)"].devices] == ["x3", "x4"]
     assert by_label["xreference.xcore1_a string"].group == "core"
@@ -117,7 +127,7 @@ def test_margin_of_a_device_written_source_for_drain():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_take_the_least_in_either_order(order):
-    groups = ("core", "mirror", "pbias", "nbias", "master", "output")
+    groups = GROUPS
     made = [item(group, group, (0.3 + 0.1 * index, 0.2)) for index, group in enumerate(groups)]
     made[3] = item("nbias", "nbias", (0.25, 0.2))
     made = made[::order]
@@ -138,7 +148,7 @@ def test_figures_need_every_group():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_take_the_least_code_in_either_order(order):
-    groups = ("core", "mirror", "pbias", "nbias", "master", "output")
+    groups = GROUPS
     made = [item(group, group, (0.3, 0.2)) for group in groups]
     items = [entry[0] for entry in made]
     values = {key: value for entry in made for key, value in entry[1].items()}

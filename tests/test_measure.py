@@ -21,6 +21,8 @@ from rolvane.measure import (
     read_summary,
     read_table,
     settle,
+    source_compliance,
+    source_noise,
     spread,
 )
 
@@ -395,11 +397,11 @@ def test_noise_fails_without_band_total(tmp_path):
 # Figures of the tt run that the two cases were trimmed from, output 1
 TT_SPOT_PA = {
     "reference": 1.36822, "mirror": 0.491584, "master": 0.723847, "output": 1.02392,
-    "filter": 0.365186, "cascode_bias": 0.00172303, "startup": 0.000160262, "rest": 0.00133294,
+    "filter": 0.365186, "cascode_bias": 0.00172303, "startup": 0.000160262, "source": 0.0, "rest": 0.00133294,
 }
 TT_BAND_NA = {
     "reference": 0.0679368, "mirror": 0.0176562, "master": 0.0542066, "output": 0.076674,
-    "filter": 0.00816214, "cascode_bias": 2.0173e-05, "startup": 3.00074e-06, "rest": 1.50747e-05,
+    "filter": 0.00816214, "cascode_bias": 2.0173e-05, "startup": 3.00074e-06, "source": 0.0, "rest": 1.50747e-05,
 }
 
 
@@ -618,12 +620,37 @@ def test_cli_compliance_and_noise(tmp_path):
     assert result.returncode == 0, result.stderr
     assert list(parse_figures(result.stdout)) == ["dev_pct", "vcm_low_v", "vcm_high_v", "worst_output"]
 
-    directory = noise_dir(tmp_path, 2, (0.1e-9, 0.1e-9))
+    directory = source_noise_dir(noise_dir(tmp_path, 2, (0.1e-9, 0.1e-9)), {3: 1.5e-12}, {2: 0.4e-12})
     result = run_cli("noise", directory, "--outputs", 2)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert figures["worst_output"] == 2
-    assert len(figures) == 4 + 5 + 2 * len(BLOCKS) + 4
+    assert len(figures) == 4 + 5 + 2 * len(BLOCKS) + 4 + 4
+
+
+def source_noise_dir(tmp_path, loud_5ua, loud_1ua):
+    """Each sourcing output's spot noise in both ranges, 1 pA and 0.3 pA unless named."""
+    for prefix, loud, quiet in (("noise_source_1k", loud_5ua, 1e-12), ("noise_range_1k", loud_1ua, 0.3e-12)):
+        for output in range(1, 5):
+            write_spot(tmp_path / f"{prefix}_{output}", {f"xsource.xleg{output}a_lower": loud.get(output, quiet)})
+    return tmp_path
+
+
+def test_source_noise_takes_the_loudest_output_in_each_range(tmp_path):
+    figures = source_noise(source_noise_dir(tmp_path, {3: 1.5e-12}, {2: 0.4e-12}), 4)
+    assert figures == {
+        "src_1k_pa": pytest.approx(1.5, rel=1e-5),
+        "src_worst_output": 3,
+        "src1ua_1k_pa": pytest.approx(0.4, rel=1e-5),
+        "src1ua_worst_output": 2,
+    }
+
+
+def test_source_noise_needs_every_output(tmp_path):
+    source_noise_dir(tmp_path, {}, {})
+    (tmp_path / "noise_range_1k_4").unlink()
+    with pytest.raises(MeasureError, match="noise_range_1k_4"):
+        source_noise(tmp_path, 4)
 
 
 def test_cli_failure_is_quiet_on_stdout(tmp_path):
@@ -631,3 +658,58 @@ def test_cli_failure_is_quiet_on_stdout(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "noise_1k_1" in result.stderr
+
+
+def source_table(tmp_path, supply=1.62, slope=0.002):
+    """Four sourcing outputs that follow the sweep 0.4 V under it, each current falling by slope a volt."""
+    vcm = np.arange(0.3, 1.96, 0.02)
+    names = ["v-sweep"] + [f"vsrc{output}" for output in range(1, 5)] + [f"isrc{output}" for output in range(1, 5)] + ["vdd_v"]
+    vsrc = vcm - 0.4
+    columns = [vcm] + [vsrc] * 4 + [5e-6 * (1 - slope * output * vsrc) for output in range(1, 5)] + [np.full_like(vcm, supply)]
+    return read_table(write_table(tmp_path / "source_sweep", names, columns))
+
+
+def test_source_compliance_spans_0v2_to_vdd_less_half_a_volt(tmp_path):
+    figures = source_compliance(source_table(tmp_path))
+    assert figures["src_high_v"] == pytest.approx(1.12)
+    assert figures["src_worst_output"] == 4
+    # Output 4 loses 0.8% a volt against its current at 0.66 V.
+    expected = 0.008 * 0.92 / (1 - 0.008 * 0.66) * 100
+    assert figures["src_dev_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_source_compliance_needs_the_supply(tmp_path):
+    table = source_table(tmp_path)
+    table.names[-1] = "vdd"
+    with pytest.raises(MeasureError, match="vdd_v"):
+        source_compliance(table)
+
+
+def test_cli_compliance_with_sources(tmp_path):
+    table = compliance_table(tmp_path, [(1.0, 0.5, 0.01)])
+    sources = source_table(tmp_path)
+    result = run_cli("compliance", table.path, "--sources", sources.path)
+    assert result.returncode == 0, result.stderr
+    assert list(parse_figures(result.stdout)) == [
+        "dev_pct", "vcm_low_v", "vcm_high_v", "worst_output", "src_dev_pct", "src_high_v", "src_worst_output",
+    ]
+
+
+def test_cli_spread_and_settle_name_a_figure_for_each_file(tmp_path):
+    first = write_table(tmp_path / "a.txt", ["v-sweep", "iout1"], [SUPPLY, 5e-6 * (1 + 0.01 * (SUPPLY - 1.8))])
+    second = write_table(tmp_path / "b.txt", ["v-sweep", "isrc1"], [SUPPLY, 5e-6 * (1 + 0.02 * (SUPPLY - 1.8))])
+    result = run_cli("spread", first, second, "--low", 1.62, "--high", 1.98, "--reference", 1.8, "--name", "dev_pct", "src_dev_pct")
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout) == {"dev_pct": pytest.approx(0.36, rel=1e-5), "src_dev_pct": pytest.approx(0.72, rel=1e-5)}
+
+    result = run_cli("spread", first, second, "--low", 1.62, "--high", 1.98, "--reference", 1.8, "--name", "dev_pct")
+    assert result.returncode != 0
+    assert "2 files against 1 figure names" in result.stderr
+
+    time = np.linspace(0, DELAY + 20 * TAU, 4001)
+    fast = write_table(tmp_path / "fast.txt", ["time", "iout1"], [time, rising(time, TAU)])
+    slow = write_table(tmp_path / "slow.txt", ["time", "isrc1"], [time, rising(time, 2 * TAU)])
+    result = run_cli("settle", fast, slow, "--start", DELAY, "--name", "settle_ms", "src_settle_ms")
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["src_settle_ms"] == pytest.approx(2 * figures["settle_ms"], rel=1e-3)

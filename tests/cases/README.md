@@ -13,9 +13,9 @@
 | model_points.log | three operating points in the form that the model bench's decks print (a `point` line, then `print` of the eight output voltages, the eight sense currents and the supply current), written for the tests with round currents (3.5, 5.0 and 6.0 uA), so the values read back are known |
 | model_points_garbled.log | model_points.log with one sense current of the second point made unreadable (`5.00000x0000e-06`), which the reader must refuse |
 | model_units.log | the three printed voltages of the model bench's units deck, written for the tests so that the unit, one fixed unit and the switch read back as 1250, 4000 and 5 Ohm (r_fixed, the fixed part of 12.5 such units, is then 50,000 Ohm) |
-| model_noise_shares.log | block shares in the form that the noise bench's script prints (`share_BLOCK_1k_pa`, `share_BLOCK_band_na`), written for the tests with round figures so the shared and own sums are known, and with one device line that the grouping must skip |
+| model_noise_shares.log | block shares in the form that the noise bench's script prints (`share_BLOCK_1k_pa`, `share_BLOCK_band_na`), written for the tests with round figures so the shared and own sums are known (the sourcing cell's share is zero), and with one device line that the grouping must skip |
 | trim_temperature_tt.txt | the model's table of every trim code against temperature at tt, from `make trim-temperature` (`spec/trim_temperature/tt_temp_27.0_vdd_1.8/trim_temperature.txt` of its run folder) on commit 9c8845b, copied unchanged |
-| headroom_cells.spice | a small reference and output array written for the headroom tests: a reference with a series string, and an array in the extraction's form (renumbered devices, one device written drain for source, wiring capacitors on inner nets) with the master, output 1, part of output 2 and a dummy, so the strings and places the headroom bench picks are known |
+| headroom_cells.spice | a small reference, output array and sourcing cell written for the headroom tests: a reference with a series string, an array in the extraction's form (renumbered devices, one device written drain for source, wiring capacitors on inner nets) with the master, output 1, part of output 2 and a dummy, and a sourcing cell in the same form with two legs and cascodes of SRC1 (one leg and one cascode written drain for source), one leg of SRC2, the level device and a level-matching diode, the feed, a range switch and a dummy, so the strings and places the headroom bench picks are known |
 | model_trim.spice | a trim resistor netlist written for the tests, with sizes unlike the design's (units w=2 l=5, fixed segments w=2 l=20, switches w=100 l=0.15 with ad, as, pd and ps) and one switch's parameters continued on a `+` line, so the sizes the model bench reads back are known |
 | model_noise.log | the figures that the model's noise deck prints (rolvane.model noise-bench), written for the tests with round values (code 16, 1.95 pA/rtHz at 1 kHz, 0.1175 nA rms over the band) |
 | model_noise_run/ | a small run folder in the layout of `signoff sim doc/plots/curves.toml noise model_noise`, written for the tests, not simulated: the noise bench's deck title lines, deck log and script log at tt (code 17, 27 C, 1.8 V) and ff_hot (code 6, 85 C, 1.98 V), with the block shares of model_noise_shares.log, and the model_noise bench's log at both corners. The figures are round so that each difference is known (tt +10% at 1 kHz and -10% over the band, ff_hot -20% and +20% with the model on code 7), and the fixed-code figures added later: the noise_codes bench's log at both corners and the model's code0, code15 and code31 figures in model_noise's logs. At tt the noise_codes figures are computed from W r^(2a) + F r^(2b) / f for each group (shared 1.6e-24 and 1e-21 with exponents 0.2 and 1.0, own 2.4e-25 and 8e-22 with -0.5 and 0.9, r the core current of the tests' known fit at each code over its current at code 15) and written to seven digits, and the model's are those totals times 1.05 and 0.90 (code 0), 1 (code 15), 0.92 and 1.20 (code 31). At ff_hot they are round (model -10%, +10%, +20% at 1 kHz and +10%, 0, -15% over the band) |
