@@ -10,6 +10,8 @@ Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 .option method=gear
 
+* The trim search reads the sinks.
+.save i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7) i(vsense8)
 .save i(vsource1) i(vsource2) i(vsource3) i(vsource4)
 
 .control
