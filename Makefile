@@ -10,7 +10,7 @@ OUT ?= build
 
 # Every bench simulates the drawn cells, and every deck of the configuration
 # loads the compiled model, so the runs need both.
-CELLS := rolvane_ref rolvane_startup rolvane_trim rolvane_casbias rolvane_filter rolvane_array
+CELLS := rolvane_ref rolvane_startup rolvane_trim rolvane_casbias rolvane_filter rolvane_array rolvane_source
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 OSDI := build/rolvane.osdi
 

@@ -11,7 +11,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYERS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-CELLS = ("rolvane_ref", "rolvane_trim", "rolvane_filter", "rolvane_startup", "rolvane_casbias", "rolvane_array")
+CELLS = ("rolvane_ref", "rolvane_trim", "rolvane_filter", "rolvane_startup", "rolvane_casbias", "rolvane_array", "rolvane_source")
 
 # longest side of a picture, in pixels
 SIDE = 1200

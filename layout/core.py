@@ -13,6 +13,7 @@ from ref import draw_ref  # noqa: E402
 from startup import draw_startup  # noqa: E402
 from trim import draw_trim  # noqa: E402
 from filter import draw_filter  # noqa: E402
+from source import draw_source  # noqa: E402
 
 # device sizes
 SINK = (22.5, 15.0)
@@ -199,7 +200,7 @@ def draw_casbias(layout):
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_array, draw_casbias, draw_ref, draw_startup, draw_trim, draw_filter):
+    for draw in (draw_array, draw_casbias, draw_ref, draw_startup, draw_trim, draw_filter, draw_source):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

@@ -63,3 +63,37 @@ REF_CASCODES = {
     "cascode2": [1, 2, 5, 6, 9, 10],
     "dummy": [-1, REF_CASCODE_SLOTS],
 }
+
+# rolvane_source's legs, by output and leg letter, at (row, column) of a field
+# of SOURCE_ROWS x SOURCE_COLUMNS, row 0 at the bottom. Each output's legs are
+# point-symmetric pairs, (r, c) and (SOURCE_ROWS - 1 - r, SOURCE_COLUMNS - 1 - c).
+# Legs a and b, which stay on in the 1 uA range, take the centre column, which
+# alone has its gates on VBP; the other columns are on VBP_SW. The leg at
+# (r, c) has its cascode in slot SOURCE_ROWS * c + r of the row above the
+# field, so the cascodes follow the legs column by column and every output's
+# cascodes are mirror images about the row's centre. Columns -1 and
+# SOURCE_COLUMNS and rows -1 and SOURCE_ROWS are dummy legs, and slots -1 and
+# SOURCE_SLOTS dummy cascodes.
+SOURCE_ROWS = 8
+SOURCE_COLUMNS = 5
+SOURCE_SLOTS = SOURCE_ROWS * SOURCE_COLUMNS
+SOURCE_OUTPUTS = [f"SRC{k}" for k in range(1, 5)]
+SOURCE_LEGS = {
+    "SRC1": {"a": (0, 2), "b": (7, 2), "c": (0, 0), "d": (7, 4), "e": (4, 0), "f": (3, 4),
+             "g": (2, 1), "h": (5, 3), "i": (6, 1), "j": (1, 3)},
+    "SRC2": {"a": (1, 2), "b": (6, 2), "c": (1, 0), "d": (6, 4), "e": (5, 0), "f": (2, 4),
+             "g": (3, 1), "h": (4, 3), "i": (7, 1), "j": (0, 3)},
+    "SRC3": {"a": (2, 2), "b": (5, 2), "c": (2, 0), "d": (5, 4), "e": (6, 0), "f": (1, 4),
+             "g": (0, 1), "h": (7, 3), "i": (4, 1), "j": (3, 3)},
+    "SRC4": {"a": (3, 2), "b": (4, 2), "c": (3, 0), "d": (4, 4), "e": (7, 0), "f": (0, 4),
+             "g": (1, 1), "h": (6, 3), "i": (5, 1), "j": (2, 3)},
+}
+SOURCE_DUMMIES = ([(row, end) for row in range(SOURCE_ROWS) for end in (-1, SOURCE_COLUMNS)]
+                  + [(row, column) for row in (-1, SOURCE_ROWS) for column in range(-1, SOURCE_COLUMNS + 1)])
+SOURCE_ALWAYS_ON = ("a", "b")
+
+
+def source_slot(place):
+    """The cascode slot of the leg at (row, column)."""
+    row, column = place
+    return SOURCE_ROWS * column + row

@@ -1,4 +1,4 @@
-"""The drawn output array, reference and trim read back from their GDS: owners, centroids, order and dummies."""
+"""The drawn output array, reference, trim and sourcing outputs read back from their GDS: owners, centroids, order and dummies."""
 
 import shutil
 import subprocess
@@ -128,8 +128,9 @@ def extract(path, name="rolvane_array", port_names=PORTS):
     return devices
 
 
-def strings_of(devices):
-    """Devices grouped by diffusion strip, each strip with its outer ends, gate and bulk nets."""
+def strings_of(devices, rail="VSS"):
+    """Devices grouped by diffusion strip, each strip with its outer ends, gate and bulk nets;
+    a strip with every terminal on rail is a dummy."""
     by_strip = {}
     for device in devices:
         strip = device["strip"]
@@ -138,7 +139,7 @@ def strings_of(devices):
     for (left, bottom, right, top), members in by_strip.items():
         members.sort(key=lambda device: device["x"])
         nets = {net for device in members for net in device["ends"] | {device["gate"], device["bulk"]}}
-        string = {"x": (left + right) / 2, "y": (bottom + top) / 2, "gates": len(members), "dummy": nets == {"VSS"}}
+        string = {"x": (left + right) / 2, "y": (bottom + top) / 2, "gates": len(members), "dummy": nets == {rail}}
         if not string["dummy"]:
             # series devices share one net with the next, so the outer ends are what is left over
             if len(members) == 1:
@@ -642,4 +643,145 @@ def test_trim_bits_exchanged_are_refused(tmp_path):
     assert errors == [
         "place 21 of the trim row holds a unit of bit1, where the table gives a unit of bit2",
         "place 23 of the trim row holds a unit of bit2, where the table gives a unit of bit1",
+    ]
+
+
+# sourcing outputs
+
+SOURCE_OUTPUTS = [f"SRC{k}" for k in range(1, 5)]
+SOURCE_PORTS = ["VDD", "VSS", "VBP", "VBN", "VCASC", "RANGE"] + SOURCE_OUTPUTS
+SOURCE_LEG = (6.4, 20)
+SOURCE_CASCODE = (10, 1)
+
+
+def extract_source(path):
+    return extract(path, "rolvane_source", SOURCE_PORTS)
+
+
+def source_errors(devices):
+    """Each output's legs on the field's centroid in point-symmetric pairs, its
+    two legs on VBP one such pair, dummies around the field and at the cascode
+    row's ends, and the cascodes in the legs' order."""
+    errors = []
+
+    # cascodes: drain on an output, source on the drain of one leg
+    row = sized(devices, "pfet", *SOURCE_CASCODE)
+    if len({round(device["y"], 3) for device in row}) != 1:
+        return ["the 10/1 devices are not in one row"]
+    row.sort(key=lambda device: device["x"])
+    cascodes = [device for device in row if len(device["ends"] & set(SOURCE_OUTPUTS)) == 1]
+    owner_of_net = {}
+    for cascode in cascodes:
+        output = (cascode["ends"] & set(SOURCE_OUTPUTS)).pop()
+        inner = cascode["ends"] - set(SOURCE_PORTS)
+        if cascode["gate"] in SOURCE_PORTS or cascode["bulk"] != "VDD" or len(inner) != 1:
+            errors.append(f"the cascode at ({cascode['x']:.3f}, {cascode['y']:.3f}) is wired to {sorted(cascode['ends'])}")
+            continue
+        cascode["owner"] = output
+        net = inner.pop()
+        if net in owner_of_net:
+            errors.append(f"one leg's drain feeds two cascodes, of {owner_of_net[net][0]['owner']} and {output}")
+        owner_of_net[net] = (cascode, len(owner_of_net))
+    if not cascodes:
+        return errors + ["no cascode drives an output"]
+    first, last = row.index(cascodes[0]), row.index(cascodes[-1])
+    if row[first:last + 1] != cascodes or first < 1 or last + 1 >= len(row) \
+            or not (is_dummy(row[first - 1], "VDD") and is_dummy(row[last + 1], "VDD")):
+        errors.append("the cascode row's dummies are not at the ends of the cascodes")
+
+    # legs: source on VDD, drain on one cascode's source
+    legs = strings_of(sized(devices, "pfet", *SOURCE_LEG), "VDD")
+    for leg in legs:
+        if leg["gates"] != 2:
+            errors.append(f"a leg strip at ({leg['x']:.3f}, {leg['y']:.3f}) holds {leg['gates']} gates")
+        if leg["dummy"]:
+            continue
+        ends = leg["ends"] or set()
+        drains = ends - {"VDD"}
+        found = owner_of_net.get(next(iter(drains))) if "VDD" in ends and len(drains) == 1 else None
+        if found is None or leg["gate"] is None or leg["bulk"] != {"VDD"}:
+            errors.append(f"the leg at ({leg['x']:.3f}, {leg['y']:.3f}) has gate {leg['gate']} and ends {sorted(ends)}")
+            continue
+        leg["owner"] = found[0]["owner"]
+        leg["slot"] = found[1]
+
+    # the field on one full grid, ringed by dummies
+    xs = sorted({round(leg["x"], 3) for leg in legs})
+    ys = sorted({round(leg["y"], 3) for leg in legs})
+    place = {(ys.index(round(leg["y"], 3)) - 1, xs.index(round(leg["x"], 3)) - 1): leg for leg in legs}
+    if len(place) != len(legs) or len(legs) != len(xs) * len(ys):
+        errors.append(f"the {len(legs)} leg strips do not fill one grid of {len(ys)} rows and {len(xs)} columns")
+        return errors
+    rows, columns = len(ys) - 2, len(xs) - 2
+    for (r, c), leg in sorted(place.items()):
+        edge = r in (-1, rows) or c in (-1, columns)
+        if edge and not leg["dummy"]:
+            errors.append(f"the leg at row {r}, column {c} is not a dummy on VDD")
+        if not edge and leg["dummy"]:
+            errors.append(f"a dummy sits inside the field at row {r}, column {c}")
+    active = [place[(r, c)] for r in range(rows) for c in range(columns)]
+    if any("owner" not in leg for leg in active):
+        return errors
+    centre = centroid(active)
+
+    # gates: VBP on the legs that stay on, one switched line on all the others
+    switched = {leg["gate"] for leg in active if leg["gate"] != "VBP"}
+    if len(switched) != 1 or switched & set(SOURCE_PORTS):
+        errors.append(f"the switched legs' gates are on {sorted(switched)}, not on one inner line")
+
+    # outputs: ten legs in point-symmetric pairs, the two on VBP one pair
+    for output in SOURCE_OUTPUTS:
+        mine = {key: leg for key, leg in place.items() if leg.get("owner") == output}
+        if len(mine) != 10:
+            errors.append(f"the number of {output}'s legs is {len(mine)}, not 10")
+            continue
+        if not close(centroid(list(mine.values())), centre):
+            errors.append(f"{output}'s legs are off the field's centre")
+        if any(place[(rows - 1 - r, columns - 1 - c)].get("owner") != output for r, c in mine):
+            errors.append(f"{output}'s legs are not in point-symmetric pairs")
+        on = [leg for leg in mine.values() if leg["gate"] == "VBP"]
+        if len(on) != 2 or not close(centroid(on), centre):
+            errors.append(f"{output}'s legs on VBP are not one point-symmetric pair")
+
+    # cascodes in the legs' order, column by column, and each output's on the row's centre
+    if any(leg["slot"] != rows * c + r for (r, c), leg in place.items() if "slot" in leg):
+        errors.append("the cascodes are not in their legs' order")
+    for output in SOURCE_OUTPUTS:
+        mine = [cascode for cascode in cascodes if cascode.get("owner") == output]
+        if len(mine) != 10 or not close(centroid(mine), centroid(cascodes)):
+            errors.append(f"{output}'s cascodes are off the row's centre")
+    return errors
+
+
+@pytest.fixture(scope="module")
+def drawn_source(drawn):
+    return drawn.with_name("rolvane_source.gds")
+
+
+def test_drawn_source_keeps_its_placement(drawn_source):
+    errors = source_errors(extract_source(drawn_source))
+    assert not errors, "\n".join(errors)
+
+
+def test_every_source_dummy_is_drawn(drawn_source):
+    devices = extract_source(drawn_source)
+    legs = strings_of(sized(devices, "pfet", *SOURCE_LEG), "VDD")
+    row = sized(devices, "pfet", *SOURCE_CASCODE)
+    assert (len(legs), sum(leg["dummy"] for leg in legs)) == (70, 30)
+    # 40 cascodes, 5 level-matching diodes and 2 dummies
+    assert (len(row), sum(is_dummy(device, "VDD") for device in row)) == (47, 2)
+
+
+def test_missing_source_label_is_refused(drawn_source, tmp_path):
+    with pytest.raises(DrawingError, match="no net is labelled SRC2"):
+        extract_source(without_label(drawn_source, "SRC2", tmp_path))
+
+
+def test_source_legs_swapped_are_refused(tmp_path):
+    drawn = patched_build(tmp_path, "layout_source_legs_swapped.patch")
+    errors = source_errors(extract_source(drawn / "rolvane_source.gds"))
+    assert errors == [
+        "SRC1's legs are off the field's centre", "SRC1's legs are not in point-symmetric pairs",
+        "SRC2's legs are off the field's centre", "SRC2's legs are not in point-symmetric pairs",
+        "SRC1's cascodes are off the row's centre", "SRC2's cascodes are off the row's centre",
     ]

@@ -1,4 +1,4 @@
-"""Placement of the output array and the reference: symmetry and shared centroids."""
+"""Placement of the output array, the reference and the sourcing outputs: symmetry and shared centroids."""
 
 import importlib.util
 import sys
@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 from placement import (  # noqa: E402
     CASCODE_SLOTS, COLUMNS, OUTPUTS, PLACEMENT, REF_CASCODE_SLOTS, REF_CASCODES, REF_COLUMNS, REF_CORE, REF_PMOS,
-    REF_ROWS, REF_SLOTS, ROWS,
+    REF_ROWS, REF_SLOTS, ROWS, SOURCE_ALWAYS_ON, SOURCE_COLUMNS, SOURCE_DUMMIES, SOURCE_LEGS, SOURCE_OUTPUTS,
+    SOURCE_ROWS, SOURCE_SLOTS, source_slot,
 )
 
 
@@ -145,3 +146,59 @@ def test_reference_slip_is_rejected():
                                                    "mirror2's units are off the row's centre"]
     split = dict(REF_CORE, MN1=[[(0, 0), (0, 1), (0, 2), (0, 3), (1, 4)]] + REF_CORE["MN1"][1:])
     assert "MN1's string [(0, 0), (0, 1), (0, 2), (0, 3), (1, 4)] is not five neighbouring units of one row" in core_errors(split)
+
+
+def source_errors(legs, dummies):
+    errors = []
+    centre = ((SOURCE_ROWS - 1) / 2, (SOURCE_COLUMNS - 1) / 2)
+    for output in SOURCE_OUTPUTS:
+        mine = legs[output]
+        if sorted(mine) != list("abcdefghij"):
+            errors.append(f"{output} does not have legs a to j")
+            continue
+        places = set(mine.values())
+        if any((SOURCE_ROWS - 1 - row, SOURCE_COLUMNS - 1 - column) not in places for row, column in places):
+            errors.append(f"{output}'s legs are not in point-symmetric pairs")
+        if centroid(list(mine.values())) != centre:
+            errors.append(f"{output}'s legs are off the field's centre")
+        if centroid([mine[letter] for letter in SOURCE_ALWAYS_ON]) != centre:
+            errors.append(f"{output}'s legs {' and '.join(SOURCE_ALWAYS_ON)} are not one point-symmetric pair")
+        slots = [(source_slot(place),) for place in mine.values()]
+        if centroid(slots) != ((SOURCE_SLOTS - 1) / 2,):
+            errors.append(f"{output}'s cascodes are off the row's centre")
+
+    # the centre column alone is on VBP, so it holds exactly the legs that stay on
+    always_on = sorted(place for mine in legs.values() for letter, place in mine.items() if letter in SOURCE_ALWAYS_ON)
+    if always_on != [(row, SOURCE_COLUMNS // 2) for row in range(SOURCE_ROWS)]:
+        errors.append("the legs that stay on do not fill the centre column")
+
+    # every place taken once, dummies at the row ends and in the rows under and over the field
+    places = [place for mine in legs.values() for place in mine.values()] + list(dummies)
+    expected = [(row, column) for row in range(-1, SOURCE_ROWS + 1) for column in range(-1, SOURCE_COLUMNS + 1)]
+    if sorted(places) != expected:
+        errors.append("the source field's places are not each taken exactly once")
+    edges = sorted(place for place in expected if place[0] in (-1, SOURCE_ROWS) or place[1] in (-1, SOURCE_COLUMNS))
+    if sorted(dummies) != edges:
+        errors.append("the dummy legs do not ring the field")
+    active = [place for mine in legs.values() for place in mine.values()]
+    if sorted(source_slot(place) for place in active) != list(range(SOURCE_SLOTS)):
+        errors.append("the cascode row's slots are not each taken exactly once")
+    return errors
+
+
+def test_source_legs_share_their_centre():
+    assert source_errors(SOURCE_LEGS, SOURCE_DUMMIES) == []
+
+
+def test_source_slip_is_rejected():
+    swapped = {output: dict(legs) for output, legs in SOURCE_LEGS.items()}
+    swapped["SRC1"]["c"], swapped["SRC2"]["c"] = SOURCE_LEGS["SRC2"]["c"], SOURCE_LEGS["SRC1"]["c"]
+    assert source_errors(swapped, SOURCE_DUMMIES) == [
+        "SRC1's legs are not in point-symmetric pairs", "SRC1's legs are off the field's centre",
+        "SRC1's cascodes are off the row's centre", "SRC2's legs are not in point-symmetric pairs",
+        "SRC2's legs are off the field's centre", "SRC2's cascodes are off the row's centre",
+    ]
+    moved = {output: dict(legs) for output, legs in SOURCE_LEGS.items()}
+    moved["SRC1"]["a"], moved["SRC1"]["c"] = SOURCE_LEGS["SRC1"]["c"], SOURCE_LEGS["SRC1"]["a"]
+    errors = source_errors(moved, SOURCE_DUMMIES)
+    assert errors == ["SRC1's legs a and b are not one point-symmetric pair", "the legs that stay on do not fill the centre column"]
