@@ -22,3 +22,4 @@
 | loop_reference.spice | a small reference in the extraction's form written for the loop tests: renumbered devices, two mirror1 and two mirror2 units (one of each written source for drain), mirror2's cascode on VBP written the same way, nbias_source and one IM source on VBP, an NMOS cascode on VBP, a dummy, a resistor and wiring capacitors on VBP, so which gates the loop break moves and which it keeps are known |
 | loop_run/ | a small run folder of the loop bench written for the tests, not simulated: loop.log in the form the deck prints (trim_code 15, then codes 13 to 17 each with eight output currents of 4.6 to 5.0 uA) and one four-point wrdata file a code (1 Hz, 1 kHz, 1 MHz and 1 GHz, with VBP's and the drive's real and imaginary parts). The drive is 2 V so that the ratio matters, and T is 0.40, 0.45, 0.50, 0.55 and 0.48 at 1 Hz, with code 14 peaking at 0.62 at 1 kHz (return 1.24j against drive 2j) and reading 0.3 - 0.4j at 1 MHz |
 | model_code_noise.log | a log in the form that the model bench's fixed-code noise decks print (`codeN_iout_ua`, `codeN_frequency`, `codeN_1k_pa`, `codeN_band_na` for codes 0, 15 and 31, among ngspice's own lines), written for the tests with round values (3.5, 5.0 and 8.0 uA; 1.6, 2.0 and 2.5 pA/rtHz; 0.085, 0.12 and 0.19 nA rms) |
+| range_switch.txt | a RANGE switch table written for the tests in the wrdata form of benches/curves/range_switch.sp (time, iout1, isrc1 to isrc4, vbp, vrange), with round values on uneven time steps: RANGE rises at 10.001 us and falls at 30.001 us, and the sources, output 1 and VBP are piecewise linear between the samples, so every settling time, peak and return is known (SRC settling 3.799, 5.599, 3.599 and 3.799 us after the rise, OUT1 +0.2% after a smaller dip and -20% before a smaller overshoot, VBP -2 and +150 mV) |
