@@ -117,7 +117,7 @@ CORNERS := tt,ss_cold,ff_hot
 datasheet: $(GDS) $(OSDI)
 	mkdir -p $(SHEET)
 	git describe --always --dirty --abbrev=7 > $(SHEET)/commit
-	signoff sim $(CURVES) curve_output curve_noise curve_supply_current --corner $(CORNERS) -j $(JOBS) \
+	signoff sim $(CURVES) curve_output curve_source_output curve_noise curve_supply_current --corner $(CORNERS) -j $(JOBS) \
 		--out $(SHEET)/corners | tee $(SHEET)/corners.log
 	signoff sim $(CURVES) curve_trim --corner $(CORNERS) --at temp=27 --at vdd=1.8 -j $(JOBS) \
 		--out $(SHEET)/trim | tee $(SHEET)/trim.log
