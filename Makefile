@@ -38,7 +38,7 @@ SEED := 1
 SAMPLES := 200
 MISMATCH_RUNS := mismatch-trim mismatch-supply mismatch-startup mismatch-compliance
 
-.PHONY: typical test layout pictures model model-defaults model-noise signoff crossings mismatch datasheet trim-temperature trim-rc clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
+.PHONY: typical test layout pictures model model-defaults model-noise signoff crossings mismatch datasheet range-switch trim-temperature trim-rc clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
 
 # the generator at tt: eight currents, supply current and noise
 typical: $(GDS) $(OSDI)
@@ -126,6 +126,20 @@ datasheet: $(GDS) $(OSDI)
 	signoff sim $(CURVES) curve_startup --corner ss_cold -j $(JOBS) --out $(SHEET)/startup | tee $(SHEET)/startup.log
 	signoff sim $(CURVES) match --corner tt --samples 50 -j $(JOBS) --out $(SHEET)/match | tee $(SHEET)/match.log
 	$(PYTHON) doc/plots/plot.py $(SHEET) doc/plots
+
+# RANGE switched while running, each way, trimmed, outside CI
+# signoff sim empties its --out folder, so the commit is taken before the
+# run and moved in after it.
+RANGE_SWITCH := $(OUT)/range_switch
+
+range-switch: $(GDS) $(OSDI)
+	mkdir -p $(OUT)
+	git describe --always --dirty --abbrev=7 > $(RANGE_SWITCH).commit
+	signoff sim $(CURVES) curve_range_switch --corner $(CORNERS) -j $(JOBS) --out $(RANGE_SWITCH) \
+		| tee $(RANGE_SWITCH).log
+	mv $(RANGE_SWITCH).commit $(RANGE_SWITCH)/commit
+	$(PYTHON) -m rolvane.range_switch $(RANGE_SWITCH) | tee $(RANGE_SWITCH).rst
+	$(PYTHON) doc/plots/plot.py --range-switch $(RANGE_SWITCH) doc/plots
 
 # trim codes against temperature on the model, fitted at each corner's process
 trim-temperature: $(GDS) $(OSDI)
