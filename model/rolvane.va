@@ -1,14 +1,18 @@
-// Rolvane current model: eight 5 uA sinks set by a five-bit trim code
+// Rolvane current model: eight 5 uA sinks and four sources set by a five-bit trim code
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T4, VDD, VSS);
+module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T4, VDD, VSS,
+               SRC1, SRC2, SRC3, SRC4, RANGE);
     inout OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8;
     input T0, T1, T2, T3, T4;
     inout VDD, VSS;
+    inout SRC1, SRC2, SRC3, SRC4;
+    input RANGE;
     electrical OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8;
     electrical T0, T1, T2, T3, T4, VDD, VSS;
+    electrical SRC1, SRC2, SRC3, SRC4, RANGE;
     electrical shared;
 
     // Defaults written by python3 -m rolvane.model defaults from the fit, the
@@ -35,6 +39,14 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     parameter real v_knee = 0.109155 from (0:inf);
     parameter real knee_order = 1.10351 from [1:inf);
 
+    // sourcing outputs, against the core current and the headroom VDD - V(SRCk)
+    parameter real src_ratio = 0.987 from (0:inf);
+    parameter real src_slope = 0.0;
+    parameter real src_tc = 0.0;
+    parameter real src_lambda = 0.0;
+    parameter real src_v_knee = 0.15 from (0:inf);
+    parameter real src_knee_order = 2.0 from [1:inf);
+
     // supply current of the internal branches
     parameter real idd = 4.43782e-05 from [0:inf);
 
@@ -44,6 +56,14 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     parameter real own_white = 2.32882e-25 from [0:inf);
     parameter real own_flicker = 8.14098e-22 from [0:inf);
     parameter real i_noise = 4.9311e-06 from (0:inf);
+
+    // noise at each sourcing output in the 5 uA range: the shared source's
+    // amplitude times src_shared, and an own source at i_noise
+    parameter real src_shared = 0.8 from [0:inf);
+    parameter real src_own_white = 1e-25 from [0:inf);
+    parameter real src_own_flicker = 3e-22 from [0:inf);
+    parameter real src_own_white_exponent = 0.5;
+    parameter real src_own_flicker_exponent = 1.0;
 
     // Each density's amplitude goes as (i_core / i_noise)^exponent, so an
     // exponent of 1 holds that source's relative noise.
@@ -56,9 +76,13 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     // pin and smooth for the solver.
     localparam real v_pin = 0.02;
 
-    real vdd_half, b0, b1, b2, b3, b4;
-    real seg4, seg3, seg2, seg1, seg0, r_code, r_16, x, dt, i_core, noise_ratio;
+    // RANGE high leaves two legs of ten on in each sourcing output.
+    localparam real range_legs = 0.2;
+
+    real vdd_half, b0, b1, b2, b3, b4, b_range, legs;
+    real seg4, seg3, seg2, seg1, seg0, r_code, r_16, x, dt, i_core, i_source, noise_ratio;
     real shared_white_now, shared_flicker_now, own_white_now, own_flicker_now;
+    real src_white_now, src_flicker_now;
 
     analog function real closed;
         input segment, switch, bit;
@@ -80,6 +104,20 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
         end
     endfunction
 
+    // The ceiling of a sourcing output against its headroom, with the same
+    // tangent below a thousandth of v_knee.
+    analog function real ceiling;
+        input v, v_knee, order;
+        real v, v_knee, order, u;
+        begin
+            u = v / v_knee;
+            if (u < 1e-3)
+                ceiling = u;
+            else
+                ceiling = pow(1 - exp(-pow(u, order)), 1 / order);
+        end
+    endfunction
+
     analog begin
         // trim code from the pins
         vdd_half = 0.5 * V(VDD, VSS);
@@ -88,6 +126,8 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
         b2 = 0.5 * (1 + tanh((V(T2, VSS) - vdd_half) / v_pin));
         b3 = 0.5 * (1 + tanh((V(T3, VSS) - vdd_half) / v_pin));
         b4 = 0.5 * (1 + tanh((V(T4, VSS) - vdd_half) / v_pin));
+        b_range = 0.5 * (1 + tanh((V(RANGE, VSS) - vdd_half) / v_pin));
+        legs = 1 - (1 - range_legs) * b_range;
 
         // segment table as designed
         seg4 = 4 * r_unit;
@@ -115,7 +155,15 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
         I(OUT7, VSS) <+ i_core * (1 + lambda * (V(OUT7, VSS) - 0.6)) * knee(V(OUT7, VSS), v_knee, knee_order);
         I(OUT8, VSS) <+ i_core * (1 + lambda * (V(OUT8, VSS) - 0.6)) * knee(V(OUT8, VSS), v_knee, knee_order);
 
+        // sourcing outputs
+        i_source = src_ratio * i_core * exp(src_slope * x + src_tc * dt) * legs;
+        I(VDD, SRC1) <+ i_source * (1 + src_lambda * (V(VDD, SRC1) - 1.0)) * ceiling(V(VDD, SRC1), src_v_knee, src_knee_order);
+        I(VDD, SRC2) <+ i_source * (1 + src_lambda * (V(VDD, SRC2) - 1.0)) * ceiling(V(VDD, SRC2), src_v_knee, src_knee_order);
+        I(VDD, SRC3) <+ i_source * (1 + src_lambda * (V(VDD, SRC3) - 1.0)) * ceiling(V(VDD, SRC3), src_v_knee, src_knee_order);
+        I(VDD, SRC4) <+ i_source * (1 + src_lambda * (V(VDD, SRC4) - 1.0)) * ceiling(V(VDD, SRC4), src_v_knee, src_knee_order);
+
         // internal branches
+        // idd holds the source cell's cascode bias feed as well.
         I(VDD, VSS) <+ idd * i_core / i16;
 
         // noise densities at this core current
@@ -124,6 +172,8 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
         shared_flicker_now = shared_flicker * exp(2 * shared_flicker_exponent * noise_ratio);
         own_white_now = own_white * exp(2 * own_white_exponent * noise_ratio);
         own_flicker_now = own_flicker * exp(2 * own_flicker_exponent * noise_ratio);
+        src_white_now = src_own_white * exp(2 * src_own_white_exponent * noise_ratio);
+        src_flicker_now = src_own_flicker * exp(2 * src_own_flicker_exponent * noise_ratio);
 
         // shared noise
         // A noise current into 1 Ohm gives a voltage that every output adds
@@ -139,6 +189,10 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
         I(OUT6, VSS) <+ V(shared, VSS);
         I(OUT7, VSS) <+ V(shared, VSS);
         I(OUT8, VSS) <+ V(shared, VSS);
+        I(VDD, SRC1) <+ src_shared * legs * V(shared, VSS);
+        I(VDD, SRC2) <+ src_shared * legs * V(shared, VSS);
+        I(VDD, SRC3) <+ src_shared * legs * V(shared, VSS);
+        I(VDD, SRC4) <+ src_shared * legs * V(shared, VSS);
 
         // own noise of each output
         I(OUT1, VSS) <+ white_noise(own_white_now, "own") + flicker_noise(own_flicker_now, 1, "own");
@@ -149,5 +203,13 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
         I(OUT6, VSS) <+ white_noise(own_white_now, "own") + flicker_noise(own_flicker_now, 1, "own");
         I(OUT7, VSS) <+ white_noise(own_white_now, "own") + flicker_noise(own_flicker_now, 1, "own");
         I(OUT8, VSS) <+ white_noise(own_white_now, "own") + flicker_noise(own_flicker_now, 1, "own");
+
+        // own noise of each sourcing output
+        // Its power goes with the number of legs on, while the shared part
+        // follows the current.
+        I(VDD, SRC1) <+ white_noise(legs * src_white_now, "src_own") + flicker_noise(legs * src_flicker_now, 1, "src_own");
+        I(VDD, SRC2) <+ white_noise(legs * src_white_now, "src_own") + flicker_noise(legs * src_flicker_now, 1, "src_own");
+        I(VDD, SRC3) <+ white_noise(legs * src_white_now, "src_own") + flicker_noise(legs * src_flicker_now, 1, "src_own");
+        I(VDD, SRC4) <+ white_noise(legs * src_white_now, "src_own") + flicker_noise(legs * src_flicker_now, 1, "src_own");
     end
 endmodule

@@ -354,8 +354,15 @@ SHARED_BLOCKS = ("reference", "mirror", "master", "filter", "cascode_bias", "sta
 OWN_BLOCKS = ("output",)
 
 # The trim resistor is RS, so it counts with the reference core. IB's PMOS
-# pair feeds only the cascode bias and counts there.
-_WHOLE_BLOCKS = {"xtrim": "reference", "xfilter": "filter", "xcascode_bias": "cascode_bias", "xstartup": "startup"}
+# pair feeds only the cascode bias and counts there. The sourcing outputs'
+# cell reaches a sink only through its load on VBP, VBN and VCASC.
+_WHOLE_BLOCKS = {
+    "xtrim": "reference",
+    "xfilter": "filter",
+    "xcascode_bias": "cascode_bias",
+    "xstartup": "startup",
+    "xsource": "rest",
+}
 # Each group is built of units named by a letter (xmirror1_c, xim_source_b),
 # and MN1's strings add a place in the string (xcore1_b4). Older runs named
 # one device a group (xmirror1, xim_source) and are still placed.

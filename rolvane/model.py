@@ -38,12 +38,22 @@ TEMPERATURE_CODES = (0, 16, 31)
 TEMPERATURES = (-20.0, 85.0)
 SUPPLIES = (1.62, 1.98)
 OUTPUTS = 8
+SOURCES = 4
+RANGE_CODES = (0, 16, 31)
+RANGE_LEGS = 0.2
 
 # Steps of 25 mV in the load pairs' common mode below 1 V put about ten points
 # on the knee, and the coarse steps above it are only for lambda.
 SWEEP = ((0.3, 1.0, 0.025), (1.1, 1.9, 0.1))
 FLAT = 0.4
 KNEE_LINEAR = 1e-3
+
+# The sourcing outputs' sweep moves the PMOS pairs' common mode, so output 1
+# runs from about 0.28 V under VDD to 1.32 V. Three flat points give
+# src_lambda and seven the ceiling's knee.
+SOURCE_SWEEP = ((0.0, 0.6, 0.3), (0.8, 1.4, 0.1))
+SOURCE_FLAT = 0.7
+SOURCE_HEADROOM = 1.0
 
 # The units deck drives each resistor unit and the switch with RS's own
 # current, half of the core's 25 uA.
@@ -173,6 +183,12 @@ def knee(voltage, v_knee, knee_order):
     return np.where(ratio < KNEE_LINEAR, ratio, curved)
 
 
+def ceiling(headroom, v_knee, knee_order):
+    ratio = np.asarray(headroom, dtype=float) / v_knee
+    curved = (1 - np.exp(-np.abs(ratio) ** knee_order)) ** (1 / knee_order)
+    return np.where(ratio < KNEE_LINEAR, ratio, curved)
+
+
 def core_current(params, x, temperature, supply):
     delta = np.asarray(temperature, dtype=float) - 27
     exponent = (
@@ -189,6 +205,21 @@ def output_factor(params, voltage):
     return (1 + params["lambda"] * (voltage - 0.6)) * knee(voltage, params["v_knee"], params["knee_order"])
 
 
+def source_factor(params, headroom):
+    headroom = np.asarray(headroom, dtype=float)
+    return (1 + params["src_lambda"] * (headroom - SOURCE_HEADROOM)) * ceiling(
+        headroom, params["src_v_knee"], params["src_knee_order"]
+    )
+
+
+def source_current(params, x, temperature, supply, headroom, range_high=0):
+    """Each sourcing output's current, the core term times src_ratio."""
+    legs = RANGE_LEGS if range_high else 1.0
+    delta = np.asarray(temperature, dtype=float) - 27
+    ratio = params["src_ratio"] * np.exp(params["src_slope"] * np.asarray(x, dtype=float) + params["src_tc"] * delta) * legs
+    return core_current(params, x, temperature, supply) * ratio * source_factor(params, headroom)
+
+
 # operating points printed by the decks
 
 @dataclass
@@ -197,11 +228,12 @@ class Point:
     code: int
     temperature: float
     supply: float
+    range_high: int
     plot: str
     values: dict = field(default_factory=dict)
 
     def key(self):
-        return (self.code, round(self.temperature, 6), round(self.supply, 6))
+        return (self.code, round(self.temperature, 6), round(self.supply, 6), self.range_high)
 
     def voltages(self):
         return np.array([self.values[f"v(out{k})"] for k in range(1, OUTPUTS + 1)])
@@ -209,12 +241,24 @@ class Point:
     def currents(self):
         return np.array([-self.values[f"i(vsense{k})"] for k in range(1, OUTPUTS + 1)])
 
+    def headrooms(self):
+        return np.array([self.supply - self.values[f"v(src{k})"] for k in range(1, SOURCES + 1)])
+
+    def sources(self):
+        return np.array([self.values[f"i(vsource{k})"] for k in range(1, SOURCES + 1)])
+
     def supply_current(self):
         return -self.values["i(vdd)"]
 
 
-PRINTED = [f"v(out{k})" for k in range(1, OUTPUTS + 1)] + [f"i(vsense{k})" for k in range(1, OUTPUTS + 1)] + ["i(vdd)"]
-POINT_LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+PRINTED = (
+    [f"v(out{k})" for k in range(1, OUTPUTS + 1)]
+    + [f"i(vsense{k})" for k in range(1, OUTPUTS + 1)]
+    + [f"v(src{k})" for k in range(1, SOURCES + 1)]
+    + [f"i(vsource{k})" for k in range(1, SOURCES + 1)]
+    + ["i(vdd)"]
+)
+POINT_LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 VALUE_LINE = re.compile(r"^(\S+) = (\S+)\s*$")
 
 
@@ -236,12 +280,15 @@ def read_points(path):
         where = f"{path}:{number}"
         match = POINT_LINE.match(line)
         if match:
-            group, code, temperature, supply, plot = match.groups()
+            group, code, temperature, supply, range_high, plot = match.groups()
+            if range_high not in ("0", "1"):
+                raise ModelError(f"{where}: range {range_high!r} is neither 0 nor 1")
             current = Point(
                 group,
                 int(_number(code, where)),
                 _number(temperature, where),
                 _number(supply, where),
+                int(range_high),
                 plot,
             )
             points.append(current)
@@ -263,6 +310,8 @@ def read_points(path):
             raise ModelError(f"{path}: point {point.group} {point.code} lacks {' '.join(missing)}")
         if point.currents().min() < ZERO_STATE:
             raise ModelError(f"{path}: point {point.group} {point.code} is the zero-current state")
+        if point.sources().min() < ZERO_STATE * RANGE_LEGS:
+            raise ModelError(f"{path}: point {point.group} {point.code} has a sourcing output that carries nothing")
     return points
 
 
@@ -287,54 +336,83 @@ def read_resistors(path):
     return resistors
 
 
-def read_sweep(path):
+def read_sweep(path, names=("vout1", "iout1")):
     try:
         table = read_table(path)
     except MeasureError as exc:
         raise ModelError(str(exc)) from None
-    if "vout1" not in table.names or "iout1" not in table.names:
-        raise ModelError(f"{path}: lacks vout1 or iout1")
-    voltage = table.values[:, table.names.index("vout1")]
-    current = table.values[:, table.names.index("iout1")]
+    if any(name not in table.names for name in names):
+        raise ModelError(f"{path}: lacks {' or '.join(names)}")
+    voltage = table.values[:, table.names.index(names[0])]
+    current = table.values[:, table.names.index(names[1])]
     return voltage, current
 
 
 # fitting
 
-def fit_output(voltage, current):
-    """lambda from the flat part of one output's sweep, and the knee under it."""
+def _fit_curve(voltage, current, flat, reference, shape, start, what):
+    """Relative slope of the flat part of a sweep, and the knee's v_knee and order under it."""
     voltage = np.asarray(voltage, dtype=float)
     current = np.asarray(current, dtype=float)
-    flat = voltage >= FLAT
+    flat = voltage >= flat
     knee_points = (voltage > 0.01) & ~flat
     if flat.sum() < 3 or knee_points.sum() < 4 or voltage.max() < 1.0 or voltage[knee_points].min() > 0.1:
-        raise ModelError("the output sweep does not span the knee and the flat part")
+        raise ModelError(f"the {what} does not span the knee and the flat part")
 
-    # lambda and the knee in turn, so the knee's shape never bends lambda
+    # the slope and the knee in turn, so the knee's shape never bends the slope
     # Absolute residuals make the knee follow the current where it is large
     # rather than chase the first millivolts.
-    params = {"lambda": 0.0, "v_knee": 0.1, "knee_order": 1.0}
+    slope_now, v_knee, order = 0.0, *start
     for _ in range(20):
-        bend = knee(voltage[flat], params["v_knee"], params["knee_order"])
-        slope, level = np.polyfit(voltage[flat] - 0.6, current[flat] / bend, 1)
+        bend = shape(voltage[flat], v_knee, order)
+        slope, level = np.polyfit(voltage[flat] - reference, current[flat] / bend, 1)
         if level <= 0:
-            raise ModelError("the output sweep's current is not positive")
-        previous = params["lambda"]
-        params["lambda"] = float(slope / level)
+            raise ModelError(f"the {what}'s current is not positive")
+        previous = slope_now
+        slope_now = float(slope / level)
 
         def residual(values):
-            trial = {"lambda": params["lambda"], "v_knee": values[0], "knee_order": values[1]}
-            return output_factor(trial, voltage) - current / level
+            return (1 + slope_now * (voltage - reference)) * shape(voltage, *values) - current / level
 
-        result = least_squares(
-            residual, [params["v_knee"], params["knee_order"]], bounds=([0.005, 1.0], [1.0, 20.0])
-        )
+        result = least_squares(residual, [v_knee, order], bounds=([0.005, 1.0], [1.0, 20.0]))
         if not result.success:
             raise ModelError(f"the knee fit did not converge: {result.message}")
-        params["v_knee"], params["knee_order"] = (float(value) for value in result.x)
-        if abs(params["lambda"] - previous) < 1e-9:
-            return params
-    raise ModelError("lambda and the knee did not settle")
+        v_knee, order = (float(value) for value in result.x)
+        if abs(slope_now - previous) < 1e-9:
+            return slope_now, v_knee, order
+    raise ModelError(f"the slope and the knee of the {what} did not settle")
+
+
+def fit_output(voltage, current):
+    """lambda from the flat part of one output's sweep, and the knee under it."""
+    slope, v_knee, order = _fit_curve(voltage, current, FLAT, 0.6, knee, (0.1, 1.0), "output sweep")
+    return {"lambda": slope, "v_knee": v_knee, "knee_order": order}
+
+
+def fit_source_output(headroom, current):
+    """src_lambda from the flat part of one sourcing output's sweep against VDD - V, and its ceiling."""
+    slope, v_knee, order = _fit_curve(
+        headroom, current, SOURCE_FLAT, SOURCE_HEADROOM, ceiling, (0.15, 1.5), "sourcing output sweep"
+    )
+    return {"src_lambda": slope, "src_v_knee": v_knee, "src_knee_order": order}
+
+
+def fit_source(points, resistors, params):
+    """src_ratio, src_slope and src_tc from the sourcing outputs at the fit points, in ln I with the core term
+    and the ceiling divided out."""
+    rows = []
+    for point in points:
+        x = log_ratio(point.code, resistors)
+        core = core_current(params, x, point.temperature, point.supply) * source_factor(params, point.headrooms())
+        for current, scale in zip(point.sources(), core):
+            if current <= 0:
+                raise ModelError(f"point {point.code} has a sourcing output that carries nothing")
+            rows.append((1.0, x, point.temperature - 27, math.log(current / scale)))
+    matrix = np.array(rows)
+    if len(set(np.round(matrix[:, 1], 9))) < 2 or len(set(np.round(matrix[:, 2], 6))) < 2:
+        raise ModelError("the sourcing outputs' fit needs at least two codes and two temperatures")
+    (level, slope, tc), *_ = np.linalg.lstsq(matrix[:, :3], matrix[:, 3], rcond=None)
+    return {"src_ratio": float(math.exp(level)), "src_slope": float(slope), "src_tc": float(tc)}
 
 
 def fit_core(points, resistors, output):
@@ -369,10 +447,12 @@ def fit_core(points, resistors, output):
 
 
 def fit_supply_current(points, resistors, params):
+    # Both kinds of output leave through their loads, so what stays is the
+    # internal branches with the source cell's feed.
     shares = []
     for point in points:
         x = log_ratio(point.code, resistors)
-        internal = point.supply_current() - point.currents().sum()
+        internal = point.supply_current() - point.currents().sum() - point.sources().sum()
         shares.append(internal * params["i16"] / core_current(params, x, point.temperature, point.supply))
     return float(np.mean(shares))
 
@@ -385,12 +465,14 @@ def select(points, plan_keys):
     return [chosen[key] for key in plan_keys]
 
 
-def fit(points, resistors, sweep):
+def fit(points, resistors, sweep, source_sweep):
     output = fit_output(*sweep)
     fit_points = select(points, fit_keys())
     params = dict(resistors)
     params.update(output)
     params.update(fit_core(fit_points, resistors, output))
+    params.update(fit_source_output(*source_sweep))
+    params.update(fit_source(fit_points, resistors, params))
     params["idd"] = fit_supply_current(fit_points, resistors, params)
     return params
 
@@ -497,12 +579,52 @@ def error_pct(reference, candidate):
     return float(np.max(np.abs(candidate.currents() / reference.currents() - 1)) * 100)
 
 
+def source_error_pct(reference, candidate):
+    """Largest difference of any sourcing output's current between two runs of one point, in percent."""
+    return float(np.max(np.abs(candidate.sources() / reference.sources() - 1)) * 100)
+
+
+SOURCE_GROUPS = ("codes", "range")
+
+
+def source_agreement(transistor, model):
+    """Worst sourcing output difference in percent over the 32 codes and the 1 uA range points, and its point.
+
+    The point is (code, range_high), and every point's error is returned too.
+    """
+    def chosen(points):
+        return {(point.code, point.range_high): point for point in points if point.group in SOURCE_GROUPS}
+
+    transistor, model = chosen(transistor), chosen(model)
+    if set(transistor) != set(model):
+        raise ModelError("the transistor and model runs hold different sourcing points")
+    if not any(range_high for _, range_high in transistor) or all(range_high for _, range_high in transistor):
+        raise ModelError("the sourcing comparison needs points in both ranges")
+    errors = {key: source_error_pct(transistor[key], model[key]) for key in sorted(transistor)}
+    worst = max(errors, key=errors.get)
+    return errors[worst], worst, errors
+
+
+def supply_agreement(transistor, model):
+    """Largest difference of the supply current over the 32 codes, in percent."""
+    pairs = agreement_pairs(transistor, model, "codes")
+    return max(abs(candidate.supply_current() / reference.supply_current() - 1) * 100 for reference, candidate in pairs)
+
+
+def agreement_pairs(transistor, model, group):
+    transistor = {point.code: point for point in transistor if point.group == group}
+    model = {point.code: point for point in model if point.group == group}
+    if not transistor or set(transistor) != set(model):
+        raise ModelError(f"the transistor and model runs hold different {group} points")
+    return [(transistor[code], model[code]) for code in sorted(transistor)]
+
+
 # decks
 
 def fit_keys():
-    keys = [(code, 27.0, 1.8) for code in FIT_CODES]
-    keys += [(code, temperature, 1.8) for code in TEMPERATURE_CODES for temperature in TEMPERATURES]
-    keys += [(16, 27.0, supply) for supply in SUPPLIES]
+    keys = [(code, 27.0, 1.8, 0) for code in FIT_CODES]
+    keys += [(code, temperature, 1.8, 0) for code in TEMPERATURE_CODES for temperature in TEMPERATURES]
+    keys += [(16, 27.0, supply, 0) for supply in SUPPLIES]
     unique = []
     for key in keys:
         if key not in unique:
@@ -511,26 +633,28 @@ def fit_keys():
 
 
 def plan(corner_temperature, corner_supply):
-    """Every operating point: all codes at the corner, then the other fit points."""
-    points = [("codes", code, corner_temperature, corner_supply) for code in CODES]
-    seen = {(code, round(corner_temperature, 6), round(corner_supply, 6)) for code in CODES}
-    for code, temperature, supply in fit_keys():
-        if (code, temperature, supply) not in seen:
-            points.append(("fit", code, temperature, supply))
-            seen.add((code, temperature, supply))
+    """Every operating point: all codes at the corner, a few in the 1 uA range, then the other fit points."""
+    points = [("codes", code, corner_temperature, corner_supply, 0) for code in CODES]
+    points += [("range", code, corner_temperature, corner_supply, 1) for code in RANGE_CODES]
+    seen = {(code, round(corner_temperature, 6), round(corner_supply, 6), 0) for code in CODES}
+    for key in fit_keys():
+        if key not in seen:
+            points.append(("fit", *key))
+            seen.add(key)
     return points
 
 
 def _operating_points(points):
     lines = []
-    for group, code, temperature, supply in points:
+    for group, code, temperature, supply, range_high in points:
         lines += [
             f"alterparam code = {code}",
+            f"alterparam range = {range_high}",
             "reset",
             f"option temp = {temperature:g}",
             f"alter vdd dc = {supply:g}",
             "op",
-            f"echo point {group} {code} {temperature:g} {supply:g} $curplot",
+            f"echo point {group} {code} {temperature:g} {supply:g} {range_high} $curplot",
             "print " + " ".join(PRINTED),
         ]
     return lines
@@ -549,6 +673,7 @@ def transistor_deck(header, netlist, points, corner_temperature, corner_supply):
         *_operating_points(points),
         "",
         "alterparam code = 16",
+        "alterparam range = 0",
         "reset",
         f"option temp = {corner_temperature:g}",
         f"alter vdd dc = {corner_supply:g}",
@@ -564,8 +689,19 @@ def transistor_deck(header, netlist, points, corner_temperature, corner_supply):
             f"wrdata output_sweep_{number} vout1 iout1",
         ]
         names.append(f"output_sweep_{number}")
+    source_names = []
+    for number, (start, stop, step) in enumerate(SOURCE_SWEEP):
+        lines += [
+            f"dc vcmp {start:g} {stop:g} {step:g}",
+            "let headroom1 = v(vdd) - v(src1)",
+            "let isource1 = i(vsource1)",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata source_sweep_{number} headroom1 isource1",
+        ]
+        source_names.append(f"source_sweep_{number}")
     lines += [".endc", ".end", ""]
-    return "\n".join(lines), names
+    return "\n".join(lines), names, source_names
 
 
 def units_deck(header, corner_supply, devices):
@@ -599,7 +735,8 @@ def units_deck(header, corner_supply, devices):
 
 MODEL_PARAMETERS = (
     "r_unit", "r_fixed", "r_on", "i16", "alpha", "beta", "a1", "g", "a2", "s",
-    "lambda", "v_knee", "knee_order", "idd",
+    "lambda", "v_knee", "knee_order", "src_ratio", "src_slope", "src_tc", "src_lambda", "src_v_knee",
+    "src_knee_order", "idd",
 )
 
 
@@ -613,11 +750,11 @@ def model_card(params):
 def _model_lines(header, params):
     # The model's subcircuit comes before the harness, which brings the
     # transistor top level again, and ngspice keeps the first definition.
-    ports = "OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 T0 T1 T2 T3 T4 VDD VSS"
+    ports = "OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 T0 T1 T2 T3 T4 VDD VSS SRC1 SRC2 SRC3 SRC4 RANGE"
     return [
         f".include {header}",
         model_card(params),
-        f".subckt rolvane {ports} SRC1 SRC2 SRC3 SRC4 RANGE",
+        f".subckt rolvane {ports}",
         f"Nmodel {ports} rolvane_model",
         ".ends rolvane",
         f".include {ROOT / 'benches' / 'harness.spice'}",
@@ -755,10 +892,10 @@ def code_noise_deck(header, codes, corner_supply, netlist=None, params=None, ban
     return "\n".join(lines)
 
 
-def read_code_noise(path, codes, band=False):
-    """Each code's output current and noise from a fixed-code noise deck's log."""
+def read_code_noise(path, codes, band=False, prefix=""):
+    """Each code's output current and noise from a fixed-code noise deck's log (prefix src_ for SRC1's)."""
     kinds = ["iout_ua", "frequency", "1k_pa"] + (["band_na"] if band else [])
-    wanted = {f"code{code}_{kind}": (code, kind) for code in codes for kind in kinds}
+    wanted = {f"code{code}_{prefix}{kind}": (code, kind) for code in codes for kind in kinds}
     found = {code: {} for code in codes}
     for number, line in enumerate(check_log(path), 1):
         match = VALUE_LINE.match(line)
@@ -795,6 +932,79 @@ def code_noise_groups(folder, codes, netlist, band=False):
                 blocks = block_noise(devices, total, 1, path, array, reference)
                 for part, members in (("shared", SHARED_BLOCKS), ("own", OWN_BLOCKS)):
                     groups[code][f"{part}_{kind}"] = math.hypot(*(blocks[block] for block in members)) * scale
+    except MeasureError as exc:
+        raise ModelError(str(exc)) from None
+    return groups
+
+
+# noise of sourcing output 1 at fixed codes
+
+def source_noise_deck(header, netlist, codes, corner_supply):
+    """SRC1's noise on the transistors at fixed codes in the 5 uA range, with per-device summaries."""
+    lines = [
+        "* Rolvane model bench, noise of sourcing output 1 of the transistors at fixed codes",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'benches' / 'harness.spice'}",
+        f".param vdd={corner_supply:g}",
+        "Vdd vdd 0 dc {vdd} ac 1",
+        "Hsource1 source1 0 vsource1 1",
+        ".control",
+    ]
+    for code in codes:
+        lines += [
+            f"alterparam code = {code}",
+            "alterparam range = 0",
+            "reset",
+            "op",
+            "if i(vsource1) < 1u",
+            "  echo Error: the operating point is the zero-current state",
+            "end",
+            f"let code{code}_src_iout_ua = i(vsource1) * 1e6",
+            f"print code{code}_src_iout_ua",
+            "noise v(source1) vdd dec 1 1k 2k 1",
+            "setplot previous",
+            f"print all > source_1k_code{code}",
+            f"let code{code}_src_frequency = frequency",
+            f"let code{code}_src_1k_pa = onoise_spectrum * 1e12",
+            f"print code{code}_src_frequency code{code}_src_1k_pa",
+            f"noise v(source1) vdd dec 10 {NOISE_LOW:g} {NOISE_HIGH:g} 1",
+            f"print all > source_band_code{code}",
+            f"let code{code}_src_band_na = onoise_total * 1e9",
+            f"print code{code}_src_band_na",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def source_block(path):
+    """shared for the generator's devices outside the source cell, own for the cell's, rest for the testbench."""
+    if not path.startswith("xdut."):
+        return "rest"
+    return "own" if path.startswith("xdut.xsource.") else "shared"
+
+
+def source_noise_groups(folder, codes):
+    """Shared and own noise of SRC1 at each code, at 1 kHz (pA/rtHz) and over the band (nA rms)."""
+    groups = {}
+    try:
+        for code in codes:
+            groups[code] = {}
+            for kind, name, reader, scale in (
+                ("1k_pa", "source_1k_code{}", spot_noise, 1e12),
+                ("band_na", "source_band_code{}", band_noise, 1e9),
+            ):
+                path = Path(folder) / name.format(code)
+                total, devices = reader(path)
+                powers = {"shared": 0.0, "own": 0.0, "rest": 0.0}
+                for device, amplitude in devices.items():
+                    powers[source_block(device)] += amplitude * amplitude
+                if not math.isclose(math.sqrt(sum(powers.values())), total, rel_tol=1e-3):
+                    raise ModelError(f"{path}: the groups add up to {math.sqrt(sum(powers.values())):.6g} against {total:.6g}")
+                if powers["own"] <= 0 or powers["shared"] <= 0:
+                    raise ModelError(f"{path}: SRC1 has no noise from the source cell or from the generator's core")
+                for part in ("shared", "own"):
+                    groups[code][f"src_{part}_{kind}"] = math.sqrt(powers[part]) * scale
     except MeasureError as exc:
         raise ModelError(str(exc)) from None
     return groups
@@ -888,6 +1098,77 @@ def noise_exponents(folder, params):
         chosen[f"{group}_flicker_exponent"] = flicker
     return chosen
 
+SOURCE_NOISE = ("src_shared", "src_own_white", "src_own_flicker", "src_own_white_exponent", "src_own_flicker_exponent")
+
+
+def read_source_shares(folder, codes=NOISE_CODES):
+    """Each code's SRC1 shared and own figures from a noise_codes bench run."""
+    log = Path(folder) / "command.log"
+    figures = finished_run(log, "the fixed-code noise run")
+    kinds = [f"src_{group}_{kind}" for group in NOISE_GROUPS for kind in ("1k_pa", "band_na")]
+    names = [f"code{code}_{kind}" for code in codes for kind in kinds]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError(f"{log}: lacks {' '.join(missing)}")
+    shares = {code: {kind: figures[f"code{code}_{kind}"] for kind in kinds} for code in codes}
+    if any(value <= 0 for code in codes for value in shares[code].values()):
+        raise ModelError(f"{log}: a noise figure of SRC1 is not positive")
+    return shares
+
+
+def source_noise(folder, params):
+    """SRC noise parameters from a noise_codes bench run, for the sinks' noise parameters in params.
+
+    src_shared is the amplitude of the sinks' shared source that SRC1's core
+    share matches, one value in log over both figures at every code. The own
+    group's levels and exponents are fitted together in log to its six figures.
+    """
+    temperature, supply, _ = read_code_shares(folder)
+    shares = read_source_shares(folder)
+    resistors = {name: params[name] for name in ("r_unit", "r_fixed", "r_on")}
+    codes = sorted(shares)
+    ratios = np.array(
+        [float(core_current(params, log_ratio(code, resistors), temperature, supply)) / params["i_noise"] for code in codes]
+    )
+
+    def measured(group):
+        spots = np.array([(shares[code][f"src_{group}_1k_pa"] * 1e-12) ** 2 for code in codes])
+        bands = np.array([(shares[code][f"src_{group}_band_na"] * 1e-9) ** 2 for code in codes])
+        return spots, bands
+
+    # shared: the sinks' shared group at each code
+    sink_spot, sink_band = group_noise(
+        params["shared_white"], params["shared_flicker"], ratios,
+        params["shared_white_exponent"], params["shared_flicker_exponent"],
+    )
+    spots, bands = measured("shared")
+    gain = math.exp(0.5 * np.mean(np.log(np.concatenate([spots / sink_spot, bands / sink_band]))))
+
+    # own: levels at i_noise and exponents
+    spots, bands = measured("own")
+    middle = int(np.argmin(np.abs(np.log(ratios))))
+    try:
+        white, flicker = noise_parameters(spots[middle], bands[middle])
+    except ModelError:
+        white, flicker = spots[middle] / 2, spots[middle] * NOISE_SPOT / 2
+    white, flicker = max(white, spots[middle] * 1e-3), max(flicker, spots[middle] * NOISE_SPOT * 1e-3)
+
+    def residual(values):
+        spot, band = group_noise(math.exp(values[0]), math.exp(values[1]), ratios, values[2], values[3])
+        return np.concatenate([np.log(spot / spots), np.log(band / bands)])
+
+    result = least_squares(residual, [math.log(white), math.log(flicker), 0.5, 1.0], xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise ModelError(f"the SRC noise fit did not converge: {result.message}")
+    return {
+        "src_shared": float(gain),
+        "src_own_white": float(math.exp(result.x[0])),
+        "src_own_flicker": float(math.exp(result.x[1])),
+        "src_own_white_exponent": float(result.x[2]),
+        "src_own_flicker_exponent": float(result.x[3]),
+    }
+
+
 # bench
 
 def spiceinit(osdi):
@@ -927,7 +1208,7 @@ def characterise(osdi, extra=()):
     simulate.run(folder / "units.sp", folder / "units.log")
     resistors = read_resistors(folder / "units.log")
 
-    deck, sweeps = transistor_deck(header, netlist, points, temperature, supply)
+    deck, sweeps, source_sweeps = transistor_deck(header, netlist, points, temperature, supply)
     (folder / "transistors.sp").write_text(deck)
     simulate.run(folder / "transistors.sp", folder / "transistors.log")
     transistor = read_points(folder / "transistors.log")
@@ -935,9 +1216,11 @@ def characterise(osdi, extra=()):
         raise ModelError(f"transistors.log holds {len(transistor)} points against {len(points)} planned")
     voltage, current = zip(*(read_sweep(folder / name) for name in sweeps))
     sweep = (np.concatenate(voltage), np.concatenate(current))
+    headroom, source = zip(*(read_sweep(folder / name, ("headroom1", "isource1")) for name in source_sweeps))
+    source_sweep = (np.concatenate(headroom), np.concatenate(source))
 
     # fit
-    params = fit(transistor, resistors, sweep)
+    params = fit(transistor, resistors, sweep, source_sweep)
     (folder / "fit.json").write_text(json.dumps(params, indent=2) + "\n")
     return folder, header, supply, points, transistor, params
 
@@ -978,15 +1261,22 @@ def bench(source):
     model = run_model(folder, header, params, points, supply)
 
     # The source's own defaults, with nothing on the model card, at the same codes.
-    codes = [point for point in points if point[0] == "codes"]
+    codes = [point for point in points if point[0] in SOURCE_GROUPS]
     shipped = run_model(folder, header, None, codes, supply, name="defaults")
 
     # agreement
     err_pct, err_code, errors = code_agreement(transistor, model)
     defaults_pct, defaults_code, defaults_errors = code_agreement(transistor, shipped)
     fit_pct, _ = agreement_at(transistor, model, fit_keys())
+    src_pct, src_point, src_errors = source_agreement(transistor, model)
+    src_fit_pct = max(
+        source_error_pct(reference, candidate)
+        for reference, candidate in zip(select(transistor, fit_keys()), select(model, fit_keys()))
+    )
+    defaults_src_pct, defaults_src_point, _ = source_agreement(transistor, shipped)
+    supply_pct = supply_agreement(transistor, model)
     fitted = {point.code: point for point in model if point.group == "codes"}
-    defaults = {point.code: point for point in shipped}
+    defaults = {point.code: point for point in shipped if point.group == "codes"}
     with open(folder / "agreement.txt", "w") as table:
         table.write("code transistor_ua model_ua err_pct defaults_ua defaults_err_pct\n")
         for point in transistor:
@@ -997,11 +1287,28 @@ def bench(source):
                 f"{fitted[point.code].currents().mean() * 1e6:.6f} {errors[point.code]:.4f} "
                 f"{defaults[point.code].currents().mean() * 1e6:.6f} {defaults_errors[point.code]:.4f}\n"
             )
+    fitted_sources = {(point.code, point.range_high): point for point in model if point.group in SOURCE_GROUPS}
+    with open(folder / "source_agreement.txt", "w") as table:
+        table.write("code range transistor_ua model_ua err_pct\n")
+        for point in transistor:
+            if point.group not in SOURCE_GROUPS:
+                continue
+            key = (point.code, point.range_high)
+            table.write(
+                f"{point.code} {point.range_high} {point.sources().mean() * 1e6:.6f} "
+                f"{fitted_sources[key].sources().mean() * 1e6:.6f} {src_errors[key]:.4f}\n"
+            )
     print(f"err_pct = {err_pct:.4f}")
     print(f"err_code = {err_code}")
     print(f"fit_err_pct = {fit_pct:.4f}")
     print(f"defaults_err_pct = {defaults_pct:.4f}")
     print(f"defaults_err_code = {defaults_code}")
+    print(f"src_err_pct = {src_pct:.4f}")
+    print(f"src_err_code = {src_point[0]}")
+    print(f"src_err_range = {src_point[1]}")
+    print(f"src_fit_err_pct = {src_fit_pct:.4f}")
+    print(f"defaults_src_err_pct = {defaults_src_pct:.4f}")
+    print(f"supply_err_pct = {supply_pct:.4f}")
 
 
 def noise_bench(source):
@@ -1070,11 +1377,20 @@ def code_shares_bench():
     deck = code_noise_deck(header, NOISE_CODES, supply, netlist=netlist, band=True, per_device=True)
     totals = run_code_noise(folder, "transistor_codes", deck, NOISE_CODES, band=True)
     groups = code_noise_groups(folder, NOISE_CODES, netlist, band=True)
+
+    # sourcing output 1 at the same codes
+    (folder / "source_codes.sp").write_text(source_noise_deck(header, netlist, NOISE_CODES, supply))
+    simulate.run(folder / "source_codes.sp", folder / "source_codes.log")
+    sources = read_code_noise(folder / "source_codes.log", NOISE_CODES, band=True, prefix="src_")
+    source_groups = source_noise_groups(folder, NOISE_CODES)
+
     print(f"temperature = {temperature:g}")
     print(f"supply = {supply:g}")
     for code in NOISE_CODES:
         for name, value in {**totals[code], **groups[code]}.items():
             print(f"code{code}_{name} = {value:.6g}")
+        for name, value in {**sources[code], **source_groups[code]}.items():
+            print(f"code{code}_{'' if name.startswith('src_') else 'src_'}{name} = {value:.6g}")
 
 
 def agreement_at(transistor, model, keys):
@@ -1235,6 +1551,7 @@ def defaults(fit_path, source, run, noise=None, codes=None):
         chosen.update(noise_defaults(noise, chosen))
     if codes:
         chosen.update(noise_exponents(codes, chosen))
+        chosen.update(source_noise(codes, chosen))
 
     # Every input is read before the source is touched.
     write_defaults(chosen, source)

@@ -18,24 +18,24 @@ TABLE = "trim_temperature.txt"
 
 
 def check_keys():
-    return [(code, temperature, SUPPLY) for code in CHECK_CODES for temperature in CHECK_TEMPERATURES]
+    return [(code, temperature, SUPPLY, 0) for code in CHECK_CODES for temperature in CHECK_TEMPERATURES]
 
 
 def bench(osdi):
     # The fit never sees 45 C, so those checks are out of sample.
-    extra = [("check", code, temperature, SUPPLY) for code, temperature, _ in check_keys()]
+    extra = [("check", *key) for key in check_keys()]
     folder, header, supply, _, transistor, params = characterise(osdi, extra)
     if abs(supply - SUPPLY) > 1e-9:
         raise ModelError(f"the sweep is taken at {SUPPLY} V, and the run is at {supply:g} V (--at vdd={SUPPLY})")
 
-    sweep = [("sweep", code, temperature, SUPPLY) for temperature in TEMPERATURES for code in CODES]
+    sweep = [("sweep", code, temperature, SUPPLY, 0) for temperature in TEMPERATURES for code in CODES]
     model = run_model(folder, header, params, sweep, SUPPLY, name="sweep")
 
     by_key = {point.key(): point.currents().mean() for point in model}
     with open(folder / TABLE, "w") as table:
         table.write("code " + " ".join(f"{temperature:g}" for temperature in TEMPERATURES) + "\n")
         for code in CODES:
-            table.write(f"{code} " + " ".join(f"{by_key[(code, temperature, SUPPLY)] * 1e6:.6f}"
+            table.write(f"{code} " + " ".join(f"{by_key[(code, temperature, SUPPLY, 0)] * 1e6:.6f}"
                                               for temperature in TEMPERATURES) + "\n")
 
     fitted = set(fit_keys())

@@ -459,6 +459,8 @@ def test_noise_shared_and_own_parts_of_tt_run(tmp_path):
         ("xdut.xarray.xdummy_cascode_left", 3, "rest"),
         ("xdut.xfilter.xresistor", 1, "filter"),
         ("xdut.xstartup.xsense", 1, "startup"),
+        ("xdut.xsource.xleg1a_upper", 1, "rest"),
+        ("xdut.xsource.xpass_n", 1, "rest"),
         ("xload5.xgate_a", 5, "rest"),
         ("rtie4", 1, "rest"),
     ],

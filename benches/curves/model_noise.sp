@@ -3,8 +3,8 @@
 * The model's subcircuit comes before the harness, which brings the
 * transistor top level again, and ngspice keeps the first definition.
 .model rolvane_model rolvane
-.subckt rolvane OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 T0 T1 T2 T3 T4 VDD VSS
-Nmodel OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 T0 T1 T2 T3 T4 VDD VSS rolvane_model
+.subckt rolvane OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 T0 T1 T2 T3 T4 VDD VSS SRC1 SRC2 SRC3 SRC4 RANGE
+Nmodel OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 T0 T1 T2 T3 T4 VDD VSS SRC1 SRC2 SRC3 SRC4 RANGE rolvane_model
 .ends rolvane
 
 .include ../harness.spice
