@@ -18,7 +18,7 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     // Defaults written by python3 -m rolvane.model defaults from the fit, the
     // noise bench and the noise at codes 0, 15 and 31 of make model-defaults
     // (signoff sim doc/plots/curves.toml model noise noise_codes --corner tt)
-    // on commit a4cd2d3.
+    // on commit 600016c.
 
     // trim resistor units
     parameter real r_unit = 1249.79 from (0:inf);
@@ -26,13 +26,13 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     parameter real r_on = 5.47499 from (0:inf);
 
     // current against trim, temperature and supply
-    parameter real i16 = 5.06995e-06 from (0:inf);
+    parameter real i16 = 5.06994e-06 from (0:inf);
     parameter real alpha = 1.73308;
     parameter real beta = -0.192925;
     parameter real a1 = 0.0037026;
     parameter real g = -0.00154122;
-    parameter real a2 = -7.46561e-06;
-    parameter real s = 0.00301332;
+    parameter real a2 = -7.46559e-06;
+    parameter real s = 0.00301364;
 
     // output voltage
     parameter real lambda = 0.000258276;
@@ -40,37 +40,37 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     parameter real knee_order = 1.10351 from [1:inf);
 
     // sourcing outputs, against the core current and the headroom VDD - V(SRCk)
-    parameter real src_ratio = 0.987 from (0:inf);
-    parameter real src_slope = 0.0;
-    parameter real src_tc = 0.0;
-    parameter real src_lambda = 0.0;
-    parameter real src_v_knee = 0.15 from (0:inf);
-    parameter real src_knee_order = 2.0 from [1:inf);
+    parameter real src_ratio = 0.986631 from (0:inf);
+    parameter real src_slope = 0.0191505;
+    parameter real src_tc = -0.000149631;
+    parameter real src_lambda = 0.000710506;
+    parameter real src_v_knee = 0.169066 from (0:inf);
+    parameter real src_knee_order = 1.73786 from [1:inf);
 
     // supply current of the internal branches
-    parameter real idd = 4.43782e-05 from [0:inf);
+    parameter real idd = 4.69134e-05 from [0:inf);
 
     // noise at each output, at a core current of i_noise
-    parameter real shared_white = 1.65754e-24 from [0:inf);
-    parameter real shared_flicker = 1.0087e-21 from [0:inf);
+    parameter real shared_white = 1.65702e-24 from [0:inf);
+    parameter real shared_flicker = 1.00873e-21 from [0:inf);
     parameter real own_white = 2.32882e-25 from [0:inf);
     parameter real own_flicker = 8.14098e-22 from [0:inf);
     parameter real i_noise = 4.9311e-06 from (0:inf);
 
     // noise at each sourcing output in the 5 uA range: the shared source's
     // amplitude times src_shared, and an own source at i_noise
-    parameter real src_shared = 0.8 from [0:inf);
-    parameter real src_own_white = 1e-25 from [0:inf);
-    parameter real src_own_flicker = 3e-22 from [0:inf);
-    parameter real src_own_white_exponent = 0.5;
-    parameter real src_own_flicker_exponent = 1.0;
+    parameter real src_shared = 0.762523 from [0:inf);
+    parameter real src_own_white = 4.50076e-25 from [0:inf);
+    parameter real src_own_flicker = 1.4513e-23 from [0:inf);
+    parameter real src_own_white_exponent = 0.133202;
+    parameter real src_own_flicker_exponent = 0.680521;
 
     // Each density's amplitude goes as (i_core / i_noise)^exponent, so an
     // exponent of 1 holds that source's relative noise.
-    parameter real shared_white_exponent = 0.220254;
-    parameter real shared_flicker_exponent = 1.02037;
-    parameter real own_white_exponent = -0.468436;
-    parameter real own_flicker_exponent = 0.902665;
+    parameter real shared_white_exponent = 0.220358;
+    parameter real shared_flicker_exponent = 1.02033;
+    parameter real own_white_exponent = -0.468437;
+    parameter real own_flicker_exponent = 0.902666;
 
     // The pins are read with a 20 mV wide tanh, steep enough for a static
     // pin and smooth for the solver.
