@@ -293,6 +293,8 @@ def read_points(path):
             )
             points.append(current)
             continue
+        if line.startswith("point "):
+            raise ModelError(f"{where}: cannot read the point line {line.strip()!r}")
         match = VALUE_LINE.match(line)
         if match and current is not None and match.group(1) in PRINTED:
             if match.group(1) in current.values:

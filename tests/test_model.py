@@ -24,6 +24,17 @@ from rolvane.model import (
     noise_exponents,
     read_code_noise,
     read_code_shares,
+    read_source_shares,
+    source_agreement,
+    source_current,
+    source_factor,
+    source_noise,
+    source_noise_deck,
+    source_noise_groups,
+    supply_agreement,
+    fit_source_output,
+    RANGE_CODES,
+    SOURCE_NOISE,
     NOISE_CODES,
     NOISE_EXPONENTS,
     core_current,
@@ -71,17 +82,29 @@ KNOWN = {
     "lambda": 9e-4,
     "v_knee": 0.11,
     "knee_order": 1.1,
+    "src_ratio": 0.986,
+    "src_slope": 0.019,
+    "src_tc": -1.5e-4,
+    "src_lambda": 7e-4,
+    "src_v_knee": 0.17,
+    "src_knee_order": 1.74,
 }
 
 
-def synthetic_point(code, temperature, supply, params=KNOWN, voltage=0.6, group="fit", plot=None):
+def synthetic_point(code, temperature, supply, range_high=0, params=KNOWN, voltage=0.6, group="fit", plot=None):
     x = log_ratio(code, RESISTORS)
     current = core_current(params, x, temperature, supply) * output_factor(params, voltage)
-    point = Point(group, code, temperature, supply, plot or f"op{code}_{temperature}_{supply}")
+    headroom = 1.05 - 0.2 * range_high
+    source = source_current(params, x, temperature, supply, headroom, range_high)
+    point = Point(group, code, temperature, supply, range_high, plot or f"op{code}_{temperature}_{supply}_{range_high}")
     for k in range(1, 9):
         point.values[f"v(out{k})"] = voltage
         point.values[f"i(vsense{k})"] = -float(current)
-    point.values["i(vdd)"] = -float(8 * current + 44e-6 * core_current(params, x, temperature, supply) / params["i16"])
+    for k in range(1, 5):
+        point.values[f"v(src{k})"] = supply - headroom
+        point.values[f"i(vsource{k})"] = float(source)
+    internal = 46e-6 * core_current(params, x, temperature, supply) / params["i16"]
+    point.values["i(vdd)"] = -float(8 * current + 4 * source + internal)
     return point
 
 
@@ -90,16 +113,33 @@ def synthetic_sweep(params=KNOWN):
     return voltage, 5.0e-6 * output_factor(params, voltage)
 
 
-def code_points(currents, group="codes"):
+def synthetic_source_sweep(params=KNOWN):
+    headroom = np.array([1.317, 1.019, 0.722, 0.523, 0.424, 0.326, 0.232, 0.148, 0.078, 0.028])
+    return headroom, 5.0e-6 * source_factor(params, headroom)
+
+
+def code_points(currents, group="codes", sources=None, range_high=0):
     points = []
     for code, current in enumerate(currents):
-        point = Point(group, code, 27.0, 1.8, f"op{code}")
+        point = Point(group, code, 27.0, 1.8, range_high, f"op{code}")
         for k in range(1, 9):
             point.values[f"v(out{k})"] = 0.6
             point.values[f"i(vsense{k})"] = -current
-        point.values["i(vdd)"] = -8 * current
+        source = current if sources is None else sources[code]
+        for k in range(1, 5):
+            point.values[f"v(src{k})"] = 0.75
+            point.values[f"i(vsource{k})"] = source
+        point.values["i(vdd)"] = -8 * current - 4 * source
         points.append(point)
     return points
+
+
+def source_points(sources, ranged):
+    """The 32 codes in the 5 uA range and the range codes in the 1 uA range."""
+    return code_points([5e-6] * 32, sources=sources) + [
+        point for point in code_points([5e-6] * 32, group="range", sources=ranged, range_high=1)
+        if point.code in RANGE_CODES
+    ]
 
 
 # segment table
@@ -117,12 +157,36 @@ def test_resistance_follows_the_designed_table():
 # fitting
 
 def test_fit_recovers_known_parameters():
-    points = [synthetic_point(code, temperature, supply) for code, temperature, supply in fit_keys()]
-    params = fit(points, RESISTORS, synthetic_sweep())
+    points = [synthetic_point(*key) for key in fit_keys()]
+    params = fit(points, RESISTORS, synthetic_sweep(), synthetic_source_sweep())
     for name, value in KNOWN.items():
         assert params[name] == pytest.approx(value, rel=1e-4, abs=1e-9), name
-    assert params["idd"] == pytest.approx(44e-6, rel=1e-6)
+    # The supply term is what remains after both kinds of output.
+    assert params["idd"] == pytest.approx(46e-6, rel=1e-6)
     assert params["r_unit"] == RESISTORS["r_unit"]
+
+
+def test_source_sweep_without_the_ceiling_fails():
+    headroom, current = synthetic_source_sweep()
+    keep = headroom > 0.5
+    with pytest.raises(ModelError, match="sourcing output sweep does not span the knee"):
+        fit_source_output(headroom[keep], current[keep])
+
+
+def test_source_factor_falls_to_nothing_at_the_rail():
+    params = {"src_lambda": 7e-4, "src_v_knee": 0.17, "src_knee_order": 1.74}
+    assert source_factor(params, 1.0) == pytest.approx(1.0, abs=1e-9)
+    assert source_factor(params, 0.0) == 0
+    assert source_factor(params, 0.5) < source_factor(params, 0.6) < 1.0
+    # the tangent and the curved form meet where one hands over to the other
+    assert source_factor(params, 0.17e-3 * 0.999) == pytest.approx(source_factor(params, 0.17e-3 * 1.001), rel=3e-3)
+
+
+def test_range_divides_the_sources_by_five():
+    x = log_ratio(7, RESISTORS)
+    high = source_current(KNOWN, x, 27.0, 1.8, 0.8, range_high=1)
+    low = source_current(KNOWN, x, 27.0, 1.8, 0.8, range_high=0)
+    assert high / low == pytest.approx(0.2, rel=1e-12)
 
 
 def test_fit_refuses_a_sweep_without_the_knee():
@@ -133,17 +197,19 @@ def test_fit_refuses_a_sweep_without_the_knee():
 
 
 def test_fit_refuses_a_missing_point():
-    points = [synthetic_point(code, temperature, supply) for code, temperature, supply in fit_keys()[1:]]
+    points = [synthetic_point(*key) for key in fit_keys()[1:]]
     with pytest.raises(ModelError, match="no transistor point"):
-        fit(points, RESISTORS, synthetic_sweep())
+        fit(points, RESISTORS, synthetic_sweep(), synthetic_source_sweep())
 
 
 def test_plan_runs_every_code_once_and_the_other_fit_points():
     points = plan(27.0, 1.8)
-    codes = [code for group, code, _, _ in points if group == "codes"]
+    codes = [code for group, code, _, _, range_high in points if group == "codes" and not range_high]
     assert codes == list(range(32))
-    assert len(points) == 32 + 6 + 2
-    assert len(plan(-20.0, 1.62)) == 32 + len(fit_keys())
+    assert [point for point in points if point[0] == "range"] == [("range", code, 27.0, 1.8, 1) for code in RANGE_CODES]
+    assert all(not point[4] for point in points if point[0] != "range")
+    assert len(points) == 32 + len(RANGE_CODES) + 6 + 2
+    assert len(plan(-20.0, 1.62)) == 32 + len(RANGE_CODES) + len(fit_keys())
 
 
 # agreement
@@ -194,14 +260,37 @@ def test_agreement_refuses_runs_of_different_codes():
 
 def test_points_are_read_from_a_log():
     points = read_points(CASES / "model_points.log")
-    assert [(point.group, point.code, point.temperature) for point in points] == [
-        ("codes", 0, 27.0),
-        ("codes", 16, 27.0),
-        ("fit", 16, 85.0),
+    assert [(point.group, point.code, point.temperature, point.range_high) for point in points] == [
+        ("codes", 0, 27.0, 0),
+        ("codes", 16, 27.0, 0),
+        ("fit", 16, 85.0, 0),
+        ("range", 16, 27.0, 1),
     ]
     assert points[1].currents() == pytest.approx([5e-6] * 8)
     assert points[1].supply_current() == pytest.approx(84e-6)
     assert points[0].voltages() == pytest.approx([0.6] * 8)
+    assert points[1].sources() == pytest.approx([4.9e-6] * 4)
+    assert points[1].headrooms() == pytest.approx([1.02] * 4)
+    assert points[3].sources() == pytest.approx([1e-6] * 4)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("i(vsource2) = 4.9000000000e-06", "i(vsource2) = 4.9x00000000e-06", "not a number"),
+        ("i(vsource4) = 1.0000000000e-06\n", "", "lacks i\\(vsource4\\)"),
+        ("point range 16 27 1.8 1 op4", "point range 16 27 1.8 2 op4", "neither 0 nor 1"),
+        ("point range 16 27 1.8 1 op4", "point range 16 27 1.8 op4", "cannot read the point line"),
+        ("i(vsource3) = 1.0000000000e-06", "i(vsource3) = 1.0000000000e-09", "carries nothing"),
+    ],
+)
+def test_garbled_source_lines_fail(tmp_path, old, new, message):
+    text = (CASES / "model_points.log").read_text()
+    assert old in text
+    path = tmp_path / "points.log"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ModelError, match=message):
+        read_points(path)
 
 
 def test_garbled_log_fails():
@@ -346,7 +435,12 @@ def test_compiled_model_follows_the_equations(tmp_path):
     outputs = "\n".join(f"V{k} o{k} 0 {0.6 if k < 8 else 0.2}" for k in range(2, 9))
     deck = f"""* model check
 .model rolvane_model rolvane
-Nmodel o1 o2 o3 o4 o5 o6 o7 o8 t0 t1 t2 t3 t4 vdd 0 rolvane_model
+Nmodel o1 o2 o3 o4 o5 o6 o7 o8 t0 t1 t2 t3 t4 vdd 0 s1 s2 s3 s4 range rolvane_model
+Vrange range 0 0
+Vs1 s1 0 0.8
+Vs2 s2 0 0.8
+Vs3 s3 0 0.8
+Vs4 s4 0 0.8
 Vdd vdd 0 dc 1.7 ac 1
 Vt0 t0 0 1.7
 Vt1 t1 0 0
@@ -377,7 +471,8 @@ print onoise_spectrum
     core = core_current(params, x, 60.0, 1.7)
     assert -printed["i(vsense)"] == pytest.approx(core * output_factor(params, 0.6), rel=1e-6)
     assert -printed["i(v8)"] == pytest.approx(core * output_factor(params, 0.2), rel=1e-6)
-    assert -printed["i(vdd)"] == pytest.approx(params["idd"] * core / params["i16"], rel=1e-6)
+    source = source_current(params, x, 60.0, 1.7, 0.9)
+    assert -printed["i(vdd)"] == pytest.approx(params["idd"] * core / params["i16"] + 4 * source, rel=1e-6)
     # Every density follows the core current to its own exponent, against its value at i_noise.
     ratio = core / params["i_noise"]
     psd = 0.0
@@ -398,7 +493,12 @@ def test_compiled_model_gives_each_noise_source_its_own_exponent(tmp_path):
     outputs = "\n".join(f"V{k} o{k} 0 0.6" for k in range(2, 9))
     deck = f"""* model noise check
 .model rolvane_model rolvane {card}
-Nmodel o1 o2 o3 o4 o5 o6 o7 o8 t0 t1 t2 t3 t4 vdd 0 rolvane_model
+Nmodel o1 o2 o3 o4 o5 o6 o7 o8 t0 t1 t2 t3 t4 vdd 0 s1 s2 s3 s4 range rolvane_model
+Vrange range 0 0
+Vs1 s1 0 0.8
+Vs2 s2 0 0.8
+Vs3 s3 0 0.8
+Vs4 s4 0 0.8
 Vdd vdd 0 dc 1.8 ac 1
 Vt0 t0 0 1.8
 Vt1 t1 0 1.8
@@ -435,11 +535,91 @@ print low high
         assert printed[name] == pytest.approx(math.sqrt(psd), rel=1e-4), name
 
 
+def source_check(tmp_path, range_voltage):
+    """SRC1's and SRC4's current, the supply current and SRC1's noise at 1 kHz of the compiled model at code 5, 60 C."""
+    osdi = tmp_path / "rolvane.osdi"
+    if not osdi.exists():
+        subprocess.run(["openvaf", str(ROOT / "model" / "rolvane.va"), "-o", str(osdi)], check=True, capture_output=True)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    outputs = "\n".join(f"V{k} o{k} 0 0.6" for k in range(1, 9))
+    deck = f"""* model source check
+.model rolvane_model rolvane
+Nmodel o1 o2 o3 o4 o5 o6 o7 o8 t0 t1 t2 t3 t4 vdd 0 s1 s2 s3 s4 range rolvane_model
+Vdd vdd 0 dc 1.7 ac 1
+Vt0 t0 0 1.7
+Vt1 t1 0 0
+Vt2 t2 0 1.7
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vrange range 0 {range_voltage}
+Vsource s1 held 0
+Vheld held 0 0.8
+Hsense sense 0 Vsource 1
+Vs2 s2 0 0.8
+Vs3 s3 0 0.8
+Vs4 s4 0 1.6
+{outputs}
+.temp 60
+.control
+pre_osdi {osdi}
+op
+print i(vsource) i(vs4) i(vdd)
+noise v(sense) vdd dec 1 1k 2k 1
+setplot previous
+print onoise_spectrum
+.endc
+.end
+"""
+    (tmp_path / "check.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+
+def source_noise_psd(params, ratio, legs):
+    shared = params["shared_white"] * ratio ** (2 * params["shared_white_exponent"])
+    shared += params["shared_flicker"] * ratio ** (2 * params["shared_flicker_exponent"]) / 1000
+    own = params["src_own_white"] * ratio ** (2 * params["src_own_white_exponent"])
+    own += params["src_own_flicker"] * ratio ** (2 * params["src_own_flicker_exponent"]) / 1000
+    return (params["src_shared"] * legs) ** 2 * shared + legs * own
+
+
+@pytest.mark.parametrize("range_high", [0, 1])
+def test_compiled_model_sources_follow_the_equations(tmp_path, range_high):
+    params = source_defaults()
+    resistors = {name: params[name] for name in ("r_unit", "r_fixed", "r_on")}
+    printed = source_check(tmp_path, 1.7 * range_high)
+
+    # SRC current flows out of VDD and on through the pin's source, which reads it positive.
+    x = log_ratio(5, resistors)
+    core = core_current(params, x, 60.0, 1.7)
+    source = source_current(params, x, 60.0, 1.7, 0.9, range_high)
+    ceiling = source_current(params, x, 60.0, 1.7, 0.1, range_high)
+    assert printed["i(vsource)"] == pytest.approx(source, rel=1e-6)
+    assert printed["i(vs4)"] == pytest.approx(ceiling, rel=1e-6)
+    assert ceiling < 0.7 * source
+    # The sinks' current comes in at their pins, so VDD carries the internal branches and the sources.
+    supply = params["idd"] * core / params["i16"] + 3 * source + ceiling
+    assert -printed["i(vdd)"] == pytest.approx(supply, rel=1e-6)
+
+    legs = 0.2 if range_high else 1.0
+    psd = source_noise_psd(params, core / params["i_noise"], legs)
+    assert printed["onoise_spectrum"] == pytest.approx(math.sqrt(psd), rel=1e-4)
+
+
+def test_compiled_model_range_divides_by_five(tmp_path):
+    low = source_check(tmp_path, 0.0)
+    high = source_check(tmp_path, 1.7)
+    assert high["i(vsource)"] / low["i(vsource)"] == pytest.approx(0.2, rel=1e-9)
+    # Two legs of ten keep a fifth of the own noise power and the shared part's current share.
+    assert 0.2 < high["onoise_spectrum"] / low["onoise_spectrum"] < math.sqrt(0.2)
+
+
 # shipped defaults against the transistors
 
 def test_defaults_run_carries_no_parameter():
     assert model_card(None) == ".model rolvane_model rolvane"
-    deck = model_deck("header.spice", None, [("codes", 3, 27.0, 1.8)], 1.8)
+    deck = model_deck("header.spice", None, [("codes", 3, 27.0, 1.8, 0)], 1.8)
     assert not any(f" {name}=" in deck for name in MODEL_PARAMETERS)
     fitted = model_card({name: 1.0 for name in MODEL_PARAMETERS})
     assert all(f" {name}=1 " in fitted + " " for name in MODEL_PARAMETERS)
@@ -970,3 +1150,148 @@ def test_code_noise_comparison_refuses_a_failed_transistor_run(tmp_path):
     log.write_text(log.read_text() + "Error: ngspice exited with 1 on transistor_codes.sp\n")
     with pytest.raises(ModelError, match="void"):
         code_noise_comparison(run, ["tt"])
+
+
+# sourcing outputs against the transistors
+
+def test_source_agreement_of_equal_runs_is_zero():
+    sources = [3e-6 + 0.15e-6 * code for code in range(32)]
+    ranged = [source / 5 for source in sources]
+    err_pct, worst, errors = source_agreement(source_points(sources, ranged), source_points(sources, ranged))
+    assert err_pct == 0
+    assert len(errors) == 32 + len(RANGE_CODES)
+
+
+def test_source_agreement_catches_a_factor_of_two_in_the_1ua_range():
+    sources = [5e-6] * 32
+    ranged = [1e-6] * 32
+    doubled = list(ranged)
+    doubled[16] *= 2
+    err_pct, worst, _ = source_agreement(source_points(sources, ranged), source_points(sources, doubled))
+    assert err_pct == pytest.approx(100)
+    assert worst == (16, 1)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.8), (0.8, 0.3)])
+def test_source_agreement_picks_the_worst_in_either_order(first, second):
+    transistor = source_points([5e-6] * 32, [1e-6] * 32)
+    model = source_points([5e-6] * 32, [1e-6] * 32)
+    model[12].values["i(vsource3)"] *= 1 + first / 100
+    ranged = next(point for point in model if point.group == "range" and point.code == 31)
+    ranged.values["i(vsource2)"] *= 1 - second / 100
+    err_pct, worst, errors = source_agreement(transistor, model)
+    assert err_pct == pytest.approx(max(first, second))
+    assert worst == ((12, 0) if first > second else (31, 1))
+    assert errors[(12, 0)] == pytest.approx(first)
+
+
+def test_source_agreement_ignores_the_sinks_and_the_fit_points():
+    transistor = source_points([5e-6] * 32, [1e-6] * 32) + code_points([2.5e-6], group="fit", sources=[2.5e-6])
+    model = source_points([5e-6] * 32, [1e-6] * 32) + code_points([5e-6], group="fit", sources=[5e-6])
+    for point in model:
+        point.values["i(vsense1)"] *= 1.5
+    assert source_agreement(transistor, model)[0] == 0
+
+
+def test_source_agreement_refuses_a_missing_point():
+    transistor = source_points([5e-6] * 32, [1e-6] * 32)
+    with pytest.raises(ModelError, match="different sourcing points"):
+        source_agreement(transistor, transistor[:-1])
+
+
+def test_source_agreement_needs_both_ranges():
+    only_five = code_points([5e-6] * 32)
+    with pytest.raises(ModelError, match="both ranges"):
+        source_agreement(only_five, only_five)
+
+
+def test_supply_agreement_known_answer():
+    transistor = code_points([5e-6] * 32)
+    model = code_points([5e-6] * 32)
+    model[9].values["i(vdd)"] *= 1.01
+    assert supply_agreement(transistor, model) == pytest.approx(1.0)
+
+
+def test_source_noise_deck_runs_src1_in_the_5ua_range():
+    deck = source_noise_deck("header.spice", "cells.spice", NOISE_CODES, 1.8)
+    assert "Hsource1 source1 0 vsource1 1" in deck
+    assert deck.count("alterparam range = 0") == 3
+    assert deck.count("noise v(source1) vdd dec 1 1k 2k 1") == 3
+    assert deck.index("print all > source_1k_code15") < deck.index("let code15_src_frequency")
+
+
+def test_source_noise_log_is_read(tmp_path):
+    text = (CASES / "model_code_noise.log").read_text()
+    path = tmp_path / "source_codes.log"
+    path.write_text(re.sub(r"^code(\d+)_", r"code\1_src_", text, flags=re.MULTILINE))
+    figures = read_code_noise(path, NOISE_CODES, band=True, prefix="src_")
+    assert figures[31] == pytest.approx({"iout_ua": 8.0, "1k_pa": 2.5, "band_na": 0.19}, rel=1e-9)
+    with pytest.raises(ModelError, match="lacks code0_iout_ua"):
+        read_code_noise(path, NOISE_CODES, band=True)
+
+
+SOURCE_KNOWN = {
+    "src_shared": 0.8,
+    "src_own_white": 1.0e-25,
+    "src_own_flicker": 3.0e-22,
+    "src_own_white_exponent": 0.4,
+    "src_own_flicker_exponent": 0.8,
+}
+
+
+def test_source_noise_is_fitted_from_a_run():
+    params = {**FIT, **CODES_LEVELS}
+    params.update(shared_white_exponent=0.2, shared_flicker_exponent=1.0)
+    chosen = source_noise(CODES_RUN, params)
+    assert set(chosen) == set(SOURCE_NOISE)
+    for name, value in SOURCE_KNOWN.items():
+        assert chosen[name] == pytest.approx(value, rel=1e-3, abs=1e-3 if "exponent" in name else 0), name
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("code15_src_own_band_na = 0.04606817\n", "", "lacks code15_src_own_band_na"),
+        ("code31_src_shared_1k_pa = 1.711901", "code31_src_shared_1k_pa = 1.71x901", "not a number"),
+        ("code0_src_own_1k_pa = 0.4937071", "code0_src_own_1k_pa = 0", "not positive"),
+    ],
+)
+def test_garbled_source_shares_fail(tmp_path, old, new, message):
+    text = (CODES_RUN / "command.log").read_text()
+    assert old in text
+    (tmp_path / "command.log").write_text(text.replace(old, new))
+    with pytest.raises(ModelError, match=message):
+        read_source_shares(tmp_path)
+
+
+def summary(lines):
+    return "".join(f"{name} = {value:.6e}\n" for name, value in lines)
+
+
+def test_source_noise_groups_split_the_cell_from_the_core(tmp_path):
+    for code in NOISE_CODES:
+        spot = [
+            ("frequency", 1000.0),
+            ("onoise.m.xdut.xreference.xcore1_a.msky130_fd_pr__nfet_01v8_lvt", 1.2e-12),
+            ("onoise.m.xdut.xsource.xleg1a_upper.msky130_fd_pr__pfet_01v8_lvt", 0.5e-12),
+            ("onoise.m.xdut.xsource.xpass_n.msky130_fd_pr__nfet_01v8", 0.5e-12),
+            ("onoise.m.xsrc_load1.xinput_a.msky130_fd_pr__pfet_01v8_lvt", 0.1e-12),
+            ("onoise_spectrum", math.sqrt(1.44 + 0.25 + 0.25 + 0.01) * 1e-12),
+        ]
+        band = [
+            ("onoise_total.m.xdut.xreference.xcore1_a.msky130_fd_pr__nfet_01v8_lvt", 0.06e-9),
+            ("onoise_total.m.xdut.xsource.xleg1a_upper.msky130_fd_pr__pfet_01v8_lvt", 0.02e-9),
+            ("onoise_total", math.sqrt(0.0036 + 0.0004) * 1e-9),
+        ]
+        (tmp_path / f"source_1k_code{code}").write_text(summary(spot))
+        (tmp_path / f"source_band_code{code}").write_text(summary(band))
+    groups = source_noise_groups(tmp_path, NOISE_CODES)
+    assert groups[15]["src_shared_1k_pa"] == pytest.approx(1.2, rel=1e-5)
+    assert groups[15]["src_own_1k_pa"] == pytest.approx(math.sqrt(0.5), rel=1e-5)
+    assert groups[31]["src_own_band_na"] == pytest.approx(0.02, rel=1e-5)
+
+    # a device left out of the summary's total must fail
+    text = (tmp_path / "source_1k_code0").read_text()
+    (tmp_path / "source_1k_code0").write_text(text.replace("onoise_spectrum = 1.396", "onoise_spectrum = 1.296"))
+    with pytest.raises(ModelError, match="add up"):
+        source_noise_groups(tmp_path, NOISE_CODES)
