@@ -48,10 +48,13 @@ SWEEP = ((0.3, 1.0, 0.025), (1.1, 1.9, 0.1))
 FLAT = 0.4
 KNEE_LINEAR = 1e-3
 
-# The sourcing outputs' sweep moves the PMOS pairs' common mode, so output 1
-# runs from about 0.28 V under VDD to 1.32 V. Three flat points give
-# src_lambda and seven the ceiling's knee.
-SOURCE_SWEEP = ((0.0, 0.6, 0.3), (0.8, 1.4, 0.1))
+# The sourcing outputs' sweep moves the PMOS pairs' common mode. Its steps
+# are headrooms (VDD - V(SRC1), first, last, step), turned into common-mode
+# voltages with the pair's VSG at the corner, because a fixed common mode
+# would put the knee elsewhere at every supply and process. Three flat points
+# give src_lambda and seven the ceiling's knee. The pair's VSG falls with its
+# current, so the last step lands a few tens of millivolts under VDD.
+SOURCE_SWEEP = ((1.3, 0.8, 0.25), (0.55, -0.05, 0.1))
 SOURCE_FLAT = 0.7
 SOURCE_HEADROOM = 1.0
 
@@ -691,10 +694,20 @@ def transistor_deck(header, netlist, points, corner_temperature, corner_supply):
             f"wrdata output_sweep_{number} vout1 iout1",
         ]
         names.append(f"output_sweep_{number}")
+
+    # The limits are taken as variables while the operating point is the
+    # current plot, because each sweep makes its own plot current.
     source_names = []
-    for number, (start, stop, step) in enumerate(SOURCE_SWEEP):
+    lines += ["op", "let pair_vsg = v(src1) - v(vcmp)"]
+    for number, (first, last, step) in enumerate(SOURCE_SWEEP):
         lines += [
-            f"dc vcmp {start:g} {stop:g} {step:g}",
+            f"let source_start_{number} = v(vdd) - pair_vsg - {first:g}",
+            f"let source_stop_{number} = v(vdd) - pair_vsg - {last:g} + {step * 1e-3:g}",
+            f"set source_start_{number} = $&source_start_{number} source_stop_{number} = $&source_stop_{number}",
+        ]
+    for number, (first, last, step) in enumerate(SOURCE_SWEEP):
+        lines += [
+            f"dc vcmp $source_start_{number} $source_stop_{number} {step:g}",
             "let headroom1 = v(vdd) - v(src1)",
             "let isource1 = i(vsource1)",
             "set wr_singlescale",
