@@ -3,9 +3,12 @@ Verilog-A model
 
 The model stands in for the whole generator in a top-level simulation. It is
 one Verilog-A module, ``rolvane``, with the ports of the transistor top level,
-compiled by OpenVAF into an OSDI library that ngspice loads. Each output sinks
-a current set by the trim code, the temperature, the supply and its own
-voltage, and carries the generator's noise, which follows the current. The
+compiled by OpenVAF into an OSDI library that ngspice loads. Each of the
+eight outputs sinks a current set by the trim code, the temperature, the
+supply and its own voltage, and carries the generator's noise, which follows
+the current. The four sourcing outputs deliver a copy of the same core
+current from VDD, a fifth of it with RANGE high, with a ceiling near VDD and
+noise of their own. The
 trim resistor's segment table is written into the model as designed, never
 read from the netlist, so a slip in the circuit's trim shows as disagreement
 between the two.
@@ -29,6 +32,31 @@ moves from moderate towards strong inversion across the trim range, and the
 term g gives each code its own temperature coefficient. Below a thousandth of
 v_knee the knee uses its tangent, because the curved form has an infinite
 derivative at 0 V.
+
+Each sourcing output k delivers J_k from VDD into SRCk::
+
+    J_k  = i_core src_ratio exp(src_slope x + src_tc (T - 27)) m (1 + src_lambda (h_k - 1)) c(h_k)
+
+    h_k  = VDD - V(SRCk)
+    c(h) = (1 - exp(-(h / src_v_knee)^src_knee_order))^(1 / src_knee_order)
+    m    = 1 - 0.8 b_RANGE
+
+The legs copy the reference's PMOS gate, not the master, so their current
+is close to the sinks' but not quite in proportion. On the transistors at tt
+a source carries 0.9911 of a sink's current at code 0 and 0.9820 at code 31,
+and src_slope follows that. Its temperature coefficient is also about
+1.5e-4/C under the sinks', which src_tc takes up: a single ratio left 0.7%
+at -20 C and 0.9% at 85 C. The supply terms are the sinks' own, because the
+sources' supply coefficient differs from theirs by under 0.07% over 1.62 to
+1.98 V at tt.
+
+c is the ceiling, which takes the current to nothing as the headroom h_k
+goes to 0 V, with the same tangent as the sinks' knee below a thousandth of
+src_v_knee. Its exponential form follows the transistors within 0.03% down
+to 0.45 V of headroom, where the sinks' tanh form left 0.23%, and within
+0.6% down to 0.3 V. b_RANGE is the RANGE pin read against VDD/2 like a trim
+pin, so m is 1 in the 5 uA range and 0.2 in the 1 uA range, where two legs
+of each output's ten stay on. The sinks have no range.
 
 R(code) follows the segments of the trim resistor, with a closed segment in
 parallel with its switch:
@@ -64,8 +92,10 @@ one code to the next. The model uses only continuous-time constructs and has
 no events.
 
 The supply pin draws ``idd`` scaled with the core current, which stands for
-the reference, mirror, master and cascode bias branches. The outputs' own
-current enters at OUTk and leaves at VSS.
+the reference, mirror, master and cascode bias branches and for the 2.5 uA
+feed of the sourcing outputs' PMOS cascode bias. The sinks' current enters at
+OUTk and leaves at VSS, and the sources' current leaves VDD at SRCk, so the
+model's supply current is idd's term plus the four J_k, as on the chip.
 
 Noise is one shared source and an own source per output, each white plus
 flicker, and each of the four densities follows the core current with an
@@ -97,14 +127,32 @@ transistors' worst output (the first table under "Noise against the
 transistors"). At code 31 at tt the core carries 8.08 uA, 1.64 times
 i_noise, and the model gives 2.636 pA/rtHz against the transistors' 2.540.
 
+Sourcing output k's noise is::
+
+    S_src(f)     = (src_shared m)^2 S_shared(f) + m S_src_own(f)
+
+    S_src_own(f) = src_own_white r^(2 n_rw) + src_own_flicker r^(2 n_rf) / f
+
+The first term is the sinks' shared node itself, so a sink and a source see
+it fully correlated, with its amplitude scaled by src_shared. It stands for
+the reference core and the PMOS mirror that the legs copy, seen without the
+master and the filter. The own term stands for the output's legs and
+cascodes, and also for the cell's PMOS cascode bias and the transmission
+gate on the switched legs' gates, whose noise reaches all four sources. Its
+power goes with the number of legs on, while the shared part follows the
+current, so the 1 uA range keeps a fifth of the own power and a
+twenty-fifth of the shared. n_rw and n_rf are src_own_white_exponent and
+src_own_flicker_exponent.
+
 Parameters
 ----------
 
 The defaults are the fit at tt. They were written into the source by ``make
-model-defaults`` on commit a4cd2d3, the repaired reference with the redrawn
-trim, which ran ``signoff sim doc/plots/curves.toml model noise noise_codes
---corner tt`` with every cell extracted. The comment above the parameters in
-``model/rolvane.va`` names that run.
+model-defaults`` on commit 600016c, the first model with the sourcing
+outputs, which ran ``signoff sim doc/plots/curves.toml model noise
+noise_codes --corner tt`` with every cell extracted except rolvane_source,
+which is still simulated from its schematic. The comment above the
+parameters in ``model/rolvane.va`` names that run.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +174,7 @@ trim, which ran ``signoff sim doc/plots/curves.toml model noise noise_codes
      - Ohm
      - one closed switch (Xswitch*)
    * - i16
-     - 5.06995e-06
+     - 5.06994e-06
      - A
      - output current at code 16, 27 C, 1.8 V and 0.6 V out
    * - alpha
@@ -146,11 +194,11 @@ trim, which ran ``signoff sim doc/plots/curves.toml model noise noise_codes
      - 1/C
      - change of the temperature coefficient with x
    * - a2
-     - -7.46561e-06
+     - -7.46559e-06
      - 1/C^2
      - temperature curvature
    * - s
-     - 0.00301332
+     - 0.00301364
      - 1/V
      - supply coefficient
    * - lambda
@@ -165,16 +213,40 @@ trim, which ran ``signoff sim doc/plots/curves.toml model noise noise_codes
      - 1.10351
      -
      - sharpness of the knee
+   * - src_ratio
+     - 0.986631
+     -
+     - sourcing output's current against the core term, at code 16, 27 C
+   * - src_slope
+     - 0.0191505
+     -
+     - change of ln src_ratio with x
+   * - src_tc
+     - -0.000149631
+     - 1/C
+     - the sources' temperature coefficient less the sinks'
+   * - src_lambda
+     - 0.000710506
+     - 1/V
+     - sourcing output's conductance against its headroom, relative, at 1 V
+   * - src_v_knee
+     - 0.169066
+     - V
+     - headroom of the ceiling's tangent at full current
+   * - src_knee_order
+     - 1.73786
+     -
+     - sharpness of the ceiling
    * - idd
-     - 4.43782e-05
+     - 4.69134e-05
      - A
-     - supply current less the outputs, at code 16
+     - supply current less the sinks and the sources, at code 16
    * - shared_white
-     - 1.65754e-24
+     - 1.65702e-24
      - A^2/Hz
      - shared white noise at each output, at i_noise
    * - shared_flicker
-     - 1.0087e-21
+     - 1.00873e-21
      - A^2
      - shared flicker noise at each output, PSD times frequency, at i_noise
    * - own_white
@@ -190,21 +262,42 @@ trim, which ran ``signoff sim doc/plots/curves.toml model noise noise_codes
      - A
      - core current at which the noise densities hold
    * - shared_white_exponent
-     - 0.220254
+     - 0.220358
      -
      - growth of the shared white noise's amplitude with i_core / i_noise
    * - shared_flicker_exponent
-     - 1.02037
+     - 1.02033
      -
      - the same for the shared flicker noise
    * - own_white_exponent
-     - -0.468436
+     - -0.468437
      -
      - the same for the own white noise
    * - own_flicker_exponent
-     - 0.902665
+     - 0.902666
      -
      - the same for the own flicker noise
+   * - src_shared
+     - 0.762523
+     -
+     - amplitude of the shared noise at a sourcing output, against a sink's
+   * - src_own_white
+     - 4.50076e-25
+     - A^2/Hz
+     - own white noise of each sourcing output in the 5 uA range, at i_noise
+   * - src_own_flicker
+     - 1.4513e-23
+     - A^2
+     - own flicker noise of each sourcing output, PSD times frequency, at
+       i_noise
+   * - src_own_white_exponent
+     - 0.133202
+     -
+     - growth of the sources' own white noise's amplitude with i_core / i_noise
+   * - src_own_flicker_exponent
+     - 0.680521
+     -
+     - the same for the sources' own flicker noise
 
 The noise defaults take each group's power at 1 kHz and over 0.5 to 500 Hz
 from the noise bench's block shares of the worst output, and solve W + F/f
@@ -242,6 +335,19 @@ exponent fitted at 1 kHz alone left each group's band 12 to 14% high at code
 group's figures code by code gave a negative white level at codes 25 and
 31. That run was not repeated on the repaired circuit, whose three codes give
 both powers within 0.01 of that run's.
+
+The sourcing outputs' noise parameters come from the same noise_codes run,
+which also runs SRC1 of the transistors at codes 0, 15 and 31 in the 5 uA
+range, at 1 kHz and over the band. Each figure is split by device: those of
+rolvane_source are the own group, the generator's other devices the shared
+group, and the testbench's loads are left out. src_shared is one amplitude
+ratio of the shared group to the sinks' shared group of the model at each
+code, taken in log over all six figures. The own group's two levels and two
+exponents are fitted together in log to its six figures. In the noise_codes
+run of ``make model-defaults`` on commit 600016c, SRC1 gave 1.455 pA/rtHz at
+1 kHz at code 15, of which 1.293 pA/rtHz was shared and 0.666 pA/rtHz own.
+The own group is nearly white (0.018 nA rms over the band against 0.065 nA
+rms shared), because a leg's 6.4/20 devices have little flicker noise.
 
 Fitting
 -------
@@ -288,6 +394,23 @@ the model in the same testbench. The fitting code is ``rolvane/model.py``.
      - 27 C
      - 1.62 and 1.98 V
      - s
+   * - source sweep
+     - 16
+     - corner
+     - corner
+     - src_lambda, src_v_knee and src_knee_order, from SRC1 with the PMOS
+       pairs' common mode stepped so that its headroom runs from 1.3 V to a
+       few tens of millivolts
+   * - sources
+     - the trim, temperature and supply points
+     -
+     -
+     - src_ratio, src_slope and src_tc
+   * - 1 uA range
+     - 0, 16, 31
+     - corner
+     - corner
+     - nothing, compared only
 
 The units run takes the model name and every instance parameter of the unit,
 the fixed segment and the switch (w, l and, for the switch, ad, as, pd and
@@ -305,9 +428,24 @@ out, and idd is the mean of the fit points' supply current less the outputs,
 scaled to code 16. At tt the trim points are the 27 C points of the 32-code
 run, so only six temperature and two supply points are added.
 
-The bench then runs all 32 codes at the corner on the transistors, on the
-model with the fitted parameters, and on the model with nothing set on its
-model card, which is the defaults as shipped. It prints:
+The source sweep's steps are headrooms (1.3, 1.05 and 0.8 V, then 0.55 V
+down in steps of 0.1 V), turned into common-mode voltages with the load
+pair's VSG from an operating point at the corner, so the sweep spans the
+ceiling at every supply and process. The pair's VSG falls with its current,
+so the last step lands about 35 mV under VDD at tt. src_lambda comes from a
+straight line through the three points with at least 0.7 V of headroom, and
+the ceiling is fitted under it as the sinks' knee is. src_ratio, src_slope
+and src_tc are a straight line in ln J over the fit points and all four
+outputs, with the core term and the ceiling divided out. Both kinds of
+output leave the supply through their loads, so idd is now the supply
+current less the sinks and the sources, and it takes in the source cell's
+feed. The sweep and the three 1 uA points add about 16 s to the bench at tt
+(84 s against 68 s on two cores).
+
+The bench then runs all 32 codes at the corner in the 5 uA range and codes
+0, 16 and 31 in the 1 uA range on the transistors, on the model with the
+fitted parameters, and on the model with nothing set on its model card,
+which is the defaults as shipped. It prints:
 
 .. list-table::
    :header-rows: 1
@@ -326,12 +464,29 @@ model card, which is the defaults as shipped. It prints:
        transistors, over the 32 codes
    * - defaults_err_code
      - the code where defaults_err_pct occurs
+   * - src_err_pct
+     - largest difference of any sourcing output's current, fitted model
+       against transistors, over the 32 codes in the 5 uA range and the
+       three codes in the 1 uA range
+   * - src_err_code, src_err_range
+     - the code and the range (0 for 5 uA, 1 for 1 uA) where src_err_pct
+       occurs
+   * - src_fit_err_pct
+     - the same difference at the fit points
+   * - defaults_src_err_pct
+     - src_err_pct for the shipped defaults
+   * - supply_err_pct
+     - largest difference of the supply current, fitted model against
+       transistors, over the 32 codes
 
 The run folder keeps ``fit.json`` with the fitted parameters and
 ``agreement.txt`` with each code's mean current on the transistors, the
-fitted model and the defaults, with both errors. The bench exits non-zero
+fitted model and the defaults, with both errors. ``source_agreement.txt``
+holds the sourcing outputs' mean current at each code and range on the
+transistors and the fitted model, with the error. The bench exits non-zero
 when OpenVAF or ngspice fails, an operating point is missing or lands in the
-zero-current state, or a printed value cannot be read.
+zero-current state, a sourcing output carries under 0.2 uA, or a printed
+value or point line cannot be read.
 
 Refitting the defaults
 ----------------------
@@ -349,14 +504,15 @@ into ``model/rolvane.va`` with ``python3 -m rolvane.model defaults``
 bench's and ``--run`` the words that the comment gives for the run, with the
 commit taken before the run). It rebuilds ``build/rolvane.osdi`` and runs the
 model and model_noise_codes benches once more, whose defaults_err_pct must
-then equal err_pct and whose err_pct must stay under 10%. The first run exits
+then equal err_pct (and defaults_src_err_pct src_err_pct) and whose err_pct
+must stay under 10%. The first run exits
 non-zero whenever the old defaults miss model_defaults, which is the usual
 case after a change, so the target goes on and the defaults command checks
 the runs itself. It refuses a fit whose model bench log holds an error line
 or no err_pct, a noise run that is void or lacks a block share or its trim
-code, and a noise_codes run that is void or lacks a figure, and then leaves
-the source untouched. The whole target took about 2 min 45 s on two cores on
-commit a4cd2d3. The rewritten source is then committed, and its comment
+code, and a noise_codes run that is void or lacks a figure of output 1 or of
+SRC1, and then leaves the source untouched. The whole target took about
+2 min 50 s on two cores on commit 600016c. The rewritten source is then committed, and its comment
 names the commit that was simulated (with ``-dirty`` when the tree had
 uncommitted changes).
 
