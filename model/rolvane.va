@@ -18,7 +18,7 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     // Defaults written by python3 -m rolvane.model defaults from the fit, the
     // noise bench and the noise at codes 0, 15 and 31 of make model-defaults
     // (signoff sim doc/plots/curves.toml model noise noise_codes --corner tt)
-    // on commit 600016c.
+    // on commit 0af2bbf.
 
     // trim resistor units
     parameter real r_unit = 1249.79 from (0:inf);
@@ -41,11 +41,11 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
 
     // sourcing outputs, against the core current and the headroom VDD - V(SRCk)
     parameter real src_ratio = 0.986631 from (0:inf);
-    parameter real src_slope = 0.0191505;
-    parameter real src_tc = -0.000149631;
-    parameter real src_lambda = 0.000710506;
-    parameter real src_v_knee = 0.169066 from (0:inf);
-    parameter real src_knee_order = 1.73786 from [1:inf);
+    parameter real src_slope = 0.0191532;
+    parameter real src_tc = -0.00014959;
+    parameter real src_lambda = 0.000685729;
+    parameter real src_v_knee = 0.169341 from (0:inf);
+    parameter real src_knee_order = 1.74356 from [1:inf);
 
     // supply current of the internal branches
     parameter real idd = 4.69134e-05 from [0:inf);
