@@ -42,19 +42,25 @@ Each sourcing output k delivers J_k from VDD into SRCk::
     m    = 1 - 0.8 b_RANGE
 
 The legs copy the reference's PMOS gate, not the master, so their current
-is close to the sinks' but not quite in proportion. On the transistors at tt
-a source carries 0.9911 of a sink's current at code 0 and 0.9820 at code 31,
-and src_slope follows that. Its temperature coefficient is also about
-1.5e-4/C under the sinks', which src_tc takes up: a single ratio left 0.7%
-at -20 C and 0.9% at 85 C. The supply terms are the sinks' own, because the
-sources' supply coefficient differs from theirs by under 0.07% over 1.62 to
+is close to the sinks' but not quite in proportion. In the model bench's
+transistor run at tt a source carries 0.9911 of a sink's current at code 0
+and 0.9820 at code 31, and src_slope follows that. Its temperature
+coefficient is also about 1.5e-4/C under the sinks', which src_tc takes up.
+A trial of the bench with src_ratio and src_slope alone, on the tree just
+before commit 600016c, left 0.75% at -20 C and 0.90% at 85 C at the fit
+points. The supply terms are the sinks' own, because in that trial the
+sources' supply coefficient differed from theirs by under 0.07% over 1.62 to
 1.98 V at tt.
 
 c is the ceiling, which takes the current to nothing as the headroom h_k
 goes to 0 V, with the same tangent as the sinks' knee below a thousandth of
-src_v_knee. Its exponential form follows the transistors within 0.03% down
-to 0.45 V of headroom, where the sinks' tanh form left 0.23%, and within
-0.6% down to 0.3 V. b_RANGE is the RANGE pin read against VDD/2 like a trim
+src_v_knee. We checked its shape once, outside the bench, on a sweep of
+SRC1 at tt and code 16 in 61 steps of the pairs' common mode (the circuit of
+commit 25fce10) fitted in Python with the bench's ten points. The
+exponential form followed the transistors within 0.03% down to 0.45 V of
+headroom and within 0.6% down to 0.3 V, where the sinks' tanh form, fitted
+to the whole sweep, left 0.23% and 0.98%. Under 0.3 V both miss by about 1%
+and then more towards 0 V. b_RANGE is the RANGE pin read against VDD/2 like a trim
 pin, so m is 1 in the 5 uA range and 0.2 in the 1 uA range, where two legs
 of each output's ten stay on. The sinks have no range.
 
@@ -148,7 +154,7 @@ Parameters
 ----------
 
 The defaults are the fit at tt. They were written into the source by ``make
-model-defaults`` on commit 600016c, the first model with the sourcing
+model-defaults`` on commit 0af2bbf, the first model with the sourcing
 outputs, which ran ``signoff sim doc/plots/curves.toml model noise
 noise_codes --corner tt`` with every cell extracted except rolvane_source,
 which is still simulated from its schematic. The comment above the
@@ -218,23 +224,23 @@ parameters in ``model/rolvane.va`` names that run.
      -
      - sourcing output's current against the core term, at code 16, 27 C
    * - src_slope
-     - 0.0191505
+     - 0.0191532
      -
      - change of ln src_ratio with x
    * - src_tc
-     - -0.000149631
+     - -0.00014959
      - 1/C
      - the sources' temperature coefficient less the sinks'
    * - src_lambda
-     - 0.000710506
+     - 0.000685729
      - 1/V
      - sourcing output's conductance against its headroom, relative, at 1 V
    * - src_v_knee
-     - 0.169066
+     - 0.169341
      - V
      - headroom of the ceiling's tangent at full current
    * - src_knee_order
-     - 1.73786
+     - 1.74356
      -
      - sharpness of the ceiling
    * - idd
@@ -344,7 +350,7 @@ group, and the testbench's loads are left out. src_shared is one amplitude
 ratio of the shared group to the sinks' shared group of the model at each
 code, taken in log over all six figures. The own group's two levels and two
 exponents are fitted together in log to its six figures. In the noise_codes
-run of ``make model-defaults`` on commit 600016c, SRC1 gave 1.455 pA/rtHz at
+run of ``make model-defaults`` on commit 0af2bbf, SRC1 gave 1.455 pA/rtHz at
 1 kHz at code 15, of which 1.293 pA/rtHz was shared and 0.666 pA/rtHz own.
 The own group is nearly white (0.018 nA rms over the band against 0.065 nA
 rms shared), because a leg's 6.4/20 devices have little flicker noise.
@@ -512,7 +518,7 @@ the runs itself. It refuses a fit whose model bench log holds an error line
 or no err_pct, a noise run that is void or lacks a block share or its trim
 code, and a noise_codes run that is void or lacks a figure of output 1 or of
 SRC1, and then leaves the source untouched. The whole target took about
-2 min 50 s on two cores on commit 600016c. The rewritten source is then committed, and its comment
+2 min 50 s on two cores on commit 0af2bbf. The rewritten source is then committed, and its comment
 names the commit that was simulated (with ``-dirty`` when the tree had
 uncommitted changes).
 
@@ -524,16 +530,18 @@ This is exactly what ``make model-noise`` checks.
 Agreement
 ---------
 
-Two rows hold the model at tt, 27 C and 1.8 V. model_agreement holds err_pct
-(the bench's own fit) to at most 1%, and model_defaults holds
-defaults_err_pct (the source as shipped) to at most 1%. The figures below
-come from the check at the end of ``make model-defaults`` on commit a4cd2d3
-at tt, and from ``signoff sim signoff/rolvane.toml model --corner
-ss_cold,ff_hot --at temp=27 -j 2`` on commit 5039b59 (the same circuit) at
-the other two corners, with every cell extracted. The two extreme corners
-run with their own process, resistors and supply but at 27 C, where the tt
-defaults are not meant to hold, so that run reports model_defaults as
-missed there.
+Three rows hold the model at tt, 27 C and 1.8 V. model_agreement holds
+err_pct (the bench's own fit) to at most 1%, model_defaults holds
+defaults_err_pct (the source as shipped) to at most 1%, and
+model_src_agreement holds src_err_pct (the sourcing outputs, the bench's own
+fit) to at most 1%. The figures below come from the check at the end of
+``make model-defaults`` on commit 0af2bbf at tt, and from ``signoff sim
+signoff/rolvane.toml model --corner tt,ss_cold,ff_hot -j 2`` on commit
+55e6ae8 (the same model and circuit, with the defaults of 600016c) at the
+other two corners. Every cell is extracted except rolvane_source, which is
+simulated from its schematic. The two extreme corners run with their own
+process, resistors and supply but at 27 C, where the tt defaults are not
+meant to hold, so that run reports model_defaults as missed there.
 
 .. list-table::
    :header-rows: 1
@@ -543,21 +551,29 @@ missed there.
      - err_code
      - fit_err_pct
      - defaults_err_pct
+     - src_err_pct
+     - src_fit_err_pct
    * - tt, 1.8 V
      - 0.038
      - 0
      - 0.070
      - 0.038 (code 0)
+     - 0.044 (code 31, 1 uA)
+     - 0.071
    * - ss_cold (ss, high resistors), 1.62 V
      - 0.069
      - 0
      - 0.080
      - 23.57 (code 31)
+     - 0.093 (code 31, 5 uA)
+     - 0.120
    * - ff_hot (ff, low resistors), 1.98 V
      - 0.060
      - 31
      - 0.045
      - 23.49 (code 31)
+     - 0.069 (code 0, 5 uA)
+     - 0.098
 
 At tt the currents run from 3.495 uA at code 0 to 8.075 uA at code 31. The
 error is largest at code 0 (0.038%), at most 0.013% from code 8 to code 20 and
@@ -565,6 +581,17 @@ error is largest at code 0 (0.038%), at most 0.013% from code 8 to code 20 and
 63b0ee5) the same fit left 0.51% near codes 5 to 7, because ln I was less
 close to quadratic in x there. The fit codes were spread evenly over the
 range, not tuned to either circuit.
+
+The sourcing outputs run from 3.464 uA at code 0 to 7.930 uA at code 31 at
+tt, and from 0.6927 to 1.5856 uA in the 1 uA range. Five times the 1 uA
+current is 0.014% under the 5 uA current at code 16 on the transistors, so
+the model's exact factor of five costs nothing there. The largest src_err_pct
+at tt is at code 31 in the 1 uA range, and the error grows from about 0.02%
+at code 0 to 0.04% at code 31 in both ranges. supply_err_pct, the model's
+supply current against the transistors' over the 32 codes, is 0.019% at tt
+and 0.053 and 0.056% at ss_cold and ff_hot, so idd holds the source cell's
+feed as well. The fit points at -20 and 85 C give the largest source error
+(src_fit_err_pct).
 
 Two copies of the project at commit 63b0ee5, each run with ``signoff sim
 signoff/rolvane.toml model --corner tt``, show what the rows catch:
@@ -607,9 +634,10 @@ the three in percent (at most 10%), and err_code, the code where it occurs.
 densities. The bench exits non-zero when OpenVAF or ngspice fails, an
 operating point lands in the zero-current state, or a density is missing,
 unreadable or not taken at 1 kHz. The check at the end of ``make
-model-defaults`` on commit a4cd2d3 ran the bench on the refitted defaults
+model-defaults`` on commit 0af2bbf ran the bench on the refitted defaults
 (``signoff sim signoff/rolvane.toml model model_noise_codes --corner tt``,
-every cell extracted) and gave err_pct 3.755 at code 31:
+every cell extracted except rolvane_source) and gave err_pct 3.756 at code
+31, as on commit a4cd2d3 before the sourcing outputs (3.755):
 
 ====  ===========  =====  ==========
 code  transistors  model  difference
@@ -635,6 +663,31 @@ tt defaults, it gave 3.257% at sf and 4.509% at fs, both at code 31, against
 the row's 10%. So the row's three codes are not a lucky choice, and a process
 skewed between the device types moves the figure by under one percentage
 point.
+
+The sourcing outputs' noise has no row yet. We compared it once on commit
+fb76ce1, whose defaults come from the run of 0af2bbf: the compiled model with
+nothing on its model card in the model bench's testbench, SRC1 at 1 kHz and
+over 0.5 to 500 Hz, against the transistors' SRC1 from the noise_codes run
+of that ``make model-defaults`` (5 uA range) and from a scratch deck with
+the same extracted cells and the source cell's schematic (1 uA range, codes
+15 and 16), both at tt:
+
+=====  =====  ==================  =====  ==========  =================  ======  ==========
+range  code   1 kHz, transistors  model  difference  band, transistors  model   difference
+=====  =====  ==================  =====  ==========  =================  ======  ==========
+5 uA   0      1.261               1.240  -1.6%       0.0505             0.0519  +2.7%
+5 uA   15     1.455               1.419  -2.4%       0.0678             0.0697  +2.7%
+5 uA   31     1.860               1.828  -1.7%       0.1085             0.1101  +1.5%
+1 uA   15     0.374               0.394  +5.2%       0.0151             0.0157  +4.3%
+1 uA   16     0.379               0.397  +4.8%       0.0154             0.0160  +4.1%
+=====  =====  ==================  =====  ==========  =================  ======  ==========
+
+The densities are in pA/rtHz and the band in nA rms. src_shared is a
+compromise between the two figures, because the shared node carries the
+master's and the filter's spectrum as well as the core's, so the model reads
+about 2% low at 1 kHz and 2% high over the band. The 1 uA range is not
+fitted. Its transistor figures sit about 5% under the model's fifth of the
+own power and twenty-fifth of the shared power.
 
 ``make model-noise`` runs the noise bench and the noise_codes and
 model_noise benches of ``doc/plots/curves.toml`` at tt, ss_cold and ff_hot,
@@ -728,8 +781,13 @@ What the model leaves out
 - Capacitance and dynamics. The outputs, pins and supply have no
   capacitance, and there is no filter, no settling and no supply rejection
   against frequency.
-- Mismatch between outputs. The eight outputs are identical apart from their
-  own voltage, and no mismatch sample moves them.
+- Mismatch between outputs. The eight sinks are identical apart from their
+  own voltage, and so are the four sources, and no mismatch sample moves
+  them.
+- Range switching. RANGE is read as a static pin. A change of RANGE while
+  running moves VBP and disturbs every sink on the transistors, which the
+  model does not show, and a RANGE pin driven between the rails gives a
+  fractional number of legs.
 - The noise spectrum's shape. The flicker sources are 1/f, while the
   transistors fall about as f^-1.2 below 10 Hz, so the model is 23% low at
   0.5 Hz and 34% low at 0.1 Hz. The shelf from 1 to 10 kHz and the fall to
@@ -743,7 +801,11 @@ What the model leaves out
   own, so an output pulled below its compliance floor keeps the noise of a
   saturated one.
 - Correlation. The shared source is fully correlated between outputs and the
-  own sources are not correlated at all.
+  own sources are not correlated at all. The sources' own term also stands
+  for their PMOS cascode bias and the transmission gate on the switched legs,
+  whose noise is common to the four sources on the transistors.
+- The sources against the supply. They take the sinks' supply coefficient s,
+  and only the sinks' supply points are compared.
 - The supply current of the start-up and any current into the trim pins.
 - Ranges. The supply term is fitted from 1.62 to 1.98 V and the temperature
   terms from -20 to 85 C, and beyond those the model extrapolates.
@@ -766,9 +828,35 @@ and place the generator with an N instance whose ports follow the top level:
     .endc
 
     .model rolvane_model rolvane
-    Nbias out1 out2 out3 out4 out5 out6 out7 out8 t0 t1 t2 t3 t4 vdd vss rolvane_model
+    Nbias out1 out2 out3 out4 out5 out6 out7 out8 t0 t1 t2 t3 t4 vdd vss src1 src2 src3 src4 range rolvane_model
 
-Tie a high trim pin to VDD and a low one to VSS, as on the chip. Every
+The ports follow the top subcircuit ``rolvane`` of ``spice/rolvane.spice``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ports
+     - direction
+     - function
+   * - OUT1 to OUT8
+     - sink
+     - 5 uA output currents into the pin, to VSS
+   * - T0 to T4
+     - input
+     - trim code, T4 the most significant bit
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - SRC1 to SRC4
+     - source
+     - 5 uA output currents from VDD out of the pin, 1 uA with RANGE high
+   * - RANGE
+     - input
+     - low for the 5 uA range, high for the 1 uA range
+
+Tie a high trim pin or RANGE to VDD and a low one to VSS, as on the chip.
+An unused sourcing output tied to VDD carries nothing, in the model as on the
+transistors. Every
 parameter of the table can be set on the ``.model`` line. A part trimmed to a
 chosen current can keep the tt parameters and set ``i16``, and its noise
 follows that current through i_noise.

@@ -119,14 +119,14 @@ instead, which `make layout` and `signoff extract` produce.
 ## The model
 
 `model/rolvane.va` is a Verilog-A model of the whole generator for system
-simulations: the eight currents against the trim pins, temperature, supply
-and each output's voltage, and the noise of each output as a shared and an
-own part. Compile it with `make model` (OpenVAF), and place it in ngspice 45
-with the top level's pin order:
+simulations: the eight sink currents and the four sourcing currents against
+the trim pins, RANGE, temperature, supply and each output's voltage, and the
+noise of each output as a shared and an own part. Compile it with `make
+model` (OpenVAF), and place it in ngspice 45 with the top level's pin order:
 
     * in .spiceinit: osdi build/rolvane.osdi
     .model rolvane_model rolvane
-    Nbias out1 out2 out3 out4 out5 out6 out7 out8 t0 t1 t2 t3 t4 vdd vss rolvane_model
+    Nbias out1 out2 out3 out4 out5 out6 out7 out8 t0 t1 t2 t3 t4 vdd vss src1 src2 src3 src4 range rolvane_model
 
 Its defaults are fitted at tt on the combined library. It leaves out the
 start-up, the capacitances, mismatch and the noise below about 1 Hz;

@@ -10,7 +10,7 @@
 | noise_garbled_band.txt | noise_tt_band.txt with the instance path of one device cut from `xdut.xarray` to `xdut.xarr`, which the block grouping must refuse |
 | mismatch_run/ | a small run folder in the layout that `signoff sim --samples` leaves: a nominal run and three samples of the compliance bench at tt and 1.62 V, each with a deck log and a script log. It was written for the tests, not simulated: the log lines keep the form that ngspice and the compliance script print, and the figures are round numbers chosen so that the mean, sigma and worst sample are known (mean_ua 5.0, 5.1 and 4.9; dev_pct 0.1, 0.3 and 0.2), with a nominal mean_ua of 9.9 that must not be counted as a sample. tests/test_mismatch.py copies it to add a second point at 1.98 V |
 | trim_table.txt | a trim table written for the tests in the form that ngspice's `print mean_iout > trim_table` gives (benches/curves/trim_table.sp), with round means of 3.0 uA at code 0 rising by 0.1 uA a code, so every code's value is known |
-| model_points.log | three operating points in the form that the model bench's decks print (a `point` line, then `print` of the eight output voltages, the eight sense currents and the supply current), written for the tests with round currents (3.5, 5.0 and 6.0 uA), so the values read back are known |
+| model_points.log | four operating points in the form that the model bench's decks print (a `point` line with group, code, temperature, supply and range, then `print` of the eight output voltages, the eight sense currents, the four sourcing outputs' voltages and currents and the supply current), written for the tests with round currents (sinks 3.5, 5.0 and 6.0 uA, sources 3.4, 4.9 and 5.9 uA at 0.75, 0.78 and 0.80 V), and a fourth point in the 1 uA range (range 1, sources 1.0 uA at 1.0 V), so the values read back are known |
 | model_points_garbled.log | model_points.log with one sense current of the second point made unreadable (`5.00000x0000e-06`), which the reader must refuse |
 | model_units.log | the three printed voltages of the model bench's units deck, written for the tests so that the unit, one fixed unit and the switch read back as 1250, 4000 and 5 Ohm (r_fixed, the fixed part of 12.5 such units, is then 50,000 Ohm) |
 | model_noise_shares.log | block shares in the form that the noise bench's script prints (`share_BLOCK_1k_pa`, `share_BLOCK_band_na`), written for the tests with round figures so the shared and own sums are known, and with one device line that the grouping must skip |
@@ -18,7 +18,7 @@
 | headroom_cells.spice | a small reference and output array written for the headroom tests: a reference with a series string, and an array in the extraction's form (renumbered devices, one device written drain for source, wiring capacitors on inner nets) with the master, output 1, part of output 2 and a dummy, so the strings and places the headroom bench picks are known |
 | model_trim.spice | a trim resistor netlist written for the tests, with sizes unlike the design's (units w=2 l=5, fixed segments w=2 l=20, switches w=100 l=0.15 with ad, as, pd and ps) and one switch's parameters continued on a `+` line, so the sizes the model bench reads back are known |
 | model_noise.log | the figures that the model's noise deck prints (rolvane.model noise-bench), written for the tests with round values (code 16, 1.95 pA/rtHz at 1 kHz, 0.1175 nA rms over the band) |
-| model_noise_run/ | a small run folder in the layout of `signoff sim doc/plots/curves.toml noise model_noise`, written for the tests, not simulated: the noise bench's deck title lines, deck log and script log at tt (code 17, 27 C, 1.8 V) and ff_hot (code 6, 85 C, 1.98 V), with the block shares of model_noise_shares.log, and the model_noise bench's log at both corners. The figures are round so that each difference is known (tt +10% at 1 kHz and -10% over the band, ff_hot -20% and +20% with the model on code 7), and the fixed-code figures added later: the noise_codes bench's log at both corners and the model's code0, code15 and code31 figures in model_noise's logs. At tt the noise_codes figures are computed from W r^(2a) + F r^(2b) / f for each group (shared 1.6e-24 and 1e-21 with exponents 0.2 and 1.0, own 2.4e-25 and 8e-22 with -0.5 and 0.9, r the core current of the tests' known fit at each code over its current at code 15) and written to seven digits, and the model's are those totals times 1.05 and 0.90 (code 0), 1 (code 15), 0.92 and 1.20 (code 31). At ff_hot they are round (model -10%, +10%, +20% at 1 kHz and +10%, 0, -15% over the band) |
+| model_noise_run/ | a small run folder in the layout of `signoff sim doc/plots/curves.toml noise model_noise`, written for the tests, not simulated: the noise bench's deck title lines, deck log and script log at tt (code 17, 27 C, 1.8 V) and ff_hot (code 6, 85 C, 1.98 V), with the block shares of model_noise_shares.log, and the model_noise bench's log at both corners. The figures are round so that each difference is known (tt +10% at 1 kHz and -10% over the band, ff_hot -20% and +20% with the model on code 7), and the fixed-code figures added later: the noise_codes bench's log at both corners and the model's code0, code15 and code31 figures in model_noise's logs. At tt the noise_codes figures are computed from W r^(2a) + F r^(2b) / f for each group (shared 1.6e-24 and 1e-21 with exponents 0.2 and 1.0, own 2.4e-25 and 8e-22 with -0.5 and 0.9, r the core current of the tests' known fit at each code over its current at code 15) and written to seven digits, and the model's are those totals times 1.05 and 0.90 (code 0), 1 (code 15), 0.92 and 1.20 (code 31). The noise_codes log at tt also holds SRC1's figures (`codeN_src_...`): the shared group is 0.8 times the output's shared figures, the own group W r^(2a) + F r^(2b) / f with 1e-25 and 3e-22 and exponents 0.4 and 0.8, the totals their sum in power and the current 0.98 of the output's, written to seven digits. At ff_hot they are round (model -10%, +10%, +20% at 1 kHz and +10%, 0, -15% over the band) |
 | loop_reference.spice | a small reference in the extraction's form written for the loop tests: renumbered devices, two mirror1 and two mirror2 units (one of each written source for drain), mirror2's cascode on VBP written the same way, nbias_source and one IM source on VBP, an NMOS cascode on VBP, a dummy, a resistor and wiring capacitors on VBP, so which gates the loop break moves and which it keeps are known |
 | loop_run/ | a small run folder of the loop bench written for the tests, not simulated: loop.log in the form the deck prints (trim_code 15, then codes 13 to 17 each with eight output currents of 4.6 to 5.0 uA) and one four-point wrdata file a code (1 Hz, 1 kHz, 1 MHz and 1 GHz, with VBP's and the drive's real and imaginary parts). The drive is 2 V so that the ratio matters, and T is 0.40, 0.45, 0.50, 0.55 and 0.48 at 1 Hz, with code 14 peaking at 0.62 at 1 kHz (return 1.24j against drive 2j) and reading 0.3 - 0.4j at 1 MHz |
 | model_code_noise.log | a log in the form that the model bench's fixed-code noise decks print (`codeN_iout_ua`, `codeN_frequency`, `codeN_1k_pa`, `codeN_band_na` for codes 0, 15 and 31, among ngspice's own lines), written for the tests with round values (3.5, 5.0 and 8.0 uA; 1.6, 2.0 and 2.5 pA/rtHz; 0.085, 0.12 and 0.19 nA rms) |
