@@ -2,16 +2,15 @@ Verilog-A model
 ===============
 
 The model stands in for the whole generator in a top-level simulation. It is
-one Verilog-A module, ``rolvane``, with the ports of the transistor top level,
-compiled by OpenVAF into an OSDI library that ngspice loads. Each of the
-eight outputs sinks a current set by the trim code, the temperature, the
+one Verilog-A module, ``rolvane``, with the ports of the transistor top
+level, compiled by OpenVAF into an OSDI library that ngspice loads. Each of
+the eight outputs sinks a current set by the trim code, the temperature, the
 supply and its own voltage, and carries the generator's noise, which follows
 the current. The four sourcing outputs deliver a copy of the same core
 current from VDD, a fifth of it with RANGE high, with a ceiling near VDD and
-noise of their own. The
-trim resistor's segment table is written into the model as designed, never
-read from the netlist, so a slip in the circuit's trim shows as disagreement
-between the two.
+noise of their own. The trim resistor's segment table is written into the
+model as designed, never read from the netlist, so a slip in the circuit's
+trim shows as disagreement between the two.
 
 Equations
 ---------
@@ -54,15 +53,15 @@ sources' supply coefficient differed from theirs by under 0.07% over 1.62 to
 
 c is the ceiling, which takes the current to nothing as the headroom h_k
 goes to 0 V, with the same tangent as the sinks' knee below a thousandth of
-src_v_knee. We checked its shape once, outside the bench, on a sweep of
-SRC1 at tt and code 16 in 61 steps of the pairs' common mode (the circuit of
+src_v_knee. We checked its shape once, outside the bench, on a sweep of SRC1
+at tt and code 16 in 61 steps of the pairs' common mode (the circuit of
 commit 25fce10) fitted in Python with the bench's ten points. The
 exponential form followed the transistors within 0.03% down to 0.45 V of
 headroom and within 0.6% down to 0.3 V, where the sinks' tanh form, fitted
 to the whole sweep, left 0.23% and 0.98%. Under 0.3 V both miss by about 1%
-and then more towards 0 V. b_RANGE is the RANGE pin read against VDD/2 like a trim
-pin, so m is 1 in the 5 uA range and 0.2 in the 1 uA range, where two legs
-of each output's ten stay on. The sinks have no range.
+and then more towards 0 V. b_RANGE is the RANGE pin read against VDD/2 like
+a trim pin, so m is 1 in the 5 uA range and 0.2 in the 1 uA range, where two
+legs of each output's ten stay on. The sinks have no range.
 
 R(code) follows the segments of the trim resistor, with a closed segment in
 parallel with its switch:

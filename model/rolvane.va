@@ -162,8 +162,7 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
         I(VDD, SRC3) <+ i_source * (1 + src_lambda * (V(VDD, SRC3) - 1.0)) * ceiling(V(VDD, SRC3), src_v_knee, src_knee_order);
         I(VDD, SRC4) <+ i_source * (1 + src_lambda * (V(VDD, SRC4) - 1.0)) * ceiling(V(VDD, SRC4), src_v_knee, src_knee_order);
 
-        // internal branches
-        // idd holds the source cell's cascode bias feed as well.
+        // internal branches, with the source cell's 2.5 uA feed
         I(VDD, VSS) <+ idd * i_core / i16;
 
         // noise densities at this core current
