@@ -394,7 +394,8 @@ SHARED_BLOCKS = ("reference", "mirror", "master", "filter", "cascode_bias", "sta
 OWN_BLOCKS = ("output",)
 
 # The trim resistor is RS, so it counts with the reference core. IB's PMOS
-# pair feeds only the cascode bias and counts there.
+# pair feeds only the cascode bias and counts there. The sourcing outputs'
+# cell reaches a sink only through its load on VBP, VBN and VCASC.
 _WHOLE_BLOCKS = {
     "xtrim": "reference", "xfilter": "filter", "xcascode_bias": "cascode_bias", "xstartup": "startup", "xsource": "source",
 }
