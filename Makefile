@@ -19,13 +19,15 @@ SHELL := /bin/bash
 
 # crossings, each bench once per corner
 CROSSING_CORNERS := ss_hot ff_hot_low_supply ss_cold_res_low ff_hot_res_high
-CROSSING_BENCHES := compliance startup noise supply match dc trim headroom loop startup_hold
+CROSSING_BENCHES := compliance startup noise supply match dc trim headroom loop startup_hold range_settle
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(corner)-$(bench)))
 
 # The start-up's hold node against the sense device's leakage is worst with
 # one device type slow and the other fast.
+# The 1 uA range's legs are off against the pull-up's and the transmission
+# gate's leakage, so the range ratio (dc) runs there too.
 LEAKAGE_CORNERS := sf_hot fs_hot
-CROSSING_RUNS += $(foreach corner,$(LEAKAGE_CORNERS),crossing-$(corner)-startup crossing-$(corner)-startup_hold)
+CROSSING_RUNS += $(foreach corner,$(LEAKAGE_CORNERS),crossing-$(corner)-startup crossing-$(corner)-startup_hold crossing-$(corner)-dc)
 
 # The PMOS cascode bias shares its room between the mirror devices and the
 # sink under it, and one device type slow against the other fast moves that
@@ -38,7 +40,7 @@ SEED := 1
 SAMPLES := 200
 MISMATCH_RUNS := mismatch-trim mismatch-supply mismatch-startup mismatch-compliance
 
-.PHONY: typical test layout pictures model model-defaults model-noise signoff crossings mismatch datasheet range-switch trim-temperature trim-rc clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
+.PHONY: typical test layout pictures model model-defaults model-noise signoff crossings crossing-codes mismatch datasheet range-switch trim-temperature trim-rc clean $(CROSSING_RUNS) $(MISMATCH_RUNS)
 
 # the generator at tt: eight currents, supply current and noise
 typical: $(GDS) $(OSDI)
@@ -72,7 +74,14 @@ $(OSDI): model/rolvane.va
 signoff: $(GDS) $(OSDI)
 	signoff run $(CONFIG)
 
-crossings: $(CROSSING_RUNS)
+crossings: $(CROSSING_RUNS) crossing-codes
+
+# The rows taken at code 16 (the function rows and the range ratio) once at
+# the codes either side, at the three corners.
+crossing-codes: $(GDS) $(OSDI)
+	mkdir -p $(OUT)/crossings
+	signoff sim $(CONFIG) dc --corner tt,ss_cold,ff_hot --at code=15,17 -j $(JOBS) --out $(OUT)/crossings/codes \
+		| tee $(OUT)/crossings/codes.log
 
 # The corner names hold underscores only, so the last dash parts corner from bench.
 # The start-up cell's own bench runs from its own configuration. Only the match

@@ -10,9 +10,10 @@ kept from before the plan's second review. Cases 13 to 24 come from the review
 of the landed specification, and 27 and 28 from the review of the plan's
 repairs. Cases 30 to 39 come from the review of the drawn generator and 40
 to 42 from the review of the plan's repairs, power-down and top cell. Cases
-25, 26 and 29 concern the sourcing outputs, 41 the power-down and 33, 39 and
-42 the drawn top cell, none of which is built yet, and they are listed with
-them in ``signoff/pending``. Each line names
+25, 26 and 29 concern the sourcing outputs, which are built. Case 41
+concerns the power-down and 33, 39 and 42 the drawn top cell, neither of
+which is built yet, and they are listed with them in ``signoff/pending``.
+Each line names
 the test or run in this project that covers it. Rows named here are rows of
 ``signoff/rolvane.toml`` or of the locked limits it includes, unless another
 configuration is named.
@@ -198,8 +199,9 @@ Review of the landed specification
 A review of the generator as it stood when the specification was first met
 read the netlists, ran operating points at ss, 85 C and 1.62 V, drove the
 start-up with its injectors and its sense device disabled, and read the drawn
-array's extraction. Cases 27 and 28 come from the review of the repairs that
-followed.
+array's extraction. Cases 25 to 29 come from the review of the repairs that
+followed and of the plan's sourcing outputs, for which the reviewer also
+simulated a first netlist of rolvane_source.
 
 .. list-table::
    :header-rows: 1
@@ -334,6 +336,26 @@ followed.
      - low
      - No change. The datasheet states it with the reason.
      - ``make datasheet`` (curve_gm).
+   * - 25
+     - SRC compliance up to VDD - 0.4 V at 1.62 V: the legs' gate is VBP, so
+       their saturation voltage is 0.30 to 0.39 V whatever their size, and
+       the change over 0.2 to 1.22 V is 2.25% at ff, 85 C. The feed's
+       cascode keeps 0.084 V against 0.095 V at ss, 85 C.
+     - high
+     - The ceiling is VDD - 0.5 V. The level device is two 16/20 in series,
+       twice a quarter of five legs, which leaves the feed's cascode 130 mV
+       at ff, 85 C and 1.62 V, its worst case (doc/failures.rst).
+     - Rows src_compliance (0.2 V to VDD - 0.5 V at 1.62 V) and headroom,
+       whose bench holds sourcing output 1's legs and cascodes and the
+       feed, at every corner, at ss and 85 C and over 30 mismatch samples.
+   * - 26
+     - 1 uA range at ff, 85 C, 1.98 V with the cascode gates switched: eight
+       lvt cascodes at VSG = 0 leak 5.7 nA each, a 3.85% range error.
+     - high
+     - The eight switched legs' source gates go to VDD on VBP_SW, and every
+       cascode stays on VCASCP.
+     - Row range_ratio at every corner, and the planted fault with one
+       switched leg on VBP, which range_ratio catches.
    * - 27
      - A start-up pull-down of one long NMOS with its gate at VDD, a 0.42/20,
        carries 2.9 uA at tt and holds the injection on while running, and
@@ -354,6 +376,16 @@ followed.
        near ground.
      - Rows headroom_ss_hot and supply_ss_hot, and rows startup_slow and
        startup_slow_samples at -20 C.
+   * - 29
+     - RANGE changed while running at tt moves OUT1 by -3.8% and +4.1% for
+       about 11 us, with eight legs switched.
+     - medium
+     - RANGE is static, set with the trim pins. With all 32 switched legs
+       built, the fall back to the 5 uA range moves every sink by 40 to 44%
+       for 25 to 27 us, which the datasheet records with VBP's recovery
+       (doc/failures.rst).
+     - ``make range-switch`` at tt, ss_cold and ff_hot, outside CI
+       (doc/datasheet.rst).
 
 Review of the drawn generator
 -----------------------------

@@ -347,3 +347,30 @@ and VBNC is the VGS of a 1/11 diode alone, which follows the current only as
 a square root and the process as the core's own devices do. The headroom
 bench now runs the production code and the two codes either side of it and
 takes the least.
+
+Feed cascode of the sources' cascode bias
+-----------------------------------------
+
+The first sourcing cell drew the PMOS level device at a quarter of five
+legs' width, as the rolvane_casbias level device is sized against the sinks.
+The feed's NMOS cascode has VCASCP as its drain, and VCASCP sits lowest at
+ff, 85 C and 1.62 V, where the level device's VSG is largest. At W = 12
+(already one and a half quarters) the cascode kept only 38 mV over its
+saturation voltage there at code 16, on the schematic. The level device is
+now two 16/20 in series (W/L 0.4), which leaves the cascode 130 mV there and
+the legs 120 mV at ss, -20 C, and the headroom bench holds both.
+
+RANGE changed while running
+---------------------------
+
+The design review measured about 4% on every sink for 11 us when RANGE
+changes while running, with eight legs switched. The built cell switches 32,
+and RANGE falling back to the 5 uA range kicks every sink by 40 to 44% for
+25 to 27 us (``make range-switch``, doc/datasheet.rst). With RANGE high the
+32 switched legs' gates, about 70 pF, sit at VDD, and the transmission gate
+dumps that charge on VBP, which rises by 117 to 176 mV until the reference
+pulls it back. The rising edge barely shows, because the transmission gate
+opens as the pull-up starts to charge VBP_SW, so little of that charge
+reaches VBP. RANGE is a static pin, set with the trim pins, and the
+datasheet records the disturbance and the recovery rather than promising a
+figure for it.

@@ -696,13 +696,14 @@ def transistor_deck(header, netlist, points, corner_temperature, corner_supply):
         names.append(f"output_sweep_{number}")
 
     # The limits are taken as variables while the operating point is the
-    # current plot, because each sweep makes its own plot current.
+    # current plot, because each sweep makes its own plot current. Vcmp
+    # rides on the sinks' common mode, so its value is an offset from VCM.
     source_names = []
     lines += ["op", "let pair_vsg = v(src1) - v(vcmp)"]
     for number, (first, last, step) in enumerate(SOURCE_SWEEP):
         lines += [
-            f"let source_start_{number} = v(vdd) - pair_vsg - {first:g}",
-            f"let source_stop_{number} = v(vdd) - pair_vsg - {last:g} + {step * 1e-3:g}",
+            f"let source_start_{number} = v(vdd) - pair_vsg - {first:g} - v(vcm)",
+            f"let source_stop_{number} = v(vdd) - pair_vsg - {last:g} + {step * 1e-3:g} - v(vcm)",
             f"set source_start_{number} = $&source_start_{number} source_stop_{number} = $&source_stop_{number}",
         ]
     for number, (first, last, step) in enumerate(SOURCE_SWEEP):
