@@ -18,7 +18,7 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
     // Defaults written by python3 -m rolvane.model defaults from the fit, the
     // noise bench and the noise at codes 0, 15 and 31 of make model-defaults
     // (signoff sim doc/plots/curves.toml model noise noise_codes --corner tt)
-    // on commit 0af2bbf.
+    // on commit 7f4237b.
 
     // trim resistor units
     parameter real r_unit = 1249.79 from (0:inf);
@@ -41,17 +41,17 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
 
     // sourcing outputs, against the core current and the headroom VDD - V(SRCk)
     parameter real src_ratio = 0.986631 from (0:inf);
-    parameter real src_slope = 0.0191532;
-    parameter real src_tc = -0.00014959;
-    parameter real src_lambda = 0.000685729;
-    parameter real src_v_knee = 0.169341 from (0:inf);
-    parameter real src_knee_order = 1.74356 from [1:inf);
+    parameter real src_slope = 0.0192096;
+    parameter real src_tc = -0.000150142;
+    parameter real src_lambda = 0.000685126;
+    parameter real src_v_knee = 0.169358 from (0:inf);
+    parameter real src_knee_order = 1.7439 from [1:inf);
 
     // supply current of the internal branches
     parameter real idd = 4.69134e-05 from [0:inf);
 
     // noise at each output, at a core current of i_noise
-    parameter real shared_white = 1.65702e-24 from [0:inf);
+    parameter real shared_white = 1.65703e-24 from [0:inf);
     parameter real shared_flicker = 1.00873e-21 from [0:inf);
     parameter real own_white = 2.32882e-25 from [0:inf);
     parameter real own_flicker = 8.14098e-22 from [0:inf);
@@ -59,16 +59,16 @@ module rolvane(OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7, OUT8, T0, T1, T2, T3, T
 
     // noise at each sourcing output in the 5 uA range: the shared source's
     // amplitude times src_shared, and an own source at i_noise
-    parameter real src_shared = 0.762523 from [0:inf);
-    parameter real src_own_white = 4.50076e-25 from [0:inf);
-    parameter real src_own_flicker = 1.4513e-23 from [0:inf);
-    parameter real src_own_white_exponent = 0.133202;
-    parameter real src_own_flicker_exponent = 0.680521;
+    parameter real src_shared = 0.762572 from [0:inf);
+    parameter real src_own_white = 4.50293e-25 from [0:inf);
+    parameter real src_own_flicker = 1.45452e-23 from [0:inf);
+    parameter real src_own_white_exponent = 0.133154;
+    parameter real src_own_flicker_exponent = 0.680281;
 
     // Each density's amplitude goes as (i_core / i_noise)^exponent, so an
     // exponent of 1 holds that source's relative noise.
-    parameter real shared_white_exponent = 0.220358;
-    parameter real shared_flicker_exponent = 1.02033;
+    parameter real shared_white_exponent = 0.220363;
+    parameter real shared_flicker_exponent = 1.02032;
     parameter real own_white_exponent = -0.468437;
     parameter real own_flicker_exponent = 0.902666;
 

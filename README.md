@@ -5,14 +5,17 @@ input pairs of ECG and EEG amplifiers. It sinks 5 uA into each of eight
 cascoded outputs, and each output is meant to feed the tail of one amplifier
 input pair. It runs from 1.62 to 1.98 V between -20 and 85 C on 1.8 V
 devices, res_high_po resistors and cap_mim_m3_1 capacitors, and has no
-logic: five static trim pins set the reference resistor.
+logic: five static trim pins set the reference resistor. Four cascoded
+sourcing outputs serve PMOS input pairs at 5 uA, and with the static RANGE
+pin high they give 1 uA each to bias electrodes.
 
 A beta-multiplier reference sets the current through the trimmed resistor RS.
 A PMOS mirror copies it into a master branch, and the master's gate voltage
 reaches the eight sinks through an RC filter. A wide-swing cascode bias holds
 every sink's drain at the same voltage with about 2VON of headroom, so each
-output keeps its current from 0.4 to 1.3 V. The outputs' noise at 1 kHz,
-their main figure, is set by device area.
+output keeps its current from 0.4 to 1.3 V. The sourcing outputs copy the
+reference's PMOS gate directly, ten legs each, eight of which RANGE turns
+off. The outputs' noise at 1 kHz, their main figure, is set by device area.
 
 ```
  VDD ──┬─────────────────────────────────────────────────────────────┐
@@ -27,6 +30,11 @@ their main figure, is set by device area.
       master, 2 units          level-matching diode over a
       VBN_MASTER ──► rolvane_filter ──► VBN      widened level device ──► VCASC
       8 x (sink at VBN, cascode at VCASC) ──► OUT1 .. OUT8
+
+     rolvane_source
+      feed at VBN and VCASC ──► PMOS wide-swing cascode bias ──► VCASCP
+      4 x (10 PMOS legs at VBP, 8 of them on VBP_SW switched by RANGE,
+           cascodes at VCASCP) ──► SRC1 .. SRC4
 ```
 
 ## Ports
@@ -34,7 +42,7 @@ their main figure, is set by device area.
 The top subcircuit is `rolvane` in `spice/rolvane.spice`, with its pins in
 this order:
 
-    .subckt rolvane OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 T0 T1 T2 T3 T4 VDD VSS
+    .subckt rolvane OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 T0 T1 T2 T3 T4 VDD VSS SRC1 SRC2 SRC3 SRC4 RANGE
 
 | port | kind | function |
 |---|---|---|
@@ -42,6 +50,12 @@ this order:
 | T0 to T4 | static input | trim code, T4 the MSB; tie a high pin to VDD and a low one to VSS |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate tie |
+| SRC1 to SRC4 | analog source | 5 uA each after trim (1 uA with RANGE high), 0.2 V to VDD - 0.5 V |
+| RANGE | static input | low (VSS) for 5 uA, high (VDD) for 1 uA on every SRC output; set with the trim pins |
+
+RANGE is static like the trim pins. Changing it while the generator runs
+disturbs every output: the fall back to the 5 uA range moves the sinks by
+about 40% for 25 us (datasheet). The sinks have no range.
 
 A higher code shorts more of RS and gives more current. Code 16 is the
 design centre, and one code moves the current by 2.0 to 3.7%. A part is
@@ -95,20 +109,23 @@ each cell's own rows, the drawn cells and the curves are in the datasheet.
 Load the kit's combined model library, which sign-off uses, and the top
 level. A deck that holds every output at 0.85 V at code 16:
 
-    * Rolvane at code 16, every output into 0.85 V
+    * Rolvane at code 16, every sink into 0.85 V and every source into 0.6 V
     .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
     .include spice/rolvane.spice
 
-    Xbias out1 out2 out3 out4 out5 out6 out7 out8 0 0 0 0 vdd vdd 0 rolvane
+    Xbias out1 out2 out3 out4 out5 out6 out7 out8 0 0 0 0 vdd vdd 0 src1 src2 src3 src4 0 rolvane
     Vdd vdd 0 1.8
     Vout1 out1 0 0.85
     ...
+    Vsrc1 src1 0 0.6
+    ...
 
-With ngspice 45 on the schematics of commit 3ba4428 this deck gives
-5.071 uA on each output and 44.4 uA of supply current less the outputs. The
-kit's other model library, `libs.tech/ngspice/sky130.lib.spice`, gives
-5.240 uA in the same deck, 3.3% more before trim. The model's defaults and
-every figure here come from the combined library.
+With ngspice 45 on the schematics of commit 7f4237b this deck gives
+5.071 uA on each sink, 5.004 uA from each source and 46.9 uA of supply
+current less the outputs. The kit's other model library,
+`libs.tech/ngspice/sky130.lib.spice`, gives 5.240 and 5.169 uA in the same
+deck, 3.3% more before trim. The model's defaults and every figure here come
+from the combined library.
 
 Set `num_threads=1` in `.spiceinit` for .noise, and give every output a
 real load: the benches in `benches/` put an amplifier input pair
