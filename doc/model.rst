@@ -153,10 +153,9 @@ Parameters
 ----------
 
 The defaults are the fit at tt. They were written into the source by ``make
-model-defaults`` on commit 0af2bbf, the first model with the sourcing
-outputs, which ran ``signoff sim doc/plots/curves.toml model noise
-noise_codes --corner tt`` with every cell extracted except rolvane_source,
-which is still simulated from its schematic. The comment above the
+model-defaults`` on commit 7f4237b, which ran ``signoff sim
+doc/plots/curves.toml model noise noise_codes --corner tt`` with every cell
+extracted, rolvane_source among them. The comment above the
 parameters in ``model/rolvane.va`` names that run.
 
 .. list-table::
@@ -349,7 +348,7 @@ group, and the testbench's loads are left out. src_shared is one amplitude
 ratio of the shared group to the sinks' shared group of the model at each
 code, taken in log over all six figures. The own group's two levels and two
 exponents are fitted together in log to its six figures. In the noise_codes
-run of ``make model-defaults`` on commit 0af2bbf, SRC1 gave 1.455 pA/rtHz at
+run of ``make model-defaults`` on commit 7f4237b, SRC1 gave 1.455 pA/rtHz at
 1 kHz at code 15, of which 1.293 pA/rtHz was shared and 0.666 pA/rtHz own.
 The own group is nearly white (0.018 nA rms over the band against 0.065 nA
 rms shared), because a leg's 6.4/20 devices have little flicker noise.
@@ -534,11 +533,12 @@ err_pct (the bench's own fit) to at most 1%, model_defaults holds
 defaults_err_pct (the source as shipped) to at most 1%, and
 model_src_agreement holds src_err_pct (the sourcing outputs, the bench's own
 fit) to at most 1%. The figures below come from the check at the end of
-``make model-defaults`` on commit 0af2bbf at tt, and from ``signoff sim
+``make model-defaults`` on commit 7f4237b at tt, with every cell extracted,
+and from ``signoff sim
 signoff/rolvane.toml model --corner tt,ss_cold,ff_hot -j 2`` on commit
 55e6ae8 (the same model and circuit, with the defaults of 600016c) at the
-other two corners. Every cell is extracted except rolvane_source, which is
-simulated from its schematic. The two extreme corners run with their own
+other two corners, where every cell was extracted except rolvane_source,
+then simulated from its schematic. The two extreme corners run with their own
 process, resistors and supply but at 27 C, where the tt defaults are not
 meant to hold, so that run reports model_defaults as missed there.
 
@@ -557,7 +557,7 @@ meant to hold, so that run reports model_defaults as missed there.
      - 0
      - 0.070
      - 0.038 (code 0)
-     - 0.044 (code 31, 1 uA)
+     - 0.046 (code 31, 1 uA)
      - 0.071
    * - ss_cold (ss, high resistors), 1.62 V
      - 0.069
@@ -633,9 +633,9 @@ the three in percent (at most 10%), and err_code, the code where it occurs.
 densities. The bench exits non-zero when OpenVAF or ngspice fails, an
 operating point lands in the zero-current state, or a density is missing,
 unreadable or not taken at 1 kHz. The check at the end of ``make
-model-defaults`` on commit 0af2bbf ran the bench on the refitted defaults
+model-defaults`` on commit 7f4237b ran the bench on the refitted defaults
 (``signoff sim signoff/rolvane.toml model model_noise_codes --corner tt``,
-every cell extracted except rolvane_source) and gave err_pct 3.756 at code
+every cell extracted) and gave err_pct 3.756 at code
 31, as on commit a4cd2d3 before the sourcing outputs (3.755):
 
 ====  ===========  =====  ==========
