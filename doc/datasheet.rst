@@ -4,7 +4,9 @@ Rolvane datasheet
 Rolvane is a constant-gm bias current generator for the input pairs of ECG
 and EEG amplifiers on SKY130. It sinks 5 uA into each of eight cascoded
 outputs, runs from 1.62 to 1.98 V between -20 and 85 C, and uses only 1.8 V
-devices, res_high_po resistors and cap_mim_m3_1 capacitors.
+devices, res_high_po resistors and cap_mim_m3_1 capacitors. Four cascoded
+sourcing outputs serve PMOS input pairs at 5 uA, and with the RANGE pin high
+they give 1 uA each to bias electrodes.
 
 Design
 ------
@@ -63,6 +65,26 @@ at tt depending on the code (2.0 to 3.7% over the three corners of the trim
 table below). A part is trimmed once at 27 C and 1.8 V to the code
 whose eight-output mean is closest to 5 uA. Code 16 is the design centre.
 
+The sourcing outputs (rolvane_source) copy the reference's PMOS gate VBP
+directly, so they carry the core's relative noise but neither the master's
+nor the filter's. Each output is ten legs of 0.5 uA. A leg is two
+pfet_01v8_lvt 6.4/20 in series, at the current density of the reference's
+16/20 units, under a 10/1 cascode. The legs' saturation voltage is set by the
+mirror's gate drive (0.30 to 0.39 V over the corners) whatever their size, so
+each output keeps its current from 0.2 V up to VDD - 0.5 V. The cascodes'
+gate VCASCP comes from a mirror image of the sinks' cascode bias inside the
+cell: five leg cascodes in parallel as a level-matching diode over a level
+device of two 16/20 in series, fed by one 2.5 uA NMOS string at VBN under a
+cascode half at VCASC, a copy of half an output sink. Two legs of each
+output have their gates on VBP and always run. The other eight sit on a
+switched line, VBP_SW, which a transmission gate joins to VBP with RANGE
+low, and which a pull-up takes to VDD with RANGE high, so those legs stop and
+each output gives a fifth of its current. The cascodes stay on VCASCP in
+both ranges, because an lvt cascode at VSG = 0 leaks nanoamps at ff, 85 C,
+far more than an off leg. A two-device inverter inside the cell gives the
+switches RANGE's complement. No switch carries DC current, so RANGE costs
+nothing in supply current, and the feed adds 2.5 uA.
+
 Note that the output current is not constant over temperature. A part
 trimmed to 5 uA at 27 C delivers about 4.1 uA at -20 C and 6.0 uA at 85 C at
 tt (17% under and 21% over its 27 C current, see the curves), and the
@@ -79,7 +101,15 @@ T0 to T4      static input   trim code, T4 is the MSB. A high pin is tied to
                              VDD. Code 16 is the design centre.
 VDD           supply         1.62 to 1.98 V
 VSS           ground         substrate tie
+SRC1 to SRC4  analog source  5 uA each (1 uA with RANGE high), compliance
+                             0.2 V to VDD - 0.5 V
+RANGE         static input   low (VSS) for 5 uA, high (VDD) for 1 uA on every
+                             SRC output. Set with the trim pins, never changed
+                             while running.
 ============  =============  ==============================================
+
+The top subcircuit's pins are in the order OUT1 to OUT8, T0 to T4, VDD,
+VSS, SRC1 to SRC4 and RANGE.
 
 Operating conditions
 --------------------
@@ -89,9 +119,11 @@ condition                  range
 =========================  ===========================================
 supply (VDD)               1.62 to 1.98 V
 temperature                -20 to 85 C
-output voltage             0.4 to 1.3 V
+output voltage             0.4 to 1.3 V (sinks), 0.2 V to VDD - 0.5 V
+                           (sources)
 load                       the tail of one amplifier input pair on each
-                           output
+                           output, or an electrode on a source in the
+                           1 uA range
 trim                       static pins, set for the code found at 27 C
                            and 1.8 V
 =========================  ===========================================
@@ -110,13 +142,13 @@ ff_hot   ff       1.98 V  85 C   low
 Results
 -------
 
-The figures below come from ``.ci/run`` on a fresh clone of commit 50ffe15
+The figures below come from ``.ci/run`` on a fresh clone of commit 651f12b
 (signoff 1.6c, ngspice 45), whose ``signoff run`` gave SIGNOFF PASS for the
-generator and for each of the six drawn cells, with both planted faults of
-the generator and the four layout faults of the cells caught. Every bench
-simulates the six cells from their extracted netlists (Magic, capacitance
-only), marked "extracted layout" below. Only the routes between the cells
-carry estimated loads, 5 to 30 fF each in ``spice/rolvane.spice``. Rows
+generator and for each of the seven drawn cells, with the three planted
+faults of the generator and the five layout faults of the cells caught.
+Every bench simulates the seven cells from their extracted netlists (Magic,
+capacitance only), marked "extracted layout" below. Only the routes between
+the cells carry estimated loads, 5 to 30 fF each in ``spice/rolvane.spice``. Rows
 marked trimmed use the code that the bench's own search finds at 27 C and
 1.8 V (15 at tt, 23 at ss_cold and 5 at ff_hot).
 
@@ -169,14 +201,15 @@ marked trimmed use the code that the bench's own search finds at 27 C and
    * - settling after a 10 us ramp, worst of -20, 27 and 85 C, trimmed
        (settle)
      - at most 5
-     - 0.032
-     - 0.036
-     - 0.026
+     - 0.033
+     - 0.063
+     - 0.033
      - ms
      - extracted layout
-   * - supply current less the outputs (idd)
+   * - supply current less the twelve outputs, the sources' feed
+       included (idd)
      - at most 50
-     - 44.4
+     - 46.9
      -
      -
      - uA
@@ -304,6 +337,131 @@ and at ss and 85 C it is 74.5 mV at code 21, where before the repair it was
 mismatch samples at ss and 85 C keep 70.4 to 77.0 mV. The crossings
 document gives the same rows at the corner crossings, where the least is
 55.0 mV (sf, 85 C, 1.62 V, the PMOS cascode bias's NMOS string at code 18).
+The bench holds sourcing output 1's legs and cascodes and the feed of the
+sources' cascode bias too. The legs keep 123.5 mV at ss_cold and the feed's
+cascode 110.2 mV at ss and 85 C, where the design review found its first
+netlist short of saturation.
+
+Settling after the 10 us ramp is slower at ss_cold and -20 C than before the
+sourcing outputs were added (0.063 against 0.036 ms on commit 50ffe15),
+because their 40 legs' gates put about 90 pF more on VBP. It is still far
+inside the 5 ms of row 6.
+
+Sourcing outputs and the 1 uA range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows of the sourcing outputs are the project's own, in
+``signoff/rolvane.toml``, from the same CI run. Each output is loaded by a
+PMOS input pair (pfet_01v8_lvt 50/2, in its own n-well with the body on the
+tail, gates at a low common mode through 10 kOhm), and in the 1 uA range by
+an electrode, 100 kOhm of res_high_po to a body potential at VDD/2, with the
+pair's gate on the output node. RANGE is tied like a trim pin, through
+1 kOhm. The codes are those of the sinks' rows (16, or the trimmed code).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - unit
+   * - sources at code 16, 5 uA range (src_function_tt_low and high)
+     - 4.75 to 5.25
+     - 5.004
+     -
+     -
+     - uA
+   * - sources at code 16, untrimmed (src_function_low and high)
+     - 2.5 to 10
+     - 5.004
+     - 3.423
+     - 7.824
+     - uA
+   * - 5 I(1 uA range) against I(5 uA range), worst output, code 16
+       (range_ratio)
+     - at most 1.0
+     - 0.024
+     - 0.010
+     - 0.013
+     - %
+   * - source current noise at 1 kHz, worst output, trimmed
+       (src_noise_1k)
+     - at most 3.0
+     - 1.455
+     - 1.295
+     - 1.653
+     - pA/rtHz
+   * - the same in the 1 uA range (src1ua_noise_1k)
+     - at most 1.4
+     - 0.374
+     - 0.341
+     - 0.417
+     - pA/rtHz
+   * - current change for 0.2 V to VDD - 0.5 V out at 1.62 V, trimmed
+       (src_compliance)
+     - at most 1.0
+     - 0.127
+     - 0.106
+     - 0.453
+     - %
+   * - current change for 1.62 to 1.98 V, trimmed (src_supply)
+     - at most 0.5
+     - 0.091
+     - 0.103
+     - 0.076
+     - %
+   * - settling after a 10 us ramp, worst of -20 and 85 C, trimmed
+       (src_settle)
+     - at most 5
+     - 0.032
+     - 0.061
+     - 0.032
+     - ms
+   * - the same in the 1 uA range (src1ua_settle)
+     - at most 5
+     - 0.030
+     - 0.042
+     - 0.024
+     - ms
+   * - each source against the four-output mean, sigma of 50 samples
+       (src_match_1 to src_match_4)
+     - at most 0.5
+     - 0.066 to 0.088
+     -
+     -
+     - %
+   * - the same in the 1 uA range (src1ua_match_1 to src1ua_match_4)
+     - at most 1.0
+     - 0.177 to 0.215
+     -
+     -
+     - %
+   * - model against transistors, every source over all 32 codes and
+       codes 0, 16 and 31 in the 1 uA range, 27 C and 1.8 V
+       (model_src_agreement)
+     - at most 1.0
+     - 0.046
+     -
+     -
+     - %
+
+Every figure is the extracted layout's, except the last, which is the model
+against it. The sources copy VBP directly, so their noise is the core's
+relative noise (1.29 of the 1.455 pA/rtHz at tt and code 15, in the
+noise_codes run of ``make model-defaults`` on commit 7f4237b) with the legs'
+own, and has
+neither the master's nor the filter's share. In the 1 uA range each output
+keeps only the two legs on VBP, so the current and the core's share fall by
+five and the legs' own noise by about the square root of five. The
+compliance change is largest at ff_hot, where the trimmed hot current of
+about 6 uA takes the legs nearest their ceiling. The range ratio compares
+each output with itself, so the off legs' leakage through the pull-up and the
+transmission gate is all that moves it. The planted fault with one switched
+leg of SRC1 on VBP gives 1.50 uA in the 1 uA range and a range_ratio of
+50.0% at tt (the dc bench on a copy of commit 1310db2 with the patch
+applied), and the CI run's fault check sees the row fail.
 
 Each drawn cell is also signed off alone from its extracted netlist, with
 rows of its own, in the same CI run.
@@ -378,6 +536,20 @@ rows of its own, in the same CI run.
      - 62.9
      - 76.1
      - mV
+   * - sourcing outputs, each output against twice the bench's 2.5 uA feed
+       (5 uA range) and 0.4 times it (1 uA range), worst (source_ratio)
+     - at most 5.0
+     - 2.95
+     - 3.27
+     - 2.86
+     - %
+
+The sourcing cell's bench sets VBP with one kit 16/20 PMOS unit as a diode
+at 2.5 uA, whose VSD is its VSG, while each leg's two series devices sit
+near 0.45 V, so the legs run about 3% under the unit's density in both
+ranges. In the generator the sources give 5.004 uA against the sinks'
+5.070 uA at code 16. A lost leg moves an output by 10% in the 5 uA range and
+50% in the 1 uA range.
 
 The trim's rows hold on a capacitance-only extraction, as sign-off runs it,
 and on an RC extraction of the trim alone, which the crossings document
@@ -390,15 +562,17 @@ Noise shared and own
 
 Each output's noise has two parts. The shared part comes from the reference
 core and its resistor, the PMOS mirror, the master, the filter, the cascode
-bias and the start-up, and every output carries it fully correlated with the
-others. The own part comes from the output's two sink strings and two
-cascode halves, and is independent from output to output. The noise bench
-prints both for the worst output (``shared_1k_pa``, ``own_1k_pa``,
-``shared_band_na`` and ``own_band_na``), and each block's share
-(``share_BLOCK_1k_pa`` and ``share_BLOCK_band_na``), which add up in power to
-the output's total. The figures below are from the same CI run, extracted
-layout. The eight outputs agree to many digits, so which one counts as the
-worst (output 7 here) is a matter of rounding.
+bias, the start-up and the sourcing cell's load on their gate lines, and every
+output carries it fully correlated with the others. The own part comes from
+the output's two sink strings and two cascode halves, and is independent from
+output to output. The noise bench prints both for the worst output
+(``shared_1k_pa``, ``own_1k_pa``, ``shared_band_na`` and ``own_band_na``), and
+each block's share (``share_BLOCK_1k_pa`` and ``share_BLOCK_band_na``), which
+add up in power to the output's total. The figures below are from the same CI
+run (commit 651f12b), extracted layout. They equal those of commit 50ffe15,
+before the sourcing outputs, to the digits shown. The eight outputs agree to
+many digits, so which one counts as the worst (output 7 here) is a matter of
+rounding.
 
 =========================================  =====  =======  ======  ======  =======  ======
 block                                      1 kHz, pA/rtHz          0.5 to 500 Hz, nA rms
@@ -412,6 +586,7 @@ output sink and cascode                    1.023  0.919    1.152   0.0758  0.066
 filter                                     0.368  0.363    0.373   0.0082  0.0081   0.0083
 cascode bias                               0.001  0.001    0.001   0.0000  0.0000   0.0000
 start-up                                   0.000  0.000    0.007   0.0000  0.0000   0.0002
+sourcing cell                              0.003  0.002    0.004   0.0000  0.0000   0.0000
 rest (other outputs, dummies, load pairs)  0.001  0.001    0.001   0.0000  0.0000   0.0000
 total                                      1.927  1.731    2.185   0.1163  0.1012   0.1366
 shared by every output                     1.633  1.468    1.856   0.0883  0.0766   0.1045
@@ -656,15 +831,23 @@ Drawn generator
 
 .. image:: layout/rolvane_array.png
 
+.. image:: layout/rolvane_source.png
+
 Every cell is drawn by the klayout.db script in ``layout/`` and extracted
-with capacitance by Magic, and every bench simulates the six extracted
+with capacitance by Magic, and every bench simulates the seven extracted
 netlists. Only the routes between the cells carry estimated loads, in
-``spice/rolvane.spice``. The pictures (the reference above the array) are
+``spice/rolvane.spice``. The pictures (the reference, the array and the
+sourcing outputs) are
 generated by ``make pictures``, which runs ``$PYTHON_EXE
 doc/render_layout.py``. MN1 and MN2 share one centroid in a field of 20/15
 units, each PMOS group is centred on its row, each output's two sink strings
 sit point-symmetrically about the master's column, and the trim's equal units
-run in the order of its table. A test of the project extracts the drawn GDS
+run in the order of its table. The sourcing outputs' 40 legs fill a field of
+eight rows of five with a ring of dummy legs, each output's ten legs in
+point-symmetric pairs about the field's centre, the two legs that stay on in
+the 1 uA range one such pair in the centre column, which alone has its gates
+on VBP. The cascodes sit in one row above the field in the legs' order, and
+the feed and the NMOS switches in their own p+ ring beside the n-well. A test of the project extracts the drawn GDS
 and checks those places, because no sign-off check sees placement.
 
 ===============  ================  ===========
@@ -676,11 +859,15 @@ rolvane_filter   98.90 x 63.73     6,303
 rolvane_startup  209.05 x 34.35    7,181
 rolvane_casbias  76.03 x 27.55     2,095
 rolvane_array    368.37 x 207.45   76,418
-total                              157,430
+rolvane_source   362.31 x 129.93   47,074
+total                              204,504
 ===============  ================  ===========
 
 The sizes are the drawn cells' bounding boxes as ``make layout`` prints them
-on commit 5039b59, which LVS reports as each cell's area. The reference is
+on commit 5039b59 (rolvane_source on commit 22e2bd5), which LVS reports as
+each cell's area. The sourcing cell is about half again the plan's estimate
+of 30,000 um2, because its ring of 30 dummy legs takes about 12,800 um2 and
+the NMOS side widens the whole cell. The reference is
 drawn with the 16/2 PMOS cascodes and the NMOS cascode bias diode without RB,
 and the trim with its wiring redrawn on via arrays and wide straps. The cells
 are not yet placed together, so the generator's own outline and the routes

@@ -66,10 +66,10 @@ at 27 C gives about 4.1 uA at -20 C and 6.0 uA at 85 C at tt (datasheet,
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit 50ffe15 (signoff
+The figures come from `.ci/run` on a fresh clone of commit 651f12b (signoff
 1.6c, ngspice 45), whose `signoff run` gave SIGNOFF PASS for the generator
-and for each of the six drawn cells. Every bench simulates the six cells from
-their extracted netlists (Magic, capacitance only). Only the routes between
+and for each of the seven drawn cells. Every bench simulates the seven cells
+from their extracted netlists (Magic, capacitance only). Only the routes between
 the cells carry estimated loads, in `spice/rolvane.spice`, until the top
 cell is drawn. Trimmed rows use the code that the bench's own search finds at
 27 C and 1.8 V (15 at tt, 23 at ss_cold and 5 at ff_hot). The corners are tt
@@ -83,8 +83,8 @@ and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
 | 3. supply, current change for 1.62 to 1.98 V (trimmed) | at most 0.5 | 0.135 | 0.157 | 0.113 | % |
 | 4. trim_mean, mean error after trim at 27 C | at most 3.0 | 1.37 | 0.61 | 0.57 | % |
 | 5. match_1 to match_8, deviation from the mean, sigma of 50 samples | at most 0.5 | 0.097 to 0.126 | | | % |
-| 6. settle, 10 us ramp, worst of -20, 27 and 85 C (trimmed) | at most 5 | 0.032 | 0.036 | 0.026 | ms |
-| 7. idd, supply current less the outputs | at most 50 | 44.4 | | | uA |
+| 6. settle, 10 us ramp, worst of -20, 27 and 85 C (trimmed) | at most 5 | 0.033 | 0.063 | 0.033 | ms |
+| 7. idd, supply current less the twelve outputs | at most 50 | 46.9 | | | uA |
 | function_tt_low and function_tt_high, outputs at code 16 | 4.75 to 5.25 | 5.070 | | | uA |
 | function_low and function_high, outputs at code 16 | 2.5 to 10 | 5.070 | 3.452 | 7.997 | uA |
 | startup_slow, least output 5 ms after a 10 ms ramp, worst of three temperatures | at least 2.5 | 4.08 | 4.16 | 4.12 | uA |
@@ -95,8 +95,19 @@ and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
 | model_agreement and model_defaults, model against transistors over all 32 codes at 27 C and 1.8 V | at most 1.0 | 0.038 | | | % |
 | model_noise_codes, model's noise at 1 kHz against transistors at codes 0, 15 and 31 | at most 10 | 3.76 | | | % |
 | noise_integrated, 0.5 to 500 Hz, worst output (stretch) | at most 0.15 | 0.116 | 0.101 | 0.137 | nA rms |
+| src_function_tt_low and src_function_tt_high, sources at code 16 | 4.75 to 5.25 | 5.004 | | | uA |
+| src_function_low and src_function_high, sources at code 16 | 2.5 to 10 | 5.004 | 3.423 | 7.824 | uA |
+| range_ratio, 5 I(1 uA range) against I(5 uA range), worst source, code 16 | at most 1.0 | 0.024 | 0.010 | 0.013 | % |
+| src_noise_1k, source noise at 1 kHz, worst source (trimmed) | at most 3.0 | 1.455 | 1.295 | 1.653 | pA/rtHz |
+| src1ua_noise_1k, the same in the 1 uA range | at most 1.4 | 0.374 | 0.341 | 0.417 | pA/rtHz |
+| src_compliance, current change for 0.2 V to VDD - 0.5 V at 1.62 V (trimmed) | at most 1.0 | 0.127 | 0.106 | 0.453 | % |
+| src_supply, current change for 1.62 to 1.98 V (trimmed) | at most 0.5 | 0.091 | 0.103 | 0.076 | % |
+| src_settle and src1ua_settle, 10 us ramp, worst of -20 and 85 C, both ranges (trimmed) | at most 5 | 0.032 | 0.061 | 0.032 | ms |
+| src_match and src1ua_match, deviation from the four-source mean, sigma of 50 samples | at most 0.5 and 1.0 | 0.066 to 0.088, 0.177 to 0.215 | | | % |
+| model_src_agreement, model against transistors, every source, 32 codes and the 1 uA range | at most 1.0 | 0.046 | | | % |
 
-Rows 1 to 7 are the specification's. The model rows compare the Verilog-A
+Rows 1 to 7 are the specification's, and the src and range rows are the
+project's own for the sourcing outputs. The model rows compare the Verilog-A
 model with the extracted transistors, and every other figure is the
 extracted layout's. The noise at 1 kHz has a part that every output shares
 (the reference, the PMOS mirror, the master and the filter) and a part of
