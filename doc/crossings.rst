@@ -31,17 +31,23 @@ The corners live in ``crossings/rolvane_crossings.toml``, which includes
 ``signoff/rolvane.toml`` and adds only these corners, so every bench and row
 is the one CI runs. It sits outside ``signoff/`` because CI signs off every
 configuration there. ``make crossings`` runs each bench that judges a row
-(dc, trim, supply, compliance, startup, noise, match, headroom, loop and
-startup_hold) once at each of the first four crossings, the two start-up
-benches (startup and startup_hold) at sf_hot and fs_hot, and headroom and
-loop at all four skewed corners, one ``signoff sim
-crossings/rolvane_crossings.toml BENCH --corner CORNER`` a run. The start-up
+(dc, trim, supply, compliance, startup, noise, match, headroom, loop,
+startup_hold and range_settle) once at each of the first four crossings, the
+two start-up benches (startup and startup_hold) and dc at sf_hot and fs_hot,
+and headroom and loop at all four skewed corners, one ``signoff sim
+crossings/rolvane_crossings.toml BENCH --corner CORNER`` a run. The range
+ratio runs at sf_hot and fs_hot because the 1 uA range's off legs face the
+leakage of the transmission gate's PMOS and of the pull-up, which the fast
+PMOS of fs makes largest. ``make crossing-codes`` runs dc at tt, ss_cold and
+ff_hot at codes 15 and 17, the neighbours of the code 16 at which the
+function rows and the range ratio are taken. The start-up
 cell's own bench, startup_hold, belongs to ``signoff/rolvane_startup.toml``,
 so it runs from ``crossings/rolvane_startup_crossings.toml``, which adds the
 same corners to that configuration. The rows keep their own ``at``
 settings, so trim_mean is taken at 27 C, compliance at 1.62 V,
-headroom_ss_hot and supply_ss_hot at 85 C, and settle, startup_slow,
-startup_inject and startup_hold_idle at -20, 27 and 85 C. The rows that
+headroom_ss_hot and supply_ss_hot at 85 C, settle, startup_slow,
+startup_inject and startup_hold_idle at -20, 27 and 85 C, and src_settle and
+src1ua_settle at -20 and 85 C. The rows that
 repeat a row over mismatch samples (trim_mean_samples, startup_slow_samples
 and headroom_ss_hot_samples) are left out with ``--samples 0``, because a
 crossing checks the nominal devices and those rows run at tt in CI. The
@@ -54,8 +60,8 @@ Results
 -------
 
 The figures below come from ``make -k -j2 crossings JOBS=3`` on commit
-9ab6bde (signoff 1.6c, ngspice 45), with every cell drawn by ``make layout``
-and simulated from its extracted netlist. Every row is met at every
+651f12b (signoff 1.6c, ngspice 45), with every cell drawn by ``make layout``
+and simulated from its extracted netlist, rolvane_source among them. Every row is met at every
 crossing. Trimmed benches use the code that their own search finds at 27 C
 and 1.8 V, given in the trim code line. The start-up cell's own rows come
 from ``crossings/rolvane_startup_crossings.toml``.
@@ -74,7 +80,7 @@ match_1 to match_8, sigma of 50 samples   at most 0.5   0.087 to    0.072 to    
 headroom, five codes                      at least 50   74.5        64.5               60.8             65.8             mV
 headroom_ss_hot, five codes at 85 C       at least 50   74.5        64.5               74.8             65.8             mV
 loop_gain, five codes                     at most 0.8   0.519       0.514              0.475            0.515            V/V
-settle, worst of -20, 27 and 85 C         at most 5     0.036       0.031              0.038            0.026            ms
+settle, worst of -20, 27 and 85 C         at most 5     0.063       0.036              0.084            0.032            ms
 startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.16        4.11               4.16             4.15             uA
 startup_idle                              at most 100   38.9        53.7               39.3             68.6             nA
 startup_inject, least of three temps      at least 1.0  16.9        24.3               16.9             39.3             uA
@@ -82,6 +88,31 @@ startup_hold_idle, most of three temps    at most 100   41.9        57.2        
 function_low and function_high, code 16   2.5 to 10     4.964       7.986              5.535            4.781            uA
 noise_integrated (stretch)                at most 0.15  0.140       0.137              0.101            0.138            nA rms
 ========================================  ============  ==========  =================  ===============  ===============  =======
+
+The sourcing outputs' rows at the same crossings:
+
+========================================  ============  ==========  =================  ===============  ===============  =======
+row                                       limit         ss_hot      ff_hot_low_supply  ss_cold_res_low  ff_hot_res_high  unit
+========================================  ============  ==========  =================  ===============  ===============  =======
+src_noise_1k, worst source                at most 3.0   1.690       1.653              1.295            1.660            pA/rtHz
+src1ua_noise_1k, worst source             at most 1.4   0.431       0.417              0.342            0.419            pA/rtHz
+src_compliance, at 1.62 V                 at most 1.0   0.277       0.453              0.106            0.462            %
+src_supply                                at most 0.5   0.098       0.076              0.079            0.078            %
+range_ratio, code 16                      at most 1.0   0.020       0.025              0.008            0.038            %
+src_match_1 to src_match_4, sigma of 50   at most 0.5   0.063 to    0.044 to           0.077 to         0.056 to         %
+                                                        0.084       0.059              0.103            0.075
+src1ua_match_1 to 4, sigma of 50          at most 1.0   0.170 to    0.119 to           0.208 to         0.151 to         %
+                                                        0.206       0.146              0.252            0.185
+src_settle, worst of -20 and 85 C         at most 5     0.061       0.034              0.081            0.032            ms
+src1ua_settle, worst of -20 and 85 C      at most 5     0.042       0.029              0.046            0.024            ms
+src_function_low and high, code 16        2.5 to 10     4.848       7.816              5.463            4.708            uA
+========================================  ============  ==========  =================  ===============  ===============  =======
+
+The compliance change is largest with the fast devices hot, where the
+trimmed current is highest and the legs sit nearest their ceiling. The
+headroom bench's sourcing output and feed keep 123.6 mV (SRC1's legs,
+ss_cold_res_low) and 73.6 mV (the feed's cascode, sf_hot_low_supply) at
+worst.
 
 The headroom bench runs the production code and the two codes either side,
 and names the device and code of the least margin. At every crossing it is
@@ -99,12 +130,19 @@ row                                       limit         sf_hot      fs_hot      
 headroom, five codes                      at least 50   79.9        63.4        55.0               62.0               mV
 headroom_ss_hot, five codes at 85 C       at least 50   79.9        63.4        55.0               62.0               mV
 loop_gain, five codes                     at most 0.8   0.517       0.516       0.517              0.515              V/V
-settle, worst of -20, 27 and 85 C         at most 5     0.044       0.025                                             ms
+settle, worst of -20, 27 and 85 C         at most 5     0.062       0.035                                             ms
 startup_slow, worst of -20, 27 and 85 C   at least 2.5  4.19        4.09                                              uA
 startup_idle                              at most 100   59.3        64.0                                              nA
 startup_inject, least of three temps      at least 1.0  25.6        39.8                                              uA
 startup_hold_idle, most of three temps    at most 100   71.8        68.1                                              nA
+src_settle, worst of -20 and 85 C         at most 5     0.059       0.035                                             ms
+range_ratio, code 16                      at most 1.0   0.022       0.154                                             %
+src_function_low and high, code 16        2.5 to 10     5.969       6.028                                             uA
 ========================================  ============  ==========  ==========  =================  =================  =======
+
+The range ratio is largest at fs_hot, 0.154%, where the fast PMOS leakage of
+the transmission gate and of the pull-up reaches VBP and VBP_SW in the 1 uA
+range, and still far inside its 1%.
 
 The least headroom of any run, 55.0 mV, is the top device of the PMOS
 cascode bias's NMOS string at sf_hot_low_supply two codes over the
@@ -136,23 +174,50 @@ Rows held at tt only
 
 The rows idd, function_tt_low and function_tt_high hold at tt alone, because
 the specification states the supply current and the centre current at
-typical. ``signoff sim --corner`` still prints them at each crossing, at code
+typical, and src_function_tt_low and src_function_tt_high follow the sinks'
+rows. ``signoff sim --corner`` still prints them at each crossing, at code
 16 and untrimmed, and they are listed here for reference only.
 
 ========================  ==============  ======  =================  ===============  ===============  ====
 row                       limit at tt     ss_hot  ff_hot_low_supply  ss_cold_res_low  ff_hot_res_high  unit
 ========================  ==============  ======  =================  ===============  ===============  ====
-idd                       at most 50      43.4    69.8               48.4             41.9             uA
+idd                       at most 50      45.9    73.8               51.2             44.3             uA
 function_tt_low and high  4.75 to 5.25    4.964   7.986              5.535            4.781            uA
+src_function_tt_low, high 4.75 to 5.25    4.848   7.816              5.463            4.708            uA
 ========================  ==============  ======  =================  ===============  ===============  ====
+
+The same rows at the skewed corners give idd 56.4 and 57.1 uA, the sinks
+6.094 and 6.168 uA and the sources 5.969 and 6.028 uA at sf_hot and fs_hot,
+which are untrimmed at 85 C.
 
 The supply current at ff_hot_low_supply follows the untrimmed 8.0 uA outputs,
 since every branch is a copy of the core current. Trimmed, the part runs the
 outputs near 5 uA at 27 C and the supply current falls with them. Because
 ``signoff sim`` exits non-zero when a row it prints is missed, the dc runs at
-ff_hot_low_supply and ss_cold_res_low fail on these rows,
-and ``make crossings`` ends in an error unless ``-k`` lets the other runs
-finish. No other run failed.
+ff_hot_low_supply, ss_cold_res_low, ff_hot_res_high (src_function_tt_low at
+4.708 uA), sf_hot and fs_hot fail on these rows, as does crossing-codes at
+ss_cold and ff_hot, and ``make crossings`` ends in an error unless ``-k``
+lets the other runs finish. No other run failed.
+
+Codes either side of code 16
+----------------------------
+
+The function rows and the range ratio are taken at code 16. ``make
+crossing-codes`` on the same commit ran them at codes 15 and 17:
+
+========================================  ======  =============  =============  =============  =======
+row                                       limit   tt, 15 and 17  ss_cold        ff_hot         unit
+========================================  ======  =============  =============  =============  =======
+function_low and high                     2.5-10  4.932, 5.206   3.364, 3.539   7.758, 8.229   uA
+src_function_low and high                 2.5-10  4.868, 5.136   3.337, 3.508   7.593, 8.047   uA
+range_ratio                               1.0     0.024, 0.024   0.010, 0.010   0.015, 0.012   %
+idd (tt only)                             50      45.6, 48.2                                   uA
+========================================  ======  =============  =============  =============  =======
+
+At tt both codes keep the sinks and the sources inside 4.75 to 5.25 uA, so
+the tt rows hold at the neighbours too. The tt-only rows printed at ss_cold
+and ff_hot miss there, as at the crossings, and ``make crossings`` reports
+the run as failed for that reason alone.
 
 Trim on an RC extraction
 ------------------------
