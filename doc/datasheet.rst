@@ -625,6 +625,14 @@ carries a Description text chunk that names its source and the commit the runs
 were made on, which ``make datasheet`` writes beside the run folders before it
 starts.
 
+Those curves predate the sourcing outputs, so they come from the six cells of
+that commit. The sourcing cell loads VBP, VBN and VCASC but leaves the sinks'
+figures as they were (the noise split below equals the earlier run's to the
+digits shown), except that its feed adds 2.5 uA at tt to the supply current
+less the outputs (46.9 uA in row 7). The sourcing output curve and the RANGE
+switch come from their own runs on commit 92a12a8 with all seven cells
+extracted, named in their sections.
+
 Curves marked trimmed first run the production trim search at 27 C and 1.8 V
 and then run at the corner with the code that it finds. The search lands on
 code 15 at tt, 23 at ss_cold and 5 at ff_hot.
@@ -643,6 +651,73 @@ at tt, 0.050% at ss_cold and 0.065% at ff_hot. Below 0.4 V the output cascode
 leaves saturation and the current falls. It has dropped by 1% near 0.28 V at
 ff_hot, where the hot current of about 6 uA needs the most headroom, near
 0.23 V at tt, and by 0.9% at 0.2 V at ss_cold.
+
+Sourcing output current against output voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/source_output.png
+
+SRC1 is held by a voltage source in place of its load and swept from 0 V to
+VDD at each corner's own supply, trimmed, in both ranges. The other three
+sources stay on their range's load. The lower panels give the change from
+the current in the middle of 0.2 V to VDD - 0.5 V, the grey band is that
+range at the lowest supply, and each dashed line is a corner's VDD - 0.5 V.
+The run is ``signoff sim doc/plots/curves.toml curve_source_output --corner
+tt,ss_cold,ff_hot`` on commit 92a12a8, every cell extracted, and
+``doc/plots/plot.py`` prints these figures as it draws the plot:
+
+=======  =======  =====  =============  =================  ==============
+corner   VDD      range  middle (uA)    change over range  1% down at
+=======  =======  =====  =============  =================  ==============
+tt       1.80 V   5 uA   4.868          0.136%             VDD - 0.360 V
+tt       1.80 V   1 uA   0.974          0.137%             VDD - 0.360 V
+ss_cold  1.62 V   5 uA   4.113          0.106%             VDD - 0.280 V
+ss_cold  1.62 V   1 uA   0.823          0.107%             VDD - 0.280 V
+ff_hot   1.98 V   5 uA   5.881          0.463%             VDD - 0.440 V
+ff_hot   1.98 V   1 uA   1.177          0.464%             VDD - 0.440 V
+=======  =======  =====  =============  =================  ==============
+
+The 1 uA range has the same shape, because its two remaining legs sit on the
+same gate and cascode lines. The ceiling is set by the legs' saturation
+voltage, which follows the mirror's gate drive, so it is closest to VDD - 0.5 V
+at ff_hot, where the trimmed hot current is highest. Near 0 V the sources keep
+their current, since the cascodes and legs hang from VDD.
+
+RANGE switched while running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/range_switch.png
+
+RANGE is a static pin, but the effect of changing it while running is
+recorded here. ``make range-switch`` on commit 92a12a8 runs one transient at
+each corner at the production code with every cell extracted: RANGE is driven
+from its own source through 1 kOhm with 1 ns edges, rises to VDD 10 us into
+the run and falls back 200 us later. Every sink is on its load pair and every
+source on its PMOS pair throughout. ``rolvane.range_switch`` reads the run.
+
+=======  =======  ============  ===========  =============  ===========  =============
+corner   edge     SRC settles   OUT1 peak    OUT1 to 0.1%   VBP peak     VBP to 1 mV
+                  to 1% (us)    change (%)   (us)           move (mV)    (us)
+=======  =======  ============  ===========  =============  ===========  =============
+tt       rise     3.50          -0.035       0.00           +0.09        0.00
+tt       fall     18.25         -41.4        27.1           +156.5       19.3
+ss_cold  rise     3.77          -0.041       0.00           +0.08        0.00
+ss_cold  fall     16.93         -44.3        25.5           +120.1       17.5
+ff_hot   rise     4.27          -0.029       0.00           +0.09        0.00
+ff_hot   fall     17.73         -41.3        27.0           +179.5       19.6
+=======  =======  ============  ===========  =============  ===========  =============
+
+The SRC column is the slowest of the four outputs. When RANGE rises, the
+transmission gate turns off and the pull-up takes VBP_SW to VDD, which disturbs
+VBP and the sinks by well under 0.1%. When RANGE falls, the switched legs'
+gates, about 70 pF held at VDD, are joined to VBP, which rises by 120 to
+180 mV. Every PMOS copy of the reference then nearly stops, so the sinks dip
+by 41 to 44% and every source first falls towards zero before it rises to its
+5 uA current. The reference pulls VBP back within about 20 us, and the sinks
+are within 0.1% after 25 to 27 us. The design review had estimated 4% for
+11 us with eight legs switched, against the 32 that the cell switches. A
+chip that must change RANGE while its amplifiers run should expect this
+disturbance. Otherwise RANGE is set with the trim pins.
 
 Supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -885,11 +960,18 @@ comparison at tt, and the row model_defaults holds the defaults shipped in
 the source, run as they stand, to the same 1%. The Results table above gives
 both figures. The own row model_noise_codes holds the shipped noise defaults
 within 10% of the transistors' output 1 at 1 kHz at codes 0, 15 and 31 at
-tt. It came after the CI run of the table. The check that ends ``make
-model-defaults`` on commit a4cd2d3 (``signoff sim signoff/rolvane.toml model
-model_noise_codes --corner tt``) gave 3.755% at code 31 on the refitted
-defaults, and 0.038% for model_defaults, at code 0 (model against extracted
-layout).
+tt, and model_src_agreement holds the four sourcing outputs, fitted at the
+corner, within 1% over all 32 codes and at codes 0, 16 and 31 in the 1 uA
+range. The check that ends ``make model-defaults`` on commit 7f4237b
+(``signoff sim signoff/rolvane.toml model model_noise_codes --corner tt``,
+every cell extracted) gave 3.756% at code 31 on the refitted defaults,
+0.038% for model_defaults at code 0 and 0.046% for the sources at code 31
+in the 1 uA range (model against extracted layout). The model places with
+the top subcircuit's 20 pins, SRC1 to SRC4 and RANGE after VSS. At sf and fs
+with 27 C and 1.8 V, corners that the sign-off does not run, ``signoff sim
+crossings/rolvane_crossings.toml model --corner sf_hot,fs_hot --at temp=27
+--at vdd=1.8`` on commit 92a12a8 gave src_err_pct 0.076% and 0.063% and
+err_pct 0.035% and 0.045% for the bench's own fit.
 
 Trim against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -366,11 +366,11 @@ RANGE changed while running
 The design review measured about 4% on every sink for 11 us when RANGE
 changes while running, with eight legs switched. The built cell switches 32,
 and RANGE falling back to the 5 uA range kicks every sink by 40 to 44% for
-25 to 27 us (``make range-switch``, doc/datasheet.rst). With RANGE high the
+25 to 27 us (``make range-switch`` on commit 92a12a8, doc/datasheet.rst). With RANGE high the
 32 switched legs' gates, about 70 pF, sit at VDD, and the transmission gate
 dumps that charge on VBP, which rises by 117 to 176 mV until the reference
 pulls it back. The rising edge barely shows, because the transmission gate
-opens as the pull-up starts to charge VBP_SW, so little of that charge
+turns off as the pull-up starts to charge VBP_SW, so little of that charge
 reaches VBP. RANGE is a static pin, set with the trim pins, and the
 datasheet records the disturbance and the recovery rather than promising a
 figure for it.

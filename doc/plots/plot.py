@@ -69,7 +69,7 @@ def plot_output(run, folder, stamp):
     change.set_xlabel("output 1 voltage (V)")
     change.text(0.41, -2.7, "compliance range 0.4 to 1.3 V", fontsize=8)
     change.text(1.32, 0.55, "row 2 limit, 1%", fontsize=8, color="tab:green")
-    save(figure, folder, "output_current.png", "six extracted cells", stamp)
+    save(figure, folder, "output_current.png", "seven extracted cells", stamp)
 
 
 # sourcing output current against its voltage, both ranges
@@ -90,6 +90,13 @@ def plot_source_output(run, folder, stamp):
                 raise MeasureError(f"{run}: the supply moves during the {corner} sweep")
             high = supply[0] - SOURCE_HEADROOM
             middle = value_at(vsrc, isrc, (SOURCE_LOW + high) / 2)
+            inside = (vsrc >= SOURCE_LOW) & (vsrc <= high)
+            change = 100 * np.ptp(isrc[inside]) / middle
+            above = (vsrc > (SOURCE_LOW + high) / 2) & (isrc < 0.99 * middle)
+            if not above.any():
+                raise MeasureError(f"{run}: the {corner} sweep never falls 1% under its middle")
+            print(f"{corner} {suffix}: {middle * 1e6:.4f} uA at the middle, {change:.3f}% over "
+                  f"{SOURCE_LOW:g} V to VDD - {SOURCE_HEADROOM:g} V, 1% down at VDD - {supply[0] - vsrc[above].min():.3f} V")
             axes[0, column].plot(vsrc, isrc * 1e6, color=COLOURS[corner], label=corner)
             axes[1, column].plot(vsrc, 100 * (isrc / middle - 1), color=COLOURS[corner], label=corner)
             for row in (0, 1):
@@ -113,7 +120,7 @@ def plot_source_output(run, folder, stamp):
     axes[1, 0].text(0.22, 1.1, "src_compliance limit, 1%", fontsize=8, color="tab:green")
     axes[1, 1].text(0.22, -2.7, "0.2 V to VDD - 0.5 V", fontsize=8)
     figure.suptitle("Sourcing output current against output voltage, trimmed")
-    save(figure, folder, "source_output.png", "six extracted cells, rolvane_source from its schematic", stamp)
+    save(figure, folder, "source_output.png", "seven extracted cells", stamp)
 
 
 # supply and temperature at three codes
@@ -137,7 +144,7 @@ def plot_codes(run, folder, stamp):
         axes.grid(True, linewidth=0.3)
     supply.legend(loc="lower right")
     temperature.legend(loc="upper left")
-    save(figure, folder, "supply_temperature.png", "six extracted cells, tt", stamp)
+    save(figure, folder, "supply_temperature.png", "seven extracted cells, tt", stamp)
 
 
 # noise spectrum
@@ -163,7 +170,7 @@ def plot_noise(run, folder, stamp):
     axes.set_title("Output current noise, trimmed")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="upper right")
-    save(figure, folder, "noise.png", "six extracted cells, and the Verilog-A model at tt", stamp)
+    save(figure, folder, "noise.png", "seven extracted cells, and the Verilog-A model at tt", stamp)
 
 
 # supply current against temperature
@@ -184,7 +191,7 @@ def plot_supply_current(run, folder, stamp):
         axes.set_xlabel("temperature (C)")
         axes.grid(True, linewidth=0.3)
         axes.legend(loc="lower right")
-    save(figure, folder, "supply_current.png", "six extracted cells, trimmed", stamp)
+    save(figure, folder, "supply_current.png", "seven extracted cells, trimmed", stamp)
 
 
 # start-up
@@ -207,7 +214,7 @@ def plot_startup(run, folder, stamp):
     current.set_xlabel("time (us)")
     for axes in (supply, current):
         axes.grid(True, linewidth=0.3)
-    save(figure, folder, "startup.png", "six extracted cells", stamp)
+    save(figure, folder, "startup.png", "seven extracted cells", stamp)
 
 
 # mismatch
@@ -225,7 +232,7 @@ def plot_match(run, folder, stamp):
         transform=axes.transAxes, fontsize=8, verticalalignment="top",
     )
     axes.grid(True, linewidth=0.3)
-    save(figure, folder, "match.png", "six extracted cells", stamp)
+    save(figure, folder, "match.png", "seven extracted cells", stamp)
 
 
 # constant gm
@@ -246,7 +253,7 @@ def plot_gm(run, folder, stamp):
     axes.set_title("Load pair transconductance, tt")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="lower left")
-    save(figure, folder, "load_gm.png", "six extracted cells", stamp)
+    save(figure, folder, "load_gm.png", "seven extracted cells", stamp)
 
 
 # trim table
@@ -265,7 +272,7 @@ def plot_trim(run, folder, stamp):
     axes.set_xticks(range(0, 32, 4))
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left")
-    save(figure, folder, "trim.png", "six extracted cells", stamp)
+    save(figure, folder, "trim.png", "seven extracted cells", stamp)
 
 
 # RANGE switched while running
@@ -304,7 +311,7 @@ def plot_range_switch(run, folder, stamp):
     axes[2, 0].set_ylabel("VBP change (mV)")
     axes[0, 1].legend(loc="lower right")
     figure.suptitle("RANGE switched while running, trimmed, change from before the first edge", fontsize=11)
-    save(figure, folder, "range_switch.png", "six extracted cells, rolvane_source from its schematic", stamp)
+    save(figure, folder, "range_switch.png", "seven extracted cells", stamp)
 
 
 PLOTS = {
