@@ -1067,11 +1067,18 @@ What was run
 
 Every curve above was run once, at the corners named in its section, by
 ``make datasheet``, the loop gain by the loop bench alone, and the trim
-tables by ``make trim-temperature``. The results table is the CI run's. The
-corner crossings are recorded in their own document. The 200-sample mismatch
-run at tt in its document was made on the circuit before the repairs of the
-reference and the start-up and was not run again. The following were not run
-for this datasheet:
+tables by ``make trim-temperature``. The sourcing output curve and the
+RANGE switch were run on commit 92a12a8 by the commands in their sections.
+The results table is the CI run's. The corner crossings are recorded in
+their own document. The mismatch runs in their own document were made on the
+repaired reference before the sourcing outputs were added, and were not run
+again. The sources' matching is the CI run's 50 samples at tt. The following
+were not run for this datasheet:
+
+- the sourcing outputs' noise spectrum, and their output curve through the
+  PMOS pairs' common mode at 1.62 V, which is how src_compliance is judged;
+- the RANGE switch with the electrodes as loads (the transient keeps the
+  PMOS pairs) and at the crossings;
 
 - supply, temperature and constant gm at ss_cold and ff_hot;
 - the 10 ms supply ramp, and the start-up curve at tt and ff_hot;

@@ -540,7 +540,12 @@ signoff/rolvane.toml model --corner tt,ss_cold,ff_hot -j 2`` on commit
 other two corners, where every cell was extracted except rolvane_source,
 then simulated from its schematic. The two extreme corners run with their own
 process, resistors and supply but at 27 C, where the tt defaults are not
-meant to hold, so that run reports model_defaults as missed there.
+meant to hold, so that run reports model_defaults as missed there. At sf
+and fs with 27 C and 1.8 V, corners that the sign-off does not run,
+``signoff sim crossings/rolvane_crossings.toml model --corner sf_hot,fs_hot
+--at temp=27 --at vdd=1.8`` on commit 92a12a8, every cell extracted, gave
+src_err_pct 0.076% (code 31, 1 uA range) and 0.063% (code 0, 5 uA range),
+so the sources' fit holds with the device types skewed.
 
 .. list-table::
    :header-rows: 1
