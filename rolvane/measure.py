@@ -153,23 +153,34 @@ def rising_crossing(scale, signal, level):
 
 # settling
 
-def settle_instant(time, current, band):
-    final = current[-1]
-    if final == 0:
-        raise MeasureError("ends at zero, so the band is empty")
-    deviation = current - final
-    limit = band * abs(final)
+def back_within(time, signal, reference, limit):
+    """The instant after which signal stays within limit of reference, None if it never leaves.
+
+    An edge in the last 10% of the samples' span means the span is too short.
+    """
+    deviation = signal - reference
     outside = np.flatnonzero(np.abs(deviation) > limit)
     if outside.size == 0:
-        raise MeasureError("is inside the band from the first sample")
-
-    # The last sample is the final value, so a late edge means the run is too short.
+        return None
     last = outside[-1]
+    if last == len(signal) - 1:
+        raise MeasureError("is still outside its band when the window ends")
+
     edge = math.copysign(limit, deviation[last])
     fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
     instant = time[last] + fraction * (time[last + 1] - time[last])
     if instant > time[0] + 0.9 * (time[-1] - time[0]):
         raise MeasureError(f"is still settling at {instant:g} s, in the last 10% of the run")
+    return instant
+
+
+def settle_instant(time, current, band):
+    final = current[-1]
+    if final == 0:
+        raise MeasureError("ends at zero, so the band is empty")
+    instant = back_within(time, current, final, band * abs(final))
+    if instant is None:
+        raise MeasureError("is inside the band from the first sample")
     return instant
 
 

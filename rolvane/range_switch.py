@@ -1,7 +1,6 @@
 """Settling after RANGE is switched while the generator runs, from make range-switch."""
 
 import argparse
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from rolvane.datasheet import CORNERS, run_folder
-from rolvane.measure import MeasureError, read_table, simple_table
+from rolvane.measure import MeasureError, back_within, read_table, simple_table
 
 BENCH = "curve_range_switch"
 TABLE = "range_switch"
@@ -40,24 +39,6 @@ class Edge:
     @property
     def label(self):
         return "to 1 uA" if self.rising else "to 5 uA"
-
-
-def back_within(time, signal, reference, limit):
-    """The instant after which signal stays within limit of reference, None if it never leaves."""
-    deviation = signal - reference
-    outside = np.flatnonzero(np.abs(deviation) > limit)
-    if outside.size == 0:
-        return None
-    last = outside[-1]
-    if last == len(signal) - 1:
-        raise MeasureError("is still outside its band when the window ends")
-
-    edge = math.copysign(limit, deviation[last])
-    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
-    instant = time[last] + fraction * (time[last + 1] - time[last])
-    if instant > time[0] + 0.9 * (time[-1] - time[0]):
-        raise MeasureError(f"is still settling at {instant:g} s, in the last 10% of its window")
-    return instant
 
 
 def _peak(deviation):
