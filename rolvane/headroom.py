@@ -210,18 +210,19 @@ def source_items(cells, instance, where):
     legs_below = {device.source if device.drain == output else device.drain for device in cascodes}
 
     items = [Item(f"{instance}.{device.name} ({output.upper()} cascode)", "source", instance, [device]) for device in cascodes]
+    legs, feeds = 0, set()
     for string in strings(devices, set(cells["rolvane_source"][0]) | others):
         ends = {net for device in string for net in (device.drain, device.source)}
         if ends & legs_below and string[0] not in cascodes:
             items.append(Item(f"{instance}.{string[0].name} string ({output.upper()} leg)", "source", instance, string))
+            legs += 1
         elif string[0].gate in ("vbn", "vcasc"):
             role = "sink" if string[0].gate == "vbn" else "cascode"
             items.append(Item(f"{instance}.{string[0].name} (feed {role})", "feed", instance, string))
-    legs = [item for item in items if item.label.endswith("leg)")]
-    feeds = {item.label.split("(feed ")[1] for item in items if item.group == "feed"}
-    if len(legs) != len(cascodes) or feeds != {"sink)", "cascode)"}:
+            feeds.add(role)
+    if legs != len(cascodes) or feeds != {"sink", "cascode"}:
         raise HeadroomError(
-            f"{where}: found {len(legs)} legs under {len(cascodes)} cascodes of {output.upper()} and feed parts {sorted(feeds)}"
+            f"{where}: found {legs} legs under {len(cascodes)} cascodes of {output.upper()} and feed parts {sorted(feeds)}"
         )
     return items
 

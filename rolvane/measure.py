@@ -208,12 +208,15 @@ def settle(table, start=0.0, band=0.01):
     return {"settle_ms": (latest - start) * 1e3}
 
 
-def settles(args):
+def _named_files(args):
+    """Each file of a command line with the figure name given for it."""
     if len(args.files) != len(args.names):
         raise MeasureError(f"{len(args.files)} files against {len(args.names)} figure names")
-    return {
-        name: settle(read_table(path), args.start, args.band)["settle_ms"] for path, name in zip(args.files, args.names)
-    }
+    return zip(args.files, args.names)
+
+
+def settles(args):
+    return {name: settle(read_table(path), args.start, args.band)["settle_ms"] for path, name in _named_files(args)}
 
 
 # supply sweep
@@ -239,10 +242,8 @@ def spread(table, low, high, reference, name):
 
 
 def spreads(args):
-    if len(args.files) != len(args.names):
-        raise MeasureError(f"{len(args.files)} files against {len(args.names)} figure names")
     figures = {}
-    for path, name in zip(args.files, args.names):
+    for path, name in _named_files(args):
         figures.update(spread(read_table(path), args.low, args.high, args.reference, name))
     return figures
 

@@ -1082,18 +1082,24 @@ def finished_run(log, what):
     return figures
 
 
-def read_code_shares(folder, codes=NOISE_CODES):
-    """Temperature, supply and each code's group figures from a noise_codes bench run."""
+def _code_group_figures(folder, codes, prefix, also=(), what="a noise figure"):
+    """A noise_codes run's figures and, for each code, its shared and own figures named with prefix."""
     log = Path(folder) / "command.log"
     figures = finished_run(log, "the fixed-code noise run")
-    kinds = [f"{group}_{kind}" for group in NOISE_GROUPS for kind in ("1k_pa", "band_na")]
-    names = ["temperature", "supply"] + [f"code{code}_{kind}" for code in codes for kind in kinds]
+    kinds = [f"{prefix}{group}_{kind}" for group in NOISE_GROUPS for kind in ("1k_pa", "band_na")]
+    names = list(also) + [f"code{code}_{kind}" for code in codes for kind in kinds]
     missing = [name for name in names if name not in figures]
     if missing:
         raise ModelError(f"{log}: lacks {' '.join(missing)}")
     shares = {code: {kind: figures[f"code{code}_{kind}"] for kind in kinds} for code in codes}
     if any(value <= 0 for code in codes for value in shares[code].values()):
-        raise ModelError(f"{log}: a noise figure is not positive")
+        raise ModelError(f"{log}: {what} is not positive")
+    return figures, shares
+
+
+def read_code_shares(folder, codes=NOISE_CODES):
+    """Temperature, supply and each code's group figures from a noise_codes bench run."""
+    figures, shares = _code_group_figures(folder, codes, "", also=("temperature", "supply"))
     return figures["temperature"], figures["supply"], shares
 
 
@@ -1114,22 +1120,13 @@ def noise_exponents(folder, params):
         chosen[f"{group}_flicker_exponent"] = flicker
     return chosen
 
+
 SOURCE_NOISE = ("src_shared", "src_own_white", "src_own_flicker", "src_own_white_exponent", "src_own_flicker_exponent")
 
 
 def read_source_shares(folder, codes=NOISE_CODES):
     """Each code's SRC1 shared and own figures from a noise_codes bench run."""
-    log = Path(folder) / "command.log"
-    figures = finished_run(log, "the fixed-code noise run")
-    kinds = [f"src_{group}_{kind}" for group in NOISE_GROUPS for kind in ("1k_pa", "band_na")]
-    names = [f"code{code}_{kind}" for code in codes for kind in kinds]
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ModelError(f"{log}: lacks {' '.join(missing)}")
-    shares = {code: {kind: figures[f"code{code}_{kind}"] for kind in kinds} for code in codes}
-    if any(value <= 0 for code in codes for value in shares[code].values()):
-        raise ModelError(f"{log}: a noise figure of SRC1 is not positive")
-    return shares
+    return _code_group_figures(folder, codes, "src_", what="a noise figure of SRC1")[1]
 
 
 def source_noise(folder, params):
