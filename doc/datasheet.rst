@@ -751,11 +751,15 @@ ss_cold  36.4          44.0          53.2          69.6        84.2        101.8
 ff_hot   36.1          43.6          52.5          69.1        83.3        100.4
 =======  ============  ============  ============  ==========  ==========  ==========
 
-The currents are in uA. Row 7 holds the supply current less the outputs at
-tt and 27 C (at most 50 uA). It passes 50 uA above 65 C at ss_cold, 69 C at
-ff_hot and 71 C at tt, which a power budget for the hot end must allow for.
-The trim sets every corner's 27 C current near 5 uA, so the three corners
-differ by about 2%.
+The currents are in uA. The table and the plot come from ``make datasheet`` on
+commit cc13f37, before the sourcing cell was added, whose feed adds about 2.5
+uA at 27 C and more when hot, and the total draw leaves out the 20 uA that the
+four sources deliver. Row 7 holds the supply current less the outputs, the
+feed included, at tt and 27 C (at most 50 uA). With the sourcing cell, the
+supply current less the outputs passes 50 uA at a lower temperature than this
+table gives, which a power budget for the hot end must allow for. The trim
+sets every corner's 27 C current near 5 uA, so the three corners differ by
+about 2%.
 
 Noise
 ~~~~~

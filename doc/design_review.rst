@@ -6,17 +6,17 @@ requirements and the plan. They worked concrete cases by hand and reported the
 faults below, each with its failing case. Cases 1 to 7 are from the first
 review and cases 8 to 12 from the second, which covered the layout, the model
 and the planted faults. Cases A to D are earlier cases of this project's own,
-kept from before the plan's second review. Cases 13 to 24 come from the review
-of the landed specification, and 27 and 28 from the review of the plan's
-repairs. Cases 30 to 39 come from the review of the drawn generator and 40
-to 42 from the review of the plan's repairs, power-down and top cell. Cases
-25, 26 and 29 concern the sourcing outputs, which are built. Case 41
-concerns the power-down and 33, 39 and 42 the drawn top cell, neither of
-which is built yet, and they are listed with them in ``signoff/pending``.
-Each line names
-the test or run in this project that covers it. Rows named here are rows of
-``signoff/rolvane.toml`` or of the locked limits it includes, unless another
-configuration is named.
+kept from before the plan's second review, and case E is one found in the
+datasheet after the sourcing outputs landed. Cases 13 to 24 come from the
+review of the landed specification, and 27 and 28 from the review of the
+plan's repairs. Cases 30 to 39 come from the review of the drawn generator and
+40 to 42 from the review of the plan's repairs, power-down and top cell. Cases
+25, 26 and 29 concern the sourcing outputs, which are built. Case 41 concerns
+the power-down and 33, 39 and 42 the drawn top cell, neither of which is built
+yet, and they are listed with them in ``signoff/pending``. Each line names the
+test or run in this project that covers it, or says that none does. Rows named
+here are rows of ``signoff/rolvane.toml`` or of the locked limits it includes,
+unless another configuration is named.
 
 First and second review
 -----------------------
@@ -149,8 +149,8 @@ First and second review
        which also holds a garbled table that must fail. All four were caught
        in the CI run on commit 3615bf1.
 
-Earlier cases of this project
------------------------------
+Cases of this project's own
+---------------------------
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +192,12 @@ Earlier cases of this project
      - Every bench ties a high trim pin to VDD, and each switch is W/L 890,
        about 2% of an LSB at ss, -20 C and 1.62 V.
      - Row supply at every corner runs with the pins tied to VDD.
+   * - E
+     - The datasheet's supply current against temperature table and its
+       50 uA crossings predate the sourcing cell.
+     - low
+     - The datasheet's section says so and withdraws the crossings.
+     - None: ``make datasheet`` is not rerun with the sourcing cell.
 
 Review of the landed specification
 ----------------------------------
